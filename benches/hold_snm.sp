@@ -1,0 +1,50 @@
+* tetgate hold static noise margin
+.include circuits/tetgate_bitcell.sp
+
+* supply and cell
+vdd vdd 0 {vdd}
+xdut wbl wblb rbl 0 0 rgnd 0 vdd 0 tetgate_bitcell
+
+* column loads
+xcwbl wbl 0 cparasitic c=8f
+xcwblb wblb 0 cparasitic c=8f
+xcrbl rbl 0 cparasitic c=8f
+vwbl wbl 0 {vdd}
+vwblb wblb 0 {vdd}
+vrbl rbl 0 {vdd}
+vrgnd rgnd 0 0
+
+* loop breaker
+* Each latch node is forced in turn through a resistor that is shorted for
+* its own sweep and opened for the other, so one instance keeps one
+* mismatch draw for both curves.
+vforce force 0 0
+rforceq force xdut.q 1e-3
+rforceqb force xdut.qb 1e15
+
+.control
+let vmax = @vdd[dc]
+let step = vmax / 400
+
+* enabled state
+alter rforceq = 1e-3
+alter rforceqb = 1e15
+dc vforce 0 $&vmax $&step
+wrdata enabled_qb.txt v(xdut.qb)
+alter rforceq = 1e15
+alter rforceqb = 1e-3
+dc vforce 0 $&vmax $&step
+wrdata enabled_q.txt v(xdut.q)
+
+* standby state, read ground risen to the supply
+alter vrgnd dc = $&vmax
+alter rforceq = 1e-3
+alter rforceqb = 1e15
+dc vforce 0 $&vmax $&step
+wrdata standby_qb.txt v(xdut.qb)
+alter rforceq = 1e15
+alter rforceqb = 1e-3
+dc vforce 0 $&vmax $&step
+wrdata standby_q.txt v(xdut.q)
+.endc
+.end

@@ -1,0 +1,32 @@
+* tetgate write trip point
+.include circuits/tetgate_bitcell.sp
+
+* supply and cell
+vdd vdd 0 {vdd}
+xdut wbl wblb rbl vdd 0 rgnd 0 vdd 0 tetgate_bitcell
+
+* column loads
+xcwbl wbl 0 cparasitic c=8f
+xcwblb wblb 0 cparasitic c=8f
+xcrbl rbl 0 cparasitic c=8f
+vwbl wbl 0 {vdd}
+vwblb wblb 0 {vdd}
+vrbl rbl 0 {vdd}
+vrgnd rgnd 0 0
+
+* stored one on Q
+.nodeset v(xdut.q)={vdd} v(xdut.qb)=0
+
+.control
+let vmax = @vdd[dc]
+let step = -0.001
+dc vwbl $&vmax 0 $&step
+
+* highest WBL level at which the cell has flipped, 0 if it never does
+let flipped = v(xdut.qb) gt v(xdut.q)
+let wtp_mv = 1000 * vecmax(flipped * v(wbl))
+let q_start_mv = 1000 * v(xdut.q)[0]
+echo "q_start_mv = $&q_start_mv"
+echo "wtp_mv = $&wtp_mv"
+.endc
+.end

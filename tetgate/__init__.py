@@ -1,0 +1,1 @@
+"""tetgate measurement and model code."""

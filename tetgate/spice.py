@@ -1,0 +1,81 @@
+"""Running ngspice on the kit outside signoff."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise SimulationError(f"kit {KIT} not found under {root}")
+    return path
+
+
+def prepare(folder):
+    """Make a run folder with the kit's .spiceinit and one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SimulationError(f"{init}: missing")
+    text = init.read_text() + "\nset num_threads=1\n"
+    (folder / ".spiceinit").write_text(text)
+    return folder
+
+
+def run(deck, folder, name="run", timeout=1800):
+    """Write deck into folder, run ngspice in batch mode and return its log."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = prepare(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, PDK=KIT)
+    result = subprocess.run(
+        ["ngspice", "-b", path.name],
+        cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout,
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {result.returncode}"
+        raise SimulationError(f"{path}: {detail}")
+    return log
+
+
+def figures(log):
+    """Parse 'name = number' lines of a log into a dict."""
+    values = {}
+    for line in log.splitlines():
+        if "=" not in line:
+            continue
+        name, _, value = line.partition("=")
+        name = name.strip()
+        value = value.split()[0] if value.split() else ""
+        if not name or " " in name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
+def model_lines(process, cap="typ"):
+    """Library lines for a process corner (tt ss ff sf fs)."""
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n"
+            f".lib {models}/cornerCAP.lib cap_{cap}\n")
