@@ -1,0 +1,60 @@
+# tetgate build and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := circuits/tetgate_array.sp circuits/tetgate.sp \
+	benches/pattern.sp benches/pattern_samples.csv \
+	benches/bit_write.sp benches/bit_write_samples.csv
+TABLES := sizing/tables/gm_over_id.csv sizing/tables/off_current_fast.csv \
+	sizing/tables/on_current_slow.csv sizing/tables/write_trip_slow_fast.csv \
+	sizing/tables/read_stack_slow.csv
+
+.PHONY: all generated tables pattern test unit signoff fresh results clean
+
+all: generated tables pattern
+
+# Type out the array, the top level and the whole-macro benches
+generated:
+	$(PYTHON) circuits/gen_array.py
+	$(PYTHON) benches/gen_benches.py
+
+# Sweep the sizing tables
+tables:
+	$(PYTHON) sizing/sweep.py
+
+# Run the typical pattern on the whole macro
+pattern: generated
+	signoff sim signoff/tetgate.toml pattern --corner typical
+
+# Check that the committed generated files are the ones just made
+fresh: generated tables
+	@git diff --exit-code --stat -- $(GENERATED) $(TABLES) || \
+	  { echo "fresh: committed generated files differ from the ones just made"; exit 1; }
+	@echo "fresh: generated files match their generators"
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+# Run every sign-off configuration whole; FAIL or ERROR stops the build
+signoff: generated
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; \
+	  signoff run $$config > build/signoff.$$name.log 2>&1; code=$$?; \
+	  cat build/signoff.$$name.log; \
+	  last=$$(tail -n 1 build/signoff.$$name.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "pending rows:"; cat signoff/pending; \
+	exit $$status
+
+test: fresh unit signoff
+
+# Rewrite the README's table of results from the last sign-off run
+results:
+	$(PYTHON) tools/results_table.py build/signoff/tetgate/report.json README.md
+
+clean:
+	rm -rf build spec

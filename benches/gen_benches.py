@@ -1,0 +1,403 @@
+"""Type out the whole-macro benches and their expected samples."""
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+WORDS = 16
+BITS = 16
+
+PERIOD_NS = 40.0
+HOLD_NS = 2.0
+SETUP_NS = 1.0
+EDGE_NS = 0.1
+START_NS = 20.0
+# Published wake-up time: CEN low to the first rising edge of CLK.
+WAKE_NS = 10.0
+STANDBY_NS = 5000.0
+
+LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_write_driver",
+          "tetgate_wl_driver", "tetgate_decoder", "tetgate_control", "tetgate_tile"]
+LEVELS = ["tetgate_array", "tetgate"]
+
+CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
+INVERSE = [~value & 0xFFFF for value in CHECKERBOARD]
+MASKED_WORD = 5
+MASK = 0x00FF
+
+
+class Schedule:
+    """Cycles of the macro, a memory model and the samples to check."""
+
+    def __init__(self, asleep=False):
+        self.time = START_NS
+        self.edges = {name: [(0.0, 0)] for name in self.signals()}
+        self.edges["CEN"] = [(0.0, 1 if asleep else 0)]
+        self.edges["WEN"] = [(0.0, 1)]
+        for bit in range(BITS):
+            self.edges[f"BWEN{bit}"] = [(0.0, 1)]
+        self.memory = [None] * WORDS
+        self.samples = []
+        self.cycles = 0
+
+    @staticmethod
+    def signals():
+        return (["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(4)]
+                + [f"D{bit}" for bit in range(BITS)] + [f"BWEN{bit}" for bit in range(BITS)])
+
+    def set(self, name, value, time):
+        if self.edges[name][-1][1] != value:
+            self.edges[name].append((time, value))
+
+    def cycle(self, write, address, data=0, bwen=0):
+        """One access: inputs settle, CLK high for the second half."""
+        start = self.time
+        change = start + HOLD_NS
+        self.set("WEN", 0 if write else 1, change)
+        for bit in range(4):
+            self.set(f"A{bit}", (address >> bit) & 1, change)
+        if write:
+            for bit in range(BITS):
+                self.set(f"D{bit}", (data >> bit) & 1, change)
+                self.set(f"BWEN{bit}", (bwen >> bit) & 1, change)
+        rise = start + PERIOD_NS / 2
+        fall = start + PERIOD_NS
+        self.set("CLK", 1, rise)
+        self.set("CLK", 0, fall)
+        self.samples.append((rise - SETUP_NS, "precharge", address, 0))
+        if write:
+            old = self.memory[address] if self.memory[address] is not None else 0
+            kept = old & bwen
+            self.memory[address] = (kept | (data & ~bwen)) & 0xFFFF
+        else:
+            expected = self.memory[address]
+            if expected is None:
+                raise ValueError(f"read of word {address} before it was written")
+            self.samples.append((fall - SETUP_NS, "read", address, expected))
+        self.time = fall
+        self.cycles += 1
+
+    def write(self, address, data, bwen=0):
+        self.cycle(True, address, data, bwen)
+
+    def read(self, address):
+        self.cycle(False, address)
+
+    def standby(self, duration, wake=True):
+        """CEN high a hold time after the last edge, low a wake-up time before the next."""
+        self.set("CEN", 1, self.time + HOLD_NS)
+        self.time += duration
+        if wake:
+            self.set("CEN", 0, self.time + PERIOD_NS / 2 - WAKE_NS)
+
+    def pwl(self, name):
+        points = []
+        for time, value in self.edges[name]:
+            level = "{vdd}" if value else "0"
+            previous = "0" if value else "{vdd}"
+            if time == 0.0:
+                points.append(f"0 {level}")
+            else:
+                points.append(f"{time - EDGE_NS / 2:.2f}n {previous} {time + EDGE_NS / 2:.2f}n {level}")
+        return " ".join(points)
+
+    def stop(self):
+        return self.time + 2 * HOLD_NS
+
+
+def pattern():
+    schedule = Schedule()
+    for word in range(WORDS):
+        schedule.write(word, CHECKERBOARD[word])
+    schedule.standby(STANDBY_NS)
+    for word in range(WORDS):
+        schedule.read(word)
+    for word in range(WORDS):
+        schedule.write(word, INVERSE[word], MASK if word == MASKED_WORD else 0)
+        if word == MASKED_WORD:
+            schedule.read(word)
+    schedule.write(MASKED_WORD, INVERSE[MASKED_WORD])
+    for word in range(WORDS):
+        schedule.read(word)
+    return schedule
+
+
+def wakeup():
+    """Wake from fully collapsed standby rails and read the first words at once."""
+    schedule = Schedule(asleep=True)
+    schedule.memory = list(CHECKERBOARD)
+    schedule.set("CEN", 0, schedule.time + PERIOD_NS / 2 - WAKE_NS)
+    for word in range(4):
+        schedule.read(word)
+    return schedule
+
+
+def bit_write():
+    """Masked writes over opposite data, each read back at once."""
+    schedule = Schedule()
+    for word, data, mask in ((3, 0x0000, 0x0000), (3, 0xFFFF, 0xFFFE), (12, 0xFFFF, 0x0000),
+                             (12, 0x0000, 0x7FFF)):
+        schedule.write(word, data, mask)
+        schedule.read(word)
+    return schedule
+
+
+def read_energy():
+    """An all-ones word written, then one read cycle whose supply charge is measured."""
+    schedule = Schedule()
+    schedule.write(9, 0xFFFF)
+    schedule.read(9)
+    schedule.read(9)
+    return schedule
+
+
+def standby_leakage():
+    """A word written, then standby long enough for every rail to settle."""
+    schedule = Schedule()
+    schedule.write(0, 0x5555)
+    schedule.write(1, 0xAAAA)
+    schedule.standby(40000.0, wake=False)
+    return schedule
+
+
+def header(title, reltol, schedule, names, leaves):
+    lines = [f"* tetgate {title}, generated by benches/gen_benches.py; do not edit"]
+    lines += [f".include circuits/{name}.sp" for name in leaves]
+    lines += ["", "* solver", f".options method=gear reltol={reltol}", "",
+              "* supplies",
+              "* The kit cells of the bench have their own supply, so the macro's",
+              "* supply current is its own.",
+              "vdd vdd 0 {vdd}", "vio vio 0 {vdd}", "vss vss 0 0", "",
+              "* inputs through kit buffers"]
+    for name in names:
+        source = f"{name.lower()}_source"
+        lines.append(f"v{source} {source} 0 pwl({schedule.pwl(name)})")
+        lines.append(f"xbuffer_{name.lower()} {name.lower()} {source} vio vss sg13g2_buf_1")
+    return lines
+
+
+def q_load(bit):
+    return f"xload{bit} load_q{bit} load_qn{bit} vss q{bit} vio vio vss sg13g2_dfrbp_1"
+
+
+def initial_states(nodes, ones=()):
+    """Latch states for uic, zeros unless listed in ones."""
+    return [
+        "* The run starts from these states with uic, because an operating point",
+        "* of the whole macro takes minutes and can leave latches metastable.",
+        ".ic " + " ".join(f"v({node}.q)={{vdd}}" if node in ones else f"v({node}.q)=0"
+                          for node in nodes),
+        ".ic " + " ".join(f"v({node}.qb)=0" if node in ones else f"v({node}.qb)={{vdd}}"
+                          for node in nodes)]
+
+
+def control_lines(schedule, saves, max_step, measures):
+    return (["", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"save {' '.join(saves)}",
+             f"tran 0.1n {schedule.stop():.1f}n 0 {max_step} uic"]
+            + measures + [".endc", ".end", ""])
+
+
+def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="1n", states=None):
+    lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS)
+    pins = " ".join(name.lower() for name in schedule.signals())
+    pins += " " + " ".join(f"q{bit}" for bit in range(BITS))
+    lines += ["", "* macro", f"xdut {pins} vdd vss tetgate", "",
+              "* Q loads, one kit flop input each"]
+    lines += [q_load(bit) for bit in range(BITS)]
+    lines += states or (["", "* latches start at 0"] + initial_states(cell_nodes()))
+    return "\n".join(lines + control_lines(schedule, saves, max_step, measures))
+
+
+def cell_nodes():
+    nodes = []
+    for row in range(WORDS):
+        for column in range(BITS):
+            if row < 4 and column < 2:
+                nodes.append(f"xdut.xarray.xtile.xr{row}c{column}")
+            else:
+                nodes.append(f"xdut.xarray.xr{row}c{column}")
+    return nodes
+
+
+def q_nodes():
+    return [f"v(q{bit})" for bit in range(BITS)]
+
+
+COLUMN_SIGNALS = ["CLK", "CEN", "WEN", "D0", "D1", "BWEN0", "BWEN1"]
+
+
+def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
+    """Column 0 with the tile, the rest of row 0 on the real footer, control and decoder."""
+    leaves = [name for name in LEAVES]
+    lines = header("read access bench", reltol, schedule, COLUMN_SIGNALS, leaves)
+    rows = " ".join(f"rwl{row}" for row in range(WORDS))
+    writes = " ".join(f"wwl{row}" for row in range(WORDS))
+    lines += ["", "* control and decoder, word 0 addressed",
+              "xcontrol clk cen wen pcb ren wren ce rgnd_footer vddz vssz vdd vss tetgate_control",
+              "* ammeter on the read ground",
+              "vrgnd_meter rgnd rgnd_footer 0",
+              f"xdecoder vss vss vss vss ren wren {rows} {writes} vddz vssz vdd vss tetgate_decoder",
+              "", "* write drivers of the tile's columns",
+              "xwrite0 d0 bwen0 wren wbl0 wblb0 vssz vdd vss tetgate_write_driver",
+              "xwrite1 d1 bwen1 wren wbl1 wblb1 vssz vdd vss tetgate_write_driver",
+              "", "* tile and the rest of column 0",
+              "xtile wbl0 wblb0 rbl0 wbl1 wblb1 rbl1 wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 "
+              "rgnd vss pcb so0 q0 vddz vssz vdd vss tetgate_tile"]
+    lines += [f"xr{row}c0 wbl0 wblb0 rbl0 wwl{row} rwl{row} rgnd vss vdd vss tetgate_bitcell"
+              for row in range(4, WORDS)]
+    lines += ["", "* rest of row 0",
+              "* These cells hold ones from the start and are never written here, so",
+              "* their write ports are tied off. Their read stacks share the footer."]
+    for column in range(2, BITS):
+        lines.append(f"xr0c{column} vdd vdd rbl{column} vss rwl0 rgnd vss vdd vss tetgate_bitcell")
+    lines += ["", "* read paths outside the tile"]
+    for column in range(1, BITS):
+        lines.append(f"xpre{column} rbl{column} pcb so{column} vdd tetgate_precharge")
+        lines.append(f"xsense{column} rbl{column} so{column} q{column} vddz vssz vdd vss tetgate_sense")
+    lines += ["", "* wire loads outside the tile",
+              "xcwbl0 wbl0 vss cparasitic c=6f", "xcwblb0 wblb0 vss cparasitic c=6f",
+              "xcrbl0 rbl0 vss cparasitic c=6f", "xcrbl1 rbl1 vss cparasitic c=6f",
+              "xcwbl1 wbl1 vss cparasitic c=6f", "xcwblb1 wblb1 vss cparasitic c=6f",
+              "xcrwl0 rwl0 vss cparasitic c=5.25f", "xcwwl0 wwl0 vss cparasitic c=5.25f",
+              "xcpcb pcb vss cparasitic c=7f", "xcrgnd rgnd vss cparasitic c=10f"]
+    lines += [f"xcrbl{column} rbl{column} vss cparasitic c=8f" for column in range(2, BITS)]
+    lines += ["", "* Q loads, one kit flop input each"] + [q_load(bit) for bit in range(BITS)]
+    cells = ([f"xtile.xr{row}c{column}" for row in range(4) for column in range(2)]
+             + [f"xr{row}c0" for row in range(4, WORDS)]
+             + [f"xr0c{column}" for column in range(2, BITS)])
+    ones = {"xtile.xr0c1"} | {f"xr0c{column}" for column in range(2, BITS)}
+    lines += ["", "* row 0 holds ones outside column 0, every other latch 0"]
+    lines += initial_states(cells, ones)
+    saves = ["v(rwl0)", "v(so0)", "v(q0)", "v(rbl0)", "v(rgnd)", "i(vrgnd_meter)", "v(vddz)", "v(clk)"]
+    return "\n".join(lines + control_lines(schedule, saves, max_step, measures))
+
+
+def read_access():
+    """Zeros written to word 0, ones over them in the next cycle, then the measured read."""
+    schedule = Schedule()
+    schedule.write(0, 0x0000)
+    schedule.write(0, 0xFFFF)
+    read_start = schedule.time
+    schedule.read(0)
+    return schedule, read_start
+
+
+def access_measures(read_start):
+    return [
+    "let half = @vdd[dc] / 2",
+    f"meas tran t_rwl when v(rwl0)=$&half rise=1 from={read_start:.2f}n",
+    f"meas tran t_so when v(so0)=$&half rise=1 from={read_start:.2f}n",
+    f"meas tran t_q when v(q0)=$&half rise=1 from={read_start:.2f}n",
+    "meas tran rbl_at_so find v(rbl0) at=$&t_so",
+    "meas tran rgnd_peak max v(rgnd) from=$&t_rwl to=$&t_so",
+    "meas tran footer_peak max i(vrgnd_meter) from=$&t_rwl to=$&t_so",
+    f"meas tran t_fall when v(clk)=$&half fall=1 from={read_start:.2f}n",
+    "let q_high = 0.9 * @vdd[dc]",
+    "meas tran t_q_fall when v(q0)=$&q_high fall=1 from=$&t_q",
+    "let q_hold_ns = (t_q_fall - t_fall) * 1e9",
+    'echo "q_hold_ns = $&q_hold_ns"',
+    "let access_ns = (t_so - t_rwl) * 1e9",
+    "let q_access_ns = (t_q - t_rwl) * 1e9",
+    "let rbl_at_so_mv = rbl_at_so * 1000",
+    "let rgnd_peak_mv = rgnd_peak * 1000",
+    "let stack_ua = footer_peak / 16 * 1e6",
+    'echo "rbl_at_so_mv = $&rbl_at_so_mv"',
+    'echo "rgnd_peak_mv = $&rgnd_peak_mv"',
+    'echo "stack_ua = $&stack_ua"',
+    'echo "q_access_ns = $&q_access_ns"',
+    'echo "access_ns = $&access_ns"',
+    ]
+
+
+def energy_measures(start, stop):
+    return [
+        f"meas tran charge integ i(vdd) from={start:.2f}n to={stop:.2f}n",
+        "let energy_pj = -charge * @vdd[dc] * 1e12",
+        'echo "energy_pj = $&energy_pj"',
+    ]
+
+
+SWITCHES = {"rgnd_footer": "xrgnd", "vddz_header": "xvddz", "vssz_footer": "xvssz"}
+
+
+def switch_vector(device, kind):
+    return f"@n.xdut.xcontrol.{device}.nsg13_lv_{kind}[ids]"
+
+
+def leakage_measures(start, stop):
+    lines = [f"meas tran supply avg i(vdd) from={start:.2f}n to={stop:.2f}n",
+             "let leakage_pa_per_bit = -supply / 256 * 1e12",
+             "let supply_na = -supply * 1e9",
+             'echo "supply_na = $&supply_na"']
+    for name, device in SWITCHES.items():
+        kind = "pmos" if "header" in name else "nmos"
+        lines += [f"meas tran {name} avg {switch_vector(device, kind)} from={start:.2f}n to={stop:.2f}n",
+                  f"let {name}_na = abs({name}) * 1e9",
+                  f'echo "{name}_na = ${name}_na"'.replace("$" + name, "$&" + name)]
+    for rail in ("rgnd", "vddz", "vssz"):
+        lines += [f"meas tran {rail}_end find v(xdut.{rail}) at={stop:.2f}n",
+                  f"let {rail}_mv = {rail}_end * 1000",
+                  f'echo "{rail}_standby_mv = $&{rail}_mv"']
+    lines.append('echo "leakage_pa_per_bit = $&leakage_pa_per_bit"')
+    return lines
+
+
+def write_samples(name, schedule):
+    path = HERE / f"{name}_samples.csv"
+    rows = ["# generated by benches/gen_benches.py; do not edit", "time_ns,kind,word,expected"]
+    rows += [f"{time:.2f},{kind},{word},{value:04x}" for time, kind, word, value in schedule.samples]
+    path.write_text("\n".join(rows) + "\n")
+    print(f"wrote benches/{path.name} ({len(schedule.samples)} samples)")
+
+
+def write_deck(name, text):
+    (HERE / f"{name}.sp").write_text(text)
+    print(f"wrote benches/{name}.sp")
+
+
+def main():
+    checked = ["wrdata q.txt " + " ".join(q_nodes())]
+    saves = q_nodes() + ["v(clk)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
+
+    # Loosest solver whose pattern figures agree with reltol 1e-4
+    schedule = pattern()
+    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves, "1e-3", "2n"))
+    write_samples("pattern", schedule)
+
+    schedule = bit_write()
+    write_deck("bit_write", macro_deck("masked write bench", schedule, checked, saves))
+    write_samples("bit_write", schedule)
+
+    schedule = wakeup()
+    nodes = cell_nodes()
+    ones = {nodes[word * BITS + bit] for word in range(WORDS) for bit in range(BITS)
+            if (CHECKERBOARD[word] >> bit) & 1}
+    states = (["", "* checkerboard stored, standby rails fully collapsed",
+               "* Every rail is set beyond its settled standby level, so the published",
+               "* wake-up time is shown from a state that a long standby cannot pass."]
+              + initial_states(nodes, ones)
+              + [".ic v(xdut.rgnd)={vdd} v(xdut.vssz)={vdd} v(xdut.vddz)=0"])
+    write_deck("wakeup", macro_deck("wake-up bench", schedule, checked, saves, states=states))
+    write_samples("wakeup", schedule)
+
+    schedule, read_start = read_access()
+    write_deck("read_access", column_deck(schedule, access_measures(read_start)))
+
+    schedule = read_energy()
+    start = START_NS + PERIOD_NS
+    write_deck("read_energy", macro_deck("read energy bench", schedule,
+                                         energy_measures(start, start + PERIOD_NS), ["i(vdd)"]))
+
+    # Standby rails settle over tens of microseconds, so steps of 20 ns are allowed.
+    schedule = standby_leakage()
+    stop = schedule.time
+    saves = (["i(vdd)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
+             + [switch_vector(device, "pmos" if "header" in name else "nmos")
+                for name, device in SWITCHES.items()])
+    write_deck("standby_leakage", macro_deck("standby leakage bench", schedule,
+                                             leakage_measures(stop - 5000.0, stop), saves,
+                                             max_step="20n"))
+
+
+if __name__ == "__main__":
+    main()

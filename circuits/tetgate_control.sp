@@ -1,0 +1,49 @@
+* tetgate control
+.subckt tetgate_control CLK CEN WEN PCB REN WREN CE RGND VDDZ VSSZ VDD VSS
+
+* invert the enable
+xcep CE CEN VDD VDD sg13_lv_pmos w=1.0u l=0.35u       $ CE 1.3 ns after CEN at slow, 0.44 nA off at fast
+xcen CE CEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u      $ only pulls CE down on entry to standby
+xcebp ceb CE VDD VDD sg13_lv_pmos w=0.30u l=0.35u     $ only turns the header off on entry to standby
+xcebn ceb CE VSS VSS sg13_lv_nmos w=0.60u l=0.13u     $ header on 2.3 ns after CE at slow, 0.8 nA off at fast
+
+* invert WEN
+xwenp wenb WEN VDD VDD sg13_lv_pmos w=0.30u l=0.35u   $ one gate input, WEN has a setup time
+xwenn wenb WEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum
+
+* gate the precharge
+xpcbap pcbn CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ restores after CLK falls, off only while enabled
+xpcbbp pcbn CE VDD VDD sg13_lv_pmos w=0.50u l=0.13u   $ as above
+xpcban pcbn CLK pcbs VSS sg13_lv_nmos w=1.0u l=0.13u  $ late input at the output, pcbn falls 0.38 ns after CLK at slow
+xpcbbn pcbs CE VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ stacked off in standby
+xpcbp PCB pcbn VDD VDD sg13_lv_pmos w=2.0u l=0.35u ng=2  $ PCB 1.23 ns after CLK at slow, 0.12 ns ahead of REN, 0.76 nA off at fast
+xpcbn PCB pcbn VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ PCB falls 1.5 ns after CLK at slow
+
+* gate the read enable
+xrenap renn CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ restores after CLK falls
+xrenbp renn CE VDD VDD sg13_lv_pmos w=0.50u l=0.13u   $ as above
+xrencp renn WEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ as above
+xrenan renn CLK rens1 VSS sg13_lv_nmos w=1.0u l=0.13u $ late input at the output
+xrenbn rens1 CE rens2 VSS sg13_lv_nmos w=1.0u l=0.13u $ stacked off in standby
+xrencn rens2 WEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u  $ as above
+xrenp REN renn VDD VDD sg13_lv_pmos w=1.0u l=0.35u    $ REN 1.35 ns after CLK at slow into 16 NAND3 inputs, 0.44 nA off at fast
+xrenn REN renn VSS VSS sg13_lv_nmos w=0.50u l=0.13u   $ REN falls 1.4 ns after CLK at slow
+
+* gate the write enable
+xwrenap wrenn CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u   $ restores after CLK falls
+xwrenbp wrenn CE VDD VDD sg13_lv_pmos w=0.50u l=0.13u    $ as above
+xwrencp wrenn wenb VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ as above
+xwrenan wrenn CLK wrens1 VSS sg13_lv_nmos w=1.0u l=0.13u $ late input at the output
+xwrenbn wrens1 CE wrens2 VSS sg13_lv_nmos w=1.0u l=0.13u $ stacked off in standby
+xwrencn wrens2 wenb VSS VSS sg13_lv_nmos w=1.0u l=0.13u  $ as above
+xwrenp WREN wrenn VDD VDD sg13_lv_pmos w=2.0u l=0.35u ng=2  $ WREN 1.6 ns after CLK at slow into 32 inputs, 0.76 nA off at fast
+xwrenn WREN wrenn VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ WREN falls 1.7 ns after CLK at slow
+
+* switch the standby rails
+* The footers use L = 0.13 um because the lv NMOS leaks more at longer L. The
+* header uses L = 0.35 um, which gives about 2.5 times less standby current
+* than L = 0.13 um for the same on-resistance.
+xrgnd RGND CE VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4     $ 21 mV at 51 uA (16 stacks) at slow, 4.6 nA in standby at fast
+xvddz VDDZ ceb VDD VDD sg13_lv_pmos w=24.0u l=0.35u ng=12  $ 28 mV droop in an all-ones read at slow, 8.0 nA in standby at fast
+xvssz VSSZ CE VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=3     $ 21 mV rise in a 16-bit write at slow, 3.5 nA in standby at fast
+.ends tetgate_control

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and read only the requirements and the plan. They worked concrete cases
+through it by hand and reported each fault with its failing case. A second
+review of the plan, also by hand, added cases R2-1 to R2-4. The table keeps
+each finding, the fix taken into the design, and the bench or run that
+covers it now. "Not built yet" means that the part which the test needs does
+not exist, and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - Write trip at slow_fast, 0.72 V, with a pull-up of L 0.35 um: the
+       access device near threshold cannot overcome a fully-on pull-up, so
+       the cell trips at 0 to 50 mV.
+     - Pull-up 0.15/2.0 um, chosen from the trip-point table at slow_fast
+       (192 mV nominal).
+     - Row write_trip, 100 samples at every corner;
+       sizing/tables/write_trip_slow_fast.csv.
+   * - DR-2
+     - serious
+     - Read of a 1 at slow: the skewed inverter trips in weak inversion, so
+       RBL must swing about 0.5 V and a 1 uA stack takes 10 ns for the
+       bitline alone.
+     - Read stack of 0.30/0.25 um devices, 3.2 uA at slow with 16 stacks on
+       the footer (read-stack table); swing budgeted at VDD - abs(Vtp).
+     - read_access at slow, printing RBL at the SO crossing and the stack
+       current. The model's agreement row is not built yet.
+   * - DR-3
+     - serious
+     - The weakest of 256 cells at slow or slow_fast lies beyond minus
+       3 sigma with a probability of 29% and reads in 14 to 20 ns.
+     - Wider, longer read stack; keeper set at slow_fast under 10% of the
+       stack current.
+     - Project row read_access_mismatch, 100 samples at slow and slow_fast.
+   * - DR-4
+     - serious
+     - Standby at fast: the idle periphery gates with full drain voltage
+       leak 55 nA or more.
+     - Zigzag standby rails VDDZ and VSSZ, each idle output held by its
+       ungated side.
+     - standby_leakage, printing each switch current and the settled rail
+       levels; the pattern reads back after 5 us of standby.
+   * - DR-5
+     - serious
+     - Standby at fast with the real cell widths: about 0.63 nA a cell
+       after the bias factors, over the array's share.
+     - Latch-ground standby bias (tetgate_vssl_bias), its clamp voltage
+       chosen from a table of leakage against biased hold margin.
+     - Not built yet: the bias block. standby_leakage prints the figure
+       without it; hold_snm judges the enabled and the standby state.
+   * - DR-6
+     - serious
+     - The pattern wrote the inverse before reading after standby, so a
+       cell that flips in standby gave no error.
+     - Write, 5 us of standby, read back, inverse, read back, with CEN at
+       its minimum setup at wake-up.
+     - pattern_typical and pattern_corners. The fault that leaves the
+       latch-ground clamp open is not built yet.
+   * - DR-7
+     - serious
+     - A masked write at fast_slow: 15 half-selected cells pull on the latch
+       ground, and the drivers released before the write wordline fell.
+     - Driver enable held three stages past WREN, so it falls after the
+       wordline; one masked word in the pattern, read at once.
+     - Project rows bit_write at 0.72 V and at each corner's own supply;
+       half_select at every corner. The latch ground is tied to VSS in this
+       design, so its printed bounce is zero by construction.
+   * - DR-8
+     - moderate
+     - Read of 0xFFFF at slow: 16 stacks share one read-ground footer, and a
+       one-column bench misses the drop.
+     - read_access reads an all-ones row through the real footer.
+     - read_access at slow, printing the RGND peak.
+   * - DR-9
+     - moderate
+     - Access near 15 ns leaves the self-test capture path 3 ns.
+     - The controller registers Q raw on an inverted clock.
+     - Not built yet: the self-test controller and its flow.
+   * - DR-10
+     - moderate
+     - Six long pattern runs and faults on pattern_corners overrun CI.
+     - Pattern held to about 12 minutes on one core; faults aimed at short
+       benches.
+     - CI wall time and the typical pattern time recorded in the README.
+   * - DR-11
+     - moderate
+     - Cell margins found only after the array is built force every row
+       to be rerun.
+     - One-cell rows at all five corners first.
+     - hold_snm, read_snm, write_trip and half_select ran at all five
+       corners before the array existed.
+   * - DR-12
+     - moderate
+     - March C- without a pause or masked writes misses retention and
+       bit-write faults.
+     - Pause before the last read element and one masked element.
+     - Not built yet: the self-test controller and its cocotb bench.

@@ -1,0 +1,43 @@
+Design failures
+===============
+
+Each entry gives what failed, the run that showed it, the cause and the fix.
+
+Half-select margin at 85 C
+--------------------------
+
+The first cell (pull-down 0.30/0.13 um, cell ratio 2) missed the half-select
+row at fast and fast_slow, 0.72 V: 21 mV and 28 mV at mean minus 3 sigma
+against 50 mV (``signoff sim signoff/tetgate.toml half_select``, 100
+samples). At 85 C the access device pulls the stored 0 up further than the
+cell ratio of 2 allowed. A longer access device cannot help, because the lv
+NMOS is stronger at L 0.18 to 0.35 um than at 0.13 um (on-current table).
+The pull-down was widened. At 0.60 um the fast corner gave 50.4 mV and at
+0.75 um it gave 60.4 mV, so the cell uses 0.75 um.
+
+Read-stack current at slow
+--------------------------
+
+With RA, RD and FN at 0.30/0.13 um the read-stack table gave 1.4 uA at slow
+with 16 stacks on a 4 um footer, below the 2.5 uA that the access budget
+needs. Because of the reverse short-channel effect the same width at
+L 0.25 um gives 3.2 uA on an 8 um footer. The idle stack sees no drain
+voltage in standby, so the longer devices cost no standby leakage.
+
+Closed lobe measured as open
+----------------------------
+
+The first noise-margin code took each lobe as the largest gap of one sign
+anywhere along the rotated axis. Its test with a monostable latch returned
+200 mV where the margin is zero, because the single crossing leaves gaps of
+both signs on the wrong sides. The lobes are now split at the metastable
+crossing nearest u = 0, and the test passes.
+
+Write-driver hold on the wrong edge
+-----------------------------------
+
+The first write driver placed its long-channel devices on the stages that
+switch when WREN rises, so the enable was delayed at the start of a write
+and released with no hold at its end. The long devices were moved to the
+pull-down of the second stage and the pull-up of the third, which switch
+when WREN falls. Both are on in standby, so they add no leakage.
