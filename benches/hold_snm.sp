@@ -22,6 +22,9 @@ vforce force 0 0
 rforceq force xdut.q 1e-3
 rforceqb force xdut.qb 1e15
 
+* holding 0 on Q for the standby current
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
+
 .control
 let vmax = @vdd[dc]
 let step = vmax / 400
@@ -46,5 +49,12 @@ alter rforceq = 1e15
 alter rforceqb = 1e-3
 dc vforce 0 $&vmax $&step
 wrdata standby_q.txt v(xdut.q)
+
+* standby current of the holding cell, from every source at the supply
+alter rforceq = 1e15
+alter rforceqb = 1e15
+op
+let cell_standby_na = -(i(vdd) + i(vwbl) + i(vwblb) + i(vrbl) + i(vrgnd)) * 1e9
+echo "cell_standby_na = $&cell_standby_na"
 .endc
 .end
