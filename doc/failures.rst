@@ -41,3 +41,26 @@ switch when WREN rises, so the enable was delayed at the start of a write
 and released with no hold at its end. The long devices were moved to the
 pull-down of the second stage and the pull-up of the third, which switch
 when WREN falls. Both are on in standby, so they add no leakage.
+
+Whole-macro run time
+--------------------
+
+The first masked-write run (340 ns of the whole macro) took 8 minutes on
+one core, so the 67-cycle pattern would have taken about an hour against the
+12-minute budget. Profiling a 120 ns piece showed two causes. The operating
+point took about 105 s with gmin stepping, and ngspice limits its step to
+the print step (0.1 ns) when no maximum step is given, so the run took
+1,457 time points. Each Newton iteration costs about 26 ms for the 3,900
+PSP devices of the macro and its bench. The benches now start from the
+latch states with uic and give a maximum step of 1 ns (2 ns in the pattern),
+which brought the same piece from 144 s to 69 s.
+
+Pattern stops at reltol 1e-3
+----------------------------
+
+With reltol 1e-3 (and 5e-4) the pattern stopped with 'timestep too small'
+3 to 5 ns after a rising edge of CLK in the reads that follow standby, and
+at 2.9 ns after the uic start at 0.80 V. Neither an operating point in place
+of uic, nor itl4 = 100, nor 0.5 ns source edges moved the failure. At
+reltol 1e-4 the same deck ran to the end with zero bit errors, so the
+pattern keeps reltol 1e-4.

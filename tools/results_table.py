@@ -1,0 +1,126 @@
+"""Write the README's table of results from the last sign-off run."""
+
+import csv
+import datetime
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = "<!-- results begin -->"
+END = "<!-- results end -->"
+
+
+def rows():
+    """Every [[spec]] row of the configuration and the files it includes."""
+    found = []
+    for name in ("signoff/tetgate.limits.toml", "signoff/tetgate.toml"):
+        found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return found
+
+
+def pending_keys():
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def values(run_folder):
+    path = run_folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"results: {path} is missing; run make test first")
+    table = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            table.setdefault(record["row"], []).append(record)
+    return table
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g} {unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g} {unit}")
+    text = ", ".join(parts)
+    if row.get("statistic") == "3sigma":
+        text += " (mean " + ("minus" if "min" in row else "plus") + " 3 sigma)"
+    return text
+
+
+def worst(row, records):
+    """The record furthest toward the limit; a 3 sigma row's two records are its bounds."""
+    picked = None
+    for record in records:
+        value = float(record["value"])
+        if picked is None:
+            picked = (value, record)
+        elif "min" in row and value < picked[0]:
+            picked = (value, record)
+        elif "min" not in row and value > picked[0]:
+            picked = (value, record)
+    return picked
+
+
+def met(row, value):
+    return (("min" not in row or value >= row["min"])
+            and ("max" not in row or value <= row["max"]))
+
+
+def table(run_folder):
+    report = json.loads((run_folder / "report.json").read_text())
+    stamp = datetime.datetime.fromtimestamp((run_folder / "report.json").stat().st_mtime,
+                                            datetime.timezone.utc)
+    run = f"signoff {report.get('version', '?')} run of {stamp:%Y-%m-%d %H:%M} UTC"
+    measured = values(run_folder)
+    pending = pending_keys()
+    lines = [f"Figures from the {run}, verdict SIGNOFF {report.get('verdict', '?')}. "
+             "Source says whether a figure comes from the schematic, an extracted layout or the model.",
+             "",
+             "| Row | Limit | Figure | Corner | Source | State |",
+             "|---|---|---|---|---|---|"]
+    for row in rows():
+        name = row["name"]
+        records = measured.get(name, [])
+        if not records:
+            figure, corner, source = "not measured", "", ""
+            ok = False
+        else:
+            value, record = worst(row, records)
+            figure = f"{value:.4g} {row.get('unit', '')}"
+            corner = record["where"]
+            source = record["netlist"]
+            ok = met(row, value)
+        if row.get("stretch"):
+            state = "stretch, met" if ok else "stretch, not met"
+        elif f"tetgate:spec:{name}" in pending:
+            state = "pending"
+        else:
+            state = "met" if ok else "missed"
+        lines.append(f"| {name} | {limit_text(row)} | {figure} | {corner} | {source} | {state} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 tools/results_table.py RUN_FOLDER/report.json README.md", file=sys.stderr)
+        return 2
+    run_folder = Path(argv[1]).parent
+    readme = Path(argv[2])
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        print(f"results: {readme} has no results markers", file=sys.stderr)
+        return 1
+    head, _, rest = text.partition(BEGIN)
+    _, _, tail = rest.partition(END)
+    readme.write_text(f"{head}{BEGIN}\n{table(run_folder)}\n{END}{tail}")
+    print(f"results: wrote the table of {readme}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
