@@ -149,7 +149,7 @@ vrbl rbl 0 {vdd}
 
 
 def read_stack_table():
-    """Read-stack current at slow, with 16 stacks on one footer, against widths."""
+    """Read-stack current at slow at the start of a read, 16 stacks on one footer."""
     process, vdd, temp, _ = corners()["slow"]
     cell = cell_with({"xra": ("w", "wst"), "xrd": ("w", "wst"), "xfn": ("w", "wst")})
     for device in ("xra", "xrd", "xfn"):
@@ -162,15 +162,15 @@ vdd vdd 0 {vdd}
 vwbl wbl 0 {vdd}
 vrwl rwl 0 {vdd}
 {stacks}xfoot rgnd vdd 0 0 sg13_lv_nmos w={{wft}} l=0.13u
-.ic {' '.join(f'v(xc{index}.q)={vdd} v(xc{index}.qb)=0' for index in range(16))}
+.nodeset {' '.join(f'v(xc{index}.q)={vdd} v(xc{index}.qb)=0' for index in range(16))}
 .control
 """
     for wst, lst, wft in itertools.product([0.30, 0.45, 0.60], [0.13, 0.25], [4, 8, 16]):
         if True:
             deck += (f"alterparam wst={wst}u\nalterparam lst={lst}u\nalterparam wft={wft}u\nreset\n"
-                     "tran 0.1n 2n uic\n"
-                     "let istack = -i(vrbl0)[length(time) - 1]\n"
-                     "let vrgnd = v(rgnd)[length(time) - 1]\n"
+                     "op\n"
+                     "let istack = -i(vrbl0)\n"
+                     "let vrgnd = v(rgnd)\n"
                      f"echo \"point {wst} {lst} {wft} $&istack $&vrgnd\"\n")
     deck += ".endc\n.end\n"
     log = spice.run(deck, RUNS / "read_stack")
