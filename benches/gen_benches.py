@@ -1,10 +1,12 @@
 """Type out the whole-macro benches and their expected samples."""
 
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-WORDS = 16
-BITS = 16
+sys.path.insert(0, str(HERE.parent / "circuits"))
+
+from gen_array import BITS, WORDS, in_tile  # noqa: E402
 
 PERIOD_NS = 40.0
 HOLD_NS = 2.0
@@ -190,10 +192,10 @@ def initial_states(nodes, ones=()):
                           for node in nodes)]
 
 
-def control_lines(schedule, saves, max_step, measures):
+def control_lines(schedule, saves, max_step, measures, tail_ns=0.0):
     return (["", ".control", "set wr_singlescale", "set wr_vecnames",
              f"save {' '.join(saves)}",
-             f"tran 0.1n {schedule.stop():.1f}n 0 {max_step} uic"]
+             f"tran 0.1n {schedule.stop() + tail_ns:.1f}n 0 {max_step} uic"]
             + measures + [".endc", ".end", ""])
 
 
@@ -212,7 +214,7 @@ def cell_nodes():
     nodes = []
     for row in range(WORDS):
         for column in range(BITS):
-            if row < 4 and column < 2:
+            if in_tile(row, column):
                 nodes.append(f"xdut.xarray.xtile.xr{row}c{column}")
             else:
                 nodes.append(f"xdut.xarray.xr{row}c{column}")
@@ -269,7 +271,8 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
     lines += ["", "* row 0 holds ones outside column 0, every other latch 0"]
     lines += initial_states(cells, ones)
     saves = ["v(rwl0)", "v(so0)", "v(q0)", "v(rbl0)", "v(rgnd)", "i(vrgnd_meter)", "v(vddz)", "v(clk)"]
-    return "\n".join(lines + control_lines(schedule, saves, max_step, measures))
+    # Run on past the last falling edge until Q has returned low at slow.
+    return "\n".join(lines + control_lines(schedule, saves, max_step, measures, tail_ns=15.0))
 
 
 def read_access():

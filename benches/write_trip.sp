@@ -15,6 +15,9 @@ vrbl rbl 0 {vdd}
 vrgnd rgnd 0 0
 
 * stored one on Q
+* More DC iterations let a few mismatch samples reach the operating point
+* directly instead of through ngspice's transient fallback.
+.options itl1=1000
 .nodeset v(xdut.q)={vdd} v(xdut.qb)=0
 
 .control

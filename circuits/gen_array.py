@@ -12,7 +12,7 @@ TILE_COLUMNS = 2
 BITLINE_FF = 8.0
 WORDLINE_FF = 6.0
 PCB_FF = 7.0
-ENABLE_FF = 5.0
+# the decoder carries the wire of REN and WREN along the rows itself
 WREN_DRIVER_FF = 7.0
 RGND_FF = 10.0
 
@@ -77,8 +77,7 @@ def top():
               f"PCB {bus('Q', BITS)} RGND VSS VDDZ VSSZ VDD VSS tetgate_array", "",
               "* control wire loads",
               f"xcpcb PCB VSS cparasitic c={PCB_FF:g}f",
-              f"xcren REN VSS cparasitic c={ENABLE_FF:g}f",
-              f"xcwren WREN VSS cparasitic c={ENABLE_FF + WREN_DRIVER_FF:g}f",
+              f"xcwren WREN VSS cparasitic c={WREN_DRIVER_FF:g}f",
               f"xcrgnd RGND VSS cparasitic c={RGND_FF:g}f",
               ".ends tetgate", ""]
     return "\n".join(lines)

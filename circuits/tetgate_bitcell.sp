@@ -15,7 +15,7 @@ xaxl WBL WWL q VSS sg13_lv_nmos w=0.15u l=0.13u
 xaxr WBLB WWL qb VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * read buffer
-* L 0.25: 3.2 uA at slow with 16 stacks on an 8 um footer against 1.6 uA at L 0.13; idle stacks see no drain voltage
+* L 0.25: 3.6 uA at slow with 16 stacks on an 8 um footer against 1.9 uA at L 0.13; idle stacks see no drain voltage
 xra RBL RWL x VSS sg13_lv_nmos w=0.30u l=0.25u
 xrd x q f VSS sg13_lv_nmos w=0.30u l=0.25u
 xfn f RWL RGND VSS sg13_lv_nmos w=0.30u l=0.25u

@@ -32,7 +32,7 @@ not exist, and the item stands in signoff/pending.
      - Read of a 1 at slow: the skewed inverter trips in weak inversion, so
        RBL must swing about 0.5 V and a 1 uA stack takes 10 ns for the
        bitline alone.
-     - Read stack of 0.30/0.25 um devices, 3.2 uA at slow with 16 stacks on
+     - Read stack of 0.30/0.25 um devices, 3.6 uA at slow with 16 stacks on
        the footer (read-stack table); swing budgeted at VDD - abs(Vtp).
      - read_access at slow, printing RBL at the SO crossing and the stack
        current. The model's agreement row is not built yet.
@@ -106,3 +106,40 @@ not exist, and the item stands in signoff/pending.
        bit-write faults.
      - Pause before the last read element and one masked element.
      - Not built yet: the self-test controller and its cocotb bench.
+   * - R2-1
+     - serious
+     - A standby of 5 us hardly moves the rails when cold, so the pattern
+       passes with any wake-up time. After a long standby RGND, VDDZ,
+       VSSZ and the latch ground start far from their rails and the first
+       read can return 0 for stored ones.
+     - The control block's wake-up run starts from the settled standby
+       levels at every corner (4.46 ns at slow, the longest), and the
+       published wake-up time is 10 ns. The whole-macro wakeup bench starts
+       with the rails beyond any settled level (RGND and VSSZ at VDD, VDDZ
+       at 0) and reads four words at once.
+     - Project row wakeup at every corner, 0.72 V;
+       benches/blocks/control_wakeup.sp.
+   * - R2-2
+     - moderate
+     - The self-test register is clocked by the edge that clears Q, and the
+       macro offers no hold time, while the flow checks hold against the
+       earlier edge.
+     - Publish the shortest delay from CLK falling to Q falling as Q's
+       hold, and give it to the flow as a minimum input delay.
+     - read_access prints q_hold_ns. Not built yet: the controller, its
+       flow and the constraint (signoff/pending).
+   * - R2-3
+     - serious
+     - A 1 read in the cycle after it was written is still rising on the
+       weak pull-up, so a minus 3 sigma stack reads late, while the access
+       benches start from settled ones.
+     - read_access writes zeros and then ones over them in the cycle just
+       before the measured read.
+     - read_access at slow and its mismatch row at slow and slow_fast.
+   * - R2-4
+     - serious
+     - The lowest-supply model leaves out the half-select margin, which may
+       be as small as 50 mV at mean minus 3 sigma and alone fails a 16 kb
+       array at its 0.1% criterion.
+     - Add the half-select fit to the bit-failure probability.
+     - Not built yet: the model (signoff/pending, model_vmin_16kb).

@@ -18,10 +18,10 @@ The pull-down was widened. At 0.60 um the fast corner gave 50.4 mV and at
 Read-stack current at slow
 --------------------------
 
-With RA, RD and FN at 0.30/0.13 um the read-stack table gave 1.4 uA at slow
-with 16 stacks on a 4 um footer, below the 2.5 uA that the access budget
-needs. Because of the reverse short-channel effect the same width at
-L 0.25 um gives 3.2 uA on an 8 um footer. The idle stack sees no drain
+With RA, RD and FN at 0.30/0.13 um the read-stack table gave 1.7 uA at slow
+with 16 stacks on a 4 um footer (1.9 uA on 8 um), below the 2.5 uA that the
+access budget needs. Because of the reverse short-channel effect the same
+width at L 0.25 um gives 3.6 uA on an 8 um footer. The idle stack sees no drain
 voltage in standby, so the longer devices cost no standby leakage.
 
 Closed lobe measured as open
@@ -64,3 +64,13 @@ at 2.9 ns after the uic start at 0.80 V. Neither an operating point in place
 of uic, nor itl4 = 100, nor 0.5 ns source edges moved the failure. At
 reltol 1e-4 the same deck ran to the end with zero bit errors, so the
 pattern keeps reltol 1e-4.
+
+Read-stack table from a start-up transient
+------------------------------------------
+
+The first read-stack table took the current 2 ns after a uic start, so the
+figure carried the charging of the stack's inner nodes and moved with
+unrelated cell sizes (3.2 uA before the pull-down was widened, 2.5 uA
+after). The table now takes the current at an operating point with RBL at
+the supply and the stored 1 set by nodesets, which is the current at the
+start of a read.
