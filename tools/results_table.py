@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
+PENDING_BEGIN = "<!-- pending begin -->"
+PENDING_END = "<!-- pending end -->"
 
 
 def rows():
@@ -93,6 +95,8 @@ def table(run_folder):
             value, record = worst(row, records)
             figure = f"{value:.4g} {row.get('unit', '')}"
             corner = record["where"]
+            if len(records) > 1 and len({item["value"] for item in records}) == 1:
+                corner = f"all {len(records)} runs"
             source = record["netlist"]
             ok = met(row, value)
         if row.get("stretch"):
@@ -101,8 +105,27 @@ def table(run_folder):
             state = "pending"
         else:
             state = "met" if ok else "missed"
+            if ok and row.get("cell") == "tetgate_tile" and source == "schematic":
+                state = "met on the schematic, tile not drawn yet"
         lines.append(f"| {name} | {limit_text(row)} | {figure} | {corner} | {source} | {state} |")
     return "\n".join(lines)
+
+
+def pending_table():
+    lines = ["| Key | Reason |", "|---|---|"]
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            lines.append(f"| {key} | {reason.strip()} |")
+    return "\n".join(lines)
+
+
+def replace(text, begin, end, body, readme):
+    if begin not in text or end not in text:
+        raise SystemExit(f"results: {readme} has no {begin} marker pair")
+    head, _, rest = text.partition(begin)
+    _, _, tail = rest.partition(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
 
 
 def main(argv):
@@ -112,13 +135,10 @@ def main(argv):
     run_folder = Path(argv[1]).parent
     readme = Path(argv[2])
     text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"results: {readme} has no results markers", file=sys.stderr)
-        return 1
-    head, _, rest = text.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    readme.write_text(f"{head}{BEGIN}\n{table(run_folder)}\n{END}{tail}")
-    print(f"results: wrote the table of {readme}")
+    text = replace(text, BEGIN, END, table(run_folder), readme)
+    text = replace(text, PENDING_BEGIN, PENDING_END, pending_table(), readme)
+    readme.write_text(text)
+    print(f"results: wrote the tables of {readme}")
     return 0
 
 

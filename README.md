@@ -48,6 +48,23 @@ The macro is timed by the two phases of CLK. While CLK is low every read bitline
 
 A, CEN, WEN, D and BWEN must be stable from a setup time before the rising edge of CLK until a hold time after its falling edge. The benches use 18 ns of setup and 2 ns of hold in a 40 ns cycle. Standby is CEN high with CLK held low. CEN must fall at least the wake-up time of 10 ns before the first rising edge of CLK.
 
+## Benches
+
+Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corners of its rows. The whole-macro decks and read_access are typed out by benches/gen_benches.py, with their expected samples beside them. Inputs come from PWL sources through kit sg13g2_buf_1 cells, each Q drives the D input of a kit sg13g2_dfrbp_1, and Q is sampled 1 ns before each falling edge of CLK.
+
+| Bench | What it runs | Figure |
+|---|---|---|
+| pattern | whole macro: checkerboard to all 16 words, 5 us of standby, read back, inverse with word 5 masked by BWEN 0x00FF and read at once, word 5 rewritten, read back | bit_errors |
+| bit_write | whole macro: masked writes over opposite data, each read back at once; also the bitline release after the write wordline | bit_errors, write_release_ns |
+| wakeup | whole macro: checkerboard stored, standby rails set beyond any settled level, CEN low the wake-up time before the first of four reads | bit_errors |
+| read_access | column 0 with the tile and 12 more cells, the rest of row 0 on the real footer, the real control and decoder; zeros written, ones written over them, then the measured read | access_ns, rbl_at_so_mv, stack_ua, rgnd_peak_mv, q_hold_ns |
+| read_energy | whole macro: supply charge of one read of an all-ones word | energy_pj |
+| standby_leakage | whole macro after two writes, 40 us of standby, supply current averaged over the last 5 us | leakage_pa_per_bit and each switch current |
+| hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state | snm_mv |
+| write_trip | one cell, WBL swept down with WBLB and WWL high | wtp_mv |
+
+The block benches in benches/blocks/ (decoder timing, control wake-up from settled standby levels, column read) were run by hand while the blocks were sized. They are not part of the sign-off.
+
 ## Building and testing
 
 You need the tools below on the machine. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
@@ -64,6 +81,20 @@ Two commands cover the work:
 - `make` types out the array, the top level and the whole-macro benches, sweeps the sizing tables, and runs the typical pattern on the whole macro, printing its bit errors.
 - `make test` checks that the committed generated files match their generators, runs the unit tests, then runs `signoff run` whole on each configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls it.
 
+## Run times
+
+The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 27 ms for the 3,900 PSP devices of the macro and its bench, so the 67-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
+
+| Run | Machine load | Time |
+|---|---|---|
+| pattern at typical, 0.72 V, alone with three other ngspice runs | 4 of 8 cores busy | 31 min |
+| pattern at each corner inside a whole sign-off run | 8 cores, 10 runs | 36 to 39 min |
+| bit_write at each corner inside a whole sign-off run | 8 cores, 10 runs | 4 to 5 min |
+| whole `signoff run signoff/tetgate.toml` | 8 cores | 57 min (3,398 s of spec, 26 s of faults) |
+
 ## Pending
 
-Every figure not met yet and every part not built yet stands in signoff/pending, which CI prints. Until that list is empty no release is cut.
+Every figure not met yet and every part not built yet stands in signoff/pending, which CI prints. Until that list is empty no release is cut. Rows under keys without a colon are parts not built yet.
+
+<!-- pending begin -->
+<!-- pending end -->
