@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it
-and read only the requirements and the plan. They worked concrete cases
-through it by hand and reported each fault with its failing case. A second
-review of the plan, also by hand, added cases R2-1 to R2-4. The table keeps
-each finding, the fix taken into the design, and the bench or run that
-covers it now. "Not built yet" means that the part which the test needs does
+The plan was reviewed before design work against the requirements alone.
+Concrete cases were worked through it without simulation, and each fault
+was reported with its failing case. A second review of the plan, also
+without simulation, added cases R2-1 to R2-4. The table keeps each finding,
+the fix taken into the design, and the bench or run that covers it now. "Not built yet" means that the part which the test needs does
 not exist, and the item stands in signoff/pending.
 
 .. list-table::

@@ -53,7 +53,11 @@ the print step (0.1 ns) when no maximum step is given, so the run took
 1,457 time points. Each Newton iteration costs about 26 ms for the 3,900
 PSP devices of the macro and its bench. The benches now start from the
 latch states with uic and give a maximum step of 1 ns (2 ns in the pattern),
-which brought the same piece from 144 s to 69 s.
+which brought the same piece from 144 s to 69 s. The pattern still takes
+31 minutes on a lightly loaded machine and 36 to 39 minutes inside a whole
+sign-off run, so the 12-minute budget of the plan is not met. The cost is
+the PSP evaluation of every device at every iteration, and the bench keeps
+its 16 flop loads and 39 input buffers, which are about 15% of the devices.
 
 Pattern stops at reltol 1e-3
 ----------------------------

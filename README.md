@@ -1,6 +1,6 @@
 # tetgate
 
-tetgate is a 256-bit static RAM macro of 16 words by 16 bits on IHP SG13G2, for the always-on scratchpad of an accelerator tile. It is built from sg13_lv transistors only and works from one supply of 0.72 to 0.88 V (0.80 V typical) at 0 to 85 C. Its main figure is an error-free read at 0.72 V without trim.
+tetgate is a 256-bit static RAM macro of 16 words by 16 bits on IHP SG13G2, for the always-on scratchpad of an accelerator tile. It is built from sg13_lv transistors only and is designed for one supply of 0.72 to 0.88 V (0.80 V typical) at 0 to 85 C. Its main figure is an error-free read at 0.72 V without trim.
 
 Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read buffer. A PMOS pulls the buffer's foot to the supply in every unselected row, so a read never disturbs the latch and an idle cell draws no current from its read bitline. A read-ground footer and two standby switches (VDDZ, VSSZ) cut the periphery's leakage while the macro is in standby.
 
@@ -63,7 +63,7 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state | snm_mv |
 | write_trip | one cell, WBL swept down with WBLB and WWL high | wtp_mv |
 
-The block benches in benches/blocks/ (decoder timing, control wake-up from settled standby levels, column read) were run by hand while the blocks were sized. They are not part of the sign-off.
+The block benches in benches/blocks/ (decoder timing, control wake-up from settled standby levels, column read) were run outside the sign-off while the blocks were sized, and are not part of it.
 
 ## Building and testing
 
