@@ -6,8 +6,10 @@
 * bitlines are still driven while the write wordline falls.
 xp1 wrenb WREN VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xn1 wrenb WREN VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u
-* slow stages: the long devices set the hold after WREN falls and are on in standby, so they add no leakage
-xp2 wrend wrenb VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+* slow stages
+* The pull-down of the second stage and the pull-up of the third set the hold
+* after WREN falls. Both are on in standby, so their length costs no leakage.
+xp2 wrend wrenb VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ off in standby, 0.19 nA at fast against 0.51 nA at L 0.13
 xn2 wrend wrenb VSS VSS sg13_lv_nmos w=0.15u l=1.0u
 xp3 wrendb wrend VDD VDD sg13_lv_pmos w=0.15u l=0.50u
 xn3 wrendb wrend VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -26,7 +28,7 @@ xpd datab D VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xnd datab D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * bitline drivers
-* NAND2 each: the stacked pull-down pulls 8 fF of bitline and 16 access drains below 50 mV in 1 ns at slow
+* NAND2 each: at slow WBL is below 50 mV 5.7 ns after CLK rises, 2.1 ns after WWL starts to rise (bit_write)
 xpbl WBL en VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xpbl2 WBL datab VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xnbl1 WBL datab blstack VSS sg13_lv_nmos w=1.0u l=0.13u
