@@ -46,7 +46,7 @@ Whole-macro run time
 --------------------
 
 The first masked-write run (340 ns of the whole macro) took 8 minutes on
-one core, so the 67-cycle pattern would have taken about an hour against the
+one core, so the 66-cycle pattern would have taken about an hour against the
 12-minute budget. Profiling a 120 ns piece showed two causes. The operating
 point took about 105 s with gmin stepping, and ngspice limits its step to
 the print step (0.1 ns) when no maximum step is given, so the run took

@@ -29,6 +29,31 @@ Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read 
 ## Results
 
 <!-- results begin -->
+Figures from the signoff 1.6c run of 2026-12-24 07:03 UTC, verdict SIGNOFF OPEN. Source says whether a figure comes from the schematic, an extracted layout or the model.
+
+| Row | Limit | Figure | Corner | Source | State |
+|---|---|---|---|---|---|
+| pattern_typical | at most 0 bits | 0 bits | typical | schematic | met |
+| pattern_corners | at most 0 bits | 0 bits | all 5 runs | schematic | met on the schematic, tile not drawn yet |
+| read_access | at most 15 ns | 4.822 ns | slow | schematic | met on the schematic, tile not drawn yet |
+| read_energy | at most 1 pJ | 0.4073 pJ | typical | schematic | met |
+| hold_snm | at least 100 mV (mean minus 3 sigma) | 205.2 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
+| read_snm | at least 100 mV (mean minus 3 sigma) | 205.2 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
+| write_trip | at least 80 mV (mean minus 3 sigma) | 103.3 mV | slow vdd=0.72, 3sigma of 100 samples | schematic | met |
+| standby_leakage | at most 600 pA | 1938 pA | fast | schematic | pending |
+| standby_leakage_stretch | at most 300 pA | 1938 pA | fast | schematic | stretch, not met |
+| model_access_agreement | at most 15 % | not measured |  |  | pending |
+| model_vmin_16kb | at most 0.65 V | not measured |  |  | stretch, not met |
+| bist_bench | at most 0 tests | not measured |  |  | pending |
+| bist_reset | at most 0 outputs | not measured |  |  | pending |
+| bist_route | at most 0 violations | not measured |  |  | pending |
+| bist_setup_slack | at least 0 ns | not measured |  |  | pending |
+| bist_hold_slack | at least 0 ns | not measured |  |  | pending |
+| half_select | at least 50 mV (mean minus 3 sigma) | 60.43 mV | fast vdd=0.72, 3sigma of 100 samples | schematic | met |
+| bit_write | at most 0 bits | 0 bits | all 5 runs | schematic | met |
+| bit_write_supply | at most 0 bits | 0 bits | all 5 runs | schematic | met |
+| read_access_mismatch | at most 15 ns (mean plus 3 sigma) | 5.624 ns | slow, 3sigma of 100 samples | schematic | met on the schematic, tile not drawn yet |
+| wakeup | at most 0 bits | 0 bits | all 5 runs | schematic | met |
 <!-- results end -->
 
 ## Using the macro
@@ -83,18 +108,41 @@ Two commands cover the work:
 
 ## Run times
 
-The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 27 ms for the 3,900 PSP devices of the macro and its bench, so the 67-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
+The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 27 ms for the 3,900 PSP devices of the macro and its bench, so the 66-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
 
 | Run | Machine load | Time |
 |---|---|---|
-| pattern at typical, 0.72 V, alone with three other ngspice runs | 4 of 8 cores busy | 31 min |
-| pattern at each corner inside a whole sign-off run | 8 cores, 10 runs | 36 to 39 min |
-| bit_write at each corner inside a whole sign-off run | 8 cores, 10 runs | 4 to 5 min |
-| whole `signoff run signoff/tetgate.toml` | 8 cores | 57 min (3,398 s of spec, 26 s of faults) |
+| pattern at typical, 0.72 V, beside three other ngspice runs | 4 of 8 cores busy | 31 min |
+| pattern, each of its six runs, inside the CI sign-off | 8 cores, up to 10 runs | 33 to 38 min |
+| bit_write, wakeup, read_energy, standby_leakage, one run each inside the CI sign-off | 8 cores | 4.3, 2.1, 2.2 and 5.1 min |
+| read_access, one run inside the CI sign-off | 8 cores | 33 s |
+| `signoff run signoff/tetgate.toml` inside `.ci/run` | 8 cores | 52 min (3,103 s of spec, 21 s of faults) |
+| `.ci/run` in a fresh clone with an empty HOME | 8 cores | about 53 min |
 
 ## Pending
 
 Every figure not met yet and every part not built yet stands in signoff/pending, which CI prints. Until that list is empty no release is cut. Rows under keys without a colon are parts not built yet.
 
 <!-- pending begin -->
+| Key | Reason |
+|---|---|
+| tetgate:spec:standby_leakage | 1,938 pA per bit at fast against 600 pA: the latch leaks about 1.5 nA a cell (pull-down widened for half-select) with its ground tied to VSS, because the standby bias on the latch ground (tetgate_vssl_bias) is not built yet |
+| tetgate:spec:model_access_agreement | the Python model of access time is not built yet |
+| tetgate:spec:bist_bench | the March C- controller and its cocotb bench are not built yet |
+| tetgate:spec:bist_reset | the March C- controller and its reset test are not built yet |
+| tetgate:spec:bist_route | the controller's OpenROAD flow is not built yet |
+| tetgate:spec:bist_setup_slack | the controller's OpenROAD flow is not built yet |
+| tetgate:spec:bist_hold_slack | the controller's OpenROAD flow is not built yet; it must constrain Q with a minimum input delay from the falling edge of CLK equal to the shortest CLK-fall-to-Q delay over the corners (q_hold_ns of read_access) |
+| tile_layout | the 2 by 4 tile is not drawn yet: no gdstk script, DRC, LVS or extraction, and no signoff/tile.toml of kind analog |
+| vssl_bias | tetgate_vssl_bias (latch-ground footer and standby clamp) is not built yet; the latch ground is tied to VSS |
+| model | the Python model of margin and access-time spread is not built yet, and with it the stretch row model_vmin_16kb; its bit-failure probability must include the half-select margin beside hold margin, write trip point and read current |
+| bist | the March C- self-test controller in SystemVerilog is not built yet |
+| bist_bench | the cocotb bench of the controller against the model, with stuck-at, coupling, retention and stuck-BWEN faults, is not built yet |
+| bist_reset | the controller's reset test in Icarus is not built yet |
+| bist_flow | the controller's stock OpenROAD flow script is not built yet |
+| datasheet | the datasheet with its main curves is not written yet |
+| fault_model | the second circuit fault, one that moves a figure of the model, is not built yet |
+| fault_layout | the layout fault is not built yet |
+| fault_logic | the logic fault is not built yet |
+| fault_vssl_clamp | the fault that leaves the latch-ground clamp open and must fail pattern at fast_slow is not built yet |
 <!-- pending end -->
