@@ -65,7 +65,8 @@ Pattern stops at reltol 1e-3
 With reltol 1e-3 (and 5e-4) the pattern stopped with 'timestep too small'
 3 to 5 ns after a rising edge of CLK in the reads that follow standby, and
 at 2.9 ns after the uic start at 0.80 V. Neither an operating point in place
-of uic, nor itl4 = 100, nor 0.5 ns source edges moved the failure. At
+of uic, nor itl4 = 100, nor 0.5 ns source edges, nor rshunt = 1e11 moved
+the failure. At
 reltol 1e-4 the same deck ran to the end with zero bit errors, so the
 pattern keeps reltol 1e-4.
 
@@ -78,3 +79,30 @@ unrelated cell sizes (3.2 uA before the pull-down was widened, 2.5 uA
 after). The table now takes the current at an operating point with RBL at
 the supply and the stored 1 set by nodesets, which is the current at the
 start of a read.
+
+Read access run ended before Q fell
+-----------------------------------
+
+In the first whole sign-off run the read_access row and the 100 slow samples
+of read_access_mismatch gave no value. The deck stopped 4 ns after the last
+falling edge of CLK, but at slow Q falls 5.3 ns after it, so the measure of
+Q's hold found nothing and voided the run. An earlier version of the same
+measure had also started its search at the falling edge that ends the write
+cycle, and printed 42.5 ns. The deck now runs 15 ns past the last edge and
+searches from the rising edge of the read, which gives 5.28 ns at slow.
+
+Write-trip operating point through the transient fallback
+---------------------------------------------------------
+
+Three of the 500 write_trip runs of the first whole sign-off run (two at
+fast_slow, one at fast) reached their first operating point only through
+ngspice's transient fallback, which can leave a latch unsettled. They still
+started from the stored 1, but the deck now allows 1,000 DC iterations, and
+the sample that failed reaches its operating point directly.
+
+Wire loads counted twice
+------------------------
+
+The top level put 5 fF on REN and 12 fF on WREN for the wires along the
+rows, while the decoder already carries 8 fF on each. The top level now
+keeps only the 7 fF of WREN's run to the write drivers.
