@@ -70,8 +70,9 @@ not exist, and the item stands in signoff/pending.
      - serious
      - A masked write at fast_slow: 15 half-selected cells pull on the latch
        ground, and the drivers released before the write wordline fell.
-     - Driver enable held three stages past WREN, so it falls after the
-       wordline; one masked word in the pattern, read at once.
+     - Driver enable held three stages past WREN, so the bitline is
+       released 0.53 ns (fast) to 1.89 ns (slow) after the write wordline
+       is off; one masked word in the pattern, read at once.
      - Project rows bit_write at 0.72 V and at each corner's own supply;
        half_select at every corner. The latch ground is tied to VSS in this
        design, so its printed bounce is zero by construction.
@@ -89,9 +90,12 @@ not exist, and the item stands in signoff/pending.
    * - DR-10
      - moderate
      - Six long pattern runs and faults on pattern_corners overrun CI.
-     - Pattern held to about 12 minutes on one core; faults aimed at short
-       benches.
-     - CI wall time and the typical pattern time recorded in the README.
+     - Faults aimed at short benches (the planted fault reruns write_trip).
+       The pattern runs at reltol 1e-4 with a 2 ns maximum step and takes
+       31 to 38 minutes, so the plan's budget of 12 minutes on one core is
+       not met (doc/failures.rst).
+     - CI wall time (about 53 minutes on 8 cores) and the pattern times
+       recorded in the README.
    * - DR-11
      - moderate
      - Cell margins found only after the array is built force every row
