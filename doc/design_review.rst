@@ -74,8 +74,9 @@ not exist, and the item stands in signoff/pending.
        released 0.53 ns (fast) to 1.89 ns (slow) after the write wordline
        is off; one masked word in the pattern, read at once.
      - Project rows bit_write at 0.72 V and at each corner's own supply;
-       half_select at every corner. The latch ground is tied to VSS in this
-       design, so its printed bounce is zero by construction.
+       half_select at every corner. bit_write prints no latch-ground bounce
+       yet, because the latch ground is the supply ground until
+       tetgate_vssl_bias is built (signoff/pending).
    * - DR-8
      - moderate
      - Read of 0xFFFF at slow: 16 stacks share one read-ground footer, and a

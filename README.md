@@ -134,7 +134,7 @@ Every figure not met yet and every part not built yet stands in signoff/pending,
 | tetgate:spec:bist_setup_slack | the controller's OpenROAD flow is not built yet |
 | tetgate:spec:bist_hold_slack | the controller's OpenROAD flow is not built yet; it must constrain Q with a minimum input delay from the falling edge of CLK equal to the shortest CLK-fall-to-Q delay over the corners (q_hold_ns of read_access) |
 | tile_layout | the 2 by 4 tile is not drawn yet: no gdstk script, DRC, LVS or extraction, and no signoff/tile.toml of kind analog |
-| vssl_bias | tetgate_vssl_bias (latch-ground footer and standby clamp) is not built yet; the latch ground is tied to VSS |
+| vssl_bias | tetgate_vssl_bias (latch-ground footer and standby clamp) is not built yet; the latch ground is tied to VSS, so bit_write prints no latch-ground bounce yet |
 | model | the Python model of margin and access-time spread is not built yet, and with it the stretch row model_vmin_16kb; its bit-failure probability must include the half-select margin beside hold margin, write trip point and read current |
 | bist | the March C- self-test controller in SystemVerilog is not built yet |
 | bist_bench | the cocotb bench of the controller against the model, with stuck-at, coupling, retention and stuck-BWEN faults, is not built yet |
