@@ -44,6 +44,6 @@ xwrenn WREN wrenn VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ WREN falls 1.7 ns aft
 * header uses L = 0.35 um, which gives about 2.5 times less standby current
 * than L = 0.13 um for the same on-resistance.
 xrgnd RGND CE VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4     $ 21 mV at 51 uA (16 stacks) at slow, 4.6 nA in standby at fast
-xvddz VDDZ ceb VDD VDD sg13_lv_pmos w=24.0u l=0.35u ng=12  $ 28 mV droop in an all-ones read at slow, 8.0 nA in standby at fast
-xvssz VSSZ CE VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=3     $ 21 mV rise in a 16-bit write at slow, 3.5 nA in standby at fast
+xvddz VDDZ ceb VDD VDD sg13_lv_pmos w=24.0u l=0.35u ng=12  $ 28 mV droop at slow with the planned loads, 45 mV with the sense and driver sizes in use; 8.0 nA in standby at fast
+xvssz VSSZ CE VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=3     $ 21 mV rise at slow with the planned loads, 48 mV with the driver sizes in use; 3.5 nA in standby at fast
 .ends tetgate_control

@@ -13,7 +13,7 @@ xstage_p stage SO VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xstage_n stage SO VSSZ VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * output driver
-* 0.60 um: Q 50% 1.9 ns after SO at slow into a flop D and 5 fF
+* 0.60 um: Q 50% 0.8 ns (read_access) to 1.9 ns (column_read) after SO at slow into a flop D
 xdrive_p Q stage VDDZ VDD sg13_lv_pmos w=0.60u l=0.13u
 xdrive_n Q stage VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends tetgate_sense

@@ -50,14 +50,14 @@ one core, so the 66-cycle pattern would have taken about an hour against the
 12-minute budget. Profiling a 120 ns piece showed two causes. The operating
 point took about 105 s with gmin stepping, and ngspice limits its step to
 the print step (0.1 ns) when no maximum step is given, so the run took
-1,457 time points. Each Newton iteration costs about 26 ms for the 3,900
-PSP devices of the macro and its bench. The benches now start from the
+1,457 time points. Each Newton iteration costs about 26 ms for the 4,099
+PSP devices of the macro (3,399) and its bench. The benches now start from the
 latch states with uic and give a maximum step of 1 ns (2 ns in the pattern),
 which brought the same piece from 144 s to 69 s. The pattern still takes
 31 minutes on a lightly loaded machine and 36 to 39 minutes inside a whole
 sign-off run, so the 12-minute budget of the plan is not met. The cost is
 the PSP evaluation of every device at every iteration, and the bench keeps
-its 16 flop loads and 39 input buffers, which are about 15% of the devices.
+its 16 flop loads and 39 input buffers, 700 of the 4,099 devices (17%).
 
 Pattern stops at reltol 1e-3
 ----------------------------
@@ -106,3 +106,15 @@ Wire loads counted twice
 The top level put 5 fF on REN and 12 fF on WREN for the wires along the
 rows, while the decoder already carries 8 fF on each. The top level now
 keeps only the 7 fF of WREN's run to the write drivers.
+
+Standby rails droop more than planned
+-------------------------------------
+
+The VDDZ header and VSSZ footer were sized against planned loads, which gave
+28 mV and 21 mV at slow. With the sense, wordline-driver and write-driver
+sizes now in use, the control block's wake-up bench gave 45 mV on VDDZ in an
+all-ones read and 48 mV on VSSZ in a 16-bit write at slow, and 107 mV on
+VDDZ at fast. A 38 um header and a 10 um footer bring slow to 34 mV and
+32 mV but raise the switches' standby current at fast from 20.9 nA to
+27.6 nA. This is open. The whole-macro benches meet their rows with the
+present switches, and no row judges the droop.

@@ -110,7 +110,7 @@ After a run, `make results` rewrites the table of results and the pending list b
 
 ## Run times
 
-The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 27 ms for the 3,900 PSP devices of the macro and its bench, so the 66-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
+The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 28 ms for the 4,099 PSP devices of the macro (3,399) and its bench, so the 66-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
 
 | Run | Machine load | Time |
 |---|---|---|
