@@ -4,14 +4,20 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := circuits/tetgate_array.sp circuits/tetgate.sp \
 	benches/pattern.sp benches/pattern_samples.csv \
-	benches/bit_write.sp benches/bit_write_samples.csv
+	benches/bit_write.sp benches/bit_write_samples.csv \
+	benches/wakeup.sp benches/wakeup_samples.csv benches/read_access.sp \
+	benches/read_energy.sp benches/standby_leakage.sp
 TABLES := sizing/tables/gm_over_id.csv sizing/tables/off_current_fast.csv \
 	sizing/tables/on_current_slow.csv sizing/tables/write_trip_slow_fast.csv \
-	sizing/tables/read_stack_slow.csv
+	sizing/tables/read_stack_slow.csv sizing/tables/vssl_standby.csv
 
-.PHONY: all generated tables pattern test unit signoff fresh results clean
+.PHONY: all deps generated tables pattern test unit signoff fresh results clean
 
-all: generated tables pattern
+all: deps generated tables pattern
+
+# Install the Python packages that the scripts and tests import
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # Type out the array, the top level and the whole-macro benches
 generated:
@@ -19,7 +25,7 @@ generated:
 	$(PYTHON) benches/gen_benches.py
 
 # Sweep the sizing tables
-tables:
+tables: deps
 	$(PYTHON) sizing/sweep.py
 
 # Run the typical pattern on the whole macro
@@ -32,7 +38,7 @@ fresh: generated tables
 	  { echo "fresh: committed generated files differ from the ones just made"; exit 1; }
 	@echo "fresh: generated files match their generators"
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -v tests
 
 # Run every sign-off configuration whole; FAIL or ERROR stops the build

@@ -16,9 +16,11 @@ START_NS = 20.0
 # Published wake-up time: CEN low to the first rising edge of CLK.
 WAKE_NS = 10.0
 STANDBY_NS = 5000.0
+WAKE_VSSL_V = 0.28
 
 LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_write_driver",
-          "tetgate_wl_driver", "tetgate_decoder", "tetgate_control", "tetgate_tile"]
+          "tetgate_wl_driver", "tetgate_decoder", "tetgate_control", "tetgate_vssl_bias",
+          "tetgate_tile"]
 LEVELS = ["tetgate_array", "tetgate"]
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
@@ -39,6 +41,7 @@ class Schedule:
             self.edges[f"BWEN{bit}"] = [(0.0, 1)]
         self.memory = [None] * WORDS
         self.samples = []
+        self.writes = []
         self.cycles = 0
 
     @staticmethod
@@ -67,6 +70,7 @@ class Schedule:
         self.set("CLK", 0, fall)
         self.samples.append((rise - SETUP_NS, "precharge", address, 0))
         if write:
+            self.writes.append((rise, fall, address, bwen))
             old = self.memory[address] if self.memory[address] is not None else 0
             kept = old & bwen
             self.memory[address] = (kept | (data & ~bwen)) & 0xFFFF
@@ -137,7 +141,7 @@ def bit_write():
     """Masked writes over opposite data, each read back at once."""
     schedule = Schedule()
     for word, data, mask in ((3, 0x0000, 0x0000), (3, 0xFFFF, 0xFFFE), (12, 0xFFFF, 0x0000),
-                             (12, 0x0000, 0x7FFF)):
+                             (12, 0x0000, 0x7FFF), (12, 0x0000, 0xFFFF)):
         schedule.write(word, data, mask)
         schedule.read(word)
     return schedule
@@ -152,13 +156,37 @@ def read_energy():
     return schedule
 
 
+# Inputs in standby, each at the level that leaks most, and the other level
+# of each group that the bench also runs.
+STANDBY_BASE = {"A": 0, "D": 0, "BWEN": 0, "WEN": 0}
+SETTLE_NS = 1000000.0
+STATE_NS = 200000.0
+WINDOW_NS = 50000.0
+
+
 def standby_leakage():
-    """A word written, then standby long enough for every rail to settle."""
+    """Two words written, then standby: the worst input state, then each group at its other level."""
     schedule = Schedule()
     schedule.write(0, 0x5555)
     schedule.write(1, 0xAAAA)
-    schedule.standby(40000.0, wake=False)
-    return schedule
+    start = schedule.time
+    schedule.standby(SETTLE_NS + STATE_NS * len(STANDBY_BASE), wake=False)
+
+    def drive(group, level, time):
+        width = {"A": 4, "D": BITS, "BWEN": BITS, "WEN": 1}[group]
+        for bit in range(width):
+            schedule.set(group if width == 1 else f"{group}{bit}", level, time)
+
+    for group, level in STANDBY_BASE.items():
+        drive(group, level, start + 2 * HOLD_NS)
+    windows = {"worst": (start + SETTLE_NS - WINDOW_NS, start + SETTLE_NS)}
+    time = start + SETTLE_NS
+    for group, level in STANDBY_BASE.items():
+        drive(group, 1 - level, time)
+        windows[f"{group.lower()}_{1 - level}"] = (time + STATE_NS - WINDOW_NS, time + STATE_NS)
+        time += STATE_NS
+        drive(group, level, time)
+    return schedule, windows
 
 
 def header(title, reltol, schedule, names, leaves):
@@ -193,9 +221,11 @@ def initial_states(nodes, ones=()):
 
 
 def control_lines(schedule, saves, max_step, measures, tail_ns=0.0):
-    return (["", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"save {' '.join(saves)}",
-             f"tran 0.1n {schedule.stop() + tail_ns:.1f}n 0 {max_step} uic"]
+    # Short save lines: ngspice drops the end of a very long one.
+    groups = [saves[index:index + 8] for index in range(0, len(saves), 8)]
+    return (["", ".control", "set wr_singlescale", "set wr_vecnames"]
+            + [f"save {' '.join(group)}" for group in groups]
+            + [f"tran 0.1n {schedule.stop() + tail_ns:.1f}n 0 {max_step} uic"]
             + measures + [".endc", ".end", ""])
 
 
@@ -235,23 +265,24 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
     rows = " ".join(f"rwl{row}" for row in range(WORDS))
     writes = " ".join(f"wwl{row}" for row in range(WORDS))
     lines += ["", "* control and decoder, word 0 addressed",
-              "xcontrol clk cen wen pcb ren wren ce rgnd_footer vddz vssz vdd vss tetgate_control",
+              "xcontrol clk cen wen pcb ren wren ce rgnd_footer vddz vddw vssz vdd vss tetgate_control",
+              "xbias vssl ce vss tetgate_vssl_bias",
               "* ammeter on the read ground",
               "vrgnd_meter rgnd rgnd_footer 0",
-              f"xdecoder vss vss vss vss ren wren {rows} {writes} vddz vssz vdd vss tetgate_decoder",
+              f"xdecoder vss vss vss vss ren wren {rows} {writes} vddz vddw vssz vdd vss tetgate_decoder",
               "", "* write drivers of the tile's columns",
-              "xwrite0 d0 bwen0 wren wbl0 wblb0 vssz vdd vss tetgate_write_driver",
-              "xwrite1 d1 bwen1 wren wbl1 wblb1 vssz vdd vss tetgate_write_driver",
+              "xwrite0 d0 bwen0 wren wbl0 wblb0 vddz vssz vdd vss tetgate_write_driver",
+              "xwrite1 d1 bwen1 wren wbl1 wblb1 vddz vssz vdd vss tetgate_write_driver",
               "", "* tile and the rest of column 0",
               "xtile wbl0 wblb0 rbl0 wbl1 wblb1 rbl1 wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 "
-              "rgnd vss pcb so0 q0 vddz vssz vdd vss tetgate_tile"]
-    lines += [f"xr{row}c0 wbl0 wblb0 rbl0 wwl{row} rwl{row} rgnd vss vdd vss tetgate_bitcell"
+              "rgnd vssl pcb so0 q0 vddz vssz vdd vss tetgate_tile"]
+    lines += [f"xr{row}c0 wbl0 wblb0 rbl0 wwl{row} rwl{row} rgnd vssl vdd vss tetgate_bitcell"
               for row in range(4, WORDS)]
     lines += ["", "* rest of row 0",
               "* These cells hold ones from the start and are never written here, so",
               "* their write ports are tied off. Their read stacks share the footer."]
     for column in range(2, BITS):
-        lines.append(f"xr0c{column} vdd vdd rbl{column} vss rwl0 rgnd vss vdd vss tetgate_bitcell")
+        lines.append(f"xr0c{column} vdd vdd rbl{column} vss rwl0 rgnd vssl vdd vss tetgate_bitcell")
     lines += ["", "* read paths outside the tile"]
     for column in range(1, BITS):
         lines.append(f"xpre{column} rbl{column} pcb so{column} vdd tetgate_precharge")
@@ -320,28 +351,157 @@ def energy_measures(start, stop):
     ]
 
 
-SWITCHES = {"rgnd_footer": "xrgnd", "vddz_header": "xvddz", "vssz_footer": "xvssz"}
+# Standby rails and switches
+# A block's standby current is what its own devices draw from VDD and from the
+# standby headers' rails, summed over every device terminal (drain, gate,
+# source and well) on those nets. A header passes its rail's current on, so
+# its terminals on both nets cancel and leave only its own loss. The switches'
+# channel currents are printed beside the blocks.
+SUPPLY_NETS = ("vdd", "xdut.vddz", "xdut.vddw")
+SWITCH_DEVICES = {"rgnd_footer": "xdut.xcontrol.xrgnd", "vddz_header": "xdut.xcontrol.xvddz",
+                  "vddw_header": "xdut.xcontrol.xvddw", "vssz_footer": "xdut.xcontrol.xvssz",
+                  "vssl_footer": "xdut.xbias.xfoot", "vssl_clamp": "xdut.xbias.xclamp_bottom"}
+BLOCKS = ["array", "write_drivers", "decoder", "read_paths", "control"]
+DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+TERMINALS = ("ide", "ige", "ise", "ibe")
 
 
-def switch_vector(device, kind):
-    return f"@n.xdut.xcontrol.{device}.nsg13_lv_{kind}[ids]"
+def subcircuits():
+    """Every .subckt of circuits/ as {name: (ports, instance lines)}."""
+    found = {}
+    for path in sorted((HERE.parent / "circuits").glob("*.sp")):
+        current = None
+        joined = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                found[current] = ([word.lower() for word in words[2:]], [])
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                found[current][1].append(words)
+    return found
 
 
-def leakage_measures(start, stop):
-    lines = [f"meas tran supply avg i(vdd) from={start:.2f}n to={stop:.2f}n",
-             "let leakage_pa_per_bit = -supply / 256 * 1e12",
-             "let supply_na = -supply * 1e9",
-             'echo "supply_na = $&supply_na"']
-    for name, device in SWITCHES.items():
-        kind = "pmos" if "header" in name else "nmos"
-        lines += [f"meas tran {name} avg {switch_vector(device, kind)} from={start:.2f}n to={stop:.2f}n",
+def flat_devices(library, cell, path, nets):
+    """Yield (path, kind, [drain, gate, source, well nets]) for every transistor under cell."""
+    ports, instances = library[cell]
+    for words in instances:
+        cells = [word.lower() for word in words[1:] if "=" not in word]
+        name, pins, kind = words[0].lower(), cells[:-1], cells[-1]
+        here = [nets.get(pin, f"{path}.{pin}") for pin in pins]
+        if kind in DEVICES:
+            yield f"{path}.{name}", DEVICES[kind], here
+        elif kind in library:
+            inner = library[kind][0]
+            if len(inner) != len(here):
+                raise SystemExit(f"gen_benches: {path}.{name} has {len(here)} pins, {kind} has {len(inner)}")
+            yield from flat_devices(library, kind, f"{path}.{name}", dict(zip(inner, here)))
+        elif kind != "cparasitic":
+            raise SystemExit(f"gen_benches: {path}.{name} uses unknown cell {kind}")
+
+
+def block_of(device):
+    parts = device.split(".")
+    top = parts[1]
+    if top == "xarray":
+        return "read_paths" if any(part.startswith(("xpre", "xsense")) for part in parts[2:]) else "array"
+    if top.startswith("xwrite"):
+        return "write_drivers"
+    return {"xcontrol": "control", "xdecoder": "decoder"}[top]
+
+
+def supply_devices():
+    """{block: [terminal current vectors]} for every device terminal on a supply net."""
+    library = subcircuits()
+    ports = library["tetgate"][0]
+    nets = {port: port for port in ports}
+    table = {block: [] for block in BLOCKS}
+    for device, kind, pins in flat_devices(library, "tetgate", "xdut", nets):
+        for terminal, net in zip(TERMINALS, pins):
+            if net in SUPPLY_NETS:
+                table[block_of(device)].append(f"@n.{device}.nsg13_lv_{kind}[{terminal}]")
+    return table
+
+
+def device_vector(name):
+    kind = "pmos" if "header" in name else "nmos"
+    return f"@n.{SWITCH_DEVICES[name]}.nsg13_lv_{kind}[ids]"
+
+
+def leakage_measures(windows, blocks):
+    """Supply current of each standby state, and the blocks of the first state."""
+    lines = []
+    for state, (start, stop) in windows.items():
+        lines += [f"meas tran supply_{state} avg i(vdd) from={start:.1f}n to={stop:.1f}n",
+                  f"let supply_{state}_na = -supply_{state} * 1e9",
+                  f'echo "supply_{state}_na = $&supply_{state}_na"']
+    first, (start, stop) = next(iter(windows.items()))
+    lines.append(f"* blocks in the {first} state")
+    lines.append("let blocks_na = 0")
+    for block, vectors in blocks.items():
+        lines.append(f"let {block}_sum = 0")
+        # A terminal current is positive out of the device, so the supply's share is its negative.
+        lines += [f"let {block}_sum = {block}_sum - {vector}" for vector in vectors]
+        lines += [f"meas tran {block}_avg avg {block}_sum from={start:.1f}n to={stop:.1f}n",
+                  f"let {block}_na = {block}_avg * 1e9",
+                  f"let blocks_na = blocks_na + {block}_na",
+                  f'echo "{block}_na = ${block}_na"'.replace("$" + block, "$&" + block)]
+    lines += [f"let blocks_pct = 100 * (blocks_na - supply_{first}_na) / supply_{first}_na",
+              'echo "blocks_na = $&blocks_na"',
+              'echo "blocks_error_pct = $&blocks_pct"']
+    for name, device in SWITCH_DEVICES.items():
+        lines += [f"meas tran {name} avg {device_vector(name)} from={start:.1f}n to={stop:.1f}n",
                   f"let {name}_na = abs({name}) * 1e9",
                   f'echo "{name}_na = ${name}_na"'.replace("$" + name, "$&" + name)]
-    for rail in ("rgnd", "vddz", "vssz"):
-        lines += [f"meas tran {rail}_end find v(xdut.{rail}) at={stop:.2f}n",
+    for rail in ("rgnd", "vddz", "vddw", "vssz", "vssl"):
+        lines += [f"meas tran {rail}_end find v(xdut.{rail}) at={stop:.1f}n",
                   f"let {rail}_mv = {rail}_end * 1000",
                   f'echo "{rail}_standby_mv = $&{rail}_mv"']
-    lines.append('echo "leakage_pa_per_bit = $&leakage_pa_per_bit"')
+    # The figure is the state that leaks most.
+    lines.append(f"let worst_na = supply_{first}_na")
+    for state in list(windows)[1:]:
+        lines.append(f"let worst_na = (supply_{state}_na gt worst_na) * supply_{state}_na"
+                     f" + (supply_{state}_na le worst_na) * worst_na")
+    lines += ["let leakage_pa_per_bit = worst_na * 1000 / 256",
+              'echo "leakage_pa_per_bit = $&leakage_pa_per_bit"']
+    return lines
+
+
+def write_measures(schedule):
+    """Write wordline droop below VDD in each write, and the latch-ground bounce.
+
+    A write's droop is VDD minus the lowest WWL level from the moment WWL
+    first comes within 1 mV of its highest level until CLK falls, so a
+    wordline that never reaches VDD or sags later counts in full.
+    """
+    lines = ["let wwl_droop_mv = 0", "let vssl_bounce_mv = 0"]
+    for index, (rise, fall, address, bwen) in enumerate(schedule.writes):
+        wire = f"v(xdut.wwl{address})"
+        lines += [
+            f"meas tran wwl_top{index} max {wire} from={rise:.2f}n to={fall:.2f}n",
+            f"let wwl_near{index} = wwl_top{index} - 0.001",
+            f"meas tran t_top{index} when {wire}=$&wwl_near{index} rise=1 from={rise:.2f}n",
+            f"meas tran wwl_low{index} min {wire} from=$&t_top{index} to={fall:.2f}n",
+            f"let droop{index} = (@vdd[dc] - wwl_low{index}) * 1000",
+            f"let wwl_droop_mv = (droop{index} gt wwl_droop_mv) * droop{index}"
+            f" + (droop{index} le wwl_droop_mv) * wwl_droop_mv",
+            f"meas tran vssl_top{index} max v(xdut.vssl) from={rise:.2f}n to={fall + PERIOD_NS / 2:.2f}n",
+            f"let bounce{index} = vssl_top{index} * 1000",
+            f"let vssl_bounce_mv = (bounce{index} gt vssl_bounce_mv) * bounce{index}"
+            f" + (bounce{index} le vssl_bounce_mv) * vssl_bounce_mv"]
+        if bwen == 0xFFFF:
+            lines.append(f'echo "vssl_masked_write_mv = $&bounce{index}"')
+    lines += ['echo "vssl_bounce_mv = $&vssl_bounce_mv"', 'echo "wwl_droop_mv = $&wwl_droop_mv"']
     return lines
 
 
@@ -381,8 +541,10 @@ def main():
     schedule = bit_write()
     first_fall = START_NS + PERIOD_NS
     write_deck("bit_write", macro_deck("masked write bench", schedule,
-                                       checked + release_measures(first_fall),
-                                       saves + ["v(xdut.wwl3)", "v(xdut.wbl0)"]))
+                                       checked + release_measures(first_fall)
+                                       + write_measures(schedule),
+                                       saves + ["v(xdut.wwl3)", "v(xdut.wwl12)", "v(xdut.wbl0)",
+                                                "v(xdut.vssl)", "v(xdut.vddw)"]))
     write_samples("bit_write", schedule)
 
     schedule = wakeup()
@@ -393,7 +555,10 @@ def main():
                "* Every rail is set beyond its settled standby level, so the published",
                "* wake-up time is shown from a state that a long standby cannot pass."]
               + initial_states(nodes, ones)
-              + [".ic v(xdut.rgnd)={vdd} v(xdut.vssz)={vdd} v(xdut.vddz)=0"])
+              + ["* The latch ground starts above its highest settled level over the",
+                 "* corners (vssl_startup, 274 mV at fast).",
+                 ".ic v(xdut.rgnd)={vdd} v(xdut.vssz)={vdd} v(xdut.vddz)=0 v(xdut.vddw)=0 "
+                 f"v(xdut.vssl)={WAKE_VSSL_V}"])
     write_deck("wakeup", macro_deck("wake-up bench", schedule, checked, saves, states=states))
     write_samples("wakeup", schedule)
 
@@ -405,16 +570,15 @@ def main():
     write_deck("read_energy", macro_deck("read energy bench", schedule,
                                          energy_measures(start, start + PERIOD_NS), ["i(vdd)"]))
 
-    # Standby rails settle over tens of microseconds, so steps of 20 ns are allowed.
-    schedule = standby_leakage()
-    stop = schedule.time
-    saves = (["i(vdd)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
-             + [switch_vector(device, "pmos" if "header" in name else "nmos")
-                for name, device in SWITCHES.items()])
+    # The latch ground settles in microseconds at fast, so steps of 5 us are allowed.
+    schedule, windows = standby_leakage()
+    blocks = supply_devices()
+    saves = (["i(vdd)"] + [f"v(xdut.{rail})" for rail in ("rgnd", "vddz", "vddw", "vssz", "vssl")]
+             + [device_vector(name) for name in SWITCH_DEVICES]
+             + [vector for vectors in blocks.values() for vector in vectors])
     write_deck("standby_leakage", macro_deck("standby leakage bench", schedule,
-                                             leakage_measures(stop - 5000.0, stop), saves,
-                                             max_step="20n"))
-
+                                             leakage_measures(windows, blocks), saves,
+                                             max_step="5u"))
 
 if __name__ == "__main__":
     main()

@@ -1,9 +1,24 @@
 * tetgate hold static noise margin
 .include circuits/tetgate_bitcell.sp
+.include circuits/tetgate_vssl_bias.sp
+.include benches/vssl_load.sp
 
 * supply and cell
 vdd vdd 0 {vdd}
-xdut wbl wblb rbl 0 0 rgnd 0 vdd 0 tetgate_bitcell
+xdut wbl wblb rbl 0 0 rgnd vssl_cell vdd 0 tetgate_bitcell
+
+* latch ground
+* The bias block carries the stand-in for the other 255 latches. Its level
+* is found by an operating point of each state with the cell left alone, then
+* held by vvssl through rvssl while the cell's curves are swept, as the
+* latch ground's 2 pF holds it against one cell's noise.
+vce ce 0 {vdd}
+xbias vssl ce 0 tetgate_vssl_bias
+vload vdd_load 0 {vdd}
+xload vssl vdd_load 0 tetgate_vssl_load
+rcell vssl_cell vssl 1e-3
+vvssl vssl_hold 0 0
+rvssl vssl_hold vssl 1e15
 
 * column loads
 xcwbl wbl 0 cparasitic c=8f
@@ -29,7 +44,15 @@ rforceqb force xdut.qb 1e15
 let vmax = @vdd[dc]
 let step = vmax / 400
 
-* enabled state
+* enabled state, the footer on
+alter rforceq = 1e15
+alter rforceqb = 1e15
+op
+let level = v(vssl)
+let vssl_enabled_mv = level * 1000
+echo "vssl_enabled_mv = $&vssl_enabled_mv"
+alter vvssl dc = $&level
+alter rvssl = 1e-3
 alter rforceq = 1e-3
 alter rforceqb = 1e15
 dc vforce 0 $&vmax $&step
@@ -39,8 +62,18 @@ alter rforceqb = 1e-3
 dc vforce 0 $&vmax $&step
 wrdata enabled_q.txt v(xdut.q)
 
-* standby state, read ground risen to the supply
+* standby state, read ground risen to the supply, the footer off
 alter vrgnd dc = $&vmax
+alter vce dc = 0
+alter rvssl = 1e15
+alter rforceq = 1e15
+alter rforceqb = 1e15
+op
+let level = v(vssl)
+let vssl_standby_mv = level * 1000
+echo "vssl_standby_mv = $&vssl_standby_mv"
+alter vvssl dc = $&level
+alter rvssl = 1e-3
 alter rforceq = 1e-3
 alter rforceqb = 1e15
 dc vforce 0 $&vmax $&step
@@ -50,7 +83,7 @@ alter rforceqb = 1e-3
 dc vforce 0 $&vmax $&step
 wrdata standby_q.txt v(xdut.q)
 
-* standby current of the holding cell, from every source at the supply
+* standby current of the holding cell at its latch-ground level, from every source at the supply
 alter rforceq = 1e15
 alter rforceqb = 1e15
 op

@@ -1,9 +1,18 @@
 * tetgate write trip point
 .include circuits/tetgate_bitcell.sp
+.include circuits/tetgate_wl_driver.sp
 
 * supply and cell
 vdd vdd 0 {vdd}
-xdut wbl wblb rbl vdd 0 rgnd 0 vdd 0 tetgate_bitcell
+xdut wbl wblb rbl wwl 0 rgnd 0 vdd 0 tetgate_bitcell
+
+* write wordline through its driver
+* The driver's rail sits at the lowest level that the wwl_droop row allows
+* during a write, 20 mV below VDD.
+vvddw vddw 0 {vdd - 0.02}
+vwl_in wl_in 0 0
+xdriver wl_in wwl vddw 0 tetgate_wl_driver
+xcwwl wwl 0 cparasitic c=6f
 
 * column loads
 xcwbl wbl 0 cparasitic c=8f
@@ -29,7 +38,9 @@ dc vwbl $&vmax 0 $&step
 let flipped = v(xdut.qb) gt v(xdut.q)
 let wtp_mv = 1000 * vecmax(flipped * v(wbl))
 let q_start_mv = 1000 * v(xdut.q)[0]
+let wwl_mv = 1000 * v(wwl)[0]
 echo "q_start_mv = $&q_start_mv"
+echo "wwl_mv = $&wwl_mv"
 echo "wtp_mv = $&wtp_mv"
 .endc
 .end

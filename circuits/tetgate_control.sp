@@ -1,5 +1,5 @@
 * tetgate control
-.subckt tetgate_control CLK CEN WEN PCB REN WREN CE RGND VDDZ VSSZ VDD VSS
+.subckt tetgate_control CLK CEN WEN PCB REN WREN CE RGND VDDZ VDDW VSSZ VDD VSS
 
 * invert the enable
 xcep CE CEN VDD VDD sg13_lv_pmos w=1.0u l=0.35u       $ CE 1.3 ns after CEN at slow, 0.44 nA off at fast
@@ -8,15 +8,16 @@ xcebp ceb CE VDD VDD sg13_lv_pmos w=0.30u l=0.35u     $ only turns the header of
 xcebn ceb CE VSS VSS sg13_lv_nmos w=0.60u l=0.13u     $ header on 2.3 ns after CE at slow, 0.8 nA off at fast
 
 * invert WEN
-xwenp wenb WEN VDD VDD sg13_lv_pmos w=0.30u l=0.35u   $ one gate input, WEN has a setup time
-xwenn wenb WEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum
+* Its idle level follows WEN, so it runs between the two standby rails.
+xwenp wenb WEN VDDZ VDD sg13_lv_pmos w=0.30u l=0.35u  $ one gate input, WEN has a setup time
+xwenn wenb WEN VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u  $ minimum
 
 * gate the precharge
 xpcbap pcbn CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ restores after CLK falls, off only while enabled
 xpcbbp pcbn CE VDD VDD sg13_lv_pmos w=0.50u l=0.13u   $ as above
 xpcban pcbn CLK pcbs VSS sg13_lv_nmos w=1.0u l=0.13u  $ late input at the output, pcbn falls 0.38 ns after CLK at slow
-xpcbbn pcbs CE VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ stacked off in standby
-xpcbp PCB pcbn VDD VDD sg13_lv_pmos w=2.0u l=0.35u ng=2  $ PCB 1.23 ns after CLK at slow, 0.12 ns ahead of REN, 0.76 nA off at fast
+xpcbbn pcbs CE VSSZ VSS sg13_lv_nmos w=1.0u l=0.13u   $ stacked off in standby, on VSSZ
+xpcbp PCB pcbn VDDZ VDD sg13_lv_pmos w=2.0u l=0.35u ng=2 $ PCB 1.23 ns after CLK at slow, 0.12 ns ahead of REN; PCB idles low, so on VDDZ
 xpcbn PCB pcbn VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ PCB falls 1.5 ns after CLK at slow
 
 * gate the read enable
@@ -25,8 +26,8 @@ xrenbp renn CE VDD VDD sg13_lv_pmos w=0.50u l=0.13u   $ as above
 xrencp renn WEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ as above
 xrenan renn CLK rens1 VSS sg13_lv_nmos w=1.0u l=0.13u $ late input at the output
 xrenbn rens1 CE rens2 VSS sg13_lv_nmos w=1.0u l=0.13u $ stacked off in standby
-xrencn rens2 WEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u  $ as above
-xrenp REN renn VDD VDD sg13_lv_pmos w=1.0u l=0.35u    $ REN 1.35 ns after CLK at slow into 16 NAND3 inputs, 0.44 nA off at fast
+xrencn rens2 WEN VSSZ VSS sg13_lv_nmos w=1.0u l=0.13u $ as above, on VSSZ
+xrenp REN renn VDDZ VDD sg13_lv_pmos w=1.0u l=0.35u   $ REN 1.35 ns after CLK at slow into 16 NAND3 inputs; idles low, so on VDDZ
 xrenn REN renn VSS VSS sg13_lv_nmos w=0.50u l=0.13u   $ REN falls 1.4 ns after CLK at slow
 
 * gate the write enable
@@ -35,8 +36,8 @@ xwrenbp wrenn CE VDD VDD sg13_lv_pmos w=0.50u l=0.13u    $ as above
 xwrencp wrenn wenb VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ as above
 xwrenan wrenn CLK wrens1 VSS sg13_lv_nmos w=1.0u l=0.13u $ late input at the output
 xwrenbn wrens1 CE wrens2 VSS sg13_lv_nmos w=1.0u l=0.13u $ stacked off in standby
-xwrencn wrens2 wenb VSS VSS sg13_lv_nmos w=1.0u l=0.13u  $ as above
-xwrenp WREN wrenn VDD VDD sg13_lv_pmos w=2.0u l=0.35u ng=2  $ WREN 1.6 ns after CLK at slow into 32 inputs, 0.76 nA off at fast
+xwrencn wrens2 wenb VSSZ VSS sg13_lv_nmos w=1.0u l=0.13u $ as above, on VSSZ
+xwrenp WREN wrenn VDDZ VDD sg13_lv_pmos w=2.0u l=0.35u ng=2 $ WREN 1.6 ns after CLK at slow into 32 inputs; idles low, so on VDDZ
 xwrenn WREN wrenn VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ WREN falls 1.7 ns after CLK at slow
 
 * switch the standby rails
@@ -45,5 +46,6 @@ xwrenn WREN wrenn VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ WREN falls 1.7 ns aft
 * than L = 0.13 um for the same on-resistance.
 xrgnd RGND CE VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4     $ 21 mV at 51 uA (16 stacks) at slow, 4.6 nA in standby at fast
 xvddz VDDZ ceb VDD VDD sg13_lv_pmos w=24.0u l=0.35u ng=12  $ 28 mV droop at slow with the planned loads, 45 mV with the sense and driver sizes in use; 8.0 nA in standby at fast
+xvddw VDDW ceb VDD VDD sg13_lv_pmos w=4.0u l=0.35u ng=2   $ the write wordline drivers' own header: WWL within 20 mV of VDD in a write (bit_write)
 xvssz VSSZ CE VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=3     $ 21 mV rise at slow with the planned loads, 48 mV with the driver sizes in use; 3.5 nA in standby at fast
 .ends tetgate_control

@@ -45,7 +45,7 @@ xb2 n2 P2 VDDZ VSSZ VDDZ VSS tetgate_decoder_buf_inv
 xb3 n3 P3 VDDZ VSSZ VDDZ VSS tetgate_decoder_buf_inv
 .ends tetgate_decoder_pre
 
-.subckt tetgate_decoder A0 A1 A2 A3 REN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDDZ VSSZ VDD VSS
+.subckt tetgate_decoder A0 A1 A2 A3 REN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDDZ VDDW VSSZ VDD VSS
 
 * predecode A1 A0 and A3 A2
 * Run the predecoders between VDDZ and VSSZ, because their idle levels follow the address. Both rails then
@@ -66,69 +66,71 @@ xcren REN VSS cparasitic c=8f
 xcwren WREN VSS cparasitic c=8f
 
 * decode and drive each row
+* The write wordline drivers have a header of their own, so that no other
+* load of VDDZ lowers WWL during a write.
 xrnand0 pl0 ph0 REN rb0 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv0 rb0 RWL0 VDDZ VSS tetgate_wl_driver
 xwnand0 pl0 ph0 WREN wb0 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv0 wb0 WWL0 VDDZ VSS tetgate_wl_driver
+xwdrv0 wb0 WWL0 VDDW VSS tetgate_wl_driver
 xrnand1 pl1 ph0 REN rb1 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv1 rb1 RWL1 VDDZ VSS tetgate_wl_driver
 xwnand1 pl1 ph0 WREN wb1 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv1 wb1 WWL1 VDDZ VSS tetgate_wl_driver
+xwdrv1 wb1 WWL1 VDDW VSS tetgate_wl_driver
 xrnand2 pl2 ph0 REN rb2 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv2 rb2 RWL2 VDDZ VSS tetgate_wl_driver
 xwnand2 pl2 ph0 WREN wb2 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv2 wb2 WWL2 VDDZ VSS tetgate_wl_driver
+xwdrv2 wb2 WWL2 VDDW VSS tetgate_wl_driver
 xrnand3 pl3 ph0 REN rb3 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv3 rb3 RWL3 VDDZ VSS tetgate_wl_driver
 xwnand3 pl3 ph0 WREN wb3 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv3 wb3 WWL3 VDDZ VSS tetgate_wl_driver
+xwdrv3 wb3 WWL3 VDDW VSS tetgate_wl_driver
 xrnand4 pl0 ph1 REN rb4 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv4 rb4 RWL4 VDDZ VSS tetgate_wl_driver
 xwnand4 pl0 ph1 WREN wb4 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv4 wb4 WWL4 VDDZ VSS tetgate_wl_driver
+xwdrv4 wb4 WWL4 VDDW VSS tetgate_wl_driver
 xrnand5 pl1 ph1 REN rb5 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv5 rb5 RWL5 VDDZ VSS tetgate_wl_driver
 xwnand5 pl1 ph1 WREN wb5 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv5 wb5 WWL5 VDDZ VSS tetgate_wl_driver
+xwdrv5 wb5 WWL5 VDDW VSS tetgate_wl_driver
 xrnand6 pl2 ph1 REN rb6 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv6 rb6 RWL6 VDDZ VSS tetgate_wl_driver
 xwnand6 pl2 ph1 WREN wb6 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv6 wb6 WWL6 VDDZ VSS tetgate_wl_driver
+xwdrv6 wb6 WWL6 VDDW VSS tetgate_wl_driver
 xrnand7 pl3 ph1 REN rb7 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv7 rb7 RWL7 VDDZ VSS tetgate_wl_driver
 xwnand7 pl3 ph1 WREN wb7 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv7 wb7 WWL7 VDDZ VSS tetgate_wl_driver
+xwdrv7 wb7 WWL7 VDDW VSS tetgate_wl_driver
 xrnand8 pl0 ph2 REN rb8 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv8 rb8 RWL8 VDDZ VSS tetgate_wl_driver
 xwnand8 pl0 ph2 WREN wb8 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv8 wb8 WWL8 VDDZ VSS tetgate_wl_driver
+xwdrv8 wb8 WWL8 VDDW VSS tetgate_wl_driver
 xrnand9 pl1 ph2 REN rb9 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv9 rb9 RWL9 VDDZ VSS tetgate_wl_driver
 xwnand9 pl1 ph2 WREN wb9 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv9 wb9 WWL9 VDDZ VSS tetgate_wl_driver
+xwdrv9 wb9 WWL9 VDDW VSS tetgate_wl_driver
 xrnand10 pl2 ph2 REN rb10 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv10 rb10 RWL10 VDDZ VSS tetgate_wl_driver
 xwnand10 pl2 ph2 WREN wb10 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv10 wb10 WWL10 VDDZ VSS tetgate_wl_driver
+xwdrv10 wb10 WWL10 VDDW VSS tetgate_wl_driver
 xrnand11 pl3 ph2 REN rb11 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv11 rb11 RWL11 VDDZ VSS tetgate_wl_driver
 xwnand11 pl3 ph2 WREN wb11 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv11 wb11 WWL11 VDDZ VSS tetgate_wl_driver
+xwdrv11 wb11 WWL11 VDDW VSS tetgate_wl_driver
 xrnand12 pl0 ph3 REN rb12 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv12 rb12 RWL12 VDDZ VSS tetgate_wl_driver
 xwnand12 pl0 ph3 WREN wb12 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv12 wb12 WWL12 VDDZ VSS tetgate_wl_driver
+xwdrv12 wb12 WWL12 VDDW VSS tetgate_wl_driver
 xrnand13 pl1 ph3 REN rb13 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv13 rb13 RWL13 VDDZ VSS tetgate_wl_driver
 xwnand13 pl1 ph3 WREN wb13 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv13 wb13 WWL13 VDDZ VSS tetgate_wl_driver
+xwdrv13 wb13 WWL13 VDDW VSS tetgate_wl_driver
 xrnand14 pl2 ph3 REN rb14 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv14 rb14 RWL14 VDDZ VSS tetgate_wl_driver
 xwnand14 pl2 ph3 WREN wb14 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv14 wb14 WWL14 VDDZ VSS tetgate_wl_driver
+xwdrv14 wb14 WWL14 VDDW VSS tetgate_wl_driver
 xrnand15 pl3 ph3 REN rb15 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xrdrv15 rb15 RWL15 VDDZ VSS tetgate_wl_driver
 xwnand15 pl3 ph3 WREN wb15 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xwdrv15 wb15 WWL15 VDDZ VSS tetgate_wl_driver
+xwdrv15 wb15 WWL15 VDDW VSS tetgate_wl_driver
 
 .ends tetgate_decoder

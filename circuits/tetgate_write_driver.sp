@@ -1,5 +1,5 @@
 * tetgate write driver
-.subckt tetgate_write_driver D BWEN WREN WBL WBLB VSSZ VDD VSS
+.subckt tetgate_write_driver D BWEN WREN WBL WBLB VDDZ VSSZ VDD VSS
 
 * enable delay
 * The enable rises with WREN but falls three stages after it, so the
@@ -9,14 +9,15 @@ xn1 wrenb WREN VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u
 * slow stages
 * The pull-down of the second stage and the pull-up of the third set the hold
 * after WREN falls. Both are on in standby, so their length costs no leakage.
-xp2 wrend wrenb VDD VDD sg13_lv_pmos w=0.15u l=0.35u $ off in standby, 0.19 nA at fast against 0.51 nA at L 0.13
+xp2 wrend wrenb VDDZ VDD sg13_lv_pmos w=0.15u l=0.35u $ off in standby, behind the header
 xn2 wrend wrenb VSS VSS sg13_lv_nmos w=0.15u l=1.0u
 xp3 wrendb wrend VDD VDD sg13_lv_pmos w=0.15u l=0.50u
 xn3 wrendb wrend VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * bit enable
 * en = (WREN or its delayed copy) and not BWEN, one AOI21
-xpe1 mid BWEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* en idles low, so its pull-up network sits behind the header.
+xpe1 mid BWEN VDDZ VDD sg13_lv_pmos w=0.60u l=0.13u
 xpe2 en wrenb mid VDD sg13_lv_pmos w=0.60u l=0.13u
 xpe3 en wrendb mid VDD sg13_lv_pmos w=0.60u l=0.13u
 xne1 en BWEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -24,8 +25,9 @@ xne2 en wrenb stack VSS sg13_lv_nmos w=0.30u l=0.13u
 xne3 stack wrendb VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * data inverter
-xpd datab D VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xnd datab D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Its idle level follows D, so it runs between the two standby rails.
+xpd datab D VDDZ VDD sg13_lv_pmos w=0.30u l=0.13u
+xnd datab D VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * bitline drivers
 * NAND2 each: at slow WBL is below 50 mV 5.7 ns after CLK rises, 2.1 ns after WWL starts to rise (bit_write)

@@ -182,8 +182,69 @@ vrwl rwl 0 {vdd}
     write_table("read_stack_slow.csv", ["stack_w_um", "stack_l_um", "footer_w_um", "stack_ua", "rgnd_mv"], rows)
 
 
+VSSL_LEVELS_MV = [0, 50, 100, 150, 200, 250, 300, 350]
+
+
+def vssl_standby_table():
+    """Nominal cell in standby against its latch-ground level, at every corner.
+
+    Hold SNM comes from the two forced transfer curves at 0.72 V, as in the
+    hold_snm bench; the leakage is the current that the cell draws from its
+    supply and its precharged bitlines at the corner's own supply.
+    """
+    sys.path.insert(0, str(ROOT))
+    from tetgate.snm import snm_from_files
+
+    rows = []
+    for name, (process, vdd, temp, cap) in corners().items():
+        for supply, what in ((0.72, "snm"), (vdd, "leakage")):
+            if what == "leakage" and name != "fast":
+                continue
+            deck = header(process, temp, cap) + (ROOT / "circuits" / "tetgate_bitcell.sp").read_text() + f"""
+vdd vdd 0 {supply}
+vbl wbl 0 {supply}
+vblb wblb 0 {supply}
+vrbl rbl 0 {supply}
+vrgnd rgnd 0 {supply}
+vssl vssl 0 0
+xdut wbl wblb rbl 0 0 rgnd vssl vdd 0 tetgate_bitcell
+vforce force 0 0
+rforceq force xdut.q 1e15
+rforceqb force xdut.qb 1e15
+.nodeset v(xdut.q)=0 v(xdut.qb)={supply}
+.control
+"""
+            for level in VSSL_LEVELS_MV:
+                if what == "snm":
+                    deck += (f"alter vssl dc = {level / 1000}\n"
+                             "alter rforceq = 1e-3\nalter rforceqb = 1e15\n"
+                             f"dc vforce 0 {supply} {supply / 400}\n"
+                             f"wrdata standby_{level}_qb.txt v(xdut.qb)\n"
+                             "alter rforceq = 1e15\nalter rforceqb = 1e-3\n"
+                             f"dc vforce 0 {supply} {supply / 400}\n"
+                             f"wrdata standby_{level}_q.txt v(xdut.q)\n")
+                else:
+                    deck += (f"alter vssl dc = {level / 1000}\nop\n"
+                             "let cell = -(i(vdd) + i(vbl) + i(vblb) + i(vrbl) + i(vrgnd)) * 1e9\n"
+                             f"echo \"point {level} $&cell\"\n")
+            deck += ".endc\n.end\n"
+            folder = RUNS / f"vssl_{what}_{name}"
+            log = spice.run(deck, folder)
+            for level in VSSL_LEVELS_MV:
+                if what == "snm":
+                    margin = snm_from_files(folder, f"standby_{level}") * 1000
+                    rows.append([name, level, "hold_snm_mv", f"{margin:.1f}"])
+            if what == "leakage":
+                for line in log.splitlines():
+                    if line.startswith("point "):
+                        _, level, current = line.split()
+                        rows.append([name, level, "cell_leakage_na", f"{float(current):.4g}"])
+        print(f"latch-ground table at {name}")
+    write_table("vssl_standby.csv", ["corner", "vssl_mv", "figure", "value"], rows)
+
+
 STEPS = {"gmid": gm_over_id, "devices": off_and_on, "write_trip": write_trip_table,
-         "read_stack": read_stack_table}
+         "read_stack": read_stack_table, "vssl": vssl_standby_table}
 
 if __name__ == "__main__":
     chosen = sys.argv[1:] or list(STEPS)
