@@ -110,6 +110,49 @@ not exist, and the item stands in signoff/pending.
        bit-write faults.
      - Pause before the last read element and one masked element.
      - Not built yet: the self-test controller and its cocotb bench.
+   * - DR-13
+     - serious
+     - With the latch ground at 0.20 V at fast the array leaks 120 nA and
+       the macro about 603 pA per bit.
+     - Latch ground at 0.25 V or more at fast, periphery 30 nA or less.
+     - standby_leakage at fast prints the latch ground and each block;
+       project rows vssl_fast, vssl_level and vssl_startup; hold_snm in
+       the standby state at the clamp's own level at every corner.
+   * - DR-14
+     - serious
+     - The write driver's data inverter and enable gate leak on full rails
+       whatever D and BWEN hold.
+     - Stages whose idle level follows an input sit between VDDZ and VSSZ;
+       every idle off side behind a standby rail; the bench holds the
+       inputs at the state that leaks most.
+     - standby_leakage at fast with each input group at both levels and a
+       line for each block.
+   * - DR-15
+     - serious
+     - The write wordline drivers sat on VDDZ, which droops during an
+       access, so WWL in a write was lower than the write-trip bench
+       assumed.
+     - A header of the write wordline drivers' own; write trip judged
+       through tetgate_wl_driver.
+     - Project rows wwl_droop and wwl_droop_supply (20 mV at every
+       corner); write_trip through the driver from a rail 20 mV below VDD.
+   * - DR-16
+     - serious
+     - The self-test flow's port budgets must be scaled into the library's
+       time by K and K_fast.
+     - Divide every port budget by K for setup and by K_fast for hold.
+     - Not built yet: the controller and its flow (signoff/pending).
+   * - DR-17
+     - serious
+     - Faults on pattern runs, mismatch decks with 256 latches and a
+       latch ground that settles in milliseconds cost CI time or give
+       unsettled levels.
+     - Faults on short benches; the mismatch decks carry the bias block
+       with a stand-in load and find the latch ground by an operating
+       point; the start-up run is a 2 s transient of the bias block alone.
+     - vssl_startup from both sides at every corner (6.2 ms to settle at
+       slow); both faults on one-cell or bias benches; CI time in the
+       README.
    * - R2-1
      - serious
      - A standby of 5 us hardly moves the rails when cold, so the pattern

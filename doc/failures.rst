@@ -114,7 +114,51 @@ The VDDZ header and VSSZ footer were sized against planned loads, which gave
 28 mV and 21 mV at slow. With the sense, wordline-driver and write-driver
 sizes now in use, the control block's wake-up bench gave 45 mV on VDDZ in an
 all-ones read and 48 mV on VSSZ in a 16-bit write at slow, and 107 mV on
-VDDZ at fast. A 38 um header and a 10 um footer bring slow to 34 mV and
-32 mV but raise the switches' standby current at fast from 20.9 nA to
-27.6 nA. This is open. The whole-macro benches meet their rows with the
-present switches, and no row judges the droop.
+VDDZ at fast. The write wordline drivers sat on VDDZ, so WWL in a write was
+lower than the one-cell write-trip bench assumed. They now have a header of
+their own (VDDW, 4 um at L 0.35 um), and bit_write measures the written
+row's WWL at most 0.92 mV below VDD at slow and fast_slow. write_trip now
+drives WWL through tetgate_wl_driver from a rail 20 mV below VDD, the most
+that the wwl_droop rows allow, and gives 83.6 mV at slow against 80 mV
+(103 mV with WWL at VDD). The VDDZ and VSSZ droop itself is unchanged, and
+the whole-macro rows meet with it.
+
+Standby leakage
+---------------
+
+The specification allows 600 pA per bit at fast. Each attempt below was run
+with ``signoff sim signoff/tetgate.toml standby_leakage --corner fast`` on
+the whole macro, schematic, at the input state that leaks most.
+
+1. First cut, latch ground tied to VSS: 1,914 pA per bit (489.9 nA with BWEN
+   held low; 437.9 nA with BWEN high). The block breakdown showed 280 nA in
+   the array and 138 nA in the write drivers, most of it the current that
+   their bitline pull-ups pass through the off access devices into the
+   stored zeros. The write driver's enable gate added 52 nA with BWEN low
+   and its data inverter 12 nA with D high.
+2. tetgate_vssl_bias with one 0.15/0.13 um diode clamp and a 16 um footer,
+   every idle off side behind VDDZ or VSSZ: 463 pA per bit (118.6 nA,
+   latch ground at 252 mV). Met, but a fully masked write lifted the latch
+   ground 16.4 mV at slow against the 10 mV of the plan.
+3. Two diodes in series and a 32 um footer: 432 pA per bit (110.5 nA). The
+   masked write still lifted the latch ground 13.9 mV at fast_slow.
+4. A 56 um footer: 448 pA per bit (114.7 nA). The stand-in bench puts the
+   latch ground at 262 mV at fast, and the masked write lifts it 5.3 mV at
+   slow and 8.2 mV at fast_slow. This is the design.
+
+The stretch figure of 300 pA per bit stays unmet. The array alone draws
+about 92 nA (360 pA per bit) at this level, because the 0.75 um pull-down
+that half-select needs leaks more than the stretch budget.
+
+Stand-in for the array's latch-ground load
+------------------------------------------
+
+An operating point of the whole macro in standby left every latch
+metastable (q and qb both at 0.30 V, 207 uA), although nodesets gave the
+stored states, because gmin stepping discards them. The standby bench
+therefore runs a transient of 1 ms with steps of up to 5 us, which gives the
+same figure at 2 ms, and the bias block's own start-up bench runs for 2 s on
+a stand-in built from the cell's devices. Its first form started from .ic
+with uic and stopped with 'timestep too small' at 10 ps. It now holds each
+latch ground with a switch for the operating point and the first
+nanosecond.

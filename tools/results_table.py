@@ -12,6 +12,16 @@ BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 PENDING_BEGIN = "<!-- pending begin -->"
 PENDING_END = "<!-- pending end -->"
+LEAKAGE_BEGIN = "<!-- leakage begin -->"
+LEAKAGE_END = "<!-- leakage end -->"
+
+# Standby current line items that standby_leakage prints, against the plan's budgets (nA)
+LEAKAGE_ITEMS = [("array_na", "array (256 cells)", 110.0),
+                 ("write_drivers_na", "write drivers (16)", None),
+                 ("decoder_na", "decoder with its wordline drivers", None),
+                 ("read_paths_na", "read paths, precharge and sense (16)", None),
+                 ("control_na", "control, its gates and switches", None)]
+PERIPHERY_NA = 30.0
 
 
 def rows():
@@ -120,6 +130,47 @@ def pending_table():
     return "\n".join(lines)
 
 
+def printed(log):
+    """The 'name = number' figures of an ngspice log."""
+    if not log.is_file():
+        raise SystemExit(f"results: {log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals and name.isidentifier():
+            try:
+                found[name] = float(number)
+            except ValueError:
+                continue
+    return found
+
+
+def leakage_table(run_folder):
+    figures = printed(run_folder / "spec" / "standby_leakage" / "fast" / "run.log")
+    missing = [name for name, _, _ in LEAKAGE_ITEMS if name not in figures]
+    if missing or "supply_worst_na" not in figures:
+        raise SystemExit(f"results: standby_leakage printed no {', '.join(missing) or 'supply_worst_na'}")
+    lines = ["Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, "
+             "from the same run (schematic):", "",
+             "| Block | Current | Budget |", "|---|---|---|"]
+    periphery = 0.0
+    for name, label, budget in LEAKAGE_ITEMS:
+        value = figures[name]
+        if name != "array_na":
+            periphery += value
+        lines.append(f"| {label} | {value:.2f} nA | {f'{budget:g} nA' if budget else ''} |")
+    lines.append(f"| periphery, all but the array | {periphery:.2f} nA | {PERIPHERY_NA:g} nA |")
+    lines.append(f"| sum of the blocks | {figures.get('blocks_na', float('nan')):.2f} nA | |")
+    lines.append(f"| supply current | {figures['supply_worst_na']:.2f} nA | 140 nA |")
+    switches = [("rgnd_footer_na", "read-ground footer"), ("vddz_header_na", "VDDZ header"),
+                ("vddw_header_na", "VDDW header"), ("vssz_footer_na", "VSSZ footer"),
+                ("vssl_footer_na", "latch-ground footer"), ("vssl_clamp_na", "latch-ground clamp")]
+    lines += ["", "Channel current of each switch, part of the lines above: "
+              + ", ".join(f"{label} {figures[name]:.2f} nA" for name, label in switches if name in figures)
+              + f". The latch ground settles at {figures.get('vssl_standby_mv', float('nan')):.0f} mV."]
+    return "\n".join(lines)
+
+
 def replace(text, begin, end, body, readme):
     if begin not in text or end not in text:
         raise SystemExit(f"results: {readme} has no {begin} marker pair")
@@ -137,6 +188,7 @@ def main(argv):
     text = readme.read_text()
     text = replace(text, BEGIN, END, table(run_folder), readme)
     text = replace(text, PENDING_BEGIN, PENDING_END, pending_table(), readme)
+    text = replace(text, LEAKAGE_BEGIN, LEAKAGE_END, leakage_table(run_folder), readme)
     readme.write_text(text)
     print(f"results: wrote the tables of {readme}")
     return 0

@@ -73,6 +73,25 @@ The macro is timed by the two phases of CLK. While CLK is low every read bitline
 
 A, CEN, WEN, D and BWEN must be stable from a setup time before the rising edge of CLK until a hold time after its falling edge. The benches use 18 ns of setup and 2 ns of hold in a 40 ns cycle. Standby is CEN high with CLK held low. CEN must fall at least the wake-up time of 10 ns before the first rising edge of CLK.
 
+## Standby current
+
+The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby a clamp of two diodes of the pull-down's type lets it rise until the clamp carries the array's leakage, and every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
+
+<!-- leakage begin -->
+<!-- leakage end -->
+
+The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for the array's load on the latch ground, built from the cell's own devices as 256 fingers each. It was checked once against the whole macro in standby at every corner, both with the latch-ground footer at 32 um (the design before the footer was widened to 56 um). The macro ran standby_leakage for 20 ms of standby (`signoff sim signoff/tetgate.toml standby_leakage --corner NAME` with SETTLE_NS at 20 ms), and the stand-in ran vssl_startup. The current is the latch ground's, footer and clamp together.
+
+| Corner | Macro | Stand-in | Difference |
+|---|---|---|---|
+| typical | 1.184 nA at 252.8 mV | 1.172 nA at 251.8 mV | -1.0% |
+| slow | 0.0217 nA at 270.1 mV | 0.0216 nA at 267.5 mV | -0.6% |
+| fast | 86.58 nA at 274.4 mV | 86.60 nA at 274.4 mV | 0.0% |
+| slow_fast | 0.1555 nA at 278.7 mV | 0.1467 nA at 275.9 mV | -5.7% |
+| fast_slow | 29.57 nA at 263.1 mV | 29.63 nA at 263.1 mV | +0.2% |
+
+A first stand-in without the high side's pull-up and the read device came out 12% low at typical and 47% low at slow, where their gate current is half of the total.
+
 ## Benches
 
 Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corners of its rows. The whole-macro decks and read_access are typed out by benches/gen_benches.py, with their expected samples beside them. Inputs come from PWL sources through kit sg13g2_buf_1 cells, each Q drives the D input of a kit sg13g2_dfrbp_1, and Q is sampled 1 ns before each falling edge of CLK.
@@ -80,13 +99,14 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | Bench | What it runs | Figure |
 |---|---|---|
 | pattern | whole macro: checkerboard to all 16 words, 5 us of standby, read back, inverse with word 5 masked by BWEN 0x00FF and read at once, word 5 rewritten, read back | bit_errors |
-| bit_write | whole macro: masked writes over opposite data, each read back at once; also the bitline release after the write wordline | bit_errors, write_release_ns |
-| wakeup | whole macro: checkerboard stored, standby rails set beyond any settled level, CEN low the wake-up time before the first of four reads | bit_errors |
+| bit_write | whole macro: masked writes over opposite data (one with all 16 bits masked), each read back at once; also the bitline release after the write wordline, the written row's WWL droop below VDD and the latch-ground bounce | bit_errors, write_release_ns, wwl_droop_mv, vssl_bounce_mv |
+| wakeup | whole macro: checkerboard stored, standby rails set beyond any settled level (the latch ground at 280 mV), CEN low the wake-up time before the first of four reads | bit_errors |
 | read_access | column 0 with the tile and 12 more cells, the rest of row 0 on the real footer, the real control and decoder; zeros written, ones written over them, then the measured read | access_ns, rbl_at_so_mv, stack_ua, rgnd_peak_mv, q_hold_ns |
 | read_energy | whole macro: supply charge of one read of an all-ones word | energy_pj |
-| standby_leakage | whole macro after two writes, 40 us of standby, supply current averaged over the last 5 us | leakage_pa_per_bit and each switch current |
-| hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state | snm_mv |
-| write_trip | one cell, WBL swept down with WBLB and WWL high | wtp_mv |
+| standby_leakage | whole macro after two writes, 1 ms of standby with every input group (A, D, BWEN, WEN) at the level that leaks most, then 200 us with each group at its other level; supply current averaged over the last 50 us of each state, the worst state as the figure, and the current of each block and switch | leakage_pa_per_bit, blocks_na, each block and switch |
+| hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state, each with the latch ground at the level that an operating point of the bias block and its stand-in load gives | snm_mv |
+| write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD | wtp_mv |
+| vssl_startup | the latch-ground bias block in standby with a stand-in for the array built from the cell's devices, started at 0 and at the supply, 2 s of transient | vssl_mv, vssl_spread_mv, settling times |
 
 The block benches in benches/blocks/ (decoder timing, control wake-up from settled standby levels, column read) were run outside the sign-off while the blocks were sized, and are not part of it.
 
@@ -104,7 +124,7 @@ You need the tools below on the machine. The IHP SG13G2 kit must lie under `$PDK
 Two commands cover the work:
 
 - `make` types out the array, the top level and the whole-macro benches, sweeps the sizing tables, and runs the typical pattern on the whole macro, printing its bit errors.
-- `make test` checks that the committed generated files match their generators, runs the unit tests, then runs `signoff run` whole on each configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls it.
+- `make test` installs the Python packages of requirements.txt, checks that the committed generated files match their generators, runs the unit tests, then runs `signoff run` whole on each configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls it.
 
 After a run, `make results` rewrites the table of results and the pending list below from build/signoff/tetgate.
 
