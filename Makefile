@@ -13,7 +13,7 @@ TABLES := sizing/tables/gm_over_id.csv sizing/tables/off_current_fast.csv \
 
 .PHONY: all deps generated tables pattern test unit signoff fresh results clean
 
-all: deps generated tables pattern
+all: deps generated tables layout pattern
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -64,3 +64,14 @@ results:
 
 clean:
 	rm -rf build spec
+
+# Draw the core tile and plot it
+.PHONY: layout plot
+layout:
+	$(PYTHON) layout/tile.py
+	$(PYTHON) layout/rules.py build/layout/tetgate_tile.gds
+
+plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
+
+signoff: layout

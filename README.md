@@ -92,6 +92,12 @@ The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for
 
 A first stand-in without the high side's pull-up and the read device came out 12% low at typical and 47% low at slow, where their gate current is half of the total.
 
+## Core tile layout
+
+The core tile (rows 0 to 3 of columns 0 and 1, with column 0's precharge, keeper and sense stage) is drawn by layout/tile.py with gdstk; `make layout` writes build/layout/tetgate_tile.gds and measures LU.b and the wide-metal spacing on it (layout/rules.py). `signoff run signoff/tile.toml` judges its DRC and LVS, both passing, and the planted fault tests/faults/periphery_ntap_missing.patch is caught by LVS. The tile's own bench row and its extraction in the whole-macro runs are not built yet (signoff/pending). doc/layout.rst describes the floorplan.
+
+![tetgate_tile layout](doc/tile_layout.png)
+
 ## Benches
 
 Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corners of its rows. The whole-macro decks and read_access are typed out by benches/gen_benches.py, with their expected samples beside them. Inputs come from PWL sources through kit sg13g2_buf_1 cells, each Q drives the D input of a kit sg13g2_dfrbp_1, and Q is sampled 1 ns before each falling edge of CLK.
