@@ -556,7 +556,7 @@ def main():
                "* wake-up time is shown from a state that a long standby cannot pass."]
               + initial_states(nodes, ones)
               + ["* The latch ground starts above its highest settled level over the",
-                 "* corners (vssl_startup, 274 mV at fast).",
+                 "* corners (vssl_startup, 273 mV at slow_fast).",
                  ".ic v(xdut.rgnd)={vdd} v(xdut.vssz)={vdd} v(xdut.vddz)=0 v(xdut.vddw)=0 "
                  f"v(xdut.vssl)={WAKE_VSSL_V}"])
     write_deck("wakeup", macro_deck("wake-up bench", schedule, checked, saves, states=states))
