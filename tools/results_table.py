@@ -151,7 +151,7 @@ def leakage_table(run_folder):
     if missing or "supply_worst_na" not in figures:
         raise SystemExit(f"results: standby_leakage printed no {', '.join(missing) or 'supply_worst_na'}")
     lines = ["Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, "
-             "from the same run (schematic):", "",
+             "from the standby_leakage run of the sign-off (schematic):", "",
              "| Block | Current | Budget |", "|---|---|---|"]
     periphery = 0.0
     for name, label, budget in LEAKAGE_ITEMS:
@@ -165,7 +165,7 @@ def leakage_table(run_folder):
     switches = [("rgnd_footer_na", "read-ground footer"), ("vddz_header_na", "VDDZ header"),
                 ("vddw_header_na", "VDDW header"), ("vssz_footer_na", "VSSZ footer"),
                 ("vssl_footer_na", "latch-ground footer"), ("vssl_clamp_na", "latch-ground clamp")]
-    lines += ["", "Channel current of each switch, part of the lines above: "
+    lines += ["", "Channel current of each switch: "
               + ", ".join(f"{label} {figures[name]:.2f} nA" for name, label in switches if name in figures)
               + f". The latch ground settles at {figures.get('vssl_standby_mv', float('nan')):.0f} mV."]
     return "\n".join(lines)

@@ -78,6 +78,20 @@ A, CEN, WEN, D and BWEN must be stable from a setup time before the rising edge 
 The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby a clamp of two diodes of the pull-down's type lets it rise until the clamp carries the array's leakage, and every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
 
 <!-- leakage begin -->
+Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, from the standby_leakage run of the CI sign-off of commit 54c6148 (schematic):
+
+| Block | Current | Budget |
+|---|---|---|
+| array (256 cells) | 96.56 nA | 110 nA |
+| write drivers (16) | 4.25 nA |  |
+| decoder with its wordline drivers | 10.50 nA |  |
+| read paths, precharge and sense (16) | 1.93 nA |  |
+| control, its gates and switches | 1.43 nA |  |
+| periphery, all but the array | 18.12 nA | 30 nA |
+| sum of the blocks | 114.67 nA | |
+| supply current | 114.67 nA | 140 nA |
+
+Channel current of each switch (the latch-ground footer and clamp carry the array's current to VSS): VDDZ header 8.47 nA, VDDW header 1.41 nA, VSSZ footer 6.77 nA, latch-ground footer 43.52 nA, latch-ground clamp 47.26 nA. The latch ground settles at 263 mV.
 <!-- leakage end -->
 
 The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for the array's load on the latch ground, built from the cell's own devices as 256 fingers each. It was checked once against the whole macro in standby at every corner, both with the latch-ground footer at 32 um (the design before the footer was widened to 56 um). The macro ran standby_leakage for 20 ms of standby (`signoff sim signoff/tetgate.toml standby_leakage --corner NAME` with SETTLE_NS at 20 ms), and the stand-in ran vssl_startup. The current is the latch ground's, footer and clamp together.
