@@ -150,7 +150,7 @@ not exist, and the item stands in signoff/pending.
      - Faults on short benches; the mismatch decks carry the bias block
        with a stand-in load and find the latch ground by an operating
        point; the start-up run is a 2 s transient of the bias block alone.
-     - vssl_startup from both sides at every corner (6.2 ms to settle at
+     - vssl_startup from both sides at every corner (5.8 ms to settle at
        slow); both faults on one-cell or bias benches; CI time in the
        README.
    * - R2-1
