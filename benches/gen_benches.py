@@ -6,7 +6,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "circuits"))
 
-from gen_array import BITS, WORDS, in_tile  # noqa: E402
+from gen_array import (BITS, PCB_FF, TILE_COLUMNS, TILE_ROWS, WORDS, bitline_loads,  # noqa: E402
+                       in_tile, load_line, rail_loads, wordline_loads)
 
 PERIOD_NS = 40.0
 HOLD_NS = 2.0
@@ -205,6 +206,15 @@ def header(title, reltol, schedule, names, leaves):
     return lines
 
 
+def q_input_load(bit):
+    """The D input stage of the kit flop alone (XN0, XN1 and XP1 of sg13g2_dfrbp_1,
+    0.42/0.13 each, reset off): the same gate load and Miller charge on Q for a
+    column whose Q no figure reads."""
+    return [f"xload{bit}_n load_db{bit} q{bit} load_s{bit} vss sg13_lv_nmos w=0.42u l=0.13u",
+            f"xload{bit}_r load_s{bit} vio vss vss sg13_lv_nmos w=0.42u l=0.13u",
+            f"xload{bit}_p load_db{bit} q{bit} vio vio sg13_lv_pmos w=0.42u l=0.13u"]
+
+
 def q_load(bit):
     return f"xload{bit} load_q{bit} load_qn{bit} vss q{bit} vio vio vss sg13g2_dfrbp_1"
 
@@ -214,9 +224,9 @@ def initial_states(nodes, ones=()):
     return [
         "* The run starts from these states with uic, because an operating point",
         "* of the whole macro takes minutes and can leave latches metastable.",
-        ".ic " + " ".join(f"v({node}.q)={{vdd}}" if node in ones else f"v({node}.q)=0"
+        ".ic " + " ".join(f"v({node}q)={{vdd}}" if node in ones else f"v({node}q)=0"
                           for node in nodes),
-        ".ic " + " ".join(f"v({node}.qb)=0" if node in ones else f"v({node}.qb)={{vdd}}"
+        ".ic " + " ".join(f"v({node}qb)=0" if node in ones else f"v({node}qb)={{vdd}}"
                           for node in nodes)]
 
 
@@ -240,15 +250,17 @@ def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="1n", s
     return "\n".join(lines + control_lines(schedule, saves, max_step, measures))
 
 
+def cell_prefix(path, row, column):
+    """A cell's nets are PREFIX + q. The tile is simulated from its extraction,
+    which is flat: its cell xr0c0's net q is xr0c0_q."""
+    if in_tile(row, column):
+        return f"{path}xtile.xr{row}c{column}_"
+    return f"{path}xr{row}c{column}."
+
+
 def cell_nodes():
-    nodes = []
-    for row in range(WORDS):
-        for column in range(BITS):
-            if in_tile(row, column):
-                nodes.append(f"xdut.xarray.xtile.xr{row}c{column}")
-            else:
-                nodes.append(f"xdut.xarray.xr{row}c{column}")
-    return nodes
+    return [cell_prefix("xdut.xarray.", row, column)
+            for row in range(WORDS) for column in range(BITS)]
 
 
 def q_nodes():
@@ -287,18 +299,20 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
     for column in range(1, BITS):
         lines.append(f"xpre{column} rbl{column} pcb so{column} vdd tetgate_precharge")
         lines.append(f"xsense{column} rbl{column} so{column} q{column} vddz vssz vdd vss tetgate_sense")
-    lines += ["", "* wire loads outside the tile",
-              "xcwbl0 wbl0 vss cparasitic c=6f", "xcwblb0 wblb0 vss cparasitic c=6f",
-              "xcrbl0 rbl0 vss cparasitic c=6f", "xcrbl1 rbl1 vss cparasitic c=6f",
-              "xcwbl1 wbl1 vss cparasitic c=6f", "xcwblb1 wblb1 vss cparasitic c=6f",
-              "xcrwl0 rwl0 vss cparasitic c=5.25f", "xcwwl0 wwl0 vss cparasitic c=5.25f",
-              "xcpcb pcb vss cparasitic c=7f", "xcrgnd rgnd vss cparasitic c=10f"]
-    lines += [f"xcrbl{column} rbl{column} vss cparasitic c=8f" for column in range(2, BITS)]
-    lines += ["", "* Q loads, one kit flop input each"] + [q_load(bit) for bit in range(BITS)]
-    cells = ([f"xtile.xr{row}c{column}" for row in range(4) for column in range(2)]
-             + [f"xr{row}c0" for row in range(4, WORDS)]
-             + [f"xr0c{column}" for column in range(2, BITS)])
-    ones = {"xtile.xr0c1"} | {f"xr0c{column}" for column in range(2, BITS)}
+    # The lines carry the array's own loads (circuits/gen_array.py). Columns 2 to
+    # 15 have no write port here, so their RBL couples to VSS in place of WBLB.
+    loads = bitline_loads(0) + bitline_loads(1) + wordline_loads(0) + rail_loads()
+    loads += [load for column in range(2, BITS)
+              for load in bitline_loads(column, wblb="VSS") if load[1].startswith("RBL")]
+    lines += ["", "* wire loads outside the tile", f"xcpcb pcb vss cparasitic c={PCB_FF:g}f"]
+    lines += [load_line(load, str.lower) for load in loads]
+    lines += ["", "* Q loads: a kit flop on Q0, the flop's input stage on the others"]
+    lines += [q_load(0)] + [line for bit in range(1, BITS) for line in q_input_load(bit)]
+    cells = ([cell_prefix("", row, column) for row in range(TILE_ROWS)
+              for column in range(TILE_COLUMNS)]
+             + [cell_prefix("", row, 0) for row in range(TILE_ROWS, WORDS)]
+             + [cell_prefix("", 0, column) for column in range(TILE_COLUMNS, BITS)])
+    ones = {cell_prefix("", 0, column) for column in range(1, BITS)}
     lines += ["", "* row 0 holds ones outside column 0, every other latch 0"]
     lines += initial_states(cells, ones)
     saves = ["v(rwl0)", "v(so0)", "v(q0)", "v(rbl0)", "v(rgnd)", "i(vrgnd_meter)", "v(vddz)", "v(clk)"]
@@ -401,6 +415,10 @@ def flat_devices(library, cell, path, nets):
         here = [nets.get(pin, f"{path}.{pin}") for pin in pins]
         if kind in DEVICES:
             yield f"{path}.{name}", DEVICES[kind], here
+        elif kind == "tetgate_tile":
+            # The tile is simulated from its extraction, whose devices are
+            # renumbered: its current is the supply's less every other block's.
+            continue
         elif kind in library:
             inner = library[kind][0]
             if len(inner) != len(here):
@@ -456,7 +474,19 @@ def leakage_measures(windows, blocks):
                   f"let {block}_na = {block}_avg * 1e9",
                   f"let blocks_na = blocks_na + {block}_na",
                   f'echo "{block}_na = ${block}_na"'.replace("$" + block, "$&" + block)]
-    lines += [f"let blocks_pct = 100 * (blocks_na - supply_{first}_na) / supply_{first}_na",
+    # The tile, taken by difference, is checked against its share at the
+    # blocks' own rates: its cells at the mean of the cells outside it, and
+    # column 0's read path at the mean of the other columns'.
+    tile_cells = TILE_ROWS * TILE_COLUMNS
+    lines += [f"let tile_na = supply_{first}_na - blocks_na",
+              f"let tile_share_na = array_na * {tile_cells} / {WORDS * BITS - tile_cells}"
+              f" + read_paths_na / {BITS - 1}",
+              "let tile_error_pct = 100 * (tile_na - tile_share_na) / tile_share_na",
+              "let blocks_na = blocks_na + tile_share_na",
+              f"let blocks_pct = 100 * (blocks_na - supply_{first}_na) / supply_{first}_na",
+              'echo "tile_na = $&tile_na"',
+              'echo "tile_share_na = $&tile_share_na"',
+              'echo "tile_error_pct = $&tile_error_pct"',
               'echo "blocks_na = $&blocks_na"',
               'echo "blocks_error_pct = $&blocks_pct"']
     for name, device in SWITCH_DEVICES.items():

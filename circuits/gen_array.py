@@ -8,13 +8,26 @@ BITS = 16
 TILE_ROWS = 4
 TILE_COLUMNS = 2
 
-# estimated wire loads of a whole line (fF)
-BITLINE_FF = 8.0
-WORDLINE_FF = 6.0
+# Wire loads of one cell (fF), from the extraction of the drawn tile
+# (signoff extract signoff/tile.toml tetgate_tile, layout/tile.py): the
+# bitlines from column 1, which has no read path, over its four rows; the
+# wordlines, RGND and VSSL over the tile's eight cells. RBL and WBLB run side
+# by side on Metal3, so most of their load is their coupling to each other.
+WBL_CELL_FF = 0.62
+WBLB_CELL_FF = 0.53
+RBL_CELL_FF = 0.55
+RBL_WBLB_CELL_FF = 0.74
+# RBL's wiring in a column's precharge and sense (column 0 less column 1);
+# column 0's is in the tile
+READ_PATH_FF = 1.80
+WWL_CELL_FF = 3.33
+RWL_CELL_FF = 3.10
+RGND_CELL_FF = 3.33
+VSSL_CELL_FF = 4.71
+# estimated wire loads of a whole line (fF), not drawn yet
 PCB_FF = 7.0
 # the decoder carries the wire of REN and WREN along the rows itself
 WREN_DRIVER_FF = 7.0
-RGND_FF = 10.0
 
 
 def bus(name, count):
@@ -23,6 +36,43 @@ def bus(name, count):
 
 def in_tile(row, column):
     return row < TILE_ROWS and column < TILE_COLUMNS
+
+
+def rows_outside(column):
+    return WORDS - TILE_ROWS if column < TILE_COLUMNS else WORDS
+
+
+def columns_outside(row):
+    return BITS - TILE_COLUMNS if row < TILE_ROWS else BITS
+
+
+def bitline_loads(column, wblb=None):
+    """(name, net, other net, fF) of a column's bitlines outside the tile.
+
+    wblb names the net that RBL couples to, where a bench has no WBLB."""
+    rows = rows_outside(column)
+    rbl = RBL_CELL_FF * rows + (READ_PATH_FF if column > 0 else 0.0)
+    return [(f"xcwbl{column}", f"WBL{column}", "VSS", WBL_CELL_FF * rows),
+            (f"xcwblb{column}", f"WBLB{column}", "VSS", WBLB_CELL_FF * rows),
+            (f"xcrbl{column}", f"RBL{column}", "VSS", rbl),
+            (f"xcrblc{column}", f"RBL{column}", wblb or f"WBLB{column}", RBL_WBLB_CELL_FF * rows)]
+
+
+def wordline_loads(row):
+    columns = columns_outside(row)
+    return [(f"xcwwl{row}", f"WWL{row}", "VSS", WWL_CELL_FF * columns),
+            (f"xcrwl{row}", f"RWL{row}", "VSS", RWL_CELL_FF * columns)]
+
+
+def rail_loads():
+    cells = WORDS * BITS - TILE_ROWS * TILE_COLUMNS
+    return [("xcrgnd", "RGND", "VSS", RGND_CELL_FF * cells),
+            ("xcvssl", "VSSL", "VSS", VSSL_CELL_FF * cells)]
+
+
+def load_line(load, case=str):
+    name, net, other, femto = load
+    return f"{name} {case(net)} {case(other)} cparasitic c={femto:.2f}f"
 
 
 def array():
@@ -44,15 +94,12 @@ def array():
     for column in range(1, BITS):
         lines.append(f"xpre{column} RBL{column} PCB SO{column} VDD tetgate_precharge")
         lines.append(f"xsense{column} RBL{column} SO{column} Q{column} VDDZ VSSZ VDD VSS tetgate_sense")
-    lines += ["", "* wire loads outside the tile"]
+    lines += ["", "* wire loads outside the tile, from the tile's extraction"]
     for column in range(BITS):
-        share = BITLINE_FF * (1 - TILE_ROWS / WORDS) if column < TILE_COLUMNS else BITLINE_FF
-        for line in ("WBL", "WBLB", "RBL"):
-            lines.append(f"xc{line.lower()}{column} {line}{column} VSS cparasitic c={share:g}f")
+        lines += [load_line(load) for load in bitline_loads(column)]
     for row in range(WORDS):
-        share = WORDLINE_FF * (1 - TILE_COLUMNS / BITS) if row < TILE_ROWS else WORDLINE_FF
-        for line in ("WWL", "RWL"):
-            lines.append(f"xc{line.lower()}{row} {line}{row} VSS cparasitic c={share:g}f")
+        lines += [load_line(load) for load in wordline_loads(row)]
+    lines += [load_line(load) for load in rail_loads()]
     lines += [".ends tetgate_array", ""]
     return "\n".join(lines)
 
@@ -79,7 +126,6 @@ def top():
               "* control wire loads",
               f"xcpcb PCB VSS cparasitic c={PCB_FF:g}f",
               f"xcwren WREN VSS cparasitic c={WREN_DRIVER_FF:g}f",
-              f"xcrgnd RGND VSS cparasitic c={RGND_FF:g}f",
               ".ends tetgate", ""]
     return "\n".join(lines)
 

@@ -2,7 +2,8 @@
 .subckt tetgate_precharge RBL PCB SO VDD
 
 * precharge
-* 0.50 um: RBL back within 10 mV in 2.8 ns at slow after a full discharge
+* 0.50 um: RBL back within 10 mV in 2.8 ns at slow after a full discharge, on the 8 fF
+* bitline estimate; the extracted line is 22 fF, and back-to-back reads pass (pattern)
 xpre RBL PCB VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 
 * keeper

@@ -11,11 +11,15 @@ shortest bench at seven crossings, so you can see whether a corner that the
 sign-off leaves out is close to a limit.
 
 Every figure was simulated on 2026-12-24 with ``signoff sim``, outside the
-CI sign-off, one core a run. The figures come from the schematic. The core
-tile is not drawn yet in these runs, and its schematic has no wire loads of
-its own. The wire loads that do enter are the ``cparasitic`` capacitors of
-the array, the decoder, the top level and the benches, which follow the cap
-corner. These runs are not a sign-off and change no row of it.
+CI sign-off, one core a run. The figures come from the schematic. In these
+runs the core tile was not drawn yet, its schematic had no wire loads of its
+own, and the array carried the wire-load estimates that the extraction later
+showed 2.5 to 9 times too low (doc/failures.rst). The wire loads that do
+enter are the ``cparasitic`` capacitors of the array, the decoder, the top
+level and the benches, which follow the cap corner. Only read_access was run
+again at every crossing with the extracted tile and the extracted loads (its
+second table below); the other benches' crossing figures are on the
+estimates. These runs are not a sign-off and change no row of it.
 
 Crossings
 ---------
@@ -428,6 +432,58 @@ judged it at every crossing.
      - at most 15 ns
      - met
      - ``signoff sim signoff/crossings/caps.toml read_access --corner slow_cap_bcs --samples 0 -j 1 --out build/crossings/read_access_c7``
+
+The table above was run on the schematic tile and the estimated wire loads.
+The same bench was run again at every crossing with the extracted tile in
+place (the tile's layout key in signoff/tetgate.toml) and the wire loads per
+cell that the generator now takes from the extraction. The figures rose by
+70 to 81%, and every one is still met. The sign-off's own slow corner gives
+8.05 ns on this netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 8 56
+
+   * - Crossing
+     - access_ns
+     - Limit
+     - State
+     - Command
+   * - C1
+     - 6.540 ns
+     - at most 15 ns
+     - met
+     - ``signoff sim signoff/tetgate.toml read_access --corner slow --at temp=85 --samples 0 -j 1 --out build/crossings/read_access_ext_c1``
+   * - C2
+     - 1.650 ns
+     - at most 15 ns
+     - met
+     - ``signoff sim signoff/tetgate.toml read_access --corner fast --at temp=0 --samples 0 -j 1 --out build/crossings/read_access_ext_c2``
+   * - C3
+     - 2.624 ns
+     - at most 15 ns
+     - met
+     - ``signoff sim signoff/tetgate.toml read_access --corner fast --at vdd=0.72 --samples 0 -j 1 --out build/crossings/read_access_ext_c3``
+   * - C4
+     - 4.318 ns
+     - at most 15 ns
+     - met
+     - ``signoff sim signoff/tetgate.toml read_access --corner slow_fast --at temp=85 --samples 0 -j 1 --out build/crossings/read_access_ext_c4``
+   * - C5
+     - 4.244 ns
+     - at most 15 ns
+     - met
+     - ``signoff sim signoff/tetgate.toml read_access --corner fast_slow --at temp=0 --samples 0 -j 1 --out build/crossings/read_access_ext_c5``
+   * - C6
+     - 1.806 ns
+     - at most 15 ns
+     - met
+     - ``signoff sim signoff/crossings/caps.toml read_access --corner fast_cap_wcs --samples 0 -j 1 --out build/crossings/read_access_ext_c6``
+   * - C7
+     - 7.471 ns
+     - at most 15 ns
+     - met
+     - ``signoff sim signoff/crossings/caps.toml read_access --corner slow_cap_bcs --samples 0 -j 1 --out build/crossings/read_access_ext_c7``
 
 Write driver: bit_write
 -----------------------

@@ -56,8 +56,10 @@ not exist, and the item stands in signoff/pending.
        after the bias factors, over the array's share.
      - Latch-ground standby bias (tetgate_vssl_bias), its clamp voltage
        chosen from a table of leakage against biased hold margin.
-     - Not built yet: the bias block. standby_leakage prints the figure
-       without it; hold_snm judges the enabled and the standby state.
+     - standby_leakage on the whole macro with tetgate_vssl_bias in place
+       (448 pA per bit at fast, met); vssl_startup with the rows
+       vssl_startup, vssl_level and vssl_fast; hold_snm judges the enabled
+       and the standby state; sizing/tables/vssl_standby.csv.
    * - DR-6
      - serious
      - The pattern wrote the inverse before reading after standby, so a
@@ -65,18 +67,22 @@ not exist, and the item stands in signoff/pending.
      - Write, 5 us of standby, read back, inverse, read back, with CEN at
        its minimum setup at wake-up.
      - pattern_typical and pattern_corners. The fault that leaves the
-       latch-ground clamp open is not built yet.
+       latch-ground clamp open (tests/faults/vssl_clamp_open.patch) is
+       caught by vssl_level of the start-up bench, not by a pattern run.
    * - DR-7
      - serious
      - A masked write at fast_slow: 15 half-selected cells pull on the latch
        ground, and the drivers released before the write wordline fell.
-     - Driver enable held three stages past WREN, so the bitline is
-       released 0.53 ns (fast) to 1.89 ns (slow) after the write wordline
-       is off; one masked word in the pattern, read at once.
+     - Driver enable held three stages past WREN, so the bitline rises
+       past 10% of VDD after the write wordline has fallen below it: 0.53
+       ns (fast) to 1.89 ns (slow) on the estimated wire loads, 0.24 ns
+       (slow and fast) to 0.51 ns (fast_slow) on the extracted ones, whose
+       53 fF slows the wordline's fall (``signoff sim signoff/tetgate.toml
+       bit_write --corner NAME --samples 0``, write_release_ns); one masked
+       word in the pattern, read at once.
      - Project rows bit_write at 0.72 V and at each corner's own supply;
-       half_select at every corner. bit_write prints no latch-ground bounce
-       yet, because the latch ground is the supply ground until
-       tetgate_vssl_bias is built (signoff/pending).
+       half_select at every corner. bit_write prints the latch-ground
+       bounce of a fully masked write (vssl_bounce_mv).
    * - DR-8
      - moderate
      - Read of 0xFFFF at slow: 16 stacks share one read-ground footer, and a

@@ -162,3 +162,21 @@ a stand-in built from the cell's devices. Its first form started from .ic
 with uic and stopped with 'timestep too small' at 10 ps. It now holds each
 latch ground with a switch for the operating point and the first
 nanosecond.
+
+Wire loads estimated far too low
+--------------------------------
+
+The array generator put 8 fF on a whole bitline, 6 fF on a whole wordline
+and 10 fF on RGND, typed in before anything was drawn. The extraction of the
+drawn tile (``signoff extract signoff/tile.toml tetgate_tile``) gave 1.29 fF
+per cell on RBL and 1.27 fF on WBLB, most of it their coupling to each other
+side by side on Metal3, 3.10 fF per cell on RWL and 3.33 fF on WWL, because
+four Metal4 lines share each 3.35 um row, and 3.33 fF per cell on RGND and
+4.71 fF on VSSL, which had no load at all. Every figure that rests on a line's
+load was therefore optimistic: read_access at slow was 4.82 ns on the
+estimates and is 8.05 ns with the extracted tile and the extracted loads per
+cell (``signoff sim signoff/tetgate.toml read_access --corner slow --samples
+0``). The generator now takes every load per cell from the extraction and
+keeps the RBL to WBLB share as a coupling capacitor. The limit of 15 ns is
+still met; the size comments of the wordline driver and the precharge give
+the load that their figures were taken on.

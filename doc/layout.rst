@@ -43,6 +43,21 @@ schematics as library cells, so the tile's schematic finds its subcircuits.
 ``signoff extract signoff/tile.toml tetgate_tile`` writes
 ``build/extracted/tetgate_tile.spice``.
 
+The tile's own row, ``tile_rw``, runs ``benches/tile_rw.sp`` on the extracted
+tile at every corner at 0.72 V. It writes 1 0 0 1 into column 0's four cells
+(column 1 gets the inverse) from ideal bitline and wordline sources, reads each
+back through the tile's precharge, keeper and sense stage, then does the same
+with the inverse data. Each read is sampled on Q0 half a nanosecond before its
+read wordline falls. A kit PMOS like the precharge holds column 1's read
+bitline, which has no read path in the tile. The row is met at all five
+corners (``signoff run signoff/tile.toml``, SIGNOFF PASS).
+
+In ``signoff/tetgate.toml`` the tile has its layout key, so every bench that
+holds it simulates this extraction. Its nets are flat there (``xr0c0_q`` for
+the schematic's ``xr0c0.q``), so the generated decks name the tile's latch
+nodes that way, and standby_leakage takes the tile's current as the supply
+current less every other block's, because its devices are renumbered.
+
 The planted fault ``tests/faults/periphery_ntap_missing.patch`` drops the
 ntap row of the periphery, which leaves its NWell floating, and LVS must
 catch it.

@@ -16,19 +16,35 @@ LEAKAGE_BEGIN = "<!-- leakage begin -->"
 LEAKAGE_END = "<!-- leakage end -->"
 
 # Standby current line items that standby_leakage prints, against the plan's budgets (nA)
-LEAKAGE_ITEMS = [("array_na", "array (256 cells)", 110.0),
+# tile_na is the supply current less every other block's, because the tile is
+# simulated from its extraction, whose devices are renumbered.
+LEAKAGE_ITEMS = [("array_na", "array, the 248 cells outside the tile", None),
+                 ("tile_na", "core tile: 8 cells and column 0's read path (supply less the rest)", None),
                  ("write_drivers_na", "write drivers (16)", None),
                  ("decoder_na", "decoder with its wordline drivers", None),
-                 ("read_paths_na", "read paths, precharge and sense (16)", None),
+                 ("read_paths_na", "read paths outside the tile, precharge and sense (15)", None),
                  ("control_na", "control, its gates and switches", None)]
+ARRAY_NA = 110.0
 PERIPHERY_NA = 30.0
 
 
-def rows():
+def rows(names=("signoff/tetgate.limits.toml", "signoff/tetgate.toml")):
     """Every [[spec]] row of the configuration and the files it includes."""
     found = []
-    for name in ("signoff/tetgate.limits.toml", "signoff/tetgate.toml"):
+    for name in names:
         found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return found
+
+
+def benches_with_tile():
+    """Benches of signoff/tetgate.toml whose deck holds the core tile, which
+    that configuration simulates from its extraction."""
+    config = tomllib.loads((ROOT / "signoff" / "tetgate.toml").read_text())
+    found = set()
+    for bench in config.get("bench", []):
+        deck = (ROOT / bench.get("deck", "")).read_text() if bench.get("deck") else ""
+        if "tetgate_tile\n" in deck or ".include circuits/tetgate.sp" in deck:
+            found.add(bench["name"])
     return found
 
 
@@ -83,19 +99,19 @@ def met(row, value):
             and ("max" not in row or value <= row["max"]))
 
 
-def table(run_folder):
-    report = json.loads((run_folder / "report.json").read_text())
-    stamp = datetime.datetime.fromtimestamp((run_folder / "report.json").stat().st_mtime,
-                                            datetime.timezone.utc)
-    run = f"signoff {report.get('version', '?')} run of {stamp:%Y-%m-%d %H:%M} UTC"
+def source_text(row, netlist, tiled):
+    if netlist == "layout":
+        return "extracted layout"
+    if netlist == "schematic" and row["figure"].split(".")[0] in tiled:
+        return "schematic, extracted tile"
+    return netlist
+
+
+def row_lines(run_folder, config_rows, key, tiled):
     measured = values(run_folder)
     pending = pending_keys()
-    lines = [f"Figures from the {run}, verdict SIGNOFF {report.get('verdict', '?')}. "
-             "Source says whether a figure comes from the schematic, an extracted layout or the model.",
-             "",
-             "| Row | Limit | Figure | Corner | Source | State |",
-             "|---|---|---|---|---|---|"]
-    for row in rows():
+    lines = []
+    for row in config_rows:
         name = row["name"]
         records = measured.get(name, [])
         if not records:
@@ -107,17 +123,39 @@ def table(run_folder):
             corner = record["where"]
             if len(records) > 1 and len({item["value"] for item in records}) == 1:
                 corner = f"all {len(records)} runs"
-            source = record["netlist"]
+            source = source_text(row, record["netlist"], tiled)
             ok = met(row, value)
         if row.get("stretch"):
             state = "stretch, met" if ok else "stretch, not met"
-        elif f"tetgate:spec:{name}" in pending:
+        elif f"{key}:spec:{name}" in pending:
             state = "pending"
         else:
             state = "met" if ok else "missed"
-            if ok and row.get("cell") == "tetgate_tile" and source == "schematic":
-                state = "met on the schematic, tile not drawn yet"
         lines.append(f"| {name} | {limit_text(row)} | {figure} | {corner} | {source} | {state} |")
+    return lines
+
+
+def run_text(run_folder):
+    report = json.loads((run_folder / "report.json").read_text())
+    stamp = datetime.datetime.fromtimestamp((run_folder / "report.json").stat().st_mtime,
+                                            datetime.timezone.utc)
+    return (f"signoff {report.get('version', '?')} run of {stamp:%Y-%m-%d %H:%M} UTC, "
+            f"verdict SIGNOFF {report.get('verdict', '?')}")
+
+
+def table(run_folder):
+    tile_folder = run_folder.parent / "tile"
+    if not (tile_folder / "report.json").is_file():
+        raise SystemExit(f"results: {tile_folder / 'report.json'} is missing; run make test first")
+    lines = [f"Figures from the {run_text(run_folder)} (signoff/tetgate.toml) and the "
+             f"{run_text(tile_folder)} (signoff/tile.toml). Source says whether a figure comes "
+             "from the schematic, the schematic with the extracted tile in place, an extracted "
+             "layout or the model.",
+             "",
+             "| Row | Limit | Figure | Corner | Source | State |",
+             "|---|---|---|---|---|---|"]
+    lines += row_lines(run_folder, rows(), "tetgate", benches_with_tile())
+    lines += row_lines(tile_folder, rows(("signoff/tile.toml",)), "tile", set())
     return "\n".join(lines)
 
 
@@ -147,21 +185,29 @@ def printed(log):
 
 def leakage_table(run_folder):
     figures = printed(run_folder / "spec" / "standby_leakage" / "fast" / "run.log")
-    missing = [name for name, _, _ in LEAKAGE_ITEMS if name not in figures]
-    if missing or "supply_worst_na" not in figures:
-        raise SystemExit(f"results: standby_leakage printed no {', '.join(missing) or 'supply_worst_na'}")
+    wanted = [name for name, _, _ in LEAKAGE_ITEMS] + ["supply_worst_na", "tile_share_na",
+                                                       "blocks_na"]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise SystemExit(f"results: standby_leakage printed no {', '.join(missing)}")
     lines = ["Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, "
-             "from the standby_leakage run of the sign-off (schematic):", "",
+             "from the standby_leakage run of the sign-off (schematic, extracted tile):", "",
              "| Block | Current | Budget |", "|---|---|---|"]
     periphery = 0.0
     for name, label, budget in LEAKAGE_ITEMS:
         value = figures[name]
-        if name != "array_na":
+        if name not in ("array_na", "tile_na"):
             periphery += value
         lines.append(f"| {label} | {value:.2f} nA | {f'{budget:g} nA' if budget else ''} |")
-    lines.append(f"| periphery, all but the array | {periphery:.2f} nA | {PERIPHERY_NA:g} nA |")
-    lines.append(f"| sum of the blocks | {figures.get('blocks_na', float('nan')):.2f} nA | |")
+    array = figures["array_na"] + figures["tile_na"]
+    lines.append(f"| array and tile together (with the tile's read path) | {array:.2f} nA | {ARRAY_NA:g} nA |")
+    lines.append(f"| periphery outside the tile | {periphery:.2f} nA | {PERIPHERY_NA:g} nA |")
     lines.append(f"| supply current | {figures['supply_worst_na']:.2f} nA | 140 nA |")
+    lines += ["", f"The tile's share at the other blocks' rates (its 8 cells at the mean of the "
+              f"248 outside it, its read path at the mean of the other 15) is "
+              f"{figures['tile_share_na']:.2f} nA; with it in place of the tile's figure the "
+              f"blocks sum to {figures['blocks_na']:.2f} nA "
+              f"({figures.get('blocks_error_pct', float('nan')):+.2f}% of the supply current)."]
     switches = [("rgnd_footer_na", "read-ground footer"), ("vddz_header_na", "VDDZ header"),
                 ("vddw_header_na", "VDDW header"), ("vssz_footer_na", "VSSZ footer"),
                 ("vssl_footer_na", "latch-ground footer"), ("vssl_clamp_na", "latch-ground clamp")]

@@ -108,9 +108,40 @@ A first stand-in without the high side's pull-up and the read device came out 12
 
 ## Core tile layout
 
-The core tile (rows 0 to 3 of columns 0 and 1, with column 0's precharge, keeper and sense stage) is drawn by layout/tile.py with gdstk; `make layout` writes build/layout/tetgate_tile.gds and measures LU.b and the wide-metal spacing on it (layout/rules.py). `signoff run signoff/tile.toml` judges its DRC and LVS, both passing, and the planted fault tests/faults/periphery_ntap_missing.patch is caught by LVS. The tile's own bench row and its extraction in the whole-macro runs are not built yet (signoff/pending). doc/layout.rst describes the floorplan.
+The core tile (rows 0 to 3 of columns 0 and 1, with column 0's precharge, keeper and sense stage) is drawn by layout/tile.py with gdstk; `make layout` writes build/layout/tetgate_tile.gds and measures LU.b and the wide-metal spacing on it (layout/rules.py). `signoff run signoff/tile.toml` judges its DRC and LVS and its own row, tile_rw: column 0's four cells written with 1 0 0 1 and then the inverse, each read back through the tile's own precharge, keeper and sense stage at 0.72 V, on the extracted tile at every corner. The planted fault tests/faults/periphery_ntap_missing.patch is caught by LVS. doc/layout.rst describes the floorplan.
+
+signoff/tetgate.toml gives the tile its layout key, so every whole-macro bench and read_access simulate the tile's extraction in place of its schematic; the rest of the macro is still its schematic.
 
 ![tetgate_tile layout](doc/tile_layout.png)
+
+### Wire loads: extraction against the estimates
+
+The array generator (circuits/gen_array.py) puts a wire load on every line for the cells outside the tile. It used estimates of 8 fF for a whole bitline, 6 fF for a whole wordline and 10 fF for RGND. The extraction of the drawn tile (`signoff extract signoff/tile.toml tetgate_tile`, Magic, wiring capacitance only, on the tile as layout/tile.py draws it now) gave these totals over the tile:
+
+| Net | Extracted in the tile | Cells on it in the tile |
+|---|---|---|
+| RBL0 | 6.95 fF | 4, and column 0's read path |
+| RBL1 | 5.15 fF | 4 (2.97 fF of it to WBLB1) |
+| WBL0 | 2.47 fF | 4 |
+| WBLB0 | 5.09 fF | 4 |
+| RWL0 | 6.19 fF | 2 |
+| WWL0 | 6.33 fF | 2 |
+| RGND | 26.6 fF | 8 |
+| VSSL | 37.7 fF | 8 |
+
+Every line differed from its estimate by more than 20%, so the generator now takes its loads per cell from the extraction:
+
+| Line | Estimate per cell before | Extracted per cell, now used | Whole line now |
+|---|---|---|---|
+| RBL | 0.50 fF | 1.29 fF (0.74 fF of it to WBLB, kept as a coupling) | 22.4 fF with the read path's 1.80 fF |
+| WBL | 0.50 fF | 0.62 fF | 9.9 fF |
+| WBLB | 0.50 fF | 1.27 fF (0.74 fF of it to RBL) | 20.4 fF |
+| RWL | 0.375 fF | 3.10 fF | 49.6 fF |
+| WWL | 0.375 fF | 3.33 fF | 53.3 fF |
+| RGND | 0.04 fF | 3.33 fF | 853 fF |
+| VSSL | none | 4.71 fF | 1,206 fF |
+
+The wordlines are the furthest off: four Metal4 lines (WWL, RWL, VSSL, RGND) share each 3.35 um row, and the mirrored rows put two RWLs side by side. With these loads and the extracted tile, read_access at slow went from 4.82 ns to 8.05 ns (`signoff sim signoff/tetgate.toml read_access --corner slow --samples 0`), against 15 ns.
 
 ## Benches
 
@@ -121,7 +152,8 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | pattern | whole macro: checkerboard to all 16 words, 5 us of standby, read back, inverse with word 5 masked by BWEN 0x00FF and read at once, word 5 rewritten, read back | bit_errors |
 | bit_write | whole macro: masked writes over opposite data (one with all 16 bits masked), each read back at once; also the bitline release after the write wordline, the written row's WWL droop below VDD and the latch-ground bounce | bit_errors, write_release_ns, wwl_droop_mv, vssl_bounce_mv |
 | wakeup | whole macro: checkerboard stored, standby rails set beyond any settled level (the latch ground at 280 mV), CEN low the wake-up time before the first of four reads | bit_errors |
-| read_access | column 0 with the tile and 12 more cells, the rest of row 0 on the real footer, the real control and decoder; zeros written, ones written over them, then the measured read | access_ns, rbl_at_so_mv, stack_ua, rgnd_peak_mv, q_hold_ns |
+| read_access | column 0 with the tile and 12 more cells, the rest of row 0 on the real footer, the real control and decoder, the array's wire loads on every line it holds; zeros written, ones written over them, then the measured read. Q0 drives a kit flop; Q1 to Q15 drive the flop's input stage alone (its three D-side devices), which no figure reads | access_ns, rbl_at_so_mv, stack_ua, rgnd_peak_mv, q_hold_ns |
+| tile_rw (signoff/tile.toml) | the core tile alone at 0.72 V: column 0's cells written from ideal bitline and wordline sources, read back through its own read path | bit_errors, worst_level_pct |
 | read_energy | whole macro: supply charge of one read of an all-ones word | energy_pj |
 | standby_leakage | whole macro after two writes, 1 ms of standby with every input group (A, D, BWEN, WEN) at the level that leaks most, then 200 us with each group at its other level; supply current averaged over the last 50 us of each state, the worst state as the figure, and the current of each block and switch | leakage_pa_per_bit, blocks_na, each block and switch |
 | hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state, each with the latch ground at the level that an operating point of the bias block and its stand-in load gives | snm_mv |
