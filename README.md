@@ -29,19 +29,19 @@ Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read 
 ## Results
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-24 07:03 UTC, verdict SIGNOFF OPEN. Source says whether a figure comes from the schematic, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-24 18:09 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-24 18:10 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
-| pattern_typical | at most 0 bits | 0 bits | typical | schematic | met |
-| pattern_corners | at most 0 bits | 0 bits | all 5 runs | schematic | met on the schematic, tile not drawn yet |
-| read_access | at most 15 ns | 4.822 ns | slow | schematic | met on the schematic, tile not drawn yet |
-| read_energy | at most 1 pJ | 0.4073 pJ | typical | schematic | met |
-| hold_snm | at least 100 mV (mean minus 3 sigma) | 205.2 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
+| pattern_typical | at most 0 bits | 0 bits | typical | schematic, extracted tile | met |
+| pattern_corners | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
+| read_access | at most 15 ns | 8.054 ns | slow | schematic, extracted tile | met |
+| read_energy | at most 1 pJ | 0.6376 pJ | typical | schematic, extracted tile | met |
+| hold_snm | at least 100 mV (mean minus 3 sigma) | 126.3 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
 | read_snm | at least 100 mV (mean minus 3 sigma) | 205.2 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
-| write_trip | at least 80 mV (mean minus 3 sigma) | 103.3 mV | slow vdd=0.72, 3sigma of 100 samples | schematic | met |
-| standby_leakage | at most 600 pA | 1938 pA | fast | schematic | pending |
-| standby_leakage_stretch | at most 300 pA | 1938 pA | fast | schematic | stretch, not met |
+| write_trip | at least 80 mV (mean minus 3 sigma) | 83.6 mV | slow vdd=0.72, 3sigma of 100 samples | schematic | met |
+| standby_leakage | at most 600 pA | 447.9 pA | fast | schematic, extracted tile | met |
+| standby_leakage_stretch | at most 300 pA | 447.9 pA | fast | schematic, extracted tile | stretch, not met |
 | model_access_agreement | at most 15 % | not measured |  |  | pending |
 | model_vmin_16kb | at most 0.65 V | not measured |  |  | stretch, not met |
 | bist_bench | at most 0 tests | not measured |  |  | pending |
@@ -50,10 +50,16 @@ Figures from the signoff 1.6c run of 2026-12-24 07:03 UTC, verdict SIGNOFF OPEN.
 | bist_setup_slack | at least 0 ns | not measured |  |  | pending |
 | bist_hold_slack | at least 0 ns | not measured |  |  | pending |
 | half_select | at least 50 mV (mean minus 3 sigma) | 60.43 mV | fast vdd=0.72, 3sigma of 100 samples | schematic | met |
-| bit_write | at most 0 bits | 0 bits | all 5 runs | schematic | met |
-| bit_write_supply | at most 0 bits | 0 bits | all 5 runs | schematic | met |
-| read_access_mismatch | at most 15 ns (mean plus 3 sigma) | 5.624 ns | slow, 3sigma of 100 samples | schematic | met on the schematic, tile not drawn yet |
-| wakeup | at most 0 bits | 0 bits | all 5 runs | schematic | met |
+| bit_write | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
+| bit_write_supply | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
+| read_access_mismatch | at most 15 ns (mean plus 3 sigma) | 9.489 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
+| wakeup | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
+| wwl_droop | at most 20 mV | 0.8936 mV | slow_fast vdd=0.72 | schematic, extracted tile | met |
+| wwl_droop_supply | at most 20 mV | 0.8936 mV | slow_fast | schematic, extracted tile | met |
+| vssl_startup | at most 10 mV | 0.0007 mV | slow_fast | schematic | met |
+| vssl_level | at most 300 mV | 273.3 mV | slow_fast | schematic | met |
+| vssl_fast | at least 250 mV | 262.7 mV | fast | schematic | met |
+| tile_rw | at most 0 bits | 0 bits | all 5 runs | extracted layout | met |
 <!-- results end -->
 
 ## Using the macro
@@ -78,20 +84,23 @@ A, CEN, WEN, D and BWEN must be stable from a setup time before the rising edge 
 The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby a clamp of two diodes of the pull-down's type lets it rise until the clamp carries the array's leakage, and every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
 
 <!-- leakage begin -->
-Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, from the standby_leakage run of the CI sign-off of commit 54c6148 (schematic):
+Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, from the standby_leakage run of the sign-off (schematic, extracted tile):
 
 | Block | Current | Budget |
 |---|---|---|
-| array (256 cells) | 96.56 nA | 110 nA |
+| array, the 248 cells outside the tile | 93.54 nA |  |
+| core tile: 8 cells and column 0's read path (supply less the rest) | 3.12 nA |  |
 | write drivers (16) | 4.25 nA |  |
 | decoder with its wordline drivers | 10.50 nA |  |
-| read paths, precharge and sense (16) | 1.93 nA |  |
+| read paths outside the tile, precharge and sense (15) | 1.81 nA |  |
 | control, its gates and switches | 1.43 nA |  |
-| periphery, all but the array | 18.12 nA | 30 nA |
-| sum of the blocks | 114.67 nA | |
-| supply current | 114.67 nA | 140 nA |
+| array and tile together (with the tile's read path) | 96.66 nA | 110 nA |
+| periphery outside the tile | 17.99 nA | 30 nA |
+| supply current | 114.65 nA | 140 nA |
 
-Channel current of each switch (the latch-ground footer and clamp carry the array's current to VSS): VDDZ header 8.47 nA, VDDW header 1.41 nA, VSSZ footer 6.77 nA, latch-ground footer 43.52 nA, latch-ground clamp 47.26 nA. The latch ground settles at 263 mV.
+The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 outside it, its read path at the mean of the other 15) is 3.14 nA; with it in place of the tile's figure the blocks sum to 114.67 nA (+0.02% of the supply current).
+
+Channel current of each switch: VDDZ header 8.47 nA, VDDW header 1.41 nA, VSSZ footer 6.77 nA, latch-ground footer 43.52 nA, latch-ground clamp 47.26 nA. The latch ground settles at 263 mV.
 <!-- leakage end -->
 
 The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for the array's load on the latch ground, built from the cell's own devices as 256 fingers each. It was checked once against the whole macro in standby at every corner, both with the latch-ground footer at 32 um (the design before the footer was widened to 56 um). The macro ran standby_leakage for 20 ms of standby (`signoff sim signoff/tetgate.toml standby_leakage --corner NAME` with SETTLE_NS at 20 ms), and the stand-in ran vssl_startup. The current is the latch ground's, footer and clamp together.
@@ -184,14 +193,31 @@ After a run, `make results` rewrites the table of results and the pending list b
 
 The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 28 ms for the 4,099 PSP devices of the macro (3,399) and its bench, so the 66-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
 
-| Run | Machine load | Time |
-|---|---|---|
-| pattern at typical, 0.72 V, beside three other ngspice runs | 4 of 8 cores busy | 31 min |
-| pattern, each of its six runs, inside the CI sign-off | 8 cores, up to 10 runs | 33 to 38 min |
-| bit_write, wakeup, read_energy, standby_leakage, one run each inside the CI sign-off | 8 cores | 4.3, 2.1, 2.2 and 5.1 min |
-| read_access, one run inside the CI sign-off | 8 cores | 33 s |
-| `signoff run signoff/tetgate.toml` inside `.ci/run` | 8 cores | 52 min (3,103 s of spec, 21 s of faults) |
-| `.ci/run` in a fresh clone with an empty HOME | 8 cores | about 53 min |
+CPU time of each bench in the whole sign-off, from the `.ci/run` of commit c36c04c in a fresh clone with an empty HOME on 8 cores: each run's time from its deck being written to its log's last line, in the run folders under build/signoff/. Waits for a core are not in it: the 200 read_access runs, queued together, took 0.6 minutes at the most.
+
+| Bench | Runs | CPU minutes | Minutes a run |
+|---|---|---|---|
+| pattern | 6 | 214.8 | 35.8 (at most 37.2) |
+| read_access | 201 | 90.2 | 0.45 |
+| bit_write | 10 | 55.1 | 5.5 |
+| wakeup | 5 | 14.7 | 2.9 |
+| hold_snm | 500 | 5.5 | 0.01 |
+| half_select | 500 | 3.0 | 0.01 |
+| read_snm | 500 | 2.8 | 0.01 |
+| write_trip | 500 | 2.5 | 0.01 |
+| standby_leakage | 1 | 2.4 | 2.4 |
+| read_energy | 1 | 2.0 | 2.0 |
+| vssl_startup | 5 | under 0.1 | under 0.01 |
+| tile_rw (signoff/tile.toml) | 5 | 3.4 | 0.68 |
+| all benches | | 396 | |
+
+read_access runs 200 of its 201 times for read_access_mismatch. Its deck loads Q1 to Q15 with the kit flop's input stage alone in place of the whole flop, which no figure reads: at slow it gives 8.054 ns against 8.0548 ns with the sixteen flops, in 25 s against 42 s (`signoff sim signoff/tetgate.toml read_access --corner slow --samples 0`, the second run beside two others).
+
+| Run | Time |
+|---|---|
+| `signoff run signoff/tetgate.toml` inside that `.ci/run` | spec 3,064 s, faults 55 s |
+| `signoff run signoff/tile.toml` inside it | spec 46 s, DRC 7 s, LVS and pex 2 s |
+| the whole `.ci/run` | 3,189 s (53 min), against 70 min |
 
 ## Pending
 
@@ -200,15 +226,12 @@ Every figure not met yet and every part not built yet stands in signoff/pending,
 <!-- pending begin -->
 | Key | Reason |
 |---|---|
-| tetgate:spec:standby_leakage | 1,938 pA per bit at fast against 600 pA: the latch leaks about 1.5 nA a cell (pull-down widened for half-select) with its ground tied to VSS, because the standby bias on the latch ground (tetgate_vssl_bias) is not built yet |
 | tetgate:spec:model_access_agreement | the Python model of access time is not built yet |
 | tetgate:spec:bist_bench | the March C- controller and its cocotb bench are not built yet |
 | tetgate:spec:bist_reset | the March C- controller and its reset test are not built yet |
 | tetgate:spec:bist_route | the controller's OpenROAD flow is not built yet |
 | tetgate:spec:bist_setup_slack | the controller's OpenROAD flow is not built yet |
 | tetgate:spec:bist_hold_slack | the controller's OpenROAD flow is not built yet; it must constrain Q with a minimum input delay from the falling edge of CLK equal to the shortest CLK-fall-to-Q delay over the corners (q_hold_ns of read_access) |
-| tile_layout | the 2 by 4 tile is not drawn yet: no gdstk script, DRC, LVS or extraction, and no signoff/tile.toml of kind analog |
-| vssl_bias | tetgate_vssl_bias (latch-ground footer and standby clamp) is not built yet; the latch ground is tied to VSS, so bit_write prints no latch-ground bounce yet |
 | model | the Python model of margin and access-time spread is not built yet, and with it the stretch row model_vmin_16kb; its bit-failure probability must include the half-select margin beside hold margin, write trip point and read current |
 | bist | the March C- self-test controller in SystemVerilog is not built yet |
 | bist_bench | the cocotb bench of the controller against the model, with stuck-at, coupling, retention and stuck-BWEN faults, is not built yet |
@@ -216,7 +239,5 @@ Every figure not met yet and every part not built yet stands in signoff/pending,
 | bist_flow | the controller's stock OpenROAD flow script is not built yet |
 | datasheet | the datasheet with its main curves is not written yet |
 | fault_model | the second circuit fault, one that moves a figure of the model, is not built yet |
-| fault_layout | the layout fault is not built yet |
 | fault_logic | the logic fault is not built yet |
-| fault_vssl_clamp | the fault that leaves the latch-ground clamp open and must fail pattern at fast_slow is not built yet |
 <!-- pending end -->
