@@ -29,7 +29,7 @@ Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read 
 ## Results
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-24 18:09 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-24 18:10 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-24 19:14 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-24 19:14 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -193,31 +193,31 @@ After a run, `make results` rewrites the table of results and the pending list b
 
 The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 28 ms for the 4,099 PSP devices of the macro (3,399) and its bench, so the 66-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
 
-CPU time of each bench in the whole sign-off, from the `.ci/run` of commit c36c04c in a fresh clone with an empty HOME on 8 cores: each run's time from its deck being written to its log's last line, in the run folders under build/signoff/. Waits for a core are not in it: the 200 read_access runs, queued together, took 0.6 minutes at the most.
+CPU time of each bench in the whole sign-off, from the `.ci/run` of commit 727c140 in a fresh clone with an empty HOME on 8 cores: each run's time from its deck being written to its log's last line, in the run folders under build/signoff/. Waits for a core are not in it. The run before it, of commit c36c04c with the same decks and the same figures, took 396 CPU minutes and 3,189 s on the same machine.
 
 | Bench | Runs | CPU minutes | Minutes a run |
 |---|---|---|---|
-| pattern | 6 | 214.8 | 35.8 (at most 37.2) |
-| read_access | 201 | 90.2 | 0.45 |
-| bit_write | 10 | 55.1 | 5.5 |
-| wakeup | 5 | 14.7 | 2.9 |
-| hold_snm | 500 | 5.5 | 0.01 |
-| half_select | 500 | 3.0 | 0.01 |
-| read_snm | 500 | 2.8 | 0.01 |
-| write_trip | 500 | 2.5 | 0.01 |
-| standby_leakage | 1 | 2.4 | 2.4 |
-| read_energy | 1 | 2.0 | 2.0 |
+| pattern | 6 | 167.0 | 27.8 (at most 29.8) |
+| read_access | 201 | 63.2 | 0.31 |
+| bit_write | 10 | 43.7 | 4.4 |
+| wakeup | 5 | 10.6 | 2.1 |
+| hold_snm | 500 | 2.7 | 0.01 |
+| standby_leakage | 1 | 1.9 | 1.9 |
+| write_trip | 500 | 1.8 | under 0.01 |
+| read_snm | 500 | 1.7 | under 0.01 |
+| half_select | 500 | 1.6 | under 0.01 |
+| read_energy | 1 | 1.4 | 1.4 |
 | vssl_startup | 5 | under 0.1 | under 0.01 |
-| tile_rw (signoff/tile.toml) | 5 | 3.4 | 0.68 |
-| all benches | | 396 | |
+| tile_rw (signoff/tile.toml) | 5 | 2.0 | 0.40 |
+| all benches | | 298 | |
 
 read_access runs 200 of its 201 times for read_access_mismatch. Its deck loads Q1 to Q15 with the kit flop's input stage alone in place of the whole flop, which no figure reads: at slow it gives 8.054 ns against 8.0548 ns with the sixteen flops, in 25 s against 42 s (`signoff sim signoff/tetgate.toml read_access --corner slow --samples 0`, the second run beside two others).
 
 | Run | Time |
 |---|---|
-| `signoff run signoff/tetgate.toml` inside that `.ci/run` | spec 3,064 s, faults 55 s |
-| `signoff run signoff/tile.toml` inside it | spec 46 s, DRC 7 s, LVS and pex 2 s |
-| the whole `.ci/run` | 3,189 s (53 min), against 70 min |
+| `signoff run signoff/tetgate.toml` inside that `.ci/run` | spec 2,308 s, faults 29 s |
+| `signoff run signoff/tile.toml` inside it | spec 26 s, DRC 4 s, LVS and pex 2 s |
+| the whole `.ci/run` | 2,376 s (40 min), against 70 min |
 
 ## Pending
 
