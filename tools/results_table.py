@@ -3,6 +3,7 @@
 import csv
 import datetime
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -14,6 +15,8 @@ PENDING_BEGIN = "<!-- pending begin -->"
 PENDING_END = "<!-- pending end -->"
 LEAKAGE_BEGIN = "<!-- leakage begin -->"
 LEAKAGE_END = "<!-- leakage end -->"
+# one figure alone on its line: name, =, number
+FIGURE = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\S+)$")
 
 # Standby current line items that standby_leakage prints, against the plan's budgets (nA)
 # tile_na is the supply current less every other block's, because the tile is
@@ -169,15 +172,16 @@ def pending_table():
 
 
 def printed(log):
-    """The 'name = number' figures of an ngspice log."""
+    """The 'name = number' figures of an ngspice log. Its echo sometimes drops
+    the spaces around '=' ('rgnd_footer_na=5.02'), so both forms are read."""
     if not log.is_file():
         raise SystemExit(f"results: {log} is missing")
     found = {}
     for line in log.read_text(errors="replace").splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals and name.isidentifier():
+        match = FIGURE.match(line.strip())
+        if match:
             try:
-                found[name] = float(number)
+                found[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
     return found
@@ -186,7 +190,7 @@ def printed(log):
 def leakage_table(run_folder):
     figures = printed(run_folder / "spec" / "standby_leakage" / "fast" / "run.log")
     wanted = [name for name, _, _ in LEAKAGE_ITEMS] + ["supply_worst_na", "tile_share_na",
-                                                       "blocks_na"]
+                                                       "blocks_na", "blocks_error_pct"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise SystemExit(f"results: standby_leakage printed no {', '.join(missing)}")
@@ -207,13 +211,16 @@ def leakage_table(run_folder):
               f"248 outside it, its read path at the mean of the other 15) is "
               f"{figures['tile_share_na']:.2f} nA; with it in place of the tile's figure the "
               f"blocks sum to {figures['blocks_na']:.2f} nA "
-              f"({figures.get('blocks_error_pct', float('nan')):+.2f}% of the supply current)."]
+              f"({figures['blocks_error_pct']:+.2f}% of the supply current)."]
     switches = [("rgnd_footer_na", "read-ground footer"), ("vddz_header_na", "VDDZ header"),
                 ("vddw_header_na", "VDDW header"), ("vssz_footer_na", "VSSZ footer"),
                 ("vssl_footer_na", "latch-ground footer"), ("vssl_clamp_na", "latch-ground clamp")]
+    missing = [name for name, _ in switches if name not in figures]
+    if missing or "vssl_standby_mv" not in figures:
+        raise SystemExit(f"results: standby_leakage printed no {', '.join(missing) or 'vssl_standby_mv'}")
     lines += ["", "Channel current of each switch: "
-              + ", ".join(f"{label} {figures[name]:.2f} nA" for name, label in switches if name in figures)
-              + f". The latch ground settles at {figures.get('vssl_standby_mv', float('nan')):.0f} mV."]
+              + ", ".join(f"{label} {figures[name]:.2f} nA" for name, label in switches)
+              + f". The latch ground settles at {figures['vssl_standby_mv']:.0f} mV."]
     return "\n".join(lines)
 
 

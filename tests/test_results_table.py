@@ -1,0 +1,31 @@
+"""Figures that the README's tables read from an ngspice log."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import results_table  # noqa: E402
+
+
+def test_figures_with_and_without_spaces_round_equals(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vddz_header_na = 8.46766\n"
+                   "rgnd_footer_na=5.02059\n"
+                   "rgnd_footer         =  5.020587e-09 from=  9.5e-04 to=  1.0e-03\n")
+    figures = results_table.printed(log)
+    assert figures == {"vddz_header_na": pytest.approx(8.46766),
+                       "rgnd_footer_na": pytest.approx(5.02059)}
+
+
+def test_garbled_number_is_not_a_figure(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("tile_na = 3.1x2\nblocks_na = nope\n")
+    assert results_table.printed(log) == {}
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(SystemExit, match="missing"):
+        results_table.printed(tmp_path / "run.log")

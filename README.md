@@ -100,7 +100,7 @@ Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, f
 
 The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 outside it, its read path at the mean of the other 15) is 3.14 nA; with it in place of the tile's figure the blocks sum to 114.67 nA (+0.02% of the supply current).
 
-Channel current of each switch: VDDZ header 8.47 nA, VDDW header 1.41 nA, VSSZ footer 6.77 nA, latch-ground footer 43.52 nA, latch-ground clamp 47.26 nA. The latch ground settles at 263 mV.
+Channel current of each switch: read-ground footer 5.02 nA, VDDZ header 8.47 nA, VDDW header 1.41 nA, VSSZ footer 6.77 nA, latch-ground footer 43.52 nA, latch-ground clamp 47.26 nA. The latch ground settles at 263 mV.
 <!-- leakage end -->
 
 The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for the array's load on the latch ground, built from the cell's own devices as 256 fingers each. It was checked once against the whole macro in standby at every corner, both with the latch-ground footer at 32 um (the design before the footer was widened to 56 um). The macro ran standby_leakage for 20 ms of standby (`signoff sim signoff/tetgate.toml standby_leakage --corner NAME` with SETTLE_NS at 20 ms), and the stand-in ran vssl_startup. The current is the latch ground's, footer and clamp together.
