@@ -99,10 +99,11 @@ not exist, and the item stands in signoff/pending.
      - Six long pattern runs and faults on pattern_corners overrun CI.
      - Faults aimed at short benches (the planted fault reruns write_trip).
        The pattern runs at reltol 1e-4 with a 2 ns maximum step and takes
-       28 to 38 minutes, so the plan's budget of 12 minutes on one core is
+       28 to 58 minutes, so the plan's budget of 12 minutes on one core is
        not met (doc/failures.rst).
-     - CI wall time (40 minutes on 8 cores in the run of 727c140, 53 in
-       the run before it) and the pattern times recorded in the README.
+     - CI wall time (68 minutes on 8 cores in the run of 3d45206, 40 in
+       the run of 727c140 with the same decks) and the pattern times
+       recorded in the README.
    * - DR-11
      - moderate
      - Cell margins found only after the array is built force every row

@@ -29,7 +29,7 @@ Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read 
 ## Results
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-24 19:14 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-24 19:14 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-24 21:00 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-24 21:01 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -193,31 +193,33 @@ After a run, `make results` rewrites the table of results and the pending list b
 
 The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 28 ms for the 4,099 PSP devices of the macro (3,399) and its bench, so the 66-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
 
-CPU time of each bench in the whole sign-off, from the `.ci/run` of commit 727c140 in a fresh clone with an empty HOME on 8 cores: each run's time from its deck being written to its log's last line, in the run folders under build/signoff/. Waits for a core are not in it. The run before it, of commit c36c04c with the same decks and the same figures, took 396 CPU minutes and 3,189 s on the same machine.
+CPU time of each bench in the whole sign-off, from the `.ci/run` of commit 3d45206 in a fresh clone with an empty HOME on 8 cores: each run's time from its deck being written to its log's last line, in the run folders under build/signoff/. Waits for a core are not in it.
 
-| Bench | Runs | CPU minutes | Minutes a run |
-|---|---|---|---|
-| pattern | 6 | 167.0 | 27.8 (at most 29.8) |
-| read_access | 201 | 63.2 | 0.31 |
-| bit_write | 10 | 43.7 | 4.4 |
-| wakeup | 5 | 10.6 | 2.1 |
-| hold_snm | 500 | 2.7 | 0.01 |
-| standby_leakage | 1 | 1.9 | 1.9 |
-| write_trip | 500 | 1.8 | under 0.01 |
-| read_snm | 500 | 1.7 | under 0.01 |
-| half_select | 500 | 1.6 | under 0.01 |
-| read_energy | 1 | 1.4 | 1.4 |
-| vssl_startup | 5 | under 0.1 | under 0.01 |
-| tile_rw (signoff/tile.toml) | 5 | 2.0 | 0.40 |
-| all benches | | 298 | |
+The same decks run at very different speeds on this machine. The `.ci/run` of commit 727c140, with the same decks and the same figures, took 298 CPU minutes and 2,376 s, with each pattern run at 28 minutes; the run of 3d45206 below took 515 CPU minutes and 4,084 s, with each pattern run at 56 minutes, and no other simulation was started on the machine during it. The six pattern runs set the wall time: they start together and end last but for the queued read_access and wakeup runs.
+
+| Bench | Runs | CPU minutes | Minutes a run | CPU minutes in the run of 727c140 |
+|---|---|---|---|---|
+| pattern | 6 | 336.5 | 56.1 (at most 58.0) | 167.0 |
+| read_access | 201 | 66.4 | 0.33 | 63.2 |
+| bit_write | 10 | 65.2 | 6.5 | 43.7 |
+| wakeup | 5 | 10.7 | 2.1 | 10.6 |
+| hold_snm | 500 | 9.6 | 0.02 | 2.7 |
+| read_snm | 500 | 5.9 | 0.01 | 1.7 |
+| write_trip | 500 | 5.8 | 0.01 | 1.8 |
+| standby_leakage | 1 | 4.8 | 4.8 | 1.9 |
+| read_energy | 1 | 4.6 | 4.6 | 1.4 |
+| half_select | 500 | 3.3 | 0.01 | 1.6 |
+| vssl_startup | 5 | under 0.1 | under 0.01 | under 0.1 |
+| tile_rw (signoff/tile.toml) | 5 | 2.1 | 0.42 | 2.0 |
+| all benches | | 515 | | 298 |
 
 read_access runs 200 of its 201 times for read_access_mismatch. Its deck loads Q1 to Q15 with the kit flop's input stage alone in place of the whole flop, which no figure reads: at slow it gives 8.054 ns against 8.0548 ns with the sixteen flops, in 25 s against 42 s (`signoff sim signoff/tetgate.toml read_access --corner slow --samples 0`, the second run beside two others).
 
 | Run | Time |
 |---|---|
-| `signoff run signoff/tetgate.toml` inside that `.ci/run` | spec 2,308 s, faults 29 s |
-| `signoff run signoff/tile.toml` inside it | spec 26 s, DRC 4 s, LVS and pex 2 s |
-| the whole `.ci/run` | 2,376 s (40 min), against 70 min |
+| `signoff run signoff/tetgate.toml` inside the `.ci/run` of 3d45206 | spec 4,008 s, faults 29 s (2,308 s and 29 s in the run of 727c140) |
+| `signoff run signoff/tile.toml` inside it | spec 28 s, DRC 6 s, LVS and pex 2 s |
+| the whole `.ci/run` | 4,084 s (68 min), against 70 min (2,376 s in the run of 727c140) |
 
 ## Pending
 
