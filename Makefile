@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := circuits/tetgate_array.sp circuits/tetgate.sp \
 	benches/pattern.sp benches/pattern_samples.csv \
 	benches/bit_write.sp benches/bit_write_samples.csv \
+	benches/bit_write_setup.sp benches/bit_write_setup_samples.csv \
 	benches/wakeup.sp benches/wakeup_samples.csv benches/read_access.sp \
 	benches/read_energy.sp benches/standby_leakage.sp
 TABLES := sizing/tables/gm_over_id.csv sizing/tables/off_current_fast.csv \
@@ -75,3 +76,25 @@ plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py
 
 signoff: layout
+
+# Sweep read access over the supply and standby leakage over temperature
+.PHONY: datasheet_sweeps datasheet_plots model_table
+DATASHEET := build/datasheet
+
+datasheet_sweeps: generated layout
+	signoff sim signoff/tetgate.toml read_access --corner slow,typical,fast \
+	  --at vdd=0.72,0.80,0.88 --samples 0 --out $(DATASHEET)/read_access -j 2
+	signoff sim signoff/tetgate.toml standby_leakage --corner fast \
+	  --at temp=0,27,55,85 --samples 0 --out $(DATASHEET)/standby_leakage -j 2
+
+# Draw the datasheet's plots from the sweeps and the last sign-off run
+datasheet_plots: deps
+	$(PYTHON) tools/plot_datasheet.py --access $(DATASHEET)/read_access \
+	  --leakage $(DATASHEET)/standby_leakage --margins build/signoff/tetgate \
+	  --model tetgate/model_fits.csv --out doc/plots
+
+# Take the model's fits at every corner from a run of the model bench
+MODEL_RUN ?= build/signoff/tetgate
+model_table:
+	@test -n "$(RUN_NAME)" || { echo "model_table: set RUN_NAME to the run that made $(MODEL_RUN)"; exit 1; }
+	$(PYTHON) tools/model_table.py $(MODEL_RUN) tetgate/model_fits.csv "$(RUN_NAME)"

@@ -18,6 +18,8 @@ START_NS = 20.0
 WAKE_NS = 10.0
 STANDBY_NS = 5000.0
 WAKE_VSSL_V = 0.28
+# published setup time, run with every input changing exactly this long before CLK rises
+INPUT_SETUP_NS = 4.0
 
 LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_write_driver",
           "tetgate_wl_driver", "tetgate_decoder", "tetgate_control", "tetgate_vssl_bias",
@@ -33,7 +35,8 @@ MASK = 0x00FF
 class Schedule:
     """Cycles of the macro, a memory model and the samples to check."""
 
-    def __init__(self, asleep=False):
+    def __init__(self, asleep=False, setup_ns=None):
+        self.setup_ns = setup_ns
         self.time = START_NS
         self.edges = {name: [(0.0, 0)] for name in self.signals()}
         self.edges["CEN"] = [(0.0, 1 if asleep else 0)]
@@ -57,7 +60,7 @@ class Schedule:
     def cycle(self, write, address, data=0, bwen=0):
         """One access: inputs settle, CLK high for the second half."""
         start = self.time
-        change = start + HOLD_NS
+        change = start + HOLD_NS if self.setup_ns is None else start + PERIOD_NS / 2 - self.setup_ns
         self.set("WEN", 0 if write else 1, change)
         for bit in range(4):
             self.set(f"A{bit}", (address >> bit) & 1, change)
@@ -138,9 +141,9 @@ def wakeup():
     return schedule
 
 
-def bit_write():
+def bit_write(setup_ns=None):
     """Masked writes over opposite data, each read back at once."""
-    schedule = Schedule()
+    schedule = Schedule(setup_ns=setup_ns)
     for word, data, mask in ((3, 0x0000, 0x0000), (3, 0xFFFF, 0xFFFE), (12, 0xFFFF, 0x0000),
                              (12, 0x0000, 0x7FFF), (12, 0x0000, 0xFFFF)):
         schedule.write(word, data, mask)
@@ -149,8 +152,9 @@ def bit_write():
 
 
 def read_energy():
-    """An all-ones word written, then one read cycle whose supply charge is measured."""
+    """Zeros, then ones written over them, then two reads; the second write and read are measured."""
     schedule = Schedule()
+    schedule.write(9, 0x0000)
     schedule.write(9, 0xFFFF)
     schedule.read(9)
     schedule.read(9)
@@ -357,11 +361,11 @@ def access_measures(read_start):
     ]
 
 
-def energy_measures(start, stop):
+def energy_measures(start, stop, name="energy_pj"):
     return [
-        f"meas tran charge integ i(vdd) from={start:.2f}n to={stop:.2f}n",
-        "let energy_pj = -charge * @vdd[dc] * 1e12",
-        'echo "energy_pj = $&energy_pj"',
+        f"meas tran charge_{name} integ i(vdd) from={start:.2f}n to={stop:.2f}n",
+        f"let {name} = -charge_{name} * @vdd[dc] * 1e12",
+        f'echo "{name} = $&{name}"',
     ]
 
 
@@ -577,6 +581,11 @@ def main():
                                                 "v(xdut.vssl)", "v(xdut.vddw)"]))
     write_samples("bit_write", schedule)
 
+    schedule = bit_write(INPUT_SETUP_NS)
+    write_deck("bit_write_setup", macro_deck("masked write bench at the published setup time",
+                                             schedule, checked, saves))
+    write_samples("bit_write_setup", schedule)
+
     schedule = wakeup()
     nodes = cell_nodes()
     ones = {nodes[word * BITS + bit] for word in range(WORDS) for bit in range(BITS)
@@ -595,10 +604,17 @@ def main():
     schedule, read_start = read_access()
     write_deck("read_access", column_deck(schedule, access_measures(read_start)))
 
+    # A cycle's window runs from the falling edge before it to its own, so it
+    # holds the restore of the previous cycle's bitlines. Each window below
+    # follows a cycle of its own kind: a write after a write, a read after a
+    # read.
     schedule = read_energy()
-    start = START_NS + PERIOD_NS
+    write_start = START_NS + PERIOD_NS
+    read_start = START_NS + 3 * PERIOD_NS
     write_deck("read_energy", macro_deck("read energy bench", schedule,
-                                         energy_measures(start, start + PERIOD_NS), ["i(vdd)"]))
+                                         energy_measures(write_start, write_start + PERIOD_NS,
+                                                         "write_energy_pj")
+                                         + energy_measures(read_start, read_start + PERIOD_NS), ["i(vdd)"]))
 
     # The latch ground settles in microseconds at fast, so steps of 5 us are allowed.
     schedule, windows = standby_leakage()

@@ -1,0 +1,108 @@
+* tetgate model: one cell's margins at one supply
+* tetgate/model_bench.py puts the corner's header with the kit's mismatch
+* sections, a seed, the netlist and ".param vcell" ahead of this deck.
+
+* cell, latch-ground bias and its stand-in for the array
+vdd vdd 0 {vcell}
+xdut wbl wblb rbl wwl rwl rgnd vssl_cell vdd 0 tetgate_bitcell
+vce ce 0 {vcell}
+xbias vssl ce 0 tetgate_vssl_bias
+vload vdd_load 0 {vcell}
+xload vssl vdd_load 0 tetgate_vssl_load
+rcell vssl_cell vssl 1e-3
+vvssl vssl_hold 0 0
+rvssl vssl_hold vssl 1e15
+
+* column loads
+xcwbl wbl 0 cparasitic c=8f
+xcwblb wblb 0 cparasitic c=8f
+xcrbl rbl 0 cparasitic c=8f
+vwbl wbl 0 {vcell}
+vwblb wblb 0 {vcell}
+vrbl rbl 0 {vcell}
+vrgnd rgnd 0 0
+vwwl wwl 0 0
+vrwl rwl 0 0
+
+* forcing source for the transfer curves
+vforce force 0 0
+rforceq force xdut.q 1e-3
+rforceqb force xdut.qb 1e15
+
+.options itl1=1000
+.nodeset v(xdut.q)={vcell} v(xdut.qb)=0
+.control
+let vmax = @vdd[dc]
+let step = vmax / 200
+
+* hold, enabled: latch ground from the bias block's operating point
+alter rforceq = 1e15
+op
+let level = v(vssl)
+alter vvssl dc = $&level
+alter rvssl = 1e-3
+alter rforceq = 1e-3
+dc vforce 0 $&vmax $&step
+wrdata enabled_qb.txt v(xdut.qb)
+alter rforceq = 1e15
+alter rforceqb = 1e-3
+dc vforce 0 $&vmax $&step
+wrdata enabled_q.txt v(xdut.q)
+
+* hold, standby: read ground at the supply, bias block disabled
+alter vrgnd dc = $&vmax
+alter vce dc = 0
+alter rvssl = 1e15
+alter rforceqb = 1e15
+op
+let level = v(vssl)
+alter vvssl dc = $&level
+alter rvssl = 1e-3
+alter rforceq = 1e-3
+dc vforce 0 $&vmax $&step
+wrdata standby_qb.txt v(xdut.qb)
+alter rforceq = 1e15
+alter rforceqb = 1e-3
+dc vforce 0 $&vmax $&step
+wrdata standby_q.txt v(xdut.q)
+
+* half-select: write wordline high, both write bitlines high
+alter vrgnd dc = 0
+alter vce dc = $&vmax
+alter rvssl = 1e15
+alter rforceqb = 1e15
+op
+let level = v(vssl)
+alter vvssl dc = $&level
+alter rvssl = 1e-3
+alter vwwl dc = $&vmax
+alter rforceq = 1e-3
+dc vforce 0 $&vmax $&step
+wrdata half_select_qb.txt v(xdut.qb)
+alter rforceq = 1e15
+alter rforceqb = 1e-3
+dc vforce 0 $&vmax $&step
+wrdata half_select_q.txt v(xdut.q)
+
+* write trip: Q starts high, WBL swept down until the cell flips
+* The wordline sits 20 mV low, as its driver leaves it in a write.
+alter rforceqb = 1e15
+let wwl_level = vmax - 0.02
+alter vwwl dc = $&wwl_level
+let wstep = -0.001
+dc vwbl $&vmax 0 $&wstep
+let flipped = v(xdut.qb) gt v(xdut.q)
+let wtp_mv = 1000 * vecmax(flipped * v(wbl))
+echo "wtp_mv = $&wtp_mv"
+
+* read stack with Q high, RBL at the supply, read ground at 0
+alter vwwl dc = 0
+alter vwbl dc = $&vmax
+alter vforce dc = $&vmax
+alter rforceq = 1e-3
+alter vrwl dc = $&vmax
+op
+let read_ua = -i(vrbl) * 1e6
+echo "read_ua = $&read_ua"
+.endc
+.end

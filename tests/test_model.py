@@ -1,0 +1,196 @@
+"""Model arithmetic against known answers."""
+
+import math
+from statistics import NormalDist
+
+import pytest
+
+from tetgate import model
+from tetgate.model import AccessTerms, CornerModel, Gaussian, ModelError, SupplyFit
+
+TERMS = AccessTerms(t_wl_ns=1.0, c_rbl_ff=30.0, dv_v=0.3, read_ua=3.1, keeper_ua=0.1, t_sense_ns=2.0)
+WIDE = Gaussian(1000.0, 1.0)
+
+
+def test_gaussian_tail():
+    assert Gaussian(0.0, 1.0).below(0.0) == pytest.approx(0.5)
+    assert Gaussian(100.0, 10.0).below(70.0) == pytest.approx(1.3499e-3, rel=1e-3)
+    assert Gaussian(100.0, 20.0).below(70.0) == pytest.approx(6.681e-2, rel=1e-3)
+    assert Gaussian(100.0, 10.0).below(130.0) == pytest.approx(0.99865, rel=1e-4)
+
+
+def test_gaussian_rejects_bad_sigma():
+    with pytest.raises(ModelError):
+        Gaussian(1.0, 0.0).below(0.0)
+    with pytest.raises(ModelError):
+        Gaussian(float("nan"), 1.0).below(0.0)
+
+
+def test_fit():
+    gaussian = model.fit([1.0, 2.0, 3.0, 4.0])
+    assert gaussian.mean == pytest.approx(2.5)
+    assert gaussian.sigma == pytest.approx(math.sqrt(5.0 / 3.0))
+    with pytest.raises(ModelError):
+        model.fit([1.0, 2.0])
+    with pytest.raises(ModelError):
+        model.fit([1.0, 2.0, float("nan")])
+
+
+def test_access_time():
+    # 30 fF x 0.3 V / 3 uA = 3 ns
+    assert model.access_time_ns(TERMS) == pytest.approx(6.0)
+    assert model.access_time_ns(TERMS, read_ua=1.6) == pytest.approx(9.0)
+    assert model.access_time_ns(TERMS, read_ua=0.1) == math.inf
+
+
+def test_slowest_read_is_the_inverse_of_access():
+    current = model.slowest_read_ua(TERMS, limit_ns=15.0)
+    assert current == pytest.approx(0.1 + 30e-15 * 0.3 / 12e-9 * 1e6)
+    assert model.access_time_ns(TERMS, read_ua=current) == pytest.approx(15.0)
+
+
+def test_access_error():
+    assert model.access_error_pct(9.0, 10.0) == pytest.approx(10.0)
+    assert model.access_error_pct(11.0, 10.0) == pytest.approx(10.0)
+    with pytest.raises(ModelError):
+        model.access_error_pct(5.0, 0.0)
+    with pytest.raises(ModelError):
+        model.access_error_pct(math.inf, 5.0)
+
+
+def test_array_of_one_bit_and_of_two():
+    assert model.array_failure(1e-3, 1) == pytest.approx(1e-3)
+    assert model.array_failure(1e-3, 2) == pytest.approx(1.999e-3)
+    assert model.array_failure(1.0, 5) == 1.0
+    with pytest.raises(ModelError):
+        model.array_failure(1e-3, 0)
+
+
+def test_bit_failure_combines_margins():
+    assert model.bit_failure({"a": 0.1, "b": 0.2}) == pytest.approx(0.28)
+    assert model.bit_failure({"a": 0.0, "b": 0.0}) == 0.0
+    assert model.bit_failure({"a": 1e-20, "b": 3e-20}) == pytest.approx(4e-20)
+    assert model.bit_failure({"a": 1.0, "b": 0.0}) == 1.0
+
+
+def test_margin_failures_names_each_margin():
+    fits = {"hold": Gaussian(30.0, 10.0), "half_select": WIDE, "write": WIDE, "read": Gaussian(3.0, 0.3)}
+    failures = model.margin_failures(fits, TERMS)
+    assert failures["hold"] == pytest.approx(1.3499e-3, rel=1e-3)
+    assert failures["half_select"] == 0.0
+    # stack of 3.1 uA with 10% spread against 0.85 uA needed
+    assert failures["read"] == pytest.approx(NormalDist(3.1, 0.31).cdf(0.85), rel=1e-6)
+    del fits["half_select"]
+    with pytest.raises(ModelError):
+        model.margin_failures(fits, TERMS)
+
+
+def test_interpolation_in_any_order():
+    points = [(0.72, 40.0), (0.56, 10.0), (0.64, 20.0)]
+    assert model.interpolate(points, 0.60) == pytest.approx(15.0)
+    assert model.interpolate(points, 0.68) == pytest.approx(30.0)
+    assert model.interpolate(list(reversed(points)), 0.68) == pytest.approx(30.0)
+    assert model.interpolate(points, 0.52) == pytest.approx(5.0)
+    assert model.interpolate(points, 0.76) == pytest.approx(50.0)
+    with pytest.raises(ModelError):
+        model.interpolate([(0.6, 1.0)], 0.6)
+    with pytest.raises(ModelError):
+        model.interpolate([(0.6, 1.0), (0.6, 2.0)], 0.6)
+
+
+def corner(sigma=10.0):
+    """Hold margin of 1000 mV per volt above 0.5 V; the other margins never fail."""
+    entries = []
+    for supply in (0.56, 0.64, 0.72):
+        fits = {"hold": Gaussian(1000.0 * (supply - 0.5), sigma), "half_select": WIDE, "write": WIDE,
+                "read": Gaussian(100.0, 1.0)}
+        entries.append(SupplyFit(supply, fits, AccessTerms(1.0, 30.0, 0.3, 100.0, 0.1, 2.0)))
+    return CornerModel(entries)
+
+
+def test_lowest_supply_of_one_bit_and_of_256():
+    one = 0.5 + 10.0 * NormalDist().inv_cdf(1.0 - 1e-3) / 1000.0
+    assert corner().lowest_supply(1) == (pytest.approx(one, abs=1e-5), "found")
+    p_bit = -math.expm1(math.log1p(-1e-3) / 256)
+    many = 0.5 + 10.0 * NormalDist().inv_cdf(1.0 - p_bit) / 1000.0
+    assert corner().lowest_supply(256) == (pytest.approx(many, abs=1e-5), "found")
+    assert corner(sigma=20.0).lowest_supply(256) == (pytest.approx(0.5 + 2 * (many - 0.5), abs=1e-5), "found")
+
+
+def test_terms_interpolate_as_logarithms():
+    entries = []
+    for supply, current in ((0.56, 1.0), (0.64, 2.0), (0.72, 4.0)):
+        fits = {"hold": WIDE, "half_select": WIDE, "write": WIDE, "read": Gaussian(100.0, 1.0)}
+        entries.append(SupplyFit(supply, fits, AccessTerms(1.0, 30.0, 0.3, current, 0.1, 2.0)))
+    terms = CornerModel(entries)._terms(0.48)
+    assert terms.read_ua == pytest.approx(0.5)
+    assert CornerModel(entries)._terms(0.60).read_ua == pytest.approx(math.sqrt(2.0))
+    bad = [SupplyFit(entry.supply, entry.fits, AccessTerms(1.0, 30.0, 0.3, -1.0, 0.1, 2.0)) for entry in entries]
+    with pytest.raises(ModelError):
+        CornerModel(bad)._terms(0.60)
+
+
+def test_lowest_supply_out_of_range():
+    assert corner(sigma=200.0).lowest_supply(256) == (pytest.approx(0.77), "above")
+    assert corner(sigma=0.1).lowest_supply(256) == (pytest.approx(0.51), "at most")
+
+
+def test_corner_needs_three_supplies():
+    entries = corner().supplies[:2]
+    with pytest.raises(ModelError):
+        CornerModel(entries)
+
+
+TABLE = """# generated by tools/model_table.py from a test
+corner,supply_v,hold_mean,hold_sigma,half_select_mean,half_select_sigma,write_mean,write_sigma,read_mean,read_sigma,t_wl_ns,c_rbl_ff,dv_v,read_ua,keeper_ua,t_sense_ns
+{a},0.56,60,10,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2
+{a},0.64,140,10,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2
+{a},0.72,220,10,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2
+# timing,{a},0.72,{access_a},{hold_a}
+# timing,{b},0.88,{access_b},{hold_b}
+"""
+
+
+@pytest.mark.parametrize("first, second", [((9.0, 2.0), (5.0, 1.5)), ((5.0, 1.5), (9.0, 2.0))])
+def test_bist_timing_takes_latest_access_and_shortest_clear(tmp_path, first, second):
+    path = tmp_path / "fits.csv"
+    path.write_text(TABLE.format(a="slow", b="fast", access_a=first[0], hold_a=first[1],
+                                 access_b=second[0], hold_b=second[1]))
+    timing = model.bist_timing(path)
+    assert timing.access_ns == 9.0
+    assert timing.q_clear_ns == 1.5
+
+
+def test_table_gives_vmin(tmp_path):
+    path = tmp_path / "fits.csv"
+    path.write_text(TABLE.format(a="slow", b="fast", access_a=9, hold_a=2, access_b=5, hold_b=1))
+    # hold margin 1000 mV/V above 0.5 V with 10 mV sigma
+    p_bit = -math.expm1(math.log1p(-1e-3) / 256)
+    expected = 0.5 + 10.0 * NormalDist().inv_cdf(1.0 - p_bit) / 1000.0
+    assert model.vmin_256b_v("slow", path) == pytest.approx(expected, abs=1e-5)
+
+
+def test_predicted_failures_are_fixed_by_the_seed(tmp_path):
+    path = tmp_path / "fits.csv"
+    path.write_text(TABLE.format(a="slow", b="fast", access_a=9, hold_a=2, access_b=5, hold_b=1))
+    # at 0.5 V the hold margin is 0, so half the bits fail
+    first = model.predicted_failures(0.5, 7, "slow", path)
+    assert first == model.predicted_failures(0.5, 7, "slow", path)
+    assert 90 < len(first) < 166
+    assert all(margin == "hold" for _, _, margin in first)
+    assert model.predicted_failures(0.75, 7, "slow", path) == []
+
+
+def test_table_missing_or_garbled(tmp_path):
+    with pytest.raises(ModelError):
+        model.load_fits(tmp_path / "none.csv")
+    path = tmp_path / "fits.csv"
+    path.write_text(TABLE.format(a="slow", b="fast", access_a=9, hold_a=2, access_b=5, hold_b=1)
+                    .replace("0.64,140", "0.64,abc"))
+    with pytest.raises(ModelError):
+        model.load_fits(path)
+    path.write_text("corner,supply_v\n")
+    with pytest.raises(ModelError):
+        model.load_fits(path)
+    with pytest.raises(ModelError):
+        model.bist_timing(path)

@@ -1,0 +1,216 @@
+"""Model bench: fits, access terms and the transistor column at one corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import model
+from .curves import CurveError
+from .snm import snm_from_files
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "circuits"))
+import gen_array  # noqa: E402
+
+FIT_SUPPLIES = (0.56, 0.64, 0.72)
+SAMPLES = 32
+FIRST_SEED = 1
+CELL_DECK = ROOT / "benches" / "model_cell.sp"
+TERMS_DECK = ROOT / "benches" / "model_terms.sp"
+READ_DECK = ROOT / "benches" / "model_read.sp"
+COLUMN_DECK = ROOT / "benches" / "read_access.sp"
+LOAD_DECK = ROOT / "benches" / "vssl_load.sp"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def mismatch_header(header):
+    """The corner's header with the kit's MOS mismatch sections and no seed."""
+    lines = []
+    for line in header.splitlines():
+        match = re.match(r"^\.lib\s+(\S+cornerMOS(lv|hv)\.lib)\s+(mos_\w+?)\s*$", line)
+        if match and not match.group(3).endswith("_mismatch"):
+            line = f".lib {match.group(1)} {match.group(3)}_mismatch"
+        if line.lower().startswith(".option seed"):
+            continue
+        lines.append(line)
+    text = "\n".join(lines)
+    if text.count("_mismatch") < 2:
+        raise BenchError("the header has no MOS sections to turn into mismatch sections")
+    return text
+
+
+def spiceinit(folder):
+    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    target = folder / ".spiceinit"
+    if not target.exists():
+        target.write_text(source.read_text() + "\nset num_threads=1\n")
+
+
+def run(folder, name, text):
+    """Run one deck in its own folder and return its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with log.open("w") as handle:
+        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                               stderr=subprocess.STDOUT, env=env)
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        if line.lstrip().lower().startswith("error"):
+            raise BenchError(f"{log}: {line.strip()}")
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if code != 0:
+        raise BenchError(f"ngspice stopped with code {code} on {deck}")
+    return figures
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise BenchError(f"{where}: no figure {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def cell_draws(env, supply, folder):
+    """Margins of each mismatch draw of one cell at one supply."""
+    header = mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text())
+    body = CELL_DECK.read_text()
+    draws = {name: [] for name in model.MARGINS}
+    for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
+        where = folder / f"cell_{supply:.2f}_{seed}"
+        text = (f"* model cell, seed {seed}\n{header}\n.option seed={seed}\n"
+                f".param vcell={supply}\n.include {env['SIGNOFF_NETLIST']}\n.include {LOAD_DECK}\n{body}")
+        figures = run(where, "cell", text)
+        wtp_mv, read_ua = need(figures, ("wtp_mv", "read_ua"), where)
+        try:
+            hold = min(snm_from_files(where, "enabled"), snm_from_files(where, "standby"))
+            half_select = snm_from_files(where, "half_select")
+        except CurveError as error:
+            raise BenchError(f"{where}: {error}") from error
+        draws["hold"].append(hold * 1000.0)
+        draws["half_select"].append(half_select * 1000.0)
+        draws["write"].append(wtp_mv)
+        draws["read"].append(read_ua)
+    return draws
+
+
+def access_terms(env, supply, folder):
+    """Static terms of the column, then the timed terms of a read on them."""
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    wires = {name: farads for name, _, _, farads in gen_array.bitline_loads(0)}
+    loads = (f".param vcell={supply}\n.param rbl_ff={wires['xcrbl0']}\n"
+             f".param rbl_wblb_ff={wires['xcrblc0']}\n.param rwl_ff={gen_array.RWL_CELL_FF * gen_array.BITS}\n")
+    where = folder / f"terms_{supply:.2f}"
+    text = (f"* model static terms at {supply} V\n{header}\n{loads}"
+            f".include {env['SIGNOFF_NETLIST']}\n{TERMS_DECK.read_text()}")
+    trip_v, c_rbl_ff, dv_v, read_ua, keeper_ua = need(
+        run(where, "terms", text), ("trip_v", "c_rbl_ff", "dv_v", "read_ua", "keeper_ua"), where)
+
+    # Give the read four times the discharge that the static terms predict
+    discharge_ns = c_rbl_ff * 1e-15 * dv_v / ((read_ua - keeper_ua) * 1e-6) * 1e9
+    if not discharge_ns > 0:
+        raise BenchError(f"{where}: the keeper is as strong as the stack")
+    body = READ_DECK.read_text().replace("@TRIP@", f"{trip_v:.6g}").replace("@STOP@", f"{10 + 4 * discharge_ns:.3f}n")
+    text = (f"* model timed terms at {supply} V\n{header}\n{loads}"
+            f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}")
+    t_wl_ns, t_sense_ns = need(run(where, "read", text), ("t_wl_ns", "t_sense_ns"), where)
+    return model.AccessTerms(t_wl_ns, c_rbl_ff, dv_v, read_ua, keeper_ua, t_sense_ns)
+
+
+def column_access(env, folder):
+    """Read access of column 0 on transistors, the read_access bench's own deck."""
+    body = "\n".join(line for line in COLUMN_DECK.read_text().splitlines()
+                     if not line.startswith(".include circuits/"))
+    text = (f"* model transistor column\n{Path(env['SIGNOFF_HEADER']).read_text()}\n"
+            f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}\n")
+    where = folder / "column"
+    figures = run(where, "column", text)
+    return need(figures, ("access_ns", "q_hold_ns"), where)
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    corner, vdd = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
+    if not KIT_CELLS.is_file():
+        raise BenchError(f"no kit cells at {KIT_CELLS}")
+
+    # Fit the margins and take the access terms at each supply
+    supplies = []
+    rows = []
+    for supply in FIT_SUPPLIES:
+        print(f"model: {corner} at {supply} V, {SAMPLES} draws", flush=True)
+        draws = cell_draws(env, supply, folder)
+        fits = {name: model.fit(values) for name, values in draws.items()}
+        terms = access_terms(env, supply, folder)
+        supplies.append(model.SupplyFit(supply, fits, terms))
+        for name, gaussian in fits.items():
+            print(f"model: {name} at {supply:.2f} V: mean {gaussian.mean:.4g}, sigma {gaussian.sigma:.4g}")
+        rows.append((supply, fits, terms))
+    corner_model = model.CornerModel(supplies)
+
+    # Compare the model's access with the transistor column at the corner
+    terms = access_terms(env, vdd, folder)
+    model_ns = model.access_time_ns(terms)
+    transistor_ns, q_hold_ns = column_access(env, folder)
+    print(f"t_wl_ns = {terms.t_wl_ns:.4f}")
+    print(f"c_rbl_ff = {terms.c_rbl_ff:.3f}")
+    print(f"dv_v = {terms.dv_v:.4f}")
+    print(f"read_ua = {terms.read_ua:.4f}")
+    print(f"keeper_ua = {terms.keeper_ua:.5f}")
+    print(f"t_sense_ns = {terms.t_sense_ns:.4f}")
+    print(f"model_access_ns = {model_ns:.4f}")
+    print(f"transistor_access_ns = {transistor_ns:.4f}")
+    print(f"q_hold_ns = {q_hold_ns:.4f}")
+    print(f"access_error_pct = {model.access_error_pct(model_ns, transistor_ns):.3f}")
+
+    # Lowest working supply of the macro and of a 16 kb array
+    for label, bits in (("256b", model.MACRO_BITS), ("16kb", 16384)):
+        supply, bound = corner_model.lowest_supply(bits)
+        if bound == "above":
+            print(f"model: a {label} array fails at every supply up to {supply:.2f} V; that supply is printed as a lower bound")
+        elif bound == "at most":
+            print(f"model: a {label} array works at {supply:.2f} V, the bottom of the range; that supply is printed as an upper bound")
+        print(f"vmin_{label}_v = {supply:.4f}")
+
+    # Keep the fits for the committed table
+    with (folder / "model_fits.csv").open("w") as handle:
+        fields = ["corner", "supply_v"] + [f"{name}_{part}" for name in model.MARGINS for part in ("mean", "sigma")]
+        fields += list(model.AccessTerms.__dataclass_fields__)
+        handle.write(",".join(fields) + "\n")
+        for supply, fits, row_terms in rows:
+            values = [corner, f"{supply}"]
+            values += [f"{getattr(fits[name], part):.6g}" for name in model.MARGINS for part in ("mean", "sigma")]
+            values += [f"{getattr(row_terms, field):.6g}" for field in model.AccessTerms.__dataclass_fields__]
+            handle.write(",".join(values) + "\n")
+        handle.write(f"# timing,{corner},{vdd},{model_ns:.4f},{q_hold_ns:.4f}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, model.ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
