@@ -98,3 +98,9 @@ MODEL_RUN ?= build/signoff/tetgate
 model_table:
 	@test -n "$(RUN_NAME)" || { echo "model_table: set RUN_NAME to the run that made $(MODEL_RUN)"; exit 1; }
 	$(PYTHON) tools/model_table.py $(MODEL_RUN) tetgate/model_fits.csv "$(RUN_NAME)"
+
+# Run the self-test controller's cocotb bench and its reset test
+.PHONY: bist
+bist: deps
+	$(PYTHON) tests/bist/run_bench.py
+	$(PYTHON) tests/bist/run_reset.py

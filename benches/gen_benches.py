@@ -19,7 +19,7 @@ WAKE_NS = 10.0
 STANDBY_NS = 5000.0
 WAKE_VSSL_V = 0.28
 # published setup time, run with every input changing exactly this long before CLK rises
-INPUT_SETUP_NS = 4.0
+INPUT_SETUP_NS = 2.0
 
 LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_write_driver",
           "tetgate_wl_driver", "tetgate_decoder", "tetgate_control", "tetgate_vssl_bias",

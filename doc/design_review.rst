@@ -92,8 +92,12 @@ not exist, and the item stands in signoff/pending.
    * - DR-9
      - moderate
      - Access near 15 ns leaves the self-test capture path 3 ns.
-     - The controller registers Q raw on an inverted clock.
-     - Not built yet: the self-test controller and its flow.
+     - The controller runs on the falling edge of CLK, registers Q raw
+       there and compares it a cycle later.
+     - bist_setup_slack and bist_hold_slack with Q's latest arrival of
+       15 ns after the rising edge and the macro's setup and hold as port
+       budgets (flow/run.py); bit_write_setup runs the published 2 ns setup
+       at slow.
    * - DR-10
      - moderate
      - Six long pattern runs and faults on pattern_corners overrun CI.
@@ -116,7 +120,8 @@ not exist, and the item stands in signoff/pending.
      - March C- without a pause or masked writes misses retention and
        bit-write faults.
      - Pause before the last read element and one masked element.
-     - Not built yet: the self-test controller and its cocotb bench.
+     - bist_bench: retention and stuck-BWEN faults at both levels among
+       its 34 cases, each flagged at its word or bit.
    * - DR-13
      - serious
      - With the latch ground at 0.20 V at fast the array leaks 120 nA and
@@ -148,7 +153,8 @@ not exist, and the item stands in signoff/pending.
      - The self-test flow's port budgets must be scaled into the library's
        time by K and K_fast.
      - Divide every port budget by K for setup and by K_fast for hold.
-     - Not built yet: the controller and its flow (signoff/pending).
+     - bist_setup_slack and bist_hold_slack; flow/run.py measures K and
+       K_fast in ngspice (5.21 and 2.29) and prints them with the period.
    * - DR-17
      - serious
      - Faults on pattern runs, mismatch decks with 256 latches and a
@@ -180,8 +186,9 @@ not exist, and the item stands in signoff/pending.
        earlier edge.
      - Publish the shortest delay from CLK falling to Q falling as Q's
        hold, and give it to the flow as a minimum input delay.
-     - read_access prints q_hold_ns. Not built yet: the controller, its
-       flow and the constraint (signoff/pending).
+     - The model bench prints q_hold_ns at every corner (0.98 ns at fast,
+       the shortest); the flow takes it as Q's minimum input delay from
+       the falling edge, and bist_hold_slack judges it.
    * - R2-3
      - serious
      - A 1 read in the cycle after it was written is still rising on the
@@ -196,4 +203,6 @@ not exist, and the item stands in signoff/pending.
        be as small as 50 mV at mean minus 3 sigma and alone fails a 16 kb
        array at its 0.1% criterion.
      - Add the half-select fit to the bit-failure probability.
-     - Not built yet: the model (signoff/pending, model_vmin_16kb).
+     - The model bench fits half-select margin beside hold, write trip and
+       read current at three supplies (tests/test_model.py); the planted
+       fault pulldown_minimum_width fails model_vmin_256b through it.

@@ -180,3 +180,57 @@ cell (``signoff sim signoff/tetgate.toml read_access --corner slow --samples
 keeps the RBL to WBLB share as a coupling capacitor. The limit of 15 ns is
 still met; the size comments of the wordline driver and the precharge give
 the load that their figures were taken on.
+
+Model access time too short
+---------------------------
+
+The first model took the sense stage's delay from an ideal voltage ramp on
+its input and the wordline's rise from a kit buffer driving the wordline
+driver. Against the transistor column it read 11.4% short at slow, 14.2% at
+typical and 17.0% at fast (``signoff sim signoff/tetgate.toml model``), so
+it missed the 15% limit at fast. The column showed the cause: from the sense
+trip to SO at half the supply it took 0.56 ns at fast against 0.30 ns on the
+ramp, because SO couples back onto the high-impedance RBL and because VDDZ,
+which feeds the sense's pull-up, droops by 100 mV while the 16 senses of an
+all-ones word switch together. The sense term is now timed on the column's
+own discharge by one selected cell, in the drawn tile, with VDDZ and VSSZ
+from the control block's switches and 15 more senses on them, and the
+wordline is driven from CLK through the control block and the decoder. The
+error is now 0.9% to 7.0% over the five corners.
+
+Model tails below double precision
+----------------------------------
+
+The first bit-failure sum took one minus the product of the margins'
+survival, which rounds every probability under about 1e-16 to 0, and it
+extrapolated the read current linearly, which went negative 50 mV below the
+lowest fitted supply and stopped the slow corner's run ("a Gaussian needs a
+finite mean and a positive sigma"). The sum now adds logarithms, and the
+access terms, which move exponentially near threshold, are interpolated as
+logarithms (tests/test_model.py).
+
+Read energy measured without the bitline recharge
+-------------------------------------------------
+
+A cycle's supply charge is integrated from the falling edge before it to its
+own, so a window holds the restore of the previous cycle's bitlines. The
+measured read followed a write, so its window carried the write bitlines'
+restore and none of a read's own recharge: 0.638 pJ at typical. It is now the
+second of two reads of the same all-ones word, a read after a read, and reads
+0.694 pJ (``signoff sim signoff/tetgate.toml read_energy --corner
+typical``). The same bench now prints the energy of a write after a write.
+
+Self-test outputs missed hold at fast
+-------------------------------------
+
+The first self-test controller decoded D, WEN and BWEN after its registers,
+and the first flow run took the macro's setup as 8 ns. The outputs leave on
+the falling edge of CLK, so they must change no sooner than the 2 ns hold
+(0.87 ns in the fast library's time) and settle 20 ns less the setup after it
+(2.3 ns in the slow library's time, K = 5.21). The kit's cells are 2.4 to 2.7 times
+slower in the slow library than in the fast one, so no path fitted: hold
+missed by 0.33 ns at fast with 38 failing outputs, and BWEN missed setup by
+0.03 ns. Every macro input is now driven from a flop, and the setup time that
+the macro was run with was measured down: bit_write_setup changes every input
+2 ns before CLK rises and reads back every word without error at slow and
+slow_fast.

@@ -205,19 +205,21 @@ def figure(title):
     return fig, axes
 
 
-def save(fig, png, title, run):
+def save(fig, png, title, run, dpi=100, origin=None):
+    """Write a PNG whose metadata names the run (or, as origin, the file) it came from."""
     import matplotlib
     import matplotlib.pyplot as pyplot
+    origin = origin or source(run)
     png.parent.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
-    fig.savefig(png, dpi=100, metadata={"Title": title, "Source": source(run),
+    fig.savefig(png, dpi=dpi, metadata={"Title": title, "Source": origin,
                                          "Software": f"tools/plot_datasheet.py, matplotlib {matplotlib.__version__}"},
                 pil_kwargs={"optimize": True})
     pyplot.close(fig)
     size = png.stat().st_size
     if size > MAX_BYTES:
         raise DatasheetError(f"{png} is {size} bytes, over {MAX_BYTES}")
-    print(f"plot_datasheet: wrote {shown(png)} ({size} bytes) from {source(run)}")
+    print(f"plot_datasheet: wrote {shown(png)} ({size} bytes) from {origin}")
 
 
 def plot_access(run, out):
@@ -354,7 +356,7 @@ def plot_model(fits, out):
     # Draw the failure probability and the lowest supply side by side
     import matplotlib.pyplot as pyplot
     title = "Model: bit failure and lowest working supply"
-    fig, (left, right) = pyplot.subplots(1, 2, figsize=(6, 4), dpi=100)
+    fig, (left, right) = pyplot.subplots(1, 2, figsize=(6.6, 4.4), dpi=90)
     fig.suptitle(title, fontsize=11)
     for corner, (failure, lowest) in curves.items():
         colour = CORNER_COLOURS.get(corner, "0.5")
@@ -379,18 +381,7 @@ def plot_model(fits, out):
     right.set_ylabel("lowest supply at 0.1% array failure (V)")
     right.minorticks_off()
     right.legend(fontsize=7, loc="center right")
-    fig.tight_layout()
-    png = out / "model.png"
-    png.parent.mkdir(parents=True, exist_ok=True)
-    import matplotlib
-    fig.savefig(png, dpi=100, metadata={"Title": title, "Source": f"{shown(fits)}: {first}",
-                                         "Software": f"tools/plot_datasheet.py, matplotlib {matplotlib.__version__}"},
-                pil_kwargs={"optimize": True})
-    pyplot.close(fig)
-    size = png.stat().st_size
-    if size > MAX_BYTES:
-        raise DatasheetError(f"{png} is {size} bytes, over {MAX_BYTES}")
-    print(f"plot_datasheet: wrote {shown(png)} ({size} bytes) from {shown(fits)}")
+    save(fig, out / "model.png", title, None, dpi=90, origin=f"{shown(fits)}: {first}")
 
 
 PLOTS = {"access": plot_access, "leakage": plot_leakage, "margins": plot_margins, "model": plot_model}

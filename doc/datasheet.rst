@@ -1,0 +1,284 @@
+tetgate datasheet
+=================
+
+tetgate is a 256-bit static RAM of 16 words by 16 bits for IHP SG13G2. It is
+built from sg13_lv devices only and works from one supply of 0.72 to 0.88 V
+at 0 to 85 C without trim. Each bit is a ten-transistor cell, a 6T latch with
+a decoupled single-ended read buffer, so a read never disturbs the latch.
+The macro has no registers: you time it with the two phases of CLK and
+capture Q in your own logic before CLK falls. In standby (CEN high, CLK held
+low) the periphery is cut off by its own switches and the latch ground of
+the array is lifted by a clamp, which brings the macro to 448 pA per bit at
+0.88 V and 85 C.
+
+Every figure below names where it comes from: the schematic (the blocks'
+hand-written netlists), the extracted tile (the drawn core of rows 0 to 3 and
+columns 0 and 1, with column 0's precharge and sense, extracted by Magic with
+capacitance only) or the model (``tetgate/model.py``). The whole-macro and
+column benches simulate the extracted tile in place of its schematic and
+give the rest of the array the wire loads per cell that the extraction
+measured.
+
+Ports
+-----
+
+======== ========= ===== =====================================================
+Port     Direction Width Function
+======== ========= ===== =====================================================
+CLK      input     1     high: access phase; low: precharge phase
+CEN      input     1     low: enabled; high: standby
+WEN      input     1     low: write; high: read
+A        input     4     word address
+D        input     16    write data
+BWEN     input     16    low: write this bit; high: keep it
+Q        output    16    read data, valid from the access time until CLK
+                         falls, 0 while CLK is low
+VDD, VSS supply          0.72 to 0.88 V
+======== ========= ===== =====================================================
+
+Operation
+---------
+
+While CLK is low every read bitline is precharged, every wordline is low and
+the decoder settles on the address. When CLK rises the addressed row is read
+(WEN high) or written (WEN low). A read discharges the read bitline of every
+stored 1, and Q rises the access time after CLK, stays valid until CLK
+falls, and returns to 0 shortly after. A write drives every bit whose BWEN is
+low and keeps every bit whose BWEN is high.
+
+::
+
+            |<-------------- cycle, 40 ns -------------->|
+                                 ___________________
+    CLK    _____________________|                   |_____________
+                          |<-->|                    |<-->|
+    A, WEN,  ----X========|====|=== stable =========|====|====X----
+    D, BWEN       setup 2 ns                        hold 2 ns
+                                    |<- access ->|
+    Q      _________________________________/XXXXXXXXX\___________
+                                           valid      |<>| CLK fall to Q
+
+A, CEN, WEN, D and BWEN must be stable from the setup time before the rising
+edge of CLK until the hold time after its falling edge. Q must be captured on
+or before the falling edge of CLK: it stays valid for at least the CLK fall
+to Q delay after it. The macro's own self-test controller registers Q on the
+falling edge.
+
+Standby is CEN high with CLK held low. The precharge stays on and every
+wordline stays low, so the data are kept. CEN must fall at least the wake-up
+time before the first rising edge of CLK after standby.
+
+Timing
+------
+
+=========================== ======= ======================================================
+Parameter                   Value   Source
+=========================== ======= ======================================================
+Cycle (CLK high half)       40 ns   the only cycle that the benches run
+Setup of A, CEN, WEN, D,    2 ns    bit_write_setup: masked writes and reads with every
+BWEN before CLK rises               input changing 2 ns before CLK rises, 0 bit errors at
+                                    slow and slow_fast (schematic, extracted tile)
+Hold after CLK falls        2 ns    every whole-macro bench changes its inputs 2 ns after
+                                    CLK falls, 0 bit errors at every corner
+Read access, RWL to sense   15 ns   limit at slow, 0.72 V, 0 C; 8.05 ns at slow and 9.49 ns
+output, at most                     at mean plus 3 sigma over 100 mismatch samples
+                                    (read_access, extracted tile)
+CLK fall to Q fall, at      0.98 ns at fast, the shortest of the five corners (model
+least                               bench's transistor column, extracted tile)
+Wake-up from standby        10 ns   wakeup: four reads after the rails start beyond any
+                                    settled standby level, 0 errors at every corner
+=========================== ======= ======================================================
+
+Electrical characteristics
+--------------------------
+
+Corners: typical (tt, 0.80 V, 27 C), slow (ss, 0.72 V, 0 C), fast (ff, 0.88
+V, 85 C), slow_fast (sf, 0.72 V, 0 C) and fast_slow (fs, 0.72 V, 85 C). The
+margins are taken at 0.72 V at every corner.
+
+=============================== ======= ======= ======= ========= ========= ==============
+Figure                          typical slow    fast    slow_fast fast_slow Source
+=============================== ======= ======= ======= ========= ========= ==============
+Read access, RWL to SO (ns)     3.074   8.054   1.711   5.141     3.773     extracted tile
+Read access, model (ns)         2.962   7.493   1.675   4.846     3.738     model
+Model error (%)                 3.6     7.0     2.1     5.7       0.9       model
+CLK fall to Q fall (ns)         2.188   6.850   0.983   3.319     3.111     extracted tile
+Hold SNM (mV)                   169.5   162.9   145.7   137.2     126.3     schematic
+Read SNM (mV)                   265.4   295.2   207.0   295.7     205.2     schematic
+Write trip point (mV)           161.3   83.6    254.5   99.5      244.2     schematic
+Half-select SNM (mV)            105.7   130.6   60.4    135.7     65.0      schematic
+Lowest working supply, 256 bits 0.557   0.669   <=0.51  0.648     <=0.51    model
+Lowest working supply, 16 kb    0.579   0.704   <=0.51  0.681     <=0.51    model
+=============================== ======= ======= ======= ========= ========= ==============
+
+The margins are mean minus 3 sigma over 100 fixed-seed mismatch samples of
+one cell with its column loads; hold SNM is the worse of the enabled and the
+standby state, with the latch ground at the level that the bias block
+settles to. The limits are 100 mV for hold and read SNM, 80 mV for the write
+trip point and 50 mV for half-select. The lowest working supply is where an
+array of that size fails with a probability of 0.1%; "<=0.51" means that the
+array still works at the bottom of the model's range.
+
+================================= ========= ===================================================
+Figure                            Value     Condition and source
+================================= ========= ===================================================
+Read energy                       0.694 pJ  typical, an all-ones word read after a read of the
+                                            same word, supply charge of the cycle (schematic,
+                                            extracted tile)
+Write energy                      0.638 pJ  typical, ones written over zeros after a write,
+                                            same bench
+Standby leakage per bit           448 pA    fast, 0.88 V, 85 C, inputs at the state that leaks
+                                            most (schematic, extracted tile); limit 600 pA,
+                                            stretch goal 300 pA not met
+Standby leakage per bit           30.5 pA   fast, 0.88 V, 0 C; 63.2 pA at 27 C and 159.6 pA at
+                                            55 C
+================================= ========= ===================================================
+
+Where the figures were made:
+
+* Margins, read access at slow with its mismatch row, standby leakage at 85
+  C and wake-up: the sign-off run of commit 3d45206 in CI (``signoff run
+  signoff/tetgate.toml``). Their decks are unchanged since.
+* Read access, model access and CLK fall to Q at every corner, and the lowest
+  working supplies: ``signoff sim signoff/tetgate.toml model --corner
+  typical,slow,fast,slow_fast,fast_slow`` on commit 34e89fb, the run whose
+  fits ``tetgate/model_fits.csv`` holds.
+* Read and write energy: ``signoff sim signoff/tetgate.toml read_energy
+  --corner typical``, and the setup runs ``signoff sim signoff/tetgate.toml
+  bit_write_setup --corner slow`` and ``--corner slow_fast``, on the decks of
+  the commit that adds this datasheet.
+* Standby leakage against temperature and read access against supply: ``make
+  datasheet_sweeps`` on the decks of commit df7af45, which are unchanged
+  since for these two benches. Every run of the two sweeps finished. The
+  bench settles for 1 ms, which was chosen at 85 C; at 0 C the supply
+  current moved by 0.1% between 1.0 and 1.8 ms, and no longer run was made.
+
+Curves
+------
+
+.. image:: plots/read_access.png
+
+Read access against supply at slow, typical and fast, from the sense output
+(SO) and from Q, both timed from RWL rising (``make datasheet_sweeps``,
+extracted tile). Only slow at 0.72 V is held to the 15 ns limit.
+
+.. image:: plots/standby_leakage.png
+
+Standby leakage per bit against temperature at fast, 0.88 V.
+
+.. image:: plots/margins.png
+
+Cell margins at each corner at 0.72 V against their limits (schematic).
+
+.. image:: plots/model.png
+
+The model's bit-failure probability against supply, and the lowest working
+supply against array size at each corner. Hollow triangles mark an upper
+bound: the array still works at the bottom of the model's range.
+
+.. image:: tile_layout.png
+
+The drawn core tile (``make plot``).
+
+The model
+---------
+
+The model predicts the read access time and the probability that a bit
+fails, and from it the lowest supply at which an array of a given size works.
+Its bench (``python3 -m tetgate.model_bench``, run by signoff at every corner)
+takes every term from simulations of the macro's own netlists at that
+corner.
+
+The access time is
+
+    t_access = t_wl + C_RBL dV / (I_read - I_keeper) + t_sense
+
+where t_wl is the read wordline's rise from 50% to 90%, driven from CLK
+through the control block and the decoder onto a row of 16 read gates and its
+wire; C_RBL is the read bitline's capacitance at the middle of its swing
+(the tile with its read path, 12 more cells and their wire, by an AC run); dV
+is the swing from the supply to the sense stage's trip point; I_read is the
+mean stack current over that swing, with the 16 stacks of an all-ones word on
+the read-ground footer; I_keeper is the keeper's mean current over the same
+swing; and t_sense is the time from the trip point to SO at half the supply,
+on a column discharged by one selected cell, with the sense stages of all 16
+columns switching on the standby switches' rails. The bench compares the sum
+with the read access of column 0 simulated on transistors (the read_access
+bench's own deck), within 15% at every corner.
+
+A bit fails when any of four margins fails: hold SNM (the worse of the enabled
+and the standby state) or half-select SNM at or below 0, a write trip point at
+or below 0, or a read stack too weak to read in 15 ns. Each margin is a
+Gaussian fitted to 32 fixed-seed mismatch samples of one cell at 0.56, 0.64
+and 0.72 V, and the read stack's spread is applied to the footer-loaded
+current of the access terms. Between the fitted supplies the means and sigmas
+are interpolated linearly and the access terms as logarithms. An array of N
+bits fails with probability 1 - (1 - p_bit)^N, and its lowest working supply
+is where that reaches 0.1%. The search stays within 50 mV of the fitted
+supplies.
+
+At slow the 256-bit macro works down to 0.669 V, limited by the write trip
+point and the read stack. A 16 kb array of the same cell would need 0.704 V at
+slow, so the stretch goal of 0.65 V is not met.
+
+Self-test controller
+--------------------
+
+``rtl/tetgate_bist.sv`` (module tetgate_bist) runs March C- over the 16 words
+with five data backgrounds (solid, checkerboard, row stripes, column stripes
+and column pairs). Each background runs any(w0), a masked element up(w with
+half of the bits masked, r, w0), up(r0,w1), up(r1,w0), down(r0,w1),
+down(r1,w0), a standby pause and any(r0). The masked element alternates the
+kept byte by word and by background, so a BWEN bit stuck at either level is
+found. The whole test takes 1,078 cycles with a pause of 6 cycles.
+
+============ ========= ===== ====================================================
+Port         Direction Width Function
+============ ========= ===== ====================================================
+clk          input     1     the macro's clock (40 ns, high in the second half)
+rst_n        input     1     asynchronous reset, active low
+start_pulse  input     1     a rising edge starts a test
+pause_cycles input     16    length of the standby pause in cycles (0 gives 1)
+Q            input     16    the macro's read data
+CEN, WEN, A, output          to the macro, each from a flop
+D, BWEN
+clock_hold   output    1     high: hold the macro's CLK low (CLK = clk and not
+                             clock_hold)
+busy         output    1     a test is running
+done         output    1     the last test has finished, held until the next start
+fail         output    1     the last test found a mismatch, held until the next
+                             start
+fail_address output    4     word of the first mismatch
+fail_bit     output    4     lowest mismatching bit of that word
+============ ========= ===== ====================================================
+
+Every flop runs on the falling edge of clk. The macro's inputs leave from
+flops on that edge, so they change inside the window between the macro's
+hold and setup times; Q is registered raw on the falling edge and compared a
+cycle later. Reset is asynchronous and gives every output a defined value
+before the first clock edge.
+
+The controller is checked in Icarus under cocotb (``make bist``). The macro is
+a Python memory whose Q is valid the model's latest access time (7.49 ns, at
+slow) after CLK rises and cleared 0.98 ns after CLK falls. Its 34 cases are a
+fault-free memory, stuck-at 0 and 1, transition faults up and down, inversion
+and idempotent coupling between neighbouring words and between neighbouring
+bits in both directions, a retention fault that appears only across the
+pause, a BWEN bit stuck at each level, and the bits that the model predicts
+to fail at 0.638 V, 30 mV below the macro's lowest working supply at slow.
+Every case gives its expected verdict, and every access follows March C- in
+order. The reset test (21 reset lengths and release phases, every output
+sampled twice a cycle for 60 cycles) finds no unknown output.
+
+The stock OpenROAD flow for sg13g2_stdcell (``python3 flow/run.py``) maps the
+controller to 649 cells (9,840 um² after synthesis) and routes it with no
+violation. The kit's Liberty stops at 1.08 V, so the flow works in the
+library's time: the kit's inverters are K = 5.21 times slower at the macro's
+slow corner than at the slow library's condition (ss, 1.08 V, 125 C), and
+K_fast = 2.29 times slower at the fast corner than at the fast library's
+condition (ff, 1.32 V, -40 C), both measured in ngspice. The period is 40 ns
+divided by K, 7.68 ns. Q's latest arrival (15 ns after CLK rises) and the
+macro's setup (2 ns) are divided by K, and Q's earliest change (0.98 ns after
+CLK falls) and the macro's hold (2 ns) by K_fast. With a 5% derate the worst
+setup slack is 0.150 ns (slow library) and the worst hold slack 0.194 ns
+(fast library).

@@ -77,7 +77,9 @@ The macro is timed by the two phases of CLK. While CLK is low every read bitline
 | Q | output | 16 | read data, valid from the access time until CLK falls |
 | VDD, VSS | supply | | 0.72 to 0.88 V |
 
-A, CEN, WEN, D and BWEN must be stable from a setup time before the rising edge of CLK until a hold time after its falling edge. The benches use 18 ns of setup and 2 ns of hold in a 40 ns cycle. Standby is CEN high with CLK held low. CEN must fall at least the wake-up time of 10 ns before the first rising edge of CLK.
+A, CEN, WEN, D and BWEN must be stable from a setup time of 2 ns before the rising edge of CLK until a hold time of 2 ns after its falling edge, in a 40 ns cycle. The whole-macro benches change their inputs 2 ns after CLK falls, and bit_write_setup changes them 2 ns before CLK rises. Standby is CEN high with CLK held low. CEN must fall at least the wake-up time of 10 ns before the first rising edge of CLK.
+
+doc/datasheet.rst is the macro's user guide: its timing, its electrical characteristics at each corner with their sources, its main curves, the model and the self-test controller.
 
 ## Standby current
 
@@ -163,11 +165,15 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | wakeup | whole macro: checkerboard stored, standby rails set beyond any settled level (the latch ground at 280 mV), CEN low the wake-up time before the first of four reads | bit_errors |
 | read_access | column 0 with the tile and 12 more cells, the rest of row 0 on the real footer, the real control and decoder, the array's wire loads on every line it holds; zeros written, ones written over them, then the measured read. Q0 drives a kit flop; Q1 to Q15 drive the flop's input stage alone (its three D-side devices), which no figure reads | access_ns, rbl_at_so_mv, stack_ua, rgnd_peak_mv, q_hold_ns |
 | tile_rw (signoff/tile.toml) | the core tile alone at 0.72 V: column 0's cells written from ideal bitline and wordline sources, read back through its own read path | bit_errors, worst_level_pct |
-| read_energy | whole macro: supply charge of one read of an all-ones word | energy_pj |
+| bit_write_setup | the masked writes of bit_write with every input changing 2 ns before CLK rises, the published setup time | bit_errors |
+| read_energy | whole macro: zeros and then ones written to one word, then two reads of it; supply charge of the second write and of the second read, each cycle's window running from the falling edge before it to its own | energy_pj, write_energy_pj |
 | standby_leakage | whole macro after two writes, 1 ms of standby with every input group (A, D, BWEN, WEN) at the level that leaks most, then 200 us with each group at its other level; supply current averaged over the last 50 us of each state, the worst state as the figure, and the current of each block and switch | leakage_pa_per_bit, blocks_na, each block and switch |
 | hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state, each with the latch ground at the level that an operating point of the bias block and its stand-in load gives | snm_mv |
 | write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD | wtp_mv |
 | vssl_startup | the latch-ground bias block in standby with a stand-in for the array built from the cell's devices, started at 0 and at the supply, 2 s of transient | vssl_mv, vssl_spread_mv, settling times |
+| model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v, q_hold_ns, each term |
+| bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by the model with 34 cases of injected faults, and its reset test | failures, unknown_outputs |
+| bist_flow | command bench (flow/run.py): K and K_fast in ngspice, the stock OpenROAD flow on the controller, and its timing at the kit's slow and fast Liberty with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, k_slow, k_fast, period_ns |
 
 The block benches in benches/blocks/ (decoder timing, control wake-up from settled standby levels, column read) were run outside the sign-off while the blocks were sized, and are not part of it.
 
@@ -181,13 +187,16 @@ You need the tools below on the machine. The IHP SG13G2 kit must lie under `$PDK
 | signoff | the project's sign-off: it runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. |
 | Python 3.11 with pytest | sizing sweeps, generators, measurements and their tests |
 | GNU make, patch | the build and the planted faults |
+| Icarus Verilog 13, cocotb | the self-test controller's bench and reset test |
+| Yosys, OpenROAD and OpenROAD-flow-scripts | the controller's flow; `$FLOW_HOME` names the flow scripts (CI takes /opt/orfs/flow when it is unset) |
+| matplotlib | the datasheet's plots (`make datasheet_plots`) |
 
 Two commands cover the work:
 
 - `make` types out the array, the top level and the whole-macro benches, sweeps the sizing tables, and runs the typical pattern on the whole macro, printing its bit errors.
 - `make test` installs the Python packages of requirements.txt, checks that the committed generated files match their generators, runs the unit tests, then runs `signoff run` whole on each configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls it.
 
-After a run, `make results` rewrites the table of results and the pending list below from build/signoff/tetgate.
+After a run, `make results` rewrites the table of results and the pending list below from build/signoff/tetgate. Outside CI, `make bist` runs the controller's bench and reset test, `make datasheet_sweeps` runs the sweeps of read access over the supply and of standby leakage over temperature, `make datasheet_plots` draws the datasheet's curves, and `make model_table MODEL_RUN=... RUN_NAME=...` takes the model's fits into tetgate/model_fits.csv.
 
 ## Run times
 
