@@ -29,3 +29,16 @@ def test_garbled_number_is_not_a_figure(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         results_table.printed(tmp_path / "run.log")
+
+
+def test_source_of_command_benches():
+    tiled = {"read_access"}
+    assert results_table.source_text({"figure": "model.vmin_256b_v"}, "schematic", tiled) == "model"
+    assert results_table.source_text({"figure": "model.access_error_pct"}, "schematic", tiled) == \
+        "model against the extracted tile"
+    assert results_table.source_text({"figure": "bist.failures"}, "schematic", tiled) == "RTL in Icarus"
+    assert results_table.source_text({"figure": "bist_flow.hold_slack_ns"}, "schematic", tiled) == \
+        "routed netlist, kit Liberty"
+    assert results_table.source_text({"figure": "read_access.access_ns"}, "schematic", tiled) == \
+        "schematic, extracted tile"
+    assert results_table.source_text({"figure": "hold_snm.snm_mv"}, "schematic", tiled) == "schematic"

@@ -102,7 +102,17 @@ def met(row, value):
             and ("max" not in row or value <= row["max"]))
 
 
+# Command benches whose figures come from neither a schematic nor a layout
+COMMAND_SOURCES = {"bist": "RTL in Icarus", "bist_reset": "RTL in Icarus",
+                   "bist_flow": "routed netlist, kit Liberty"}
+
+
 def source_text(row, netlist, tiled):
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model against the extracted tile" if row["figure"] == "model.access_error_pct" else "model"
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     if netlist == "layout":
         return "extracted layout"
     if netlist == "schematic" and row["figure"].split(".")[0] in tiled:
