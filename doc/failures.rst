@@ -234,3 +234,17 @@ missed by 0.33 ns at fast with 38 failing outputs, and BWEN missed setup by
 the macro was run with was measured down: bit_write_setup changes every input
 2 ns before CLK rises and reads back every word without error at slow and
 slow_fast.
+
+16 kb lowest supply above the stretch goal
+------------------------------------------
+
+The model puts the lowest working supply of a 16 kb array of this cell at
+0.704 V at slow, against the stretch goal of 0.65 V (model bench, ``signoff
+sim signoff/tetgate.toml model --corner slow``). At 0.68 V the write trip
+point fails one bit in about a million (a mean of 130 mV with a sigma of 27
+mV), and at 0.66 V a read stack too weak to read in 15 ns is nearly as
+likely (1.6 in a million, against 9.7 for the write trip point). The
+256-bit macro itself works down to 0.669 V. A lower figure would need a
+weaker pull-up or a write assist for the write trip point, and a stronger
+read stack, each against its own standby leakage. The stretch row gates
+nothing and stays printed as not met.
