@@ -137,16 +137,17 @@ Standby leakage per bit           30.5 pA   fast, 0.88 V, 0 C; 63.2 pA at 27 C a
 Where the figures were made:
 
 * Margins, read access at slow with its mismatch row, standby leakage at 85
-  C and wake-up: the sign-off run of commit 3d45206 in CI (``signoff run
-  signoff/tetgate.toml``). Their decks are unchanged since.
-* Read access, model access and CLK fall to Q at every corner, and the lowest
-  working supplies: ``signoff sim signoff/tetgate.toml model --corner
+  C, wake-up, read and write energy, the setup run at slow, and the model
+  bench at every corner (read access, model access, CLK fall to Q and the
+  lowest working supplies): the sign-off run inside the ``.ci/run`` of commit
+  03a1ed9 in a fresh clone (``signoff run signoff/tetgate.toml``, 2026-12-25
+  01:53 UTC). The model bench's figures are the same, to the digits printed
+  here, as in ``signoff sim signoff/tetgate.toml model --corner
   typical,slow,fast,slow_fast,fast_slow`` on commit 34e89fb, the run whose
   fits ``tetgate/model_fits.csv`` holds.
-* Read and write energy: ``signoff sim signoff/tetgate.toml read_energy
-  --corner typical``, and the setup runs ``signoff sim signoff/tetgate.toml
-  bit_write_setup --corner slow`` and ``--corner slow_fast``, on the decks of
-  the commit that adds this datasheet.
+* The setup run at slow_fast: ``signoff sim signoff/tetgate.toml
+  bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8; the
+  sign-off runs this bench at slow alone.
 * Standby leakage against temperature and read access against supply: ``make
   datasheet_sweeps`` on the decks of commit df7af45, which are unchanged
   since for these two benches. Every run of the two sweeps finished. The
@@ -168,7 +169,9 @@ Standby leakage per bit against temperature at fast, 0.88 V.
 
 .. image:: plots/margins.png
 
-Cell margins at each corner at 0.72 V against their limits (schematic).
+Cell margins at each corner at 0.72 V against their limits (schematic), drawn
+by ``tools/plot_datasheet.py --margins`` from the sign-off run inside the
+``.ci/run`` of commit 03a1ed9.
 
 .. image:: plots/model.png
 

@@ -105,9 +105,10 @@ not exist, and the item stands in signoff/pending.
        The pattern runs at reltol 1e-4 with a 2 ns maximum step and takes
        28 to 58 minutes, so the plan's budget of 12 minutes on one core is
        not met (doc/failures.rst).
-     - CI wall time (68 minutes on 8 cores in the run of 3d45206, 40 in
-       the run of 727c140 with the same decks) and the pattern times
-       recorded in the README.
+     - CI wall time (60 minutes on 8 cores in the run of 03a1ed9 with the
+       model, the flow and four faults; 68 in the run of 3d45206 and 40 in
+       that of 727c140 before them) and the pattern times recorded in the
+       README.
    * - DR-11
      - moderate
      - Cell margins found only after the array is built force every row

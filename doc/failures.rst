@@ -58,6 +58,10 @@ which brought the same piece from 144 s to 69 s. The pattern still takes
 sign-off run, so the 12-minute budget of the plan is not met. The cost is
 the PSP evaluation of every device at every iteration, and the bench keeps
 its 16 flop loads and 39 input buffers, 700 of the 4,099 devices (17%).
+With the model, the flow and four faults, the whole ``.ci/run`` of commit
+03a1ed9 took 60 minutes on 8 cores, twice the 30 minutes that the
+specification aims at and under the plan's 90; the six pattern runs, 33
+minutes each side by side, set it.
 
 Pattern stops at reltol 1e-3
 ----------------------------

@@ -42,3 +42,22 @@ def test_source_of_command_benches():
     assert results_table.source_text({"figure": "read_access.access_ns"}, "schematic", tiled) == \
         "schematic, extracted tile"
     assert results_table.source_text({"figure": "hold_snm.snm_mv"}, "schematic", tiled) == "schematic"
+
+
+def test_where_of_command_benches():
+    assert results_table.where_text({"figure": "bist.failures"}, "typical") == "no corner (logic)"
+    assert results_table.where_text({"figure": "bist_flow.route_violations"}, "typical") == "one route"
+    assert results_table.where_text({"figure": "bist_flow.setup_slack_ns"}, "typical") == \
+        "worse of kit slow and fast Liberty, 5% derate"
+    assert results_table.where_text({"figure": "read_access.access_ns"}, "slow") == "slow"
+
+
+def test_pending_table_with_and_without_rows(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    pending = tmp_path / "signoff" / "pending"
+    pending.write_text("# header\n")
+    monkeypatch.setattr(results_table, "ROOT", tmp_path)
+    assert results_table.pending_table().startswith("Nothing is pending")
+    pending.write_text("# header\ntetgate:spec:read_access 8.1 ns at slow\n")
+    assert results_table.pending_table().splitlines()[2] == \
+        "| tetgate:spec:read_access | 8.1 ns at slow |"

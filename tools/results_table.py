@@ -107,6 +107,18 @@ COMMAND_SOURCES = {"bist": "RTL in Icarus", "bist_reset": "RTL in Icarus",
                    "bist_flow": "routed netlist, kit Liberty"}
 
 
+# Command benches that run once, not at a corner: the corner column says where instead
+COMMAND_WHERE = {"bist": "no corner (logic)", "bist_reset": "no corner (logic)",
+                 "bist_flow.route_violations": "one route",
+                 "bist_flow": "worse of kit slow and fast Liberty, 5% derate"}
+
+
+def where_text(row, where):
+    figure = row["figure"]
+    bench = figure.split(".")[0]
+    return COMMAND_WHERE.get(figure, COMMAND_WHERE.get(bench, where))
+
+
 def source_text(row, netlist, tiled):
     bench = row["figure"].split(".")[0]
     if bench == "model":
@@ -133,7 +145,7 @@ def row_lines(run_folder, config_rows, key, tiled):
         else:
             value, record = worst(row, records)
             figure = f"{value:.4g} {row.get('unit', '')}"
-            corner = record["where"]
+            corner = where_text(row, record["where"])
             if len(records) > 1 and len({item["value"] for item in records}) == 1:
                 corner = f"all {len(records)} runs"
             source = source_text(row, record["netlist"], tiled)
@@ -178,6 +190,8 @@ def pending_table():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.partition(" ")
             lines.append(f"| {key} | {reason.strip()} |")
+    if len(lines) == 2:
+        return "Nothing is pending: signoff/pending holds no row."
     return "\n".join(lines)
 
 

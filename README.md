@@ -29,29 +29,30 @@ Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read 
 ## Results
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-24 21:00 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-24 21:01 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-25 01:53 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-25 01:53 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
 | pattern_typical | at most 0 bits | 0 bits | typical | schematic, extracted tile | met |
 | pattern_corners | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
 | read_access | at most 15 ns | 8.054 ns | slow | schematic, extracted tile | met |
-| read_energy | at most 1 pJ | 0.6376 pJ | typical | schematic, extracted tile | met |
+| read_energy | at most 1 pJ | 0.6939 pJ | typical | schematic, extracted tile | met |
 | hold_snm | at least 100 mV (mean minus 3 sigma) | 126.3 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
 | read_snm | at least 100 mV (mean minus 3 sigma) | 205.2 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
 | write_trip | at least 80 mV (mean minus 3 sigma) | 83.6 mV | slow vdd=0.72, 3sigma of 100 samples | schematic | met |
 | standby_leakage | at most 600 pA | 447.9 pA | fast | schematic, extracted tile | met |
 | standby_leakage_stretch | at most 300 pA | 447.9 pA | fast | schematic, extracted tile | stretch, not met |
-| model_access_agreement | at most 15 % | not measured |  |  | pending |
-| model_vmin_16kb | at most 0.65 V | not measured |  |  | stretch, not met |
-| bist_bench | at most 0 tests | not measured |  |  | pending |
-| bist_reset | at most 0 outputs | not measured |  |  | pending |
-| bist_route | at most 0 violations | not measured |  |  | pending |
-| bist_setup_slack | at least 0 ns | not measured |  |  | pending |
-| bist_hold_slack | at least 0 ns | not measured |  |  | pending |
+| model_access_agreement | at most 15 % | 6.97 % | slow | model against the extracted tile | met |
+| model_vmin_16kb | at most 0.65 V | 0.7038 V | slow | model | stretch, not met |
+| bist_bench | at most 0 tests | 0 tests | no corner (logic) | RTL in Icarus | met |
+| bist_reset | at most 0 outputs | 0 outputs | no corner (logic) | RTL in Icarus | met |
+| bist_route | at most 0 violations | 0 violations | one route | routed netlist, kit Liberty | met |
+| bist_setup_slack | at least 0 ns | 0.1497 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
+| bist_hold_slack | at least 0 ns | 0.1943 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
 | half_select | at least 50 mV (mean minus 3 sigma) | 60.43 mV | fast vdd=0.72, 3sigma of 100 samples | schematic | met |
 | bit_write | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
 | bit_write_supply | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
+| bit_write_setup | at most 0 bits | 0 bits | slow | schematic, extracted tile | met |
 | read_access_mismatch | at most 15 ns (mean plus 3 sigma) | 9.489 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
 | wakeup | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
 | wwl_droop | at most 20 mV | 0.8936 mV | slow_fast vdd=0.72 | schematic, extracted tile | met |
@@ -59,8 +60,11 @@ Figures from the signoff 1.6c run of 2026-12-24 21:00 UTC, verdict SIGNOFF OPEN 
 | vssl_startup | at most 10 mV | 0.0007 mV | slow_fast | schematic | met |
 | vssl_level | at most 300 mV | 273.3 mV | slow_fast | schematic | met |
 | vssl_fast | at least 250 mV | 262.7 mV | fast | schematic | met |
+| model_vmin_256b | at most 0.72 V | 0.6685 V | slow | model | met |
 | tile_rw | at most 0 bits | 0 bits | all 5 runs | extracted layout | met |
 <!-- results end -->
+
+The tetgate.toml run of 2026-12-25 01:53 UTC is the sign-off inside the `.ci/run` of commit 03a1ed9 in a fresh clone with an empty HOME. The model bench and the two lowest-supply rows come from tetgate/model.py; the model's access time is judged against column 0 simulated on transistors with the extracted tile in place.
 
 ## Using the macro
 
@@ -202,53 +206,45 @@ After a run, `make results` rewrites the table of results and the pending list b
 
 The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 28 ms for the 4,099 PSP devices of the macro (3,399) and its bench, so the 66-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
 
-CPU time of each bench in the whole sign-off, from the `.ci/run` of commit 3d45206 in a fresh clone with an empty HOME on 8 cores: each run's time from its deck being written to its log's last line, in the run folders under build/signoff/. Waits for a core are not in it.
+CPU time of each bench in the whole sign-off, from the `.ci/run` of commit 03a1ed9 in a fresh clone with an empty HOME on 8 cores: each run's time from its deck being written to its log's last line, in the run folders under build/signoff/. Waits for a core are not in it. The command benches (model, bist, bist_reset, bist_flow) are timed the same way, from their run folder's first file to its last.
 
-The same decks run at very different speeds on this machine. The `.ci/run` of commit 727c140, with the same decks and the same figures, took 298 CPU minutes and 2,376 s, with each pattern run at 28 minutes; the run of 3d45206 below took 515 CPU minutes and 4,084 s, with each pattern run at 56 minutes, and no other simulation was started on the machine during it. The six pattern runs set the wall time: they start together and end last but for the queued read_access and wakeup runs.
+The same decks run at very different speeds on this machine: each pattern run took 28 minutes in the `.ci/run` of 727c140, 56 minutes in that of 3d45206 and 33 minutes in that of 03a1ed9, with no other simulation started on the machine during the last two. The six pattern runs set the wall time: they start together and end last but for the queued read_access and wakeup runs.
 
-| Bench | Runs | CPU minutes | Minutes a run | CPU minutes in the run of 727c140 |
+| Bench | Runs | CPU minutes | Minutes a run | CPU minutes in the run of 3d45206 |
 |---|---|---|---|---|
-| pattern | 6 | 336.5 | 56.1 (at most 58.0) | 167.0 |
-| read_access | 201 | 66.4 | 0.33 | 63.2 |
-| bit_write | 10 | 65.2 | 6.5 | 43.7 |
-| wakeup | 5 | 10.7 | 2.1 | 10.6 |
-| hold_snm | 500 | 9.6 | 0.02 | 2.7 |
-| read_snm | 500 | 5.9 | 0.01 | 1.7 |
-| write_trip | 500 | 5.8 | 0.01 | 1.8 |
-| standby_leakage | 1 | 4.8 | 4.8 | 1.9 |
-| read_energy | 1 | 4.6 | 4.6 | 1.4 |
-| half_select | 500 | 3.3 | 0.01 | 1.6 |
+| pattern | 6 | 196.3 | 32.7 (at most 34.7) | 336.5 |
+| read_access | 201 | 81.8 | 0.41 | 66.4 |
+| bit_write | 10 | 50.6 | 5.1 | 65.2 |
+| model | 5 | 17.5 | 3.5 (at most 4.3) | not built |
+| wakeup | 5 | 11.6 | 2.3 | 10.7 |
+| hold_snm | 500 | 6.0 | 0.01 | 9.6 |
+| bit_write_setup | 1 | 5.3 | 5.3 | not built |
+| half_select | 500 | 4.1 | 0.01 | 3.3 |
+| read_snm | 500 | 3.8 | 0.01 | 5.9 |
+| bist_flow | 1 | 2.9 | 2.9 | not built |
+| read_energy | 1 | 2.6 | 2.6 | 4.6 |
+| standby_leakage | 1 | 2.4 | 2.4 | 4.8 |
+| write_trip | 500 | 2.4 | under 0.01 | 5.8 |
+| bist | 1 | 0.2 | 0.2 | not built |
+| bist_reset | 1 | under 0.1 | under 0.01 | not built |
 | vssl_startup | 5 | under 0.1 | under 0.01 | under 0.1 |
-| tile_rw (signoff/tile.toml) | 5 | 2.1 | 0.42 | 2.0 |
-| all benches | | 515 | | 298 |
+| tile_rw (signoff/tile.toml) | 5 | 2.8 | 0.56 | 2.1 |
+| all benches | | 390 | | 515 |
+
+The model bench is held to 5 CPU minutes a corner because its fault reruns it at every corner: in the same run its longest corner took 4.3 minutes in the spec and 4.8 minutes in the fault (pulldown_minimum_width, 18.0 CPU minutes over the five corners). The other faults rerun short benches: write_trip (3.1 CPU minutes), bist (0.1) and vssl_startup (under 0.1).
 
 read_access runs 200 of its 201 times for read_access_mismatch. Its deck loads Q1 to Q15 with the kit flop's input stage alone in place of the whole flop, which no figure reads: at slow it gives 8.054 ns against 8.0548 ns with the sixteen flops, in 25 s against 42 s (`signoff sim signoff/tetgate.toml read_access --corner slow --samples 0`, the second run beside two others).
 
 | Run | Time |
 |---|---|
-| `signoff run signoff/tetgate.toml` inside the `.ci/run` of 3d45206 | spec 4,008 s, faults 29 s (2,308 s and 29 s in the run of 727c140) |
-| `signoff run signoff/tile.toml` inside it | spec 28 s, DRC 6 s, LVS and pex 2 s |
-| the whole `.ci/run` | 4,084 s (68 min), against 70 min (2,376 s in the run of 727c140) |
+| `signoff run signoff/tetgate.toml` inside the `.ci/run` of 03a1ed9 | spec 2,973 s, faults 587 s (4,008 s and 29 s in the run of 3d45206, before the model's fault) |
+| `signoff run signoff/tile.toml` inside it | spec 36 s, DRC 6 s, LVS and pex 1 s each |
+| the whole `.ci/run` | 3,629 s (60 min), under the plan's 90 min with the model and the flow; the specification's aim of 30 min is not met, for the pattern runs (4,084 s in the run of 3d45206) |
 
 ## Pending
 
 Every figure not met yet and every part not built yet stands in signoff/pending, which CI prints. Until that list is empty no release is cut. Rows under keys without a colon are parts not built yet.
 
 <!-- pending begin -->
-| Key | Reason |
-|---|---|
-| tetgate:spec:model_access_agreement | the Python model of access time is not built yet |
-| tetgate:spec:bist_bench | the March C- controller and its cocotb bench are not built yet |
-| tetgate:spec:bist_reset | the March C- controller and its reset test are not built yet |
-| tetgate:spec:bist_route | the controller's OpenROAD flow is not built yet |
-| tetgate:spec:bist_setup_slack | the controller's OpenROAD flow is not built yet |
-| tetgate:spec:bist_hold_slack | the controller's OpenROAD flow is not built yet; it must constrain Q with a minimum input delay from the falling edge of CLK equal to the shortest CLK-fall-to-Q delay over the corners (q_hold_ns of read_access) |
-| model | the Python model of margin and access-time spread is not built yet, and with it the stretch row model_vmin_16kb; its bit-failure probability must include the half-select margin beside hold margin, write trip point and read current |
-| bist | the March C- self-test controller in SystemVerilog is not built yet |
-| bist_bench | the cocotb bench of the controller against the model, with stuck-at, coupling, retention and stuck-BWEN faults, is not built yet |
-| bist_reset | the controller's reset test in Icarus is not built yet |
-| bist_flow | the controller's stock OpenROAD flow script is not built yet |
-| datasheet | the datasheet with its main curves is not written yet |
-| fault_model | the second circuit fault, one that moves a figure of the model, is not built yet |
-| fault_logic | the logic fault is not built yet |
+Nothing is pending: signoff/pending holds no row.
 <!-- pending end -->
