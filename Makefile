@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := circuits/tetgate_array.sp circuits/tetgate.sp \
 	benches/pattern.sp benches/pattern_samples.csv \
 	benches/bit_write.sp benches/bit_write_samples.csv \
+	benches/bit_write_hold.sp benches/bit_write_hold_samples.csv benches/standby_leakage_samples.csv \
 	benches/bit_write_setup.sp benches/bit_write_setup_samples.csv \
 	benches/wakeup.sp benches/wakeup_samples.csv benches/read_access.sp \
 	benches/read_energy.sp benches/standby_leakage.sp

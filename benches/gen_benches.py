@@ -6,7 +6,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "circuits"))
 
-from gen_array import (BITS, PCB_FF, TILE_COLUMNS, TILE_ROWS, WORDS, bitline_loads,  # noqa: E402
+from gen_array import (BITS, DONE_FF, PCB_FF, TILE_COLUMNS, TILE_ROWS, WORDS, bitline_loads,  # noqa: E402
                        in_tile, load_line, rail_loads, wordline_loads)
 
 PERIOD_NS = 40.0
@@ -22,8 +22,8 @@ WAKE_VSSL_V = 0.28
 INPUT_SETUP_NS = 2.0
 
 LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_write_driver",
-          "tetgate_wl_driver", "tetgate_decoder", "tetgate_control", "tetgate_vssl_bias",
-          "tetgate_tile"]
+          "tetgate_wl_driver", "tetgate_rwl_driver", "tetgate_decoder", "tetgate_control",
+          "tetgate_vssl_bias", "tetgate_replica", "tetgate_q_latch", "tetgate_tile"]
 LEVELS = ["tetgate_array", "tetgate"]
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
@@ -33,7 +33,12 @@ MASK = 0x00FF
 
 
 class Schedule:
-    """Cycles of the macro, a memory model and the samples to check."""
+    """Cycles of the macro, a memory model and the samples to check.
+
+    Q holds the word last read from the access that read it until the next
+    read completes, and is 0 in standby and after wake-up until the first
+    read. It is sampled a setup time before every rising edge of CLK.
+    """
 
     def __init__(self, asleep=False, setup_ns=None):
         self.setup_ns = setup_ns
@@ -44,6 +49,9 @@ class Schedule:
         for bit in range(BITS):
             self.edges[f"BWEN{bit}"] = [(0.0, 1)]
         self.memory = [None] * WORDS
+        self.q = 0
+        self.q_word = -1
+        self.q_kind = "hold"
         self.samples = []
         self.writes = []
         self.cycles = 0
@@ -56,6 +64,10 @@ class Schedule:
     def set(self, name, value, time):
         if self.edges[name][-1][1] != value:
             self.edges[name].append((time, value))
+
+    def sample_q(self, time):
+        self.samples.append((time, self.q_kind, self.q_word, self.q))
+        self.q_kind = "hold"
 
     def cycle(self, write, address, data=0, bwen=0):
         """One access: inputs settle, CLK high for the second half."""
@@ -72,7 +84,7 @@ class Schedule:
         fall = start + PERIOD_NS
         self.set("CLK", 1, rise)
         self.set("CLK", 0, fall)
-        self.samples.append((rise - SETUP_NS, "precharge", address, 0))
+        self.sample_q(rise - SETUP_NS)
         if write:
             self.writes.append((rise, fall, address, bwen))
             old = self.memory[address] if self.memory[address] is not None else 0
@@ -82,7 +94,7 @@ class Schedule:
             expected = self.memory[address]
             if expected is None:
                 raise ValueError(f"read of word {address} before it was written")
-            self.samples.append((fall - SETUP_NS, "read", address, expected))
+            self.q, self.q_word, self.q_kind = expected, address, "read"
         self.time = fall
         self.cycles += 1
 
@@ -93,8 +105,13 @@ class Schedule:
         self.cycle(False, address)
 
     def standby(self, duration, wake=True):
-        """CEN high a hold time after the last edge, low a wake-up time before the next."""
+        """CEN high a hold time after the last edge, low a wake-up time before the next.
+
+        Q is sampled halfway through, where it must have cleared."""
+        self.sample_q(self.time + HOLD_NS / 2)
         self.set("CEN", 1, self.time + HOLD_NS)
+        self.samples.append((self.time + duration / 2, "standby", -1, 0))
+        self.q, self.q_word, self.q_kind = 0, -1, "hold"
         self.time += duration
         if wake:
             self.set("CEN", 0, self.time + PERIOD_NS / 2 - WAKE_NS)
@@ -110,14 +127,19 @@ class Schedule:
                 points.append(f"{time - EDGE_NS / 2:.2f}n {previous} {time + EDGE_NS / 2:.2f}n {level}")
         return " ".join(points)
 
+    def finish(self):
+        """Sample Q once more where the next rising edge would be."""
+        self.sample_q(self.time + PERIOD_NS / 2 - SETUP_NS)
+
     def stop(self):
-        return self.time + 2 * HOLD_NS
+        return self.time + PERIOD_NS / 2
 
 
 def pattern():
     schedule = Schedule()
     for word in range(WORDS):
         schedule.write(word, CHECKERBOARD[word])
+    schedule.read(WORDS - 1)
     schedule.standby(STANDBY_NS)
     for word in range(WORDS):
         schedule.read(word)
@@ -128,6 +150,7 @@ def pattern():
     schedule.write(MASKED_WORD, INVERSE[MASKED_WORD])
     for word in range(WORDS):
         schedule.read(word)
+    schedule.finish()
     return schedule
 
 
@@ -138,6 +161,7 @@ def wakeup():
     schedule.set("CEN", 0, schedule.time + PERIOD_NS / 2 - WAKE_NS)
     for word in range(4):
         schedule.read(word)
+    schedule.finish()
     return schedule
 
 
@@ -148,7 +172,63 @@ def bit_write(setup_ns=None):
                              (12, 0x0000, 0x7FFF), (12, 0x0000, 0xFFFF)):
         schedule.write(word, data, mask)
         schedule.read(word)
+    schedule.finish()
     return schedule
+
+
+# Back-to-back writes to two rows. Each write drives the bitlines against
+# what the row written just before holds, on bits that the write before
+# either drove or masked.
+HOLD_WRITES = ((6, 0x0000, 0x0000), (9, 0xFFFF, 0x0000), (6, 0x0000, 0x00FF),
+               (9, 0xFFFF, 0xFF00), (6, 0x0000, 0x0000))
+
+
+def bit_write_hold():
+    """Consecutive writes with every input changing at the published hold, then reads."""
+    schedule = Schedule()
+    for word, data, mask in HOLD_WRITES:
+        schedule.write(word, data, mask)
+    for word in sorted({word for word, _, _ in HOLD_WRITES}):
+        schedule.read(word)
+    schedule.finish()
+    return schedule
+
+
+def hold_stress(schedule):
+    """(window start, window end, row, bit, stored bit) of each cell that a write's
+    bitlines drive against what the row written just before holds."""
+    memory = [0] * WORDS
+    stressed = []
+    for index, (row, data, mask) in enumerate(HOLD_WRITES[:-1]):
+        memory[row] = ((memory[row] & mask) | (data & ~mask)) & 0xFFFF
+        _, next_data, next_mask = HOLD_WRITES[index + 1]
+        fall = schedule.writes[index][1]
+        next_fall = schedule.writes[index + 1][1]
+        for bit in range(BITS):
+            stored = (memory[row] >> bit) & 1
+            if not (next_mask >> bit) & 1 and ((next_data >> bit) & 1) != stored:
+                stressed.append((fall, next_fall, row, bit, stored))
+    return stressed
+
+
+def hold_measures(schedule):
+    """Smallest latch differential, in the direction of the stored bit, of every stressed cell."""
+    lines = ["let latch_min_mv = 1e6"]
+    for index, (start, stop, row, bit, stored) in enumerate(hold_stress(schedule)):
+        node = cell_prefix("xdut.xarray.", row, bit)
+        pair = f"{node}q,{node}qb" if stored else f"{node}qb,{node}q"
+        lines += [f"meas tran latch{index} min v({pair}) from={start:.2f}n to={stop:.2f}n",
+                  f"let latch{index}_mv = latch{index} * 1000",
+                  f"let latch_min_mv = (latch{index}_mv lt latch_min_mv) * latch{index}_mv"
+                  f" + (latch{index}_mv ge latch_min_mv) * latch_min_mv"]
+    lines.append('echo "latch_min_mv = $&latch_min_mv"')
+    return lines
+
+
+def hold_saves(schedule):
+    nodes = sorted({cell_prefix("xdut.xarray.", row, bit)
+                    for _, _, row, bit, _ in hold_stress(schedule)})
+    return [f"v({node}{side})" for node in nodes for side in ("q", "qb")]
 
 
 def read_energy():
@@ -175,7 +255,7 @@ def standby_leakage():
     schedule.write(0, 0x5555)
     schedule.write(1, 0xAAAA)
     start = schedule.time
-    schedule.standby(SETTLE_NS + STATE_NS * len(STANDBY_BASE), wake=False)
+    schedule.standby(SETTLE_NS + STATE_NS * len(STANDBY_BASE))
 
     def drive(group, level, time):
         width = {"A": 4, "D": BITS, "BWEN": BITS, "WEN": 1}[group]
@@ -191,6 +271,11 @@ def standby_leakage():
         windows[f"{group.lower()}_{1 - level}"] = (time + STATE_NS - WINDOW_NS, time + STATE_NS)
         time += STATE_NS
         drive(group, level, time)
+
+    # Wake and read both words back.
+    schedule.read(0)
+    schedule.read(1)
+    schedule.finish()
     return schedule, windows
 
 
@@ -243,14 +328,22 @@ def control_lines(schedule, saves, max_step, measures, tail_ns=0.0):
             + measures + [".endc", ".end", ""])
 
 
+def read_states(path, rbl):
+    """Read bitlines precharged and output latches cleared, as after a standby."""
+    return [".ic " + " ".join(f"v({rbl(column)})={{vdd}}" for column in range(BITS))
+            + f" v({path}xreplica.rrbl)={{vdd}}",
+            ".ic " + " ".join(f"v({path}xlatch{column}.s)={{vdd}}" for column in range(BITS))]
+
+
 def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="1n", states=None):
     lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS)
     pins = " ".join(name.lower() for name in schedule.signals())
     pins += " " + " ".join(f"q{bit}" for bit in range(BITS))
     lines += ["", "* macro", f"xdut {pins} vdd vss tetgate", "",
-              "* Q loads, one kit flop input each"]
-    lines += [q_load(bit) for bit in range(BITS)]
+              "* Q loads: a kit flop on Q0, the flop's input stage on the others"]
+    lines += [q_load(0)] + [line for bit in range(1, BITS) for line in q_input_load(bit)]
     lines += states or (["", "* latches start at 0"] + initial_states(cell_nodes()))
+    lines += read_states("xdut.", lambda column: f"xdut.xarray.rbl{column}")
     return "\n".join(lines + control_lines(schedule, saves, max_step, measures))
 
 
@@ -281,17 +374,17 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
     rows = " ".join(f"rwl{row}" for row in range(WORDS))
     writes = " ".join(f"wwl{row}" for row in range(WORDS))
     lines += ["", "* control and decoder, word 0 addressed",
-              "xcontrol clk cen wen pcb ren wren ce rgnd_footer vddz vddw vssz vdd vss tetgate_control",
+              "xcontrol clk cen wen done pcb ren wren ce rgnd_footer vddz vddw vssz vdd vss tetgate_control",
               "xbias vssl ce vss tetgate_vssl_bias",
               "* ammeter on the read ground",
               "vrgnd_meter rgnd rgnd_footer 0",
-              f"xdecoder vss vss vss vss ren wren {rows} {writes} vddz vddw vssz vdd vss tetgate_decoder",
+              f"xdecoder vss vss vss vss ren wren done {rows} {writes} rrwl vddz vddw vssz vdd vss tetgate_decoder",
               "", "* write drivers of the tile's columns",
               "xwrite0 d0 bwen0 wren wbl0 wblb0 vddz vssz vdd vss tetgate_write_driver",
               "xwrite1 d1 bwen1 wren wbl1 wblb1 vddz vssz vdd vss tetgate_write_driver",
               "", "* tile and the rest of column 0",
               "xtile wbl0 wblb0 rbl0 wbl1 wblb1 rbl1 wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 "
-              "rgnd vssl pcb so0 q0 vddz vssz vdd vss tetgate_tile"]
+              "rgnd vssl pcb so0 sd0 vddz vssz vdd vss tetgate_tile"]
     lines += [f"xr{row}c0 wbl0 wblb0 rbl0 wwl{row} rwl{row} rgnd vssl vdd vss tetgate_bitcell"
               for row in range(4, WORDS)]
     lines += ["", "* rest of row 0",
@@ -302,13 +395,18 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
     lines += ["", "* read paths outside the tile"]
     for column in range(1, BITS):
         lines.append(f"xpre{column} rbl{column} pcb so{column} vdd tetgate_precharge")
-        lines.append(f"xsense{column} rbl{column} so{column} q{column} vddz vssz vdd vss tetgate_sense")
+        lines.append(f"xsense{column} rbl{column} so{column} sd{column} vddz vssz vdd vss tetgate_sense")
+    lines += ["", "* replica column and output latches",
+              "xreplica rrwl pcb done rgnd vddz vssz vdd vss tetgate_replica"]
+    lines += [f"xlatch{column} sd{column} done ce q{column} vddz vssz vdd vss tetgate_q_latch"
+              for column in range(BITS)]
     # The lines carry the array's own loads (circuits/gen_array.py). Columns 2 to
     # 15 have no write port here, so their RBL couples to VSS in place of WBLB.
     loads = bitline_loads(0) + bitline_loads(1) + wordline_loads(0) + rail_loads()
     loads += [load for column in range(2, BITS)
               for load in bitline_loads(column, wblb="VSS") if load[1].startswith("RBL")]
-    lines += ["", "* wire loads outside the tile", f"xcpcb pcb vss cparasitic c={PCB_FF:g}f"]
+    lines += ["", "* wire loads outside the tile", f"xcpcb pcb vss cparasitic c={PCB_FF:g}f",
+              f"xcdone done vss cparasitic c={DONE_FF:g}f"]
     lines += [load_line(load, str.lower) for load in loads]
     lines += ["", "* Q loads: a kit flop on Q0, the flop's input stage on the others"]
     lines += [q_load(0)] + [line for bit in range(1, BITS) for line in q_input_load(bit)]
@@ -319,9 +417,12 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
     ones = {cell_prefix("", 0, column) for column in range(1, BITS)}
     lines += ["", "* row 0 holds ones outside column 0, every other latch 0"]
     lines += initial_states(cells, ones)
-    saves = ["v(rwl0)", "v(so0)", "v(q0)", "v(rbl0)", "v(rgnd)", "i(vrgnd_meter)", "v(vddz)", "v(clk)"]
-    # Run on past the last falling edge until Q has returned low at slow.
-    return "\n".join(lines + control_lines(schedule, saves, max_step, measures, tail_ns=15.0))
+    lines += read_states("", lambda column: f"rbl{column}")
+    saves = ["v(rwl0)", "v(so0)", "v(q0)", "v(rbl0)", "v(rgnd)", "i(vrgnd_meter)", "v(vddz)", "v(clk)",
+             "v(done)", "v(pcb)", "v(rrwl)", "v(xreplica.rrbl)"]
+    # Run on to the next rising edge, by which the replica must be restored.
+    return "\n".join(lines + control_lines(schedule, saves, max_step, measures,
+                                            tail_ns=PERIOD_NS / 2 + 0.5))
 
 
 def read_access():
@@ -335,28 +436,58 @@ def read_access():
 
 
 def access_measures(read_start):
+    rise = read_start + PERIOD_NS / 2
+    fall = read_start + PERIOD_NS
     return [
     "let half = @vdd[dc] / 2",
+    "let tenth = 0.1 * @vdd[dc]",
+    "let ninetieth = 0.9 * @vdd[dc]",
+    f"meas tran t_clk when v(clk)=$&half rise=1 from={read_start:.2f}n",
     f"meas tran t_rwl when v(rwl0)=$&half rise=1 from={read_start:.2f}n",
     f"meas tran t_so when v(so0)=$&half rise=1 from={read_start:.2f}n",
+    f"meas tran t_done when v(done)=$&half rise=1 from={read_start:.2f}n",
     f"meas tran t_q when v(q0)=$&half rise=1 from={read_start:.2f}n",
     "meas tran rbl_at_so find v(rbl0) at=$&t_so",
     "meas tran rgnd_peak max v(rgnd) from=$&t_rwl to=$&t_so",
     "meas tran footer_peak max i(vrgnd_meter) from=$&t_rwl to=$&t_so",
-    f"meas tran t_fall when v(clk)=$&half fall=1 from={read_start + PERIOD_NS / 2:.2f}n",
-    "let q_high = 0.9 * @vdd[dc]",
-    "meas tran t_q_fall when v(q0)=$&q_high fall=1 from=$&t_q",
-    "let q_hold_ns = (t_q_fall - t_fall) * 1e9",
-    'echo "q_hold_ns = $&q_hold_ns"',
+    f"meas tran t_fall when v(clk)=$&half fall=1 from={rise:.2f}n",
+    # wordlines against the precharge after the read
+    "meas tran t_rwl_low when v(rwl0)=$&tenth fall=1 from=$&t_rwl",
+    "meas tran t_rrwl_low when v(rrwl)=$&tenth fall=1 from=$&t_rwl",
+    "meas tran t_pcb_on when v(pcb)=$&ninetieth fall=1 from=$&t_fall",
+    "let wl_late = t_rwl_low - t_pcb_on",
+    "let rwl_late = t_rrwl_low - t_pcb_on",
+    "let wl_late = (rwl_late gt wl_late) * rwl_late + (rwl_late le wl_late) * wl_late",
+    "let wl_overlap_ns = abs((wl_late gt 0) * wl_late) * 1e9",
+    # replica restored before the next rising edge
+    "let rrbl_top = @vdd[dc] - 0.010",
+    "meas tran rrbl_min min v(xreplica.rrbl) from=$&t_done to=$&t_fall",
+    "meas tran t_rrbl_back when v(xreplica.rrbl)=$&rrbl_top rise=1 from=$&t_fall",
+    "meas tran t_done_low when v(done)=$&tenth fall=1 from=$&t_fall",
+    "let t_restored = (t_done_low gt t_rrbl_back) * t_done_low + (t_done_low le t_rrbl_back) * t_rrbl_back",
+    f"let replica_restore_ns = {fall + PERIOD_NS / 2:.2f}e-9 * 1 - t_restored",
+    "let replica_restore_ns = replica_restore_ns * 1e9",
+    "let rrbl_min_mv = rrbl_min * 1000",
+    'echo "rrbl_min_mv = $&rrbl_min_mv"',
+    'echo "replica_restore_ns = $&replica_restore_ns"',
+    'echo "wl_overlap_ns = $&wl_overlap_ns"',
     "let access_ns = (t_so - t_rwl) * 1e9",
-    "let q_access_ns = (t_q - t_rwl) * 1e9",
+    "let clk_to_q_ns = (t_q - t_clk) * 1e9",
+    "let done_ns = (t_done - t_clk) * 1e9",
+    "let replica_margin_ns = (t_done - t_so) * 1e9",
+    "let done_before_fall_ns = (t_fall - t_done) * 1e9",
+    "let clk_to_rwl_ns = (t_rwl - t_clk) * 1e9",
     "let rbl_at_so_mv = rbl_at_so * 1000",
     "let rgnd_peak_mv = rgnd_peak * 1000",
     "let stack_ua = footer_peak / 16 * 1e6",
     'echo "rbl_at_so_mv = $&rbl_at_so_mv"',
     'echo "rgnd_peak_mv = $&rgnd_peak_mv"',
     'echo "stack_ua = $&stack_ua"',
-    'echo "q_access_ns = $&q_access_ns"',
+    'echo "clk_to_rwl_ns = $&clk_to_rwl_ns"',
+    'echo "done_ns = $&done_ns"',
+    'echo "done_before_fall_ns = $&done_before_fall_ns"',
+    'echo "replica_margin_ns = $&replica_margin_ns"',
+    'echo "clk_to_q_ns = $&clk_to_q_ns"',
     'echo "access_ns = $&access_ns"',
     ]
 
@@ -379,7 +510,7 @@ SUPPLY_NETS = ("vdd", "xdut.vddz", "xdut.vddw")
 SWITCH_DEVICES = {"rgnd_footer": "xdut.xcontrol.xrgnd", "vddz_header": "xdut.xcontrol.xvddz",
                   "vddw_header": "xdut.xcontrol.xvddw", "vssz_footer": "xdut.xcontrol.xvssz",
                   "vssl_footer": "xdut.xbias.xfoot", "vssl_clamp": "xdut.xbias.xclamp_bottom"}
-BLOCKS = ["array", "write_drivers", "decoder", "read_paths", "control"]
+BLOCKS = ["array", "write_drivers", "decoder", "read_paths", "replica", "latches", "control"]
 DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 TERMINALS = ("ide", "ige", "ise", "ibe")
 
@@ -428,7 +559,7 @@ def flat_devices(library, cell, path, nets):
             if len(inner) != len(here):
                 raise SystemExit(f"gen_benches: {path}.{name} has {len(here)} pins, {kind} has {len(inner)}")
             yield from flat_devices(library, kind, f"{path}.{name}", dict(zip(inner, here)))
-        elif kind != "cparasitic":
+        elif kind not in ("cparasitic", "cap_cmim"):
             raise SystemExit(f"gen_benches: {path}.{name} uses unknown cell {kind}")
 
 
@@ -439,6 +570,10 @@ def block_of(device):
         return "read_paths" if any(part.startswith(("xpre", "xsense")) for part in parts[2:]) else "array"
     if top.startswith("xwrite"):
         return "write_drivers"
+    if top.startswith("xlatch"):
+        return "latches"
+    if top == "xreplica":
+        return "replica"
     return {"xcontrol": "control", "xdecoder": "decoder"}[top]
 
 
@@ -581,6 +716,12 @@ def main():
                                                 "v(xdut.vssl)", "v(xdut.vddw)"]))
     write_samples("bit_write", schedule)
 
+    schedule = bit_write_hold()
+    write_deck("bit_write_hold", macro_deck("back-to-back write bench at the published hold time",
+                                            schedule, checked + hold_measures(schedule),
+                                            saves + hold_saves(schedule)))
+    write_samples("bit_write_hold", schedule)
+
     schedule = bit_write(INPUT_SETUP_NS)
     write_deck("bit_write_setup", macro_deck("masked write bench at the published setup time",
                                              schedule, checked, saves))
@@ -622,9 +763,11 @@ def main():
     saves = (["i(vdd)"] + [f"v(xdut.{rail})" for rail in ("rgnd", "vddz", "vddw", "vssz", "vssl")]
              + [device_vector(name) for name in SWITCH_DEVICES]
              + [vector for vectors in blocks.values() for vector in vectors])
+    saves += q_nodes()
     write_deck("standby_leakage", macro_deck("standby leakage bench", schedule,
-                                             leakage_measures(windows, blocks), saves,
+                                             checked + leakage_measures(windows, blocks), saves,
                                              max_step="5u"))
+    write_samples("standby_leakage", schedule)
 
 if __name__ == "__main__":
     main()

@@ -1,5 +1,5 @@
 * tetgate control
-.subckt tetgate_control CLK CEN WEN PCB REN WREN CE RGND VDDZ VDDW VSSZ VDD VSS
+.subckt tetgate_control CLK CEN WEN DONE PCB REN WREN CE RGND VDDZ VDDW VSSZ VDD VSS
 
 * invert the enable
 xcep CE CEN VDD VDD sg13_lv_pmos w=1.0u l=0.35u       $ CE 1.3 ns after CEN at slow, 0.44 nA off at fast
@@ -20,15 +20,22 @@ xpcbbn pcbs CE VSSZ VSS sg13_lv_nmos w=1.0u l=0.13u   $ stacked off in standby, 
 xpcbp PCB pcbn VDDZ VDD sg13_lv_pmos w=2.0u l=0.35u ng=2 $ PCB 1.23 ns after CLK at slow, 0.12 ns ahead of REN; PCB idles low, so on VDDZ
 xpcbn PCB pcbn VSS VSS sg13_lv_nmos w=1.0u l=0.13u    $ PCB falls 1.5 ns after CLK at slow
 
+* invert DONE
+* DONE idles low, so its complement is held high from VDD.
+xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xdonen doneb DONE VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * gate the read enable
 xrenap renn CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ restores after CLK falls
 xrenbp renn CE VDD VDD sg13_lv_pmos w=0.50u l=0.13u   $ as above
 xrencp renn WEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u  $ as above
-xrenan renn CLK rens1 VSS sg13_lv_nmos w=1.0u l=0.13u $ late input at the output
-xrenbn rens1 CE rens2 VSS sg13_lv_nmos w=1.0u l=0.13u $ stacked off in standby
-xrencn rens2 WEN VSSZ VSS sg13_lv_nmos w=1.0u l=0.13u $ as above, on VSSZ
-xrenp REN renn VDDZ VDD sg13_lv_pmos w=1.0u l=0.35u   $ REN 1.35 ns after CLK at slow into 16 NAND3 inputs; idles low, so on VDDZ
-xrenn REN renn VSS VSS sg13_lv_nmos w=0.50u l=0.13u   $ REN falls 1.4 ns after CLK at slow
+xrendp renn doneb VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ drops REN once DONE has risen
+xrenan renn CLK rens1 VSS sg13_lv_nmos w=1.5u l=0.13u $ late input at the output
+xrenbn rens1 CE rens2 VSS sg13_lv_nmos w=1.5u l=0.13u $ stacked off in standby
+xrencn rens2 WEN rens3 VSS sg13_lv_nmos w=1.5u l=0.13u $ as above
+xrendn rens3 doneb VSSZ VSS sg13_lv_nmos w=2.0u l=0.13u $ settled before CLK rises, so wide and at the foot; on VSSZ
+xrenp REN renn VDDZ VDD sg13_lv_pmos w=2.0u l=0.13u   $ REN 1.35 ns after CLK at slow into 16 NAND3 inputs; idles low, so on VDDZ
+xrenn REN renn VSS VSS sg13_lv_nmos w=1.0u l=0.13u   $ REN falls 1.4 ns after CLK at slow
 
 * gate the write enable
 xwrenap wrenn CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u   $ restores after CLK falls

@@ -45,7 +45,7 @@ xb2 n2 P2 VDDZ VSSZ VDDZ VSS tetgate_decoder_buf_inv
 xb3 n3 P3 VDDZ VSSZ VDDZ VSS tetgate_decoder_buf_inv
 .ends tetgate_decoder_pre
 
-.subckt tetgate_decoder A0 A1 A2 A3 REN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDDZ VDDW VSSZ VDD VSS
+.subckt tetgate_decoder A0 A1 A2 A3 REN WREN DONE RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RRWL VDDZ VDDW VSSZ VDD VSS
 
 * predecode A1 A0 and A3 A2
 * Run the predecoders between VDDZ and VSSZ, because their idle levels follow the address. Both rails then
@@ -65,72 +65,92 @@ xcph3 ph3 VSS cparasitic c=8f
 xcren REN VSS cparasitic c=8f
 xcwren WREN VSS cparasitic c=8f
 
+* cut the read wordlines' supply at DONE
+* One row and the replica read at a time. The supply is also pulled down at
+* DONE, so the selected driver's own pull-up takes its wordline most of the
+* way down, and each row's DONE pull-down stays small.
+xrheader VDDR DONE VDDZ VDDZ sg13_lv_pmos w=19.2u l=0.13u ng=8
+xrclamp VDDR DONE VSS VSS sg13_lv_nmos w=4.0u l=0.13u
+
 * decode and drive each row
 * The write wordline drivers have a header of their own, so that no other
 * load of VDDZ lowers WWL during a write.
 xrnand0 pl0 ph0 REN rb0 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv0 rb0 RWL0 VDDZ VSS tetgate_wl_driver
+xrdrv0 rb0 DONE RWL0 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand0 pl0 ph0 WREN wb0 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv0 wb0 WWL0 VDDW VSS tetgate_wl_driver
 xrnand1 pl1 ph0 REN rb1 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv1 rb1 RWL1 VDDZ VSS tetgate_wl_driver
+xrdrv1 rb1 DONE RWL1 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand1 pl1 ph0 WREN wb1 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv1 wb1 WWL1 VDDW VSS tetgate_wl_driver
 xrnand2 pl2 ph0 REN rb2 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv2 rb2 RWL2 VDDZ VSS tetgate_wl_driver
+xrdrv2 rb2 DONE RWL2 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand2 pl2 ph0 WREN wb2 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv2 wb2 WWL2 VDDW VSS tetgate_wl_driver
 xrnand3 pl3 ph0 REN rb3 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv3 rb3 RWL3 VDDZ VSS tetgate_wl_driver
+xrdrv3 rb3 DONE RWL3 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand3 pl3 ph0 WREN wb3 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv3 wb3 WWL3 VDDW VSS tetgate_wl_driver
 xrnand4 pl0 ph1 REN rb4 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv4 rb4 RWL4 VDDZ VSS tetgate_wl_driver
+xrdrv4 rb4 DONE RWL4 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand4 pl0 ph1 WREN wb4 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv4 wb4 WWL4 VDDW VSS tetgate_wl_driver
 xrnand5 pl1 ph1 REN rb5 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv5 rb5 RWL5 VDDZ VSS tetgate_wl_driver
+xrdrv5 rb5 DONE RWL5 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand5 pl1 ph1 WREN wb5 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv5 wb5 WWL5 VDDW VSS tetgate_wl_driver
 xrnand6 pl2 ph1 REN rb6 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv6 rb6 RWL6 VDDZ VSS tetgate_wl_driver
+xrdrv6 rb6 DONE RWL6 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand6 pl2 ph1 WREN wb6 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv6 wb6 WWL6 VDDW VSS tetgate_wl_driver
 xrnand7 pl3 ph1 REN rb7 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv7 rb7 RWL7 VDDZ VSS tetgate_wl_driver
+xrdrv7 rb7 DONE RWL7 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand7 pl3 ph1 WREN wb7 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv7 wb7 WWL7 VDDW VSS tetgate_wl_driver
 xrnand8 pl0 ph2 REN rb8 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv8 rb8 RWL8 VDDZ VSS tetgate_wl_driver
+xrdrv8 rb8 DONE RWL8 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand8 pl0 ph2 WREN wb8 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv8 wb8 WWL8 VDDW VSS tetgate_wl_driver
 xrnand9 pl1 ph2 REN rb9 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv9 rb9 RWL9 VDDZ VSS tetgate_wl_driver
+xrdrv9 rb9 DONE RWL9 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand9 pl1 ph2 WREN wb9 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv9 wb9 WWL9 VDDW VSS tetgate_wl_driver
 xrnand10 pl2 ph2 REN rb10 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv10 rb10 RWL10 VDDZ VSS tetgate_wl_driver
+xrdrv10 rb10 DONE RWL10 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand10 pl2 ph2 WREN wb10 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv10 wb10 WWL10 VDDW VSS tetgate_wl_driver
 xrnand11 pl3 ph2 REN rb11 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv11 rb11 RWL11 VDDZ VSS tetgate_wl_driver
+xrdrv11 rb11 DONE RWL11 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand11 pl3 ph2 WREN wb11 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv11 wb11 WWL11 VDDW VSS tetgate_wl_driver
 xrnand12 pl0 ph3 REN rb12 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv12 rb12 RWL12 VDDZ VSS tetgate_wl_driver
+xrdrv12 rb12 DONE RWL12 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand12 pl0 ph3 WREN wb12 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv12 wb12 WWL12 VDDW VSS tetgate_wl_driver
 xrnand13 pl1 ph3 REN rb13 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv13 rb13 RWL13 VDDZ VSS tetgate_wl_driver
+xrdrv13 rb13 DONE RWL13 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand13 pl1 ph3 WREN wb13 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv13 wb13 WWL13 VDDW VSS tetgate_wl_driver
 xrnand14 pl2 ph3 REN rb14 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv14 rb14 RWL14 VDDZ VSS tetgate_wl_driver
+xrdrv14 rb14 DONE RWL14 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand14 pl2 ph3 WREN wb14 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv14 wb14 WWL14 VDDW VSS tetgate_wl_driver
 xrnand15 pl3 ph3 REN rb15 VDD VSSZ VDD VSS tetgate_decoder_nand3
-xrdrv15 rb15 RWL15 VDDZ VSS tetgate_wl_driver
+xrdrv15 rb15 DONE RWL15 VDDR VDDZ VSS tetgate_rwl_driver
 xwnand15 pl3 ph3 WREN wb15 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv15 wb15 WWL15 VDDW VSS tetgate_wl_driver
+
+* replica row
+* A row's NAND3 and driver at twice their widths, with the address inputs
+* tied active, into two rows' load.
+xpa_replica rrb VDD VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xpb_replica rrb VDD VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xpc_replica rrb REN VDD VDD sg13_lv_pmos w=0.90u l=0.13u
+xnc_replica rrb REN rrs1 VSS sg13_lv_nmos w=1.6u l=0.13u
+xnb_replica rrs1 VDD rrs2 VSS sg13_lv_nmos w=1.6u l=0.13u
+xna_replica rrs2 VDD VSSZ VSS sg13_lv_nmos w=1.6u l=0.13u
+xrp_replica RRWL rrb VDDR VDDZ sg13_lv_pmos w=6.4u l=0.13u ng=2
+xrn_replica RRWL rrb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+xrnd_replica RRWL DONE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 .ends tetgate_decoder

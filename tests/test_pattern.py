@@ -27,7 +27,7 @@ def waveform(words, period=40e-9, steps=40, rise=0.5e-9):
 def samples_for(words, period=40e-9, setup=1e-9):
     rows = []
     for cycle, word in enumerate(words):
-        rows.append((cycle * period + period / 2 - setup, "precharge", cycle, 0))
+        rows.append((cycle * period + period / 2 - setup, "hold", cycle, 0))
         rows.append((cycle * period + period - setup, "read", cycle, word))
     return rows
 
@@ -35,7 +35,7 @@ def samples_for(words, period=40e-9, setup=1e-9):
 def test_clean_run_has_no_errors():
     words = [0x5555, 0xAAAA, 0xFFFF, 0x0000]
     errors, worst, failures = pattern.check(waveform(words), samples_for(words), VDD)
-    assert errors == {"read": 0, "precharge": 0}
+    assert errors == {"read": 0, "hold": 0, "standby": 0}
     assert worst == pytest.approx(VDD / 2, abs=0.01)
     assert failures == []
 
@@ -94,8 +94,8 @@ def test_files_end_to_end(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "q.txt", waveform(words))
     samples = tmp_path / "samples.csv"
     samples.write_text("# test samples\ntime_ns,kind,word,expected\n"
-                       "19.00,precharge,0,0000\n39.00,read,0,1234\n"
-                       "59.00,precharge,1,0000\n79.00,read,1,fedd\n")
+                       "19.00,hold,0,0000\n39.00,read,0,1234\n"
+                       "59.00,standby,1,0000\n79.00,read,1,fedd\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert pattern.main(["pattern", str(samples)]) == 0
@@ -130,3 +130,9 @@ def test_missing_output_fails(tmp_path, monkeypatch, capsys):
 def test_missing_supply_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert pattern.main(["pattern", str(tmp_path / "samples.csv")]) == 2
+
+
+def test_unknown_kind_fails():
+    words = [0x1234]
+    with pytest.raises(CurveError, match="unknown sample kind"):
+        pattern.check(waveform(words), [(39e-9, "precharge", 0, 0x1234)], VDD)

@@ -9,6 +9,9 @@ from pathlib import Path
 from .curves import CurveError
 
 BITS = 16
+# A read's word at the next rising edge, a word kept through later cycles,
+# and Q cleared in standby.
+KINDS = ("read", "hold", "standby")
 
 
 def read_table(path):
@@ -81,7 +84,7 @@ def check(columns, samples, vdd, bits=BITS):
     missing = [name for name in names if name not in columns]
     if missing:
         raise CurveError(f"no column for {', '.join(missing)}")
-    errors = {"read": 0, "precharge": 0}
+    errors = {kind: 0 for kind in KINDS}
     worst = math.inf
     failures = []
     threshold = vdd / 2
@@ -121,10 +124,10 @@ def main(argv):
     for time, kind, word, expected, got in failures[:20]:
         print(f"miss at {time * 1e9:.2f} ns, {kind} of word {word}: expected {expected:04x}, got {got:04x}")
     print(f"samples = {len(samples)}")
-    print(f"read_bit_errors = {errors['read']}")
-    print(f"precharge_bit_errors = {errors['precharge']}")
+    for kind in KINDS:
+        print(f"{kind}_bit_errors = {errors[kind]}")
     print(f"q_margin_mv = {worst * 1000:.1f}")
-    print(f"bit_errors = {errors['read'] + errors['precharge']}")
+    print(f"bit_errors = {sum(errors.values())}")
     return 0
 
 

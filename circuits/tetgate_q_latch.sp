@@ -1,0 +1,44 @@
+* tetgate output latch
+* Master and slave on SD, the column's buffered sense output. The slave
+* opens when DONE rises. CE low sets the slave high, so Q rests at 0 on the
+* output stage's ungated pull-down.
+.subckt tetgate_q_latch SD DONE CE Q VDDZ VSSZ VDD VSS
+
+* local clock
+* DONE idles low, so its complement is held high from VDD.
+xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xdonen doneb DONE VSSZ VSS sg13_lv_nmos w=0.45u l=0.13u
+
+* master, open while DONE is low
+* SD only rises during a read, so that is the edge to make fast here.
+xtmn SD doneb m VSS sg13_lv_nmos w=0.15u l=0.13u
+xtmp SD DONE m VDD sg13_lv_pmos w=0.60u l=0.13u
+xmp mb m VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xmn mb m VSSZ VSS sg13_lv_nmos w=0.60u l=0.13u
+xmfp mf mb VDDZ VDD sg13_lv_pmos w=0.15u l=0.13u
+xmfn mf mb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xtmfn mf DONE m VSS sg13_lv_nmos w=0.15u l=0.13u
+xtmfp mf doneb m VDD sg13_lv_pmos w=0.15u l=0.13u
+
+* slave, open while DONE is high
+* Its NMOS is gated by DONE itself, so a read of 1 reaches Q without
+* waiting for the local complement.
+xtsn mb DONE s VSS sg13_lv_nmos w=0.60u l=0.13u
+xtsp mb doneb s VDD sg13_lv_pmos w=0.60u l=0.13u
+xsbp sb s VDDZ VDD sg13_lv_pmos w=0.15u l=0.13u
+xsbn sb s VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xsfp sf sb VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xsfn sf sb VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u
+xtsfn sf doneb s VSS sg13_lv_nmos w=0.15u l=0.13u
+xtsfp sf DONE s VDD sg13_lv_pmos w=0.15u l=0.13u
+
+* clear
+* CE low holds the slave high from VDD. After wake-up the loop keeps it
+* there from its ungated sides until the first read.
+xclear s CE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+
+* output stage
+* Q idles low, so its pull-up sits behind VDDZ.
+xqp Q s VDDZ VDD sg13_lv_pmos w=1.0u l=0.13u
+xqn Q s VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+.ends tetgate_q_latch

@@ -1,0 +1,78 @@
+* tetgate replica column
+
+* replica cell
+* The array cell's ten devices at its sizes, with the latch tied to VDD on
+* every terminal: it draws no leakage, and RD's gate sits at VDD, a stored 1
+* that cannot flip.
+.subckt tetgate_replica_cell RBL RWL RGND VDD VSS
+xpul VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=2.0u
+xpur VDD VDD VDD VDD sg13_lv_pmos w=0.15u l=2.0u
+xpdl VDD VDD VDD VSS sg13_lv_nmos w=0.75u l=0.13u
+xpdr VDD VDD VDD VSS sg13_lv_nmos w=0.75u l=0.13u
+xaxl VDD VDD VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+xaxr VDD VDD VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+xra RBL RWL x VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd x VDD f VSS sg13_lv_nmos w=0.30u l=0.25u
+xfn f RWL RGND VSS sg13_lv_nmos w=0.30u l=0.25u
+xfp f RWL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+.ends tetgate_replica_cell
+
+.subckt tetgate_replica RRWL PCB DONE RGND VDDZ VSSZ VDD VSS
+
+* replica wordline load
+* Two rows' wire, and the gates of the 28 cells that two rows hold beyond the four below
+xcrrwl RRWL VSS cparasitic c=99.2f
+xcrrwl_gates RRWL VSS cap_cmim w=6.0u l=6.5u
+
+* replica cells
+* Rows 0, 4, 8 and 12 discharge RRBL; the others are idle like unread cells.
+xcell0 RRBL RRWL RGND VDD VSS tetgate_replica_cell
+xcell1 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell2 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell3 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell4 RRBL RRWL RGND VDD VSS tetgate_replica_cell
+xcell5 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell6 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell7 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell8 RRBL RRWL RGND VDD VSS tetgate_replica_cell
+xcell9 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell10 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell11 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell12 RRBL RRWL RGND VDD VSS tetgate_replica_cell
+xcell13 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell14 RRBL VSS RGND VDD VSS tetgate_replica_cell
+xcell15 RRBL VSS RGND VDD VSS tetgate_replica_cell
+
+* replica bitline load
+* A bitline's own wire, and the kit's MIM capacitor for the rest of about
+* seven bitlines, so the four stacks reach the sense trip later than one
+* stack does on a real column.
+xcrrbl RRBL VSS cparasitic c=22.4f
+xcrrbl_extra RRBL VSS cap_cmim w=10.0u l=9.4u
+
+* precharge and keepers
+* 2.0 um: a column's 0.50 um scaled with the load. Four keepers of the
+* column's own kind, one for each stack, so the replica slows with the
+* keeper at a fast PMOS corner as a column does.
+xpre RRBL PCB VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xkeep0_top keeper0 rso VDD VDD sg13_lv_pmos w=0.15u l=3.5u
+xkeep0_bottom RRBL rso keeper0 VDD sg13_lv_pmos w=0.15u l=3.5u
+xkeep1_top keeper1 rso VDD VDD sg13_lv_pmos w=0.15u l=3.5u
+xkeep1_bottom RRBL rso keeper1 VDD sg13_lv_pmos w=0.15u l=3.5u
+xkeep2_top keeper2 rso VDD VDD sg13_lv_pmos w=0.15u l=3.5u
+xkeep2_bottom RRBL rso keeper2 VDD sg13_lv_pmos w=0.15u l=3.5u
+xkeep3_top keeper3 rso VDD VDD sg13_lv_pmos w=0.15u l=3.5u
+xkeep3_bottom RRBL rso keeper3 VDD sg13_lv_pmos w=0.15u l=3.5u
+
+* sense
+* The column's skewed inverter at four times its widths
+xsense_p rso RRBL VDDZ VDD sg13_lv_pmos w=3.2u l=0.13u
+xsense_n rso RRBL VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+
+* buffer DONE
+* DONE idles low and its complement high, each held by its ungated side.
+xstage_p doneb rso VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xstage_n doneb rso VSSZ VSS sg13_lv_nmos w=4.8u l=0.13u ng=2
+xdone_p DONE doneb VDDZ VDD sg13_lv_pmos w=19.2u l=0.13u ng=8
+xdone_n DONE doneb VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+.ends tetgate_replica
