@@ -12,9 +12,17 @@ TABLES := sizing/tables/gm_over_id.csv sizing/tables/off_current_fast.csv \
 	sizing/tables/on_current_slow.csv sizing/tables/write_trip_slow_fast.csv \
 	sizing/tables/read_stack_slow.csv sizing/tables/vssl_standby.csv
 
-.PHONY: all deps generated tables pattern test unit signoff fresh results clean
+.PHONY: all plan deps generated tables pattern test unit lint signoff fresh results clean
 
-all: deps generated tables layout pattern
+all: plan deps generated tables layout pattern
+
+# Say what the default build runs before it starts
+plan:
+	@echo "make: installs the Python packages, types out the netlists and benches,"
+	@echo "make: sweeps the sizing tables (under a minute) and draws the core tile,"
+	@echo "make: then runs the pattern once on the whole macro at typical, 0.80 V and 27 C."
+	@echo "make: The pattern takes about 35 minutes on one core, and signoff prints"
+	@echo "make: nothing until it ends. Its run folder is build/pattern."
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -29,9 +37,11 @@ generated:
 tables: deps
 	$(PYTHON) sizing/sweep.py
 
-# Run the typical pattern on the whole macro
-pattern: generated
-	signoff sim signoff/tetgate.toml pattern --corner typical
+# Run the pattern once on the whole macro at typical
+# Both pattern rows reach typical (pattern_corners at 0.72 V), so --at sets one supply
+# for the call and the two runs become one.
+pattern: generated layout
+	signoff sim signoff/tetgate.toml pattern --corner typical --at vdd=0.80 -j 1 --out build/pattern
 
 # Check that the committed generated files are the ones just made
 fresh: generated tables
@@ -41,6 +51,12 @@ fresh: generated tables
 
 unit: deps
 	$(PYTHON) -m pytest -v tests
+
+# Lint the self-test controller; .ci/run installs verilator where it is missing
+lint:
+	@command -v verilator >/dev/null 2>&1 || \
+	  { echo "lint: verilator is not on PATH; install it (Debian package verilator) or run .ci/run"; exit 1; }
+	verilator --lint-only -Wall rtl/tetgate_bist.sv
 
 # Run every sign-off configuration whole; FAIL or ERROR stops the build
 signoff: generated
@@ -57,7 +73,7 @@ signoff: generated
 	echo "pending rows:"; cat signoff/pending; \
 	exit $$status
 
-test: fresh unit signoff
+test: fresh lint unit signoff
 
 # Rewrite the README's table of results from the last sign-off run
 results:

@@ -58,10 +58,10 @@ module tetgate_bist (
 
     // Data backgrounds. The checkerboard starts with 0xAAAA so that, with the two stripes,
     // every bit holds a 1 across one of the standby pauses.
-    function automatic logic [15:0] background_word(input logic [2:0] index, input logic [3:0] word);
+    function automatic logic [15:0] background_word(input logic [2:0] index, input logic odd_word);
         case (index)
-            3'd1:    background_word = word[0] ? 16'h5555 : 16'hAAAA;  // checkerboard
-            3'd2:    background_word = word[0] ? 16'hFFFF : 16'h0000;  // row stripes
+            3'd1:    background_word = odd_word ? 16'h5555 : 16'hAAAA;  // checkerboard
+            3'd2:    background_word = odd_word ? 16'hFFFF : 16'h0000;  // row stripes
             3'd3:    background_word = 16'h5555;                       // column stripes
             3'd4:    background_word = 16'h3333;                       // column pairs
             default: background_word = 16'h0000;                       // solid
@@ -128,7 +128,7 @@ module tetgate_bist (
     // Alternate the kept byte by word and by background. A stuck BWEN bit then shows within
     // one background, and every bit of every word is kept once in the first two.
     assign keep_mask       = (background[0] ^ address[0]) ? 16'hFF00 : 16'h00FF;
-    assign background_data = background_word(background, address);
+    assign background_data = background_word(background, address[0]);
     assign read_expect     = use_mask ? background_data ^ ~keep_mask
                                       : background_data ^ {16{invert}};
 
