@@ -93,7 +93,8 @@ plot: layout
 
 signoff: layout
 
-# Sweep read access over the supply and standby leakage over temperature
+# Sweep read access over the supply and standby leakage over temperature, and take
+# standby leakage and the pin capacitances at typical
 .PHONY: datasheet_sweeps datasheet_plots model_table
 DATASHEET := build/datasheet
 
@@ -102,6 +103,9 @@ datasheet_sweeps: generated layout
 	  --at vdd=0.72,0.80,0.88 --samples 0 --out $(DATASHEET)/read_access -j 2
 	signoff sim signoff/tetgate.toml standby_leakage --corner fast \
 	  --at temp=0,27,55,85 --samples 0 --out $(DATASHEET)/standby_leakage -j 2
+	signoff sim signoff/tetgate.toml standby_leakage --corner typical \
+	  --samples 0 --out $(DATASHEET)/standby_leakage_typical
+	signoff sim signoff/tetgate.toml pin_cap --corner typical --out $(DATASHEET)/pin_cap
 
 # Draw the datasheet's plots from the sweeps and the last sign-off run
 datasheet_plots: deps

@@ -8,8 +8,8 @@ a decoupled single-ended read buffer, so a read never disturbs the latch.
 The macro has no registers: you time it with the two phases of CLK and
 capture Q in your own logic before CLK falls. In standby (CEN high, CLK held
 low) the periphery is cut off by its own switches and the latch ground of
-the array is lifted by a clamp, which brings the macro to 448 pA per bit at
-0.88 V and 85 C.
+the array is lifted by a clamp, which brings the macro to 9.6 pA per bit at
+typical (0.80 V, 27 C) and 448 pA per bit at 0.88 V and 85 C.
 
 Every figure below names where it comes from: the schematic (the blocks'
 hand-written netlists), the extracted tile (the drawn core of rows 0 to 3 and
@@ -132,7 +132,47 @@ Standby leakage per bit           448 pA    fast, 0.88 V, 85 C, inputs at the st
                                             stretch goal 300 pA not met
 Standby leakage per bit           30.5 pA   fast, 0.88 V, 0 C; 63.2 pA at 27 C and 159.6 pA at
                                             55 C
+Standby leakage per bit           9.64 pA   typical, 0.80 V, 27 C, inputs at the state that
+                                            leaks most (schematic, extracted tile); 2.47 nA for
+                                            the macro
 ================================= ========= ===================================================
+
+At typical the supply current of 2.47 nA splits into 1.38 nA for the 248
+cells outside the tile, 0.05 nA for the tile, 0.46 nA for the write drivers,
+0.27 nA for the decoder, 0.27 nA for the read paths outside the tile and
+0.04 nA for the control, and the latch ground settles at 243 mV.
+
+Pin capacitance
+---------------
+
+Each input is driven alone from a 100 ps ramp through 100 ohm while the macro
+is enabled and idle (CEN low, CLK low, WEN high, A and D at 0, BWEN high). Its
+capacitance is the charge into the pin over an edge divided by VDD, and the
+table gives the mean of the rising and the falling edge at typical (tt, 0.80
+V, 27 C). The charge includes what the first stage behind the pin couples
+back while it switches, so CLK's figure holds the start of a read.
+
+========== ========= ====== ====== =====================================================
+Pin        Mean (fF) Rise   Fall   Same by construction
+========== ========= ====== ====== =====================================================
+CLK        7.78      7.74   7.81
+CEN        4.08      4.08   4.08
+WEN        3.45      3.45   3.45
+A0         2.69      2.66   2.72   A2, which drives the upper predecoder as A0 drives
+                                   the lower one
+A1         2.82      2.87   2.76   A3 likewise; A1 and A3 sit at the foot of their NAND2
+                                   stacks
+D0         2.61      2.52   2.71   D1 to D15, each on its own copy of the write driver
+BWEN0      1.01      0.99   1.04   BWEN1 to BWEN15, likewise
+========== ========= ====== ====== =====================================================
+
+The figures come from ``signoff sim signoff/tetgate.toml pin_cap --corner
+typical`` on the decks of commit 302fe57 (benches/pin_cap.sp, schematic with
+the extracted tile in place, 1.5 minutes on one core). Each source's current
+is counted by a charge meter in the simulator, which reads 1% or better on
+known capacitors (tests/test_pin_cap.py). Integrating the saved current after
+the run read 2.6 to 4.5% lower on the macro and 4% low on a known capacitor, so it
+is not used.
 
 Where the figures were made:
 
@@ -148,6 +188,12 @@ Where the figures were made:
 * The setup run at slow_fast: ``signoff sim signoff/tetgate.toml
   bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8; the
   sign-off runs this bench at slow alone.
+* Standby leakage at typical: ``signoff sim signoff/tetgate.toml
+  standby_leakage --corner typical --samples 0`` on the decks of commit
+  75518d5 (schematic with the extracted tile in place, 2 minutes on one
+  core), which ``make datasheet_sweeps`` now repeats. The bench's 1 ms of
+  standby is ample at 27 C, where the latch ground settles within 0.25 ms
+  (vssl_startup at typical).
 * Standby leakage against temperature and read access against supply: ``make
   datasheet_sweeps`` on the decks of commit df7af45, which are unchanged
   since for these two benches. Every run of the two sweeps finished. The

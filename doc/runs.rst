@@ -1,0 +1,151 @@
+Runs and checks
+===============
+
+This page keeps the run times of the sign-off and the one-off checks behind
+some of the design's choices. The README gives the current results.
+
+Run times
+---------
+
+The whole-macro benches run on one core each, with gear integration at
+reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser
+tolerances stop with 'timestep too small' in the reads after standby
+(``doc/failures.rst``). Each Newton iteration costs about 28 ms for the 4,099
+PSP devices of the macro (3,399) and its bench, so the 66-cycle pattern with
+its 5 us of standby misses the plan's budget of 12 minutes on one core.
+
+The table gives the CPU time of each bench in the whole sign-off, from the
+``.ci/run`` of commit 03a1ed9 in a fresh clone with an empty HOME on 8 cores.
+Each run is timed from its deck being written to its log's last line, in the
+run folders under build/signoff/, so waits for a core are not in it. The
+command benches (model, bist, bist_reset, bist_flow) are timed the same way,
+from their run folder's first file to its last.
+
+The same decks run at very different speeds on this machine. Each pattern
+run took 28 minutes in the ``.ci/run`` of 727c140, 56 minutes in that of
+3d45206 and 33 minutes in that of 03a1ed9, with no other simulation started
+on the machine during the last two. The six pattern runs set the wall time:
+they start together and end last but for the queued read_access and wakeup
+runs.
+
+=========================== ==== =========== ================== ===============
+Bench                       Runs CPU minutes Minutes a run      CPU minutes in
+                                                                the run of
+                                                                3d45206
+=========================== ==== =========== ================== ===============
+pattern                     6    196.3       32.7 (at most      336.5
+                                             34.7)
+read_access                 201  81.8        0.41               66.4
+bit_write                   10   50.6        5.1                65.2
+model                       5    17.5        3.5 (at most 4.3)  not built
+wakeup                      5    11.6        2.3                10.7
+hold_snm                    500  6.0         0.01               9.6
+bit_write_setup             1    5.3         5.3                not built
+half_select                 500  4.1         0.01               3.3
+read_snm                    500  3.8         0.01               5.9
+bist_flow                   1    2.9         2.9                not built
+read_energy                 1    2.6         2.6                4.6
+standby_leakage             1    2.4         2.4                4.8
+write_trip                  500  2.4         under 0.01         5.8
+bist                        1    0.2         0.2                not built
+bist_reset                  1    under 0.1   under 0.01         not built
+vssl_startup                5    under 0.1   under 0.01         under 0.1
+tile_rw (signoff/tile.toml) 5    2.8         0.56               2.1
+all benches                      390                            515
+=========================== ==== =========== ================== ===============
+
+The model bench is held to 5 CPU minutes a corner because its fault reruns it
+at every corner. In the same run its longest corner took 4.3 minutes in the
+spec and 4.8 minutes in the fault (pulldown_minimum_width, 18.0 CPU minutes
+over the five corners). The other faults rerun short benches: write_trip (3.1
+CPU minutes), bist (0.1) and vssl_startup (under 0.1).
+
+read_access runs 200 of its 201 times for read_access_mismatch. Its deck
+loads Q1 to Q15 with the kit flop's input stage alone in place of the whole
+flop, which no figure reads. At slow it gives 8.054 ns against 8.0548 ns with
+the sixteen flops, in 25 s against 42 s (``signoff sim signoff/tetgate.toml
+read_access --corner slow --samples 0``, the second run beside two others).
+
+The whole runs took these times:
+
+* ``signoff run signoff/tetgate.toml`` inside the ``.ci/run`` of 03a1ed9: spec
+  2,973 s, faults 587 s (4,008 s and 29 s in the run of 3d45206, before the
+  model's fault).
+* ``signoff run signoff/tile.toml`` inside it: spec 36 s, DRC 6 s, LVS and pex
+  1 s each.
+* The whole ``.ci/run``: 3,629 s (60 min), under the plan's 90 min with the
+  model and the flow. The specification's aim of 30 min is not met, because
+  of the pattern runs (4,084 s in the run of 3d45206).
+
+Latch-ground stand-in
+---------------------
+
+The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in
+for the array's load on the latch ground, built from the cell's own devices
+as 256 fingers each. It was checked once against the whole macro in standby
+at every corner, both with the latch-ground footer at 32 um (the design
+before the footer was widened to 56 um). The macro ran standby_leakage for
+20 ms of standby (``signoff sim signoff/tetgate.toml standby_leakage --corner
+NAME`` with SETTLE_NS at 20 ms), and the stand-in ran vssl_startup. The
+current is the latch ground's, footer and clamp together.
+
+========= ====================== ====================== ==========
+Corner    Macro                  Stand-in               Difference
+========= ====================== ====================== ==========
+typical   1.184 nA at 252.8 mV   1.172 nA at 251.8 mV   -1.0%
+slow      0.0217 nA at 270.1 mV  0.0216 nA at 267.5 mV  -0.6%
+fast      86.58 nA at 274.4 mV   86.60 nA at 274.4 mV   0.0%
+slow_fast 0.1555 nA at 278.7 mV  0.1467 nA at 275.9 mV  -5.7%
+fast_slow 29.57 nA at 263.1 mV   29.63 nA at 263.1 mV   +0.2%
+========= ====================== ====================== ==========
+
+A first stand-in without the high side's pull-up and the read device came
+out 12% low at typical and 47% low at slow, where their gate current is half
+of the total.
+
+Wire loads: extraction against the estimates
+--------------------------------------------
+
+The array generator (``circuits/gen_array.py``) puts a wire load on every line
+for the cells outside the tile. It used estimates of 8 fF for a whole
+bitline, 6 fF for a whole wordline and 10 fF for RGND. The extraction of the
+drawn tile (``signoff extract signoff/tile.toml tetgate_tile``, Magic, wiring
+capacitance only, on the tile as ``layout/tile.py`` draws it now) gave these
+totals over the tile:
+
+====== ===================== ================================
+Net    Extracted in the tile Cells on it in the tile
+====== ===================== ================================
+RBL0   6.95 fF               4, and column 0's read path
+RBL1   5.15 fF               4 (2.97 fF of it to WBLB1)
+WBL0   2.47 fF               4
+WBLB0  5.09 fF               4
+RWL0   6.19 fF               2
+WWL0   6.33 fF               2
+RGND   26.6 fF               8
+VSSL   37.7 fF               8
+====== ===================== ================================
+
+Every line differed from its estimate by more than 20%, so the generator now
+takes its loads per cell from the extraction:
+
+===== ======================== ========================== =========================
+Line  Estimate per cell before Extracted per cell, now    Whole line now
+                               used
+===== ======================== ========================== =========================
+RBL   0.50 fF                  1.29 fF (0.74 fF of it to  22.4 fF with the read
+                               WBLB, kept as a coupling)  path's 1.80 fF
+WBL   0.50 fF                  0.62 fF                    9.9 fF
+WBLB  0.50 fF                  1.27 fF (0.74 fF of it to  20.4 fF
+                               RBL)
+RWL   0.375 fF                 3.10 fF                    49.6 fF
+WWL   0.375 fF                 3.33 fF                    53.3 fF
+RGND  0.04 fF                  3.33 fF                    853 fF
+VSSL  none                     4.71 fF                    1,206 fF
+===== ======================== ========================== =========================
+
+The wordlines are the furthest off: four Metal4 lines (WWL, RWL, VSSL, RGND)
+share each 3.35 um row, and the mirrored rows put two RWLs side by side. With
+these loads and the extracted tile, read_access at slow went from 4.82 ns to
+8.05 ns (``signoff sim signoff/tetgate.toml read_access --corner slow
+--samples 0``), against 15 ns.

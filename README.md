@@ -26,6 +26,25 @@ Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read 
                                                      v Q[15:0]
 ```
 
+## Using the macro
+
+The macro is timed by the two phases of CLK. While CLK is low every read bitline is precharged, every wordline is low and the decoder settles on the address. While CLK is high the addressed row is read (WEN high) or written (WEN low). Q rises at the access time of a read of a 1, stays valid until CLK falls, and returns to 0 while CLK is low, so your logic must capture Q before CLK falls. No input or output is registered inside the macro.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | input | 1 | high: access phase, low: precharge phase |
+| CEN | input | 1 | low: enabled, high: standby |
+| WEN | input | 1 | low: write, high: read |
+| A | input | 4 | word address |
+| D | input | 16 | write data |
+| BWEN | input | 16 | low: write this bit, high: keep it |
+| Q | output | 16 | read data, valid from the access time until CLK falls |
+| VDD, VSS | supply | | 0.72 to 0.88 V |
+
+A, CEN, WEN, D and BWEN must be stable from a setup time of 2 ns before the rising edge of CLK until a hold time of 2 ns after its falling edge, in a 40 ns cycle. The whole-macro benches change their inputs 2 ns after CLK falls, and bit_write_setup changes them 2 ns before CLK rises. Standby is CEN high with CLK held low. CEN must fall at least the wake-up time of 10 ns before the first rising edge of CLK.
+
+Each input loads your driver with 1.0 fF (BWEN) to 7.8 fF (CLK) at typical. [doc/datasheet.rst](doc/datasheet.rst) is the macro's user guide: its timing, its electrical characteristics at each corner with their sources, its pin capacitances, its main curves, the model and the self-test controller.
+
 ## Results
 
 <!-- results begin -->
@@ -66,25 +85,6 @@ Figures from the signoff 1.6c run of 2026-12-25 01:53 UTC, verdict SIGNOFF PASS 
 
 The tetgate.toml run of 2026-12-25 01:53 UTC is the sign-off inside the `.ci/run` of commit 03a1ed9 in a fresh clone with an empty HOME. The model bench and the two lowest-supply rows come from tetgate/model.py; the model's access time is judged against column 0 simulated on transistors with the extracted tile in place.
 
-## Using the macro
-
-The macro is timed by the two phases of CLK. While CLK is low every read bitline is precharged, every wordline is low and the decoder settles on the address. While CLK is high the addressed row is read (WEN high) or written (WEN low). Q rises at the access time of a read of a 1, stays valid until CLK falls, and returns to 0 while CLK is low, so your logic must capture Q before CLK falls. No input or output is registered inside the macro.
-
-| Port | Direction | Width | Function |
-|---|---|---|---|
-| CLK | input | 1 | high: access phase, low: precharge phase |
-| CEN | input | 1 | low: enabled, high: standby |
-| WEN | input | 1 | low: write, high: read |
-| A | input | 4 | word address |
-| D | input | 16 | write data |
-| BWEN | input | 16 | low: write this bit, high: keep it |
-| Q | output | 16 | read data, valid from the access time until CLK falls |
-| VDD, VSS | supply | | 0.72 to 0.88 V |
-
-A, CEN, WEN, D and BWEN must be stable from a setup time of 2 ns before the rising edge of CLK until a hold time of 2 ns after its falling edge, in a 40 ns cycle. The whole-macro benches change their inputs 2 ns after CLK falls, and bit_write_setup changes them 2 ns before CLK rises. Standby is CEN high with CLK held low. CEN must fall at least the wake-up time of 10 ns before the first rising edge of CLK.
-
-doc/datasheet.rst is the macro's user guide: its timing, its electrical characteristics at each corner with their sources, its main curves, the model and the self-test controller.
-
 ## Standby current
 
 The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby a clamp of two diodes of the pull-down's type lets it rise until the clamp carries the array's leakage, and every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
@@ -109,17 +109,7 @@ The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 
 Channel current of each switch: read-ground footer 5.02 nA, VDDZ header 8.47 nA, VDDW header 1.41 nA, VSSZ footer 6.77 nA, latch-ground footer 43.52 nA, latch-ground clamp 47.26 nA. The latch ground settles at 263 mV.
 <!-- leakage end -->
 
-The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for the array's load on the latch ground, built from the cell's own devices as 256 fingers each. It was checked once against the whole macro in standby at every corner, both with the latch-ground footer at 32 um (the design before the footer was widened to 56 um). The macro ran standby_leakage for 20 ms of standby (`signoff sim signoff/tetgate.toml standby_leakage --corner NAME` with SETTLE_NS at 20 ms), and the stand-in ran vssl_startup. The current is the latch ground's, footer and clamp together.
-
-| Corner | Macro | Stand-in | Difference |
-|---|---|---|---|
-| typical | 1.184 nA at 252.8 mV | 1.172 nA at 251.8 mV | -1.0% |
-| slow | 0.0217 nA at 270.1 mV | 0.0216 nA at 267.5 mV | -0.6% |
-| fast | 86.58 nA at 274.4 mV | 86.60 nA at 274.4 mV | 0.0% |
-| slow_fast | 0.1555 nA at 278.7 mV | 0.1467 nA at 275.9 mV | -5.7% |
-| fast_slow | 29.57 nA at 263.1 mV | 29.63 nA at 263.1 mV | +0.2% |
-
-A first stand-in without the high side's pull-up and the read device came out 12% low at typical and 47% low at slow, where their gate current is half of the total.
+At typical (tt, 0.80 V, 27 C) the macro draws 2.47 nA in standby, 9.64 pA per bit ([doc/datasheet.rst](doc/datasheet.rst)). vssl_startup and hold_snm carry a stand-in for the array's load on the latch ground, and [doc/runs.rst](doc/runs.rst) records its check against the whole macro.
 
 ## Core tile layout
 
@@ -129,34 +119,7 @@ signoff/tetgate.toml gives the tile its layout key, so every whole-macro bench a
 
 ![tetgate_tile layout](doc/tile_layout.png)
 
-### Wire loads: extraction against the estimates
-
-The array generator (circuits/gen_array.py) puts a wire load on every line for the cells outside the tile. It used estimates of 8 fF for a whole bitline, 6 fF for a whole wordline and 10 fF for RGND. The extraction of the drawn tile (`signoff extract signoff/tile.toml tetgate_tile`, Magic, wiring capacitance only, on the tile as layout/tile.py draws it now) gave these totals over the tile:
-
-| Net | Extracted in the tile | Cells on it in the tile |
-|---|---|---|
-| RBL0 | 6.95 fF | 4, and column 0's read path |
-| RBL1 | 5.15 fF | 4 (2.97 fF of it to WBLB1) |
-| WBL0 | 2.47 fF | 4 |
-| WBLB0 | 5.09 fF | 4 |
-| RWL0 | 6.19 fF | 2 |
-| WWL0 | 6.33 fF | 2 |
-| RGND | 26.6 fF | 8 |
-| VSSL | 37.7 fF | 8 |
-
-Every line differed from its estimate by more than 20%, so the generator now takes its loads per cell from the extraction:
-
-| Line | Estimate per cell before | Extracted per cell, now used | Whole line now |
-|---|---|---|---|
-| RBL | 0.50 fF | 1.29 fF (0.74 fF of it to WBLB, kept as a coupling) | 22.4 fF with the read path's 1.80 fF |
-| WBL | 0.50 fF | 0.62 fF | 9.9 fF |
-| WBLB | 0.50 fF | 1.27 fF (0.74 fF of it to RBL) | 20.4 fF |
-| RWL | 0.375 fF | 3.10 fF | 49.6 fF |
-| WWL | 0.375 fF | 3.33 fF | 53.3 fF |
-| RGND | 0.04 fF | 3.33 fF | 853 fF |
-| VSSL | none | 4.71 fF | 1,206 fF |
-
-The wordlines are the furthest off: four Metal4 lines (WWL, RWL, VSSL, RGND) share each 3.35 um row, and the mirrored rows put two RWLs side by side. With these loads and the extracted tile, read_access at slow went from 4.82 ns to 8.05 ns (`signoff sim signoff/tetgate.toml read_access --corner slow --samples 0`), against 15 ns.
+The array generator takes the wire loads of the cells outside the tile from the tile's extraction. [doc/runs.rst](doc/runs.rst) compares them with the estimates used before the tile was drawn.
 
 ## Benches
 
@@ -178,68 +141,40 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v, q_hold_ns, each term |
 | bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by the model with 34 cases of injected faults, and its reset test | failures, unknown_outputs |
 | bist_flow | command bench (flow/run.py): K and K_fast in ngspice, the stock OpenROAD flow on the controller, and its timing at the kit's slow and fast Liberty with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, k_slow, k_fast, period_ns |
+| pin_cap | whole macro, enabled and idle: CLK, WEN, A0, A1, D0, BWEN0 and CEN each moved alone by a 100 ps ramp through 100 ohm (no kit buffer on these), the charge of each edge counted on its source, divided by VDD. It has no row, and the datasheet quotes it | cin_clk_ff, cin_cen_ff, cin_wen_ff, cin_a0_ff, cin_a1_ff, cin_d0_ff, cin_bwen0_ff, each with its rise and fall |
 
 The block benches in benches/blocks/ (decoder timing, control wake-up from settled standby levels, column read) were run outside the sign-off while the blocks were sized, and are not part of it.
 
 ## Building and testing
 
-You need the tools below on the machine. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
+You need the tools below on the machine. signoff, the IHP SG13G2 kit (under `$PDK_ROOT/ihp-sg13g2`) and OpenROAD-flow-scripts are installed on the machine image. signoff is not a Python package, so pip cannot install it.
 
-| Tool | Used for |
-|---|---|
-| ngspice 45 | every simulation |
-| signoff | the project's sign-off: it runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. |
-| Python 3.11 with pytest | sizing sweeps, generators, measurements and their tests |
-| GNU make, patch | the build and the planted faults |
-| Icarus Verilog 13, cocotb | the self-test controller's bench and reset test |
-| Yosys, OpenROAD and OpenROAD-flow-scripts | the controller's flow; `$FLOW_HOME` names the flow scripts (CI takes /opt/orfs/flow when it is unset) |
-| matplotlib | the datasheet's plots (`make datasheet_plots`) |
+| Tool | Used for | Where it comes from |
+|---|---|---|
+| ngspice 45 | every simulation | machine image (Debian 13 has ngspice 44 only) |
+| signoff | the project's sign-off: it runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. | machine image, with the kit |
+| Magic | signoff's extraction of the core tile (wiring capacitance only) | machine image (Debian 13 has no package) |
+| Netgen | signoff's LVS of the core tile | machine image (Debian's package netgen is a mesh generator, and signoff reads no verdict from its netgen-lvs 1.5.133) |
+| KLayout | the kit's DRC deck, which signoff runs on the tile | Debian package klayout |
+| Python 3.11 with pytest | sizing sweeps, generators, measurements and their tests | pip, requirements.txt |
+| GNU make, patch, rsync | the build and the planted faults | Debian |
+| Icarus Verilog 12 or 13, cocotb | the self-test controller's bench and reset test | Debian package iverilog (12.0; the image has 13.0), cocotb from pip |
+| Verilator | `make lint` on the self-test controller | Debian package verilator |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts | the controller's flow; `$FLOW_HOME` names the flow scripts (CI takes /opt/orfs/flow when it is unset) | machine image (Debian's Yosys has no read_slang) |
+| matplotlib | the datasheet's plots (`make datasheet_plots`) | pip, requirements.txt |
 
 Two commands cover the work:
 
-- `make` types out the array, the top level and the whole-macro benches, sweeps the sizing tables, and runs the typical pattern on the whole macro, printing its bit errors.
-- `make test` installs the Python packages of requirements.txt, checks that the committed generated files match their generators, runs the unit tests, then runs `signoff run` whole on each configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls it.
+- `make` first prints what it runs and how long that takes. It installs the Python packages, types out the array, the top level and the whole-macro benches, sweeps the sizing tables, draws the core tile, and runs the pattern once on the whole macro at typical (0.80 V, 27 C), printing its bit errors. The pattern takes about 35 minutes on one core, and signoff prints nothing until it ends. Its run folder is build/pattern.
+- `make test` installs the Python packages, checks that the committed generated files match their generators, lints rtl/tetgate_bist.sv with Verilator (`make lint`), runs the unit tests, then runs `signoff run` whole on each configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
-After a run, `make results` rewrites the table of results and the pending list below from build/signoff/tetgate. Outside CI, `make bist` runs the controller's bench and reset test, `make datasheet_sweeps` runs the sweeps of read access over the supply and of standby leakage over temperature, `make datasheet_plots` draws the datasheet's curves, and `make model_table MODEL_RUN=... RUN_NAME=...` takes the model's fits into tetgate/model_fits.csv.
+`.ci/run` installs from Debian whichever of make, python3, pip, patch, rsync, Icarus Verilog, Verilator and KLayout is missing, after one `apt-get update`, quietly and without questions. It stops with a message that names the machine image when signoff, ngspice 45, Magic, Netgen, Yosys with read_slang, OpenROAD, the flow scripts or the kit is missing. It then installs the Python packages and calls `make test`. It runs with an empty HOME.
+
+After a run, `make results` rewrites the table of results and the pending list below from build/signoff/tetgate. Outside CI, `make bist` runs the controller's bench and reset test, `make datasheet_sweeps` runs the sweeps of read access over the supply and of standby leakage over temperature and takes standby leakage and the pin capacitances at typical, `make datasheet_plots` draws the datasheet's curves, and `make model_table MODEL_RUN=... RUN_NAME=...` takes the model's fits into tetgate/model_fits.csv.
 
 ## Run times
 
-The whole-macro benches run on one core each, with gear integration at reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser tolerances stop with 'timestep too small' in the reads after standby (doc/failures.rst). Each Newton iteration costs about 28 ms for the 4,099 PSP devices of the macro (3,399) and its bench, so the 66-cycle pattern with its 5 us of standby misses the plan's budget of 12 minutes on one core.
-
-CPU time of each bench in the whole sign-off, from the `.ci/run` of commit 03a1ed9 in a fresh clone with an empty HOME on 8 cores: each run's time from its deck being written to its log's last line, in the run folders under build/signoff/. Waits for a core are not in it. The command benches (model, bist, bist_reset, bist_flow) are timed the same way, from their run folder's first file to its last.
-
-The same decks run at very different speeds on this machine: each pattern run took 28 minutes in the `.ci/run` of 727c140, 56 minutes in that of 3d45206 and 33 minutes in that of 03a1ed9, with no other simulation started on the machine during the last two. The six pattern runs set the wall time: they start together and end last but for the queued read_access and wakeup runs.
-
-| Bench | Runs | CPU minutes | Minutes a run | CPU minutes in the run of 3d45206 |
-|---|---|---|---|---|
-| pattern | 6 | 196.3 | 32.7 (at most 34.7) | 336.5 |
-| read_access | 201 | 81.8 | 0.41 | 66.4 |
-| bit_write | 10 | 50.6 | 5.1 | 65.2 |
-| model | 5 | 17.5 | 3.5 (at most 4.3) | not built |
-| wakeup | 5 | 11.6 | 2.3 | 10.7 |
-| hold_snm | 500 | 6.0 | 0.01 | 9.6 |
-| bit_write_setup | 1 | 5.3 | 5.3 | not built |
-| half_select | 500 | 4.1 | 0.01 | 3.3 |
-| read_snm | 500 | 3.8 | 0.01 | 5.9 |
-| bist_flow | 1 | 2.9 | 2.9 | not built |
-| read_energy | 1 | 2.6 | 2.6 | 4.6 |
-| standby_leakage | 1 | 2.4 | 2.4 | 4.8 |
-| write_trip | 500 | 2.4 | under 0.01 | 5.8 |
-| bist | 1 | 0.2 | 0.2 | not built |
-| bist_reset | 1 | under 0.1 | under 0.01 | not built |
-| vssl_startup | 5 | under 0.1 | under 0.01 | under 0.1 |
-| tile_rw (signoff/tile.toml) | 5 | 2.8 | 0.56 | 2.1 |
-| all benches | | 390 | | 515 |
-
-The model bench is held to 5 CPU minutes a corner because its fault reruns it at every corner: in the same run its longest corner took 4.3 minutes in the spec and 4.8 minutes in the fault (pulldown_minimum_width, 18.0 CPU minutes over the five corners). The other faults rerun short benches: write_trip (3.1 CPU minutes), bist (0.1) and vssl_startup (under 0.1).
-
-read_access runs 200 of its 201 times for read_access_mismatch. Its deck loads Q1 to Q15 with the kit flop's input stage alone in place of the whole flop, which no figure reads: at slow it gives 8.054 ns against 8.0548 ns with the sixteen flops, in 25 s against 42 s (`signoff sim signoff/tetgate.toml read_access --corner slow --samples 0`, the second run beside two others).
-
-| Run | Time |
-|---|---|
-| `signoff run signoff/tetgate.toml` inside the `.ci/run` of 03a1ed9 | spec 2,973 s, faults 587 s (4,008 s and 29 s in the run of 3d45206, before the model's fault) |
-| `signoff run signoff/tile.toml` inside it | spec 36 s, DRC 6 s, LVS and pex 1 s each |
-| the whole `.ci/run` | 3,629 s (60 min), under the plan's 90 min with the model and the flow; the specification's aim of 30 min is not met, for the pattern runs (4,084 s in the run of 3d45206) |
+The whole `.ci/run` of commit 03a1ed9 took 60 minutes on 8 cores, set by the six pattern runs of about 33 minutes each on one core. The whole sign-off took 390 CPU minutes. [doc/runs.rst](doc/runs.rst) gives each bench's CPU time and how the run times moved between CI runs.
 
 ## Pending
 
