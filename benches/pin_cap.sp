@@ -4,9 +4,12 @@
 .include circuits/tetgate_sense.sp
 .include circuits/tetgate_write_driver.sp
 .include circuits/tetgate_wl_driver.sp
+.include circuits/tetgate_rwl_driver.sp
 .include circuits/tetgate_decoder.sp
 .include circuits/tetgate_control.sp
 .include circuits/tetgate_vssl_bias.sp
+.include circuits/tetgate_replica.sp
+.include circuits/tetgate_q_latch.sp
 .include circuits/tetgate_tile.sp
 .include circuits/tetgate_array.sp
 .include circuits/tetgate.sp
