@@ -58,13 +58,13 @@ module tetgate_bist (
 
     // Data backgrounds. The checkerboard starts with 0xAAAA so that, with the two stripes,
     // every bit holds a 1 across one of the standby pauses.
-    function automatic logic [15:0] background_word(input logic [2:0] index, input logic [3:0] word);
+    function automatic logic [15:0] background_word(input logic [2:0] index, input logic odd_word);
         case (index)
-            3'd1:    background_word = word[0] ? 16'h5555 : 16'hAAAA;  // checkerboard
-            3'd2:    background_word = word[0] ? 16'hFFFF : 16'h0000;  // row stripes
-            3'd3:    background_word = 16'h5555;                       // column stripes
-            3'd4:    background_word = 16'h3333;                       // column pairs
-            default: background_word = 16'h0000;                       // solid
+            3'd1:    background_word = odd_word ? 16'h5555 : 16'hAAAA;  // checkerboard
+            3'd2:    background_word = odd_word ? 16'hFFFF : 16'h0000;  // row stripes
+            3'd3:    background_word = 16'h5555;                        // column stripes
+            3'd4:    background_word = 16'h3333;                        // column pairs
+            default: background_word = 16'h0000;                        // solid
         endcase
     endfunction
 
@@ -128,11 +128,18 @@ module tetgate_bist (
     // Alternate the kept byte by word and by background. A stuck BWEN bit then shows within
     // one background, and every bit of every word is kept once in the first two.
     assign keep_mask       = (background[0] ^ address[0]) ? 16'hFF00 : 16'h00FF;
-    assign background_data = background_word(background, address);
+    assign background_data = background_word(background, address[0]);
     assign read_expect     = use_mask ? background_data ^ ~keep_mask
                                       : background_data ^ {16{invert}};
 
     assign busy = phase != IDLE;
+
+    // Capture Q on the rising edge after the read. The macro holds the word until the next
+    // read's latches close, at least CLK-to-Q after this edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) q_sample <= 16'd0;
+        else        q_sample <= Q;
+    end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -155,7 +162,6 @@ module tetgate_bist (
             expect_issued  <= 16'd0;
             address_issued <= 4'd0;
             check_issued   <= 1'b0;
-            q_sample       <= 16'd0;
             expect_sample  <= 16'd0;
             address_sample <= 4'd0;
             check_sample   <= 1'b0;
@@ -179,14 +185,12 @@ module tetgate_bist (
             address_issued <= address;
             check_issued   <= phase == RUN && access_read;
 
-            // Capture Q raw with the word it should hold. The compare waits a cycle because
-            // it would not fit between Q and the falling edge of CLK at 0.72 V.
-            q_sample       <= Q;
+            // Hold the expected word while the rising edge captures Q
             expect_sample  <= expect_issued;
             address_sample <= address_issued;
             check_sample   <= check_issued;
 
-            // Compare the word captured a cycle ago
+            // Compare the word captured on the rising edge
             if (check_sample && q_sample != expect_sample && !fail) begin
                 fail         <= 1'b1;
                 fail_address <= address_sample;
@@ -235,8 +239,7 @@ module tetgate_bist (
                                 FINAL_R0: begin
                                     if (background == LAST_BACKGROUND) begin
                                         phase      <= DRAIN;
-                                        standby_state <= 1'b1;
-                                        hold_state   <= 1'b1;
+                                        hold_state <= 1'b1;
                                     end else begin
                                         background <= background + 3'd1;
                                         element    <= INIT;
@@ -262,9 +265,11 @@ module tetgate_bist (
                     end
                 end
 
-                // Let the last read through the output and capture stages to the compare
+                // Keep CEN low until the last read's Q is captured, because standby clears Q.
+                // Then raise CEN and finish with the compare.
                 default: begin
-                    drain_last <= !drain_last;
+                    drain_last    <= !drain_last;
+                    standby_state <= 1'b1;
                     if (drain_last) begin
                         phase <= IDLE;
                         done  <= 1'b1;

@@ -10,19 +10,16 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from tetgate import model
+from tetgate import macro, model
+from tetgate.macro import BITS, WORDS
 
-PERIOD_NS = 40
-SETUP_NS = 4.0
-WAKE_NS = 10.0
 PAUSE_CYCLES = 6
 MEMORY_SEED = 7
 MODEL_SEED = 1
+TIMING_SEED = 3
 RESULT_HOLD_CYCLES = 4
 MACRO_INPUTS = ("CEN", "WEN", "A", "D", "BWEN")
 
-WORDS = 16
-BITS = 16
 MASK = (1 << BITS) - 1
 
 
@@ -55,6 +52,10 @@ class Fault:
 
     def woken(self, words):
         pass
+
+    def early(self, value):
+        """Q shown from the earliest to the latest CLK-to-Q, or None."""
+        return None
 
 
 @dataclass
@@ -173,6 +174,15 @@ class StuckBwen(Fault):
         return with_bit(bwen, self.bit, self.level)
 
 
+@dataclass
+class LateOutput(Fault):
+    """Q shows the inverted word until the latest CLK-to-Q. The macro may do this, so the
+    controller must pass."""
+
+    def early(self, value):
+        return ~value & MASK
+
+
 MODEL_FAULTS = {"hold": Retention, "half_select": HalfSelect, "write": WriteFail, "read": ReadFail}
 
 
@@ -257,6 +267,30 @@ class Memory:
         for fault in self.faults:
             fault.woken(self.words)
 
+    def output(self, word, delay_ns):
+        """(ns after CLK rises, value) of each change of Q that a read at word makes."""
+        value = self.read(word)
+        shown = [fault.early(value) for fault in self.faults]
+        shown = [early for early in shown if early is not None]
+        if shown:
+            return [(macro.CLK_TO_Q_MIN_NS, shown[0]), (macro.CLK_TO_Q_MAX_NS, value)]
+        return [(delay_ns, value)]
+
+
+class OutputDelays:
+    """CLK-to-Q of each read, from a fixed seed: either end of the range or a point within it."""
+
+    def __init__(self, seed):
+        self.draw = random.Random(seed)
+        self.low, self.high = macro.CLK_TO_Q_MIN_NS, macro.CLK_TO_Q_MAX_NS
+        self.counts = {"min": 0, "max": 0, "within": 0}
+
+    def next(self):
+        return round(self.draw.choice((self.low, self.high, self.draw.uniform(self.low, self.high))), 3)
+
+    def count(self, delay_ns):
+        self.counts["min" if delay_ns == self.low else "max" if delay_ns == self.high else "within"] += 1
+
 
 @dataclass
 class Case:
@@ -268,8 +302,8 @@ class Case:
 
 @dataclass
 class Bench:
-    timing: object
     memory: Memory = None
+    delays: OutputDelays = None
     violations: list = field(default_factory=list)
     trace: list = field(default_factory=list)
     last_change: dict = field(default_factory=dict)
@@ -303,16 +337,19 @@ async def watch_input(dut, bench, name):
         if resolved(dut.macro_clk) == 1 and time > bench.rise_ns:
             flag(bench, f"{name} changed while CLK was high")
 
-        # Log standby with its length in cycles
+        # Log standby with its length in cycles. Q clears as CEN rises, the earliest the
+        # macro may clear it, so a controller that reads Q after that fails.
         if name == "CEN" and resolved(dut.CEN) == 1:
             bench.cen_rise_ns = time
             bench.trace.append(["standby", None])
+            bench.q_epoch += 1
+            dut.Q.value = 0
 
         # Leaving standby is where retention faults show
         if name == "CEN" and resolved(dut.CEN) == 0:
             bench.cen_fall_ns = time
             if bench.trace and bench.trace[-1][0] == "standby":
-                bench.trace[-1][1] = round((time - bench.cen_rise_ns) / PERIOD_NS)
+                bench.trace[-1][1] = round((time - bench.cen_rise_ns) / macro.CYCLE_NS)
             bench.memory.wake()
 
 
@@ -324,21 +361,13 @@ async def watch_clock_hold(dut, bench):
 
 
 async def drive_q(dut, bench, value, epoch, delay_ns):
-    await Timer(delay_ns, unit="ns")
+    # Count in whole ps, the simulator's step, which Timer needs
+    await Timer(round(delay_ns * 1000), unit="ps")
     if bench.q_epoch == epoch:
         dut.Q.value = value
 
 
-async def clear_q(dut, bench, delay_ns):
-    await Timer(delay_ns, unit="ns")
-    bench.q_epoch += 1
-    dut.Q.value = 0
-
-
 async def run_macro(dut, bench):
-    # Round to the simulator's 1 ps step, which Timer needs
-    access_ns = round(bench.timing.access_ns, 3)
-    clear_ns = round(bench.timing.q_clear_ns, 3)
     while True:
         await RisingEdge(dut.macro_clk)
         bench.rise_ns = now_ns()
@@ -350,20 +379,21 @@ async def run_macro(dut, bench):
         elif levels["CEN"] == 1:
             flag(bench, "CLK rose in standby")
         else:
-            if bench.rise_ns - bench.cen_fall_ns < WAKE_NS:
+            if bench.rise_ns - bench.cen_fall_ns < macro.WAKE_NS:
                 flag(bench, "CEN fell less than the wake-up time before CLK")
             for name in MACRO_INPUTS:
-                if bench.rise_ns - bench.last_change.get(name, -1e9) < SETUP_NS:
+                if bench.rise_ns - bench.last_change.get(name, -1e9) < macro.SETUP_NS:
                     flag(bench, f"{name} changed within the setup time")
             if levels["WEN"] == 0:
                 bench.trace.append(("write", levels["A"], levels["D"], levels["BWEN"]))
                 bench.memory.write(levels["A"], levels["D"], levels["BWEN"])
             else:
+                # Q holds the last word read until this read changes it
                 bench.trace.append(("read", levels["A"]))
-                value = bench.memory.read(levels["A"])
-                cocotb.start_soon(drive_q(dut, bench, value, bench.q_epoch, access_ns))
-        await FallingEdge(dut.macro_clk)
-        cocotb.start_soon(clear_q(dut, bench, clear_ns))
+                bench.q_epoch += 1
+                for delay_ns, value in bench.memory.output(levels["A"], bench.delays.next()):
+                    bench.delays.count(delay_ns)
+                    cocotb.start_soon(drive_q(dut, bench, value, bench.q_epoch, delay_ns))
 
 
 # Case runner
@@ -379,6 +409,7 @@ def outputs(dut):
 
 async def run_case(dut, bench, case, limit):
     bench.memory = Memory(case.faults)
+    bench.delays = OutputDelays(f"{TIMING_SEED}:{case.name}")
     bench.violations = []
 
     # Reset, then start with a one-cycle pulse
@@ -409,6 +440,9 @@ async def run_case(dut, bench, case, limit):
     difference = first_difference(bench.trace, march_sequence(PAUSE_CYCLES))
     if difference:
         flag(bench, difference)
+    for end in ("min", "max"):
+        if not bench.delays.counts[end]:
+            flag(bench, f"no read had the {end} CLK-to-Q")
     _, fail, address, bit = result
     return ("pass" if not fail else f"fail word {address} bit {bit}"), count
 
@@ -487,6 +521,8 @@ def all_cases():
         Case("retention_w13_b7", [Retention(13, 7)], {(13, 7)}),
         Case("stuck_bwen_0_b2", [StuckBwen(2, 0)], StuckBwen(2, 0).cells()),
         Case("stuck_bwen_1_b13", [StuckBwen(13, 1)], StuckBwen(13, 1).cells()),
+        Case("q_inverted_until_latest_clk_to_q", [LateOutput()], None,
+             "Q is inverted from the earliest CLK-to-Q to the latest"),
     ]
     cases += model_cases()
     return cases
@@ -494,10 +530,10 @@ def all_cases():
 
 @cocotb.test()
 async def march_c_minus(dut):
-    timing = model.bist_timing()
-    if not (0 < timing.access_ns and 0 < timing.q_clear_ns < PERIOD_NS / 2):
-        raise ValueError(f"unusable macro timing {timing}")
-    bench = Bench(timing)
+    # The clock below has a 50% duty cycle
+    if macro.CLK_HIGH_NS * 2 != macro.CYCLE_NS:
+        raise ValueError(f"CLK high {macro.CLK_HIGH_NS} ns in a {macro.CYCLE_NS} ns cycle")
+    bench = Bench()
     results_path = os.environ["BIST_RESULTS"]
     cases = all_cases()
     limit = 5 * (260 + PAUSE_CYCLES) + 200
@@ -506,13 +542,14 @@ async def march_c_minus(dut):
     dut.rst_n.value = 0
     dut.start_pulse.value = 0
     dut.pause_cycles.value = PAUSE_CYCLES
-    Clock(dut.clk, PERIOD_NS, unit="ns").start(start_high=False)
+    Clock(dut.clk, macro.CYCLE_NS, unit="ns").start(start_high=False)
     for name in MACRO_INPUTS:
         cocotb.start_soon(watch_input(dut, bench, name))
     cocotb.start_soon(watch_clock_hold(dut, bench))
     cocotb.start_soon(run_macro(dut, bench))
 
-    print(f"bist: access {timing.access_ns:.3f} ns, Q cleared {timing.q_clear_ns:.3f} ns after CLK falls, "
+    print(f"bist: CLK-to-Q {macro.CLK_TO_Q_MIN_NS:.3f} to {macro.CLK_TO_Q_MAX_NS:.3f} ns, cycle "
+          f"{macro.CYCLE_NS:.1f} ns, setup {macro.SETUP_NS:.1f} ns, wake-up {macro.WAKE_NS:.1f} ns, "
           f"pause {PAUSE_CYCLES} cycles, {len(cases)} cases", flush=True)
     with open(results_path, "w") as results:
         results.write(json.dumps({"cases": len(cases)}) + "\n")
@@ -523,6 +560,8 @@ async def march_c_minus(dut):
             verdict = "ok" if agrees else "MISS"
             text = f"bist: {number:2d}/{len(cases)} {case.name}: expected {expected}, got {observed} " \
                    f"in {count} cycles: {verdict}"
+            counts = bench.delays.counts
+            text += f", CLK-to-Q {counts['min']} at min, {counts['max']} at max, {counts['within']} within"
             if case.note:
                 text += f" ({case.note})"
             for violation in bench.violations:

@@ -1,9 +1,10 @@
 // Self-test controller reset testbench
 `timescale 1ns / 1ps
 
-module reset_tb;
+module reset_tb #(
+    parameter int PERIOD = 0
+);
 
-    localparam int PERIOD = 40;
     localparam int SAMPLED_CYCLES = 60;
     localparam int START_CYCLE = 3;
     localparam int PHASES = 4;
@@ -11,7 +12,7 @@ module reset_tb;
     localparam int SCENARIOS = PHASES * LENGTHS + 1;
     localparam int OUTPUT_BITS = 50;
 
-    // Clock low for the first half of every cycle, falling edges at 40, 80, ... ns
+    // Clock low for the first half of every cycle, falling edges at 1, 2, ... periods
     logic clk = 1'b0;
     always #(PERIOD / 2) clk = ~clk;
 
@@ -19,6 +20,7 @@ module reset_tb;
     int finished = 0;
 
     initial begin
+        if (PERIOD <= 0 || PERIOD % 4 != 0) $fatal(1, "reset: the period %0d ns is no multiple of 4 ns", PERIOD);
         $display("reset: %0d scenarios, %0d cycles sampled after each release", SCENARIOS, SAMPLED_CYCLES);
         wait (finished == SCENARIOS);
         $display("reset: %0d unknown output bits in all", unknown_total);

@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 SOURCES = [HERE / "reset_tb.sv", ROOT / "rtl" / "tetgate_bist.sv"]
 
+sys.path.insert(0, str(ROOT))
+from tetgate import macro  # noqa: E402
+
 
 def stop(message):
     print(f"reset: error: {message}", flush=True)
@@ -25,10 +28,14 @@ def main():
         if shutil.which(tool) is None:
             stop(f"{tool} is not on PATH")
 
-    # Compile
+    # Compile with the macro's cycle, which the testbench splits into quarters
+    period = int(macro.CYCLE_NS)
+    if period != macro.CYCLE_NS or period % 4:
+        stop(f"the cycle of {macro.CYCLE_NS} ns is no whole multiple of 4 ns")
     image = build / "reset.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb"]
-                              + [str(path) for path in SOURCES], capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", f"-Preset_tb.PERIOD={period}", "-o", str(image),
+                               "-s", "reset_tb"] + [str(path) for path in SOURCES],
+                              capture_output=True, text=True)
     if compiled.returncode != 0:
         print(compiled.stdout + compiled.stderr, flush=True)
         stop("iverilog failed")
