@@ -13,18 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.dont_write_bytecode = True
-from tetgate import spice  # noqa: E402
-
-# Shortest CLK-fall-to-Q delay over the five corners, in macro ns: q_hold_ns
-# of the model bench's transistor column, 0.983 ns at fast, rounded down.
-Q_CLEAR_NS = 0.98
-
-# Macro timing in macro ns
-CYCLE_NS = 40.0
-ACCESS_NS = 15.0
-# the published setup, run by the bit_write_setup bench at slow
-MACRO_SETUP_NS = 2.0
-MACRO_HOLD_NS = 2.0
+from tetgate import macro, spice  # noqa: E402
 
 # Macro corners against the Liberty conditions (process, V, C)
 SLOW_CORNER = ("ss", 0.72, 0)
@@ -120,7 +109,7 @@ def write_sdc(path, ports, k_slow, k_fast):
     missing = [name for name in [CLOCK] + MACRO_INPUTS + MACRO_OUTPUTS if name not in ports]
     if missing:
         raise FlowError(f"ports missing from {TOP}: {' '.join(missing)}")
-    period = CYCLE_NS / k_slow
+    period = macro.CYCLE_NS / k_slow
     macro_in = " ".join(port_pattern(n, ports[n][1]) for n in MACRO_INPUTS)
     macro_out = " ".join(port_pattern(n, ports[n][1]) for n in MACRO_OUTPUTS)
     tile_in = " ".join(port_pattern(n, w) for n, (d, w) in ports.items()
@@ -138,14 +127,17 @@ def write_sdc(path, ports, k_slow, k_fast):
         "set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]",
         "set_load 0.010 [all_outputs]",
         "",
-        "# Q: access time after the rising edge, cleared after the falling edge",
-        f"set_input_delay -clock clk -max {ACCESS_NS / k_slow:.4f} [get_ports {{{macro_in}}}]",
-        f"set_input_delay -clock clk -clock_fall -min {Q_CLEAR_NS / k_fast:.4f} -add_delay"
+        "# Q: launched by the read's rising edge and captured at the next one. The input delay",
+        "# counts from the launching edge and setup is checked a period later, so the latest",
+        "# CLK-to-Q goes in unchanged (CLK-to-Q minus the cycle against the capturing edge).",
+        "# Hold is checked at the capturing edge, which launches the next read's Q.",
+        f"set_input_delay -clock clk -max {macro.CLK_TO_Q_MAX_NS / k_slow:.4f} [get_ports {{{macro_in}}}]",
+        f"set_input_delay -clock clk -min {macro.CLK_TO_Q_MIN_NS / k_fast:.4f} -add_delay"
         f" [get_ports {{{macro_in}}}]",
         "",
         "# Macro inputs: setup before the rising edge, hold after the falling edge",
-        f"set_output_delay -clock clk -max {MACRO_SETUP_NS / k_slow:.4f} [get_ports {{{macro_out}}}]",
-        f"set_output_delay -clock clk -clock_fall -min {-MACRO_HOLD_NS / k_fast:.4f} -add_delay"
+        f"set_output_delay -clock clk -max {macro.SETUP_NS / k_slow:.4f} [get_ports {{{macro_out}}}]",
+        f"set_output_delay -clock clk -clock_fall -min {-macro.HOLD_NS / k_fast:.4f} -add_delay"
         f" [get_ports {{{macro_out}}}]",
         "",
         f"# Tile logic: {TILE_SHARE:.0%} of the period outside, against the rising edge",
