@@ -255,33 +255,43 @@ fail_address output    4     word of the first mismatch
 fail_bit     output    4     lowest mismatching bit of that word
 ============ ========= ===== ====================================================
 
-Every flop runs on the falling edge of clk. The macro's inputs leave from
-flops on that edge, so they change inside the window between the macro's
-hold and setup times; Q is registered raw on the falling edge and compared a
-cycle later. Reset is asynchronous and gives every output a defined value
-before the first clock edge.
+The macro's inputs leave from flops on the falling edge of clk, so they
+change inside the window between the macro's hold and setup times. Q is
+captured on the rising edge after the read, when the macro holds it, and
+compared on the falling edge after that. The controller needs the macro's held
+Q: the latest CLK-to-Q (20 ns) must pass before the capturing edge, and the
+next read may change Q no sooner than the earliest CLK-to-Q (2.5 ns) after it.
+After the last read of a test, CEN stays low with CLK held for one more cycle,
+because standby clears Q before the capturing edge. Reset is asynchronous and
+gives every output a defined value before the first clock edge.
 
 The controller is checked in Icarus under cocotb (``make bist``). The macro is
-a Python memory whose Q is valid the model's latest access time (7.49 ns, at
-slow) after CLK rises and cleared 0.98 ns after CLK falls. Its 34 cases are a
-fault-free memory, stuck-at 0 and 1, transition faults up and down, inversion
-and idempotent coupling between neighbouring words and between neighbouring
-bits in both directions, a retention fault that appears only across the
-pause, a BWEN bit stuck at each level, and the bits that the model predicts
-to fail at 0.638 V, 30 mV below the macro's lowest working supply at slow.
-Every case gives its expected verdict, and every access follows March C- in
-order. The reset test (21 reset lengths and release phases, every output
+a Python memory whose timing comes from ``tetgate/macro.py``. Each read
+changes Q once, after a CLK-to-Q drawn with a fixed seed as 2.5 ns, 20 ns or a
+point between them, and Q then holds through the falling edge, later writes
+and idle cycles. Q clears as CEN rises and stays 0 after wake-up until the
+first read. Its 35 cases are a fault-free memory, stuck-at 0 and 1, transition
+faults up and down, inversion and idempotent coupling between neighbouring
+words and between neighbouring bits in both directions, a retention fault that
+appears only across the pause, a BWEN bit stuck at each level, a memory whose
+Q shows the inverted word from the earliest CLK-to-Q to the latest (a
+controller that samples Q too early fails it), and the bits that the model
+predicts to fail at 0.638 V, 30 mV below the macro's lowest working supply at
+slow. Every case gives its expected verdict, and every access follows March C-
+in order. The reset test (21 reset lengths and release phases, every output
 sampled twice a cycle for 60 cycles) finds no unknown output.
 
 The stock OpenROAD flow for sg13g2_stdcell (``python3 flow/run.py``) maps the
-controller to 649 cells (9,840 um² after synthesis) and routes it with no
+controller to 669 cells (10,230 um² after synthesis) and routes it with no
 violation. The kit's Liberty stops at 1.08 V, so the flow works in the
 library's time: the kit's inverters are K = 5.21 times slower at the macro's
 slow corner than at the slow library's condition (ss, 1.08 V, 125 C), and
 K_fast = 2.29 times slower at the fast corner than at the fast library's
 condition (ff, 1.32 V, -40 C), both measured in ngspice. The period is 40 ns
-divided by K, 7.68 ns. Q's latest arrival (15 ns after CLK rises) and the
-macro's setup (2 ns) are divided by K, and Q's earliest change (0.98 ns after
-CLK falls) and the macro's hold (2 ns) by K_fast. With a 5% derate the worst
-setup slack is 0.150 ns (slow library) and the worst hold slack 0.194 ns
-(fast library).
+divided by K, 7.68 ns. Q's latest CLK-to-Q (20 ns) and the macro's setup
+(2 ns) are divided by K, and Q's earliest CLK-to-Q (2.5 ns) and the macro's
+hold (2 ns) by K_fast. Q is timed from the rising edge of the read to the
+rising edge that captures it. With a 5% derate the worst setup slack is
+0.148 ns (slow library, on the busy output) and the worst hold slack 0.200 ns
+(fast library). These figures come from ``signoff sim signoff/tetgate.toml
+bist_flow`` on the routed netlist with the kit's Liberty.

@@ -176,7 +176,7 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD | wtp_mv |
 | vssl_startup | the latch-ground bias block in standby with a stand-in for the array built from the cell's devices, started at 0 and at the supply, 2 s of transient | vssl_mv, vssl_spread_mv, settling times |
 | model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v, q_hold_ns, each term |
-| bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by the model with 34 cases of injected faults, and its reset test | failures, unknown_outputs |
+| bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by tetgate/macro.py with 35 cases of injected faults, and its reset test | failures, unknown_outputs |
 | bist_flow | command bench (flow/run.py): K and K_fast in ngspice, the stock OpenROAD flow on the controller, and its timing at the kit's slow and fast Liberty with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, k_slow, k_fast, period_ns |
 
 The block benches in benches/blocks/ (decoder timing, control wake-up from settled standby levels, column read) were run outside the sign-off while the blocks were sized, and are not part of it.
