@@ -279,7 +279,11 @@ controller that samples Q too early fails it), and the bits that the model
 predicts to fail at 0.638 V, 30 mV below the macro's lowest working supply at
 slow. Every case gives its expected verdict, and every access follows March C-
 in order. The reset test (21 reset lengths and release phases, every output
-sampled twice a cycle for 60 cycles) finds no unknown output.
+sampled twice a cycle for 60 cycles) finds no unknown output. A controller
+that captures Q on the falling edge after the read samples it exactly at the
+latest CLK-to-Q, which ties in the zero-delay simulation and passes. In the
+flow's constraints Q then arrives at the falling edge itself and leaves no
+setup time.
 
 The stock OpenROAD flow for sg13g2_stdcell (``python3 flow/run.py``) maps the
 controller to 669 cells (10,230 um² after synthesis) and routes it with no
