@@ -2,6 +2,9 @@
 * tetgate/model_bench.py puts the corner's header with the kit's mismatch
 * sections, a seed, the netlist and ".param vcell" ahead of this deck.
 
+* stored state: 1 for Q high, 0 for QB high
+.param qstart=1
+
 * cell, latch-ground bias and its stand-in for the array
 vdd vdd 0 {vcell}
 xdut wbl wblb rbl wwl rwl rgnd vssl_cell vdd 0 tetgate_bitcell
@@ -30,7 +33,7 @@ rforceq force xdut.q 1e-3
 rforceqb force xdut.qb 1e15
 
 .options itl1=1000
-.nodeset v(xdut.q)={vcell} v(xdut.qb)=0
+.nodeset v(xdut.q)={qstart * vcell} v(xdut.qb)={(1 - qstart) * vcell}
 .control
 let vmax = @vdd[dc]
 let step = vmax / 200
@@ -91,9 +94,8 @@ let wwl_level = vmax - 0.02
 alter vwwl dc = $&wwl_level
 let wstep = -0.001
 dc vwbl $&vmax 0 $&wstep
-let flipped = v(xdut.qb) gt v(xdut.q)
-let wtp_mv = 1000 * vecmax(flipped * v(wbl))
-echo "wtp_mv = $&wtp_mv"
+wrdata wbl_q.txt v(xdut.q)
+wrdata wbl_qb.txt v(xdut.qb)
 
 * read stack with Q high, RBL at the supply, read ground at 0
 alter vwwl dc = 0
@@ -104,5 +106,24 @@ alter vrwl dc = $&vmax
 op
 let read_ua = -i(vrbl) * 1e6
 echo "read_ua = $&read_ua"
+
+* write trip from the other side: QB starts high, WBLB swept down
+* A DC sweep starts from the nodesets, and a new qstart reaches them only
+* through a reset, which drops every alter and the vectors of the analyses
+* above. The mismatch draw is kept.
+alterparam qstart=0
+reset
+alter rforceq = 1e15
+alter rforceqb = 1e15
+op
+let level = v(vssl)
+alter vvssl dc = $&level
+alter rvssl = 1e-3
+let wwl_level = vmax - 0.02
+let wstep = -0.001
+alter vwwl dc = $&wwl_level
+dc vwblb $&vmax 0 $&wstep
+wrdata wblb_q.txt v(xdut.q)
+wrdata wblb_qb.txt v(xdut.qb)
 .endc
 .end

@@ -27,6 +27,9 @@ xcol14 vdd vdd rbl 0 0 0 0 vdd vss tetgate_bitcell
 xcol15 vdd vdd rbl 0 0 0 0 vdd vss tetgate_bitcell
 
 * read stacks: a selected row of ones on the read-ground footer, one RBL swept
+* The other 15 bitlines stay at the supply, where their stacks draw most.
+* Each cell's one is held through its write port, because the nodesets of a
+* DC run did not keep it.
 vclk_on clk_on 0 {vcell}
 xcontrol clk_on vss vdd pcb_c ren_c wren_c ce rgnd vddz vddw vssz vdd vss tetgate_control
 vstack stack_rbl 0 {vcell}
@@ -78,6 +81,27 @@ dc vstack $vtop $trip $&stack_step
 let read_ua = -1e6 * mean(i(vstack))
 echo "read_ua = $&read_ua"
 set read_ua = $&read_ua
+
+* lowest stored one of the 16 stacks over that sweep
+let stored = vector(16)
+let stored[0] = vecmin(v(xstack0.q))
+let stored[1] = vecmin(v(xstack1.q))
+let stored[2] = vecmin(v(xstack2.q))
+let stored[3] = vecmin(v(xstack3.q))
+let stored[4] = vecmin(v(xstack4.q))
+let stored[5] = vecmin(v(xstack5.q))
+let stored[6] = vecmin(v(xstack6.q))
+let stored[7] = vecmin(v(xstack7.q))
+let stored[8] = vecmin(v(xstack8.q))
+let stored[9] = vecmin(v(xstack9.q))
+let stored[10] = vecmin(v(xstack10.q))
+let stored[11] = vecmin(v(xstack11.q))
+let stored[12] = vecmin(v(xstack12.q))
+let stored[13] = vecmin(v(xstack13.q))
+let stored[14] = vecmin(v(xstack14.q))
+let stored[15] = vecmin(v(xstack15.q))
+let stacks_q_v = vecmin(stored)
+echo "stacks_q_v = $&stacks_q_v"
 
 * column capacitance at the middle of the swing
 let middle = ($vtop + $trip) / 2

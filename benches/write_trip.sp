@@ -34,13 +34,12 @@ let vmax = @vdd[dc]
 let step = -0.001
 dc vwbl $&vmax 0 $&step
 
-* highest WBL level at which the cell has flipped, 0 if it never does
-let flipped = v(xdut.qb) gt v(xdut.q)
-let wtp_mv = 1000 * vecmax(flipped * v(wbl))
+* write the sweep for tetgate.write_trip, which judges the start state
+wrdata wbl_q.txt v(xdut.q)
+wrdata wbl_qb.txt v(xdut.qb)
 let q_start_mv = 1000 * v(xdut.q)[0]
 let wwl_mv = 1000 * v(wwl)[0]
 echo "q_start_mv = $&q_start_mv"
 echo "wwl_mv = $&wwl_mv"
-echo "wtp_mv = $&wtp_mv"
 .endc
 .end

@@ -194,3 +194,122 @@ def test_table_missing_or_garbled(tmp_path):
         model.load_fits(path)
     with pytest.raises(ModelError):
         model.bist_timing(path)
+
+
+@pytest.mark.parametrize("probability, dof, table", [
+    (0.05, 31, 19.281), (0.05, 1, 0.00393), (0.95, 1, 3.841), (0.05, 2, 0.1026),
+    (0.05, 10, 3.940), (0.95, 10, 18.307), (0.05, 100, 77.929), (0.95, 100, 124.342)])
+def test_chi2_quantile_against_the_table(probability, dof, table):
+    assert model.chi2_quantile(probability, dof) == pytest.approx(table, rel=2e-3)
+
+
+def test_chi2_quantile_rejects_bad_input():
+    with pytest.raises(ModelError):
+        model.chi2_quantile(0.0, 31)
+    with pytest.raises(ModelError):
+        model.chi2_quantile(1.5, 31)
+    with pytest.raises(ModelError):
+        model.chi2_quantile(0.05, 0)
+
+
+def test_sigma_bound_of_32_draws():
+    assert model.sigma_bound_factor(32) == pytest.approx(math.sqrt(31 / 19.281), rel=1e-4)
+    assert model.sigma_bound_factor(11) == pytest.approx(math.sqrt(10 / 3.940), rel=1e-3)
+    assert model.sigma_bound_factor(101) < model.sigma_bound_factor(32) < model.sigma_bound_factor(11)
+    for samples in (2, 0, -5, 31.5):
+        with pytest.raises(ModelError):
+            model.sigma_bound_factor(samples)
+
+
+def test_widened_corner_scales_every_sigma_and_keeps_the_means():
+    wide = corner().widened(1.5)
+    for entry, original in zip(wide.supplies, corner().supplies):
+        for name in model.MARGINS:
+            assert entry.fits[name].mean == original.fits[name].mean
+            assert entry.fits[name].sigma == pytest.approx(1.5 * original.fits[name].sigma)
+    with pytest.raises(ModelError):
+        corner().widened(0.0)
+
+
+def test_bound_lies_above_the_fitted_supply():
+    factor = model.sigma_bound_factor(32)
+    p_bit = -math.expm1(math.log1p(-1e-3) / 16384)
+    z = NormalDist().inv_cdf(1.0 - p_bit)
+    assert corner().lowest_supply(16384)[0] == pytest.approx(0.5 + 10.0 * z / 1000.0, abs=1e-5)
+    assert corner().widened(factor).lowest_supply(16384)[0] == pytest.approx(0.5 + 10.0 * factor * z / 1000.0,
+                                                                            abs=1e-5)
+
+
+NAMED = TABLE.replace("from a test", "from the model bench of a test run on commit 0000000")
+
+
+def command(tmp_path, capsys, *argv, table=NAMED):
+    path = tmp_path / "fits.csv"
+    path.write_text(table.format(a="slow", b="fast", access_a=9, hold_a=2, access_b=5, hold_b=1))
+    code = model.main(["--fits", str(path), *argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def printed(out, name):
+    return float(next(line.split("=")[1] for line in out.splitlines() if line.startswith(f"{name} =")))
+
+
+def test_command_vmin(tmp_path, capsys):
+    code, out, _ = command(tmp_path, capsys, "vmin", "--bits", "4096", "--corner", "slow")
+    assert code == 0
+    assert "fits.csv" in out and "a test run on commit 0000000" in out
+    p_bit = -math.expm1(math.log1p(-1e-3) / 4096)
+    z = NormalDist().inv_cdf(1.0 - p_bit)
+    assert printed(out, "vmin_v") == pytest.approx(0.5 + 10.0 * z / 1000.0, abs=1e-4)
+    factor = model.sigma_bound_factor(model.FIT_SAMPLES)
+    assert printed(out, "vmin_bound_v") == pytest.approx(0.5 + 10.0 * factor * z / 1000.0, abs=1e-4)
+
+
+def test_command_failure(tmp_path, capsys):
+    code, out, _ = command(tmp_path, capsys, "failure", "--supply", "0.70", "--corner", "slow")
+    assert code == 0
+    # hold margin 200 mV with 10 mV sigma at 0.70 V
+    assert printed(out, "hold_failure") == pytest.approx(NormalDist(200.0, 10.0).cdf(0.0), rel=1e-3)
+    assert printed(out, "bit_failure") >= printed(out, "hold_failure")
+    assert printed(out, "array_failure") == pytest.approx(model.array_failure(printed(out, "bit_failure"), 256),
+                                                           rel=1e-3)
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["vmin", "--corner", "nokit"], "no fit at corner"),
+    (["failure", "--supply", "0.70", "--corner", "typical"], "no fit at corner"),
+    (["failure", "--supply", "0.80", "--corner", "slow"], "outside the fitted range"),
+    (["failure", "--supply", "0.50", "--corner", "slow"], "outside the fitted range")])
+def test_command_refuses_what_has_no_fit(tmp_path, capsys, argv, words):
+    code, _, err = command(tmp_path, capsys, *argv)
+    assert code == 2
+    assert words in err
+
+
+@pytest.mark.parametrize("bits", ["-5", "0", "4.5", "many"])
+def test_command_refuses_a_size_that_makes_no_sense(tmp_path, capsys, bits):
+    with pytest.raises(SystemExit) as stop:
+        command(tmp_path, capsys, "vmin", "--bits", bits)
+    assert stop.value.code == 2
+    assert "bits" in capsys.readouterr().err
+
+
+def test_command_needs_a_table_that_names_its_run(tmp_path, capsys):
+    code, _, err = command(tmp_path, capsys, "vmin", table=TABLE)
+    assert code == 2
+    assert "names no run" in err
+    assert model.main(["--fits", str(tmp_path / "none.csv"), "vmin"]) == 2
+    assert "no table of fits" in capsys.readouterr().err
+
+
+def test_command_line_of_the_committed_table():
+    import subprocess
+    import sys
+    result = subprocess.run([sys.executable, "-m", "tetgate.model", "vmin", "--bits", "4096", "--corner", "slow"],
+                            capture_output=True, text=True, cwd=model.FITS_FILE.parent.parent)
+    assert result.returncode == 0, result.stderr
+    assert "model_fits.csv" in result.stdout and "vmin_v = " in result.stdout
+    result = subprocess.run([sys.executable, "-m", "tetgate.model", "failure", "--supply", "0.95"],
+                            capture_output=True, text=True, cwd=model.FITS_FILE.parent.parent)
+    assert result.returncode == 2 and "outside the fitted range" in result.stderr

@@ -1,9 +1,11 @@
 """Margin and access-time model of the tetgate macro."""
 
+import argparse
 import csv
 import math
 import random
-from dataclasses import dataclass
+import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ACCESS_LIMIT_NS = 15.0
@@ -11,6 +13,8 @@ ARRAY_FAILURE = 1e-3
 MACRO_BITS = 256
 WORDS = 16
 BITS = 16
+FIT_SAMPLES = 32
+SIGMA_CONFIDENCE = 0.95
 FITS_FILE = Path(__file__).resolve().parent / "model_fits.csv"
 
 # Margins whose Gaussian tails make a bit fail; a margin fails at or below 0
@@ -52,6 +56,75 @@ def fit(values):
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
     return Gaussian(mean, sigma)
+
+
+def _lower_gamma_series(a, x):
+    """Regularized lower incomplete gamma P(a, x) by its series, for x < a + 1."""
+    term = total = 1.0 / a
+    for count in range(1, 1000):
+        term *= x / (a + count)
+        total += term
+        if abs(term) < abs(total) * 1e-15:
+            break
+    return total * math.exp(-x + a * math.log(x) - math.lgamma(a))
+
+
+def _upper_gamma_fraction(a, x):
+    """Regularized upper incomplete gamma Q(a, x) by Lentz's continued fraction, for x >= a + 1."""
+    tiny = 1e-300
+    b = x + 1.0 - a
+    c = 1.0 / tiny
+    d = 1.0 / b
+    product = d
+    for count in range(1, 1000):
+        an = -count * (count - a)
+        b += 2.0
+        d = an * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + an / c
+        c = tiny if abs(c) < tiny else c
+        d = 1.0 / d
+        step = d * c
+        product *= step
+        if abs(step - 1.0) < 1e-15:
+            break
+    return product * math.exp(-x + a * math.log(x) - math.lgamma(a))
+
+
+def chi2_cdf(x, dof):
+    """Probability that a chi-square variable of dof degrees of freedom lies at or below x."""
+    if dof <= 0:
+        raise ModelError(f"a chi-square distribution needs positive degrees of freedom, not {dof}")
+    if x <= 0:
+        return 0.0
+    a, half = dof / 2.0, x / 2.0
+    if half < a + 1.0:
+        return _lower_gamma_series(a, half)
+    return 1.0 - _upper_gamma_fraction(a, half)
+
+
+def chi2_quantile(probability, dof):
+    """Point below which a chi-square variable lies with the given probability."""
+    if not 0.0 < probability < 1.0:
+        raise ModelError(f"a quantile needs a probability between 0 and 1, not {probability}")
+    low, high = 0.0, max(1.0, 2.0 * dof)
+    while chi2_cdf(high, dof) < probability:
+        high *= 2.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if chi2_cdf(middle, dof) < probability:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def sigma_bound_factor(samples, confidence=SIGMA_CONFIDENCE):
+    """Ratio of the upper confidence limit of a normal sigma to the sigma fitted to samples draws."""
+    if samples < 3 or int(samples) != samples:
+        raise ModelError(f"a sigma bound needs a whole number of three draws or more, not {samples}")
+    dof = samples - 1
+    return math.sqrt(dof / chi2_quantile(1.0 - confidence, dof))
 
 
 def access_time_ns(terms, read_ua=None):
@@ -147,6 +220,18 @@ class CornerModel:
         if len(supplies) < 3:
             raise ModelError(f"the lowest working supply needs fits at three supplies or more, got {len(supplies)}")
         self.supplies = sorted(supplies, key=lambda entry: entry.supply)
+
+    @property
+    def supply_range(self):
+        return self.supplies[0].supply, self.supplies[-1].supply
+
+    def widened(self, factor):
+        """The same corner with every fitted sigma multiplied by factor."""
+        if not factor > 0:
+            raise ModelError(f"a sigma factor must be positive, not {factor}")
+        return CornerModel([
+            replace(entry, fits={name: Gaussian(fit.mean, fit.sigma * factor) for name, fit in entry.fits.items()})
+            for entry in self.supplies])
 
     def _gaussian(self, name, supply):
         means = [(entry.supply, entry.fits[name].mean) for entry in self.supplies]
@@ -266,3 +351,104 @@ def predicted_failures(vdd, seed, corner="slow", path=FITS_FILE):
                     found.append((word, bit, name))
                     break
     return found
+
+
+# Command line
+
+def fits_run(path=FITS_FILE):
+    """The run that made a table of fits, as its first line names it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no table of fits at {path}")
+    with path.open() as handle:
+        first = handle.readline().strip()
+    marker = "from the model bench of "
+    if not first.startswith("#") or marker not in first:
+        raise ModelError(f"{path} names no run in its first line")
+    return first.split(marker, 1)[1].split("; do not edit", 1)[0].strip()
+
+
+def _corner(path, corner):
+    corners = load_fits(path)
+    if corner not in corners:
+        raise ModelError(f"{path} has no fit at corner {corner!r}; it has {', '.join(sorted(corners))}")
+    return corners[corner]
+
+
+def _bits(text):
+    try:
+        bits = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"bits must be a whole number, not {text!r}") from None
+    if bits < 1:
+        raise argparse.ArgumentTypeError(f"an array needs one bit or more, not {bits}")
+    return bits
+
+
+def _describe_bound(bits, supply, bound):
+    if bound == "above":
+        return f"model: {bits} bits fail at every supply up to {supply:.2f} V; that supply is a lower bound"
+    if bound == "at most":
+        return f"model: {bits} bits work at {supply:.2f} V, the bottom of the search; that supply is an upper bound"
+    return None
+
+
+def command_vmin(arguments):
+    corner_model = _corner(arguments.fits, arguments.corner)
+    factor = sigma_bound_factor(FIT_SAMPLES)
+    print(f"bits = {arguments.bits}")
+    for name, fitted in (("vmin_v", corner_model), ("vmin_bound_v", corner_model.widened(factor))):
+        supply, bound = fitted.lowest_supply(arguments.bits)
+        note = _describe_bound(arguments.bits, supply, bound)
+        if note:
+            print(note)
+        print(f"{name} = {supply:.4f}")
+    print(f"model: the bound raises every sigma by {factor:.4f}, the upper {SIGMA_CONFIDENCE:.0%} "
+          f"confidence limit of a sigma fitted to {FIT_SAMPLES} draws")
+    return 0
+
+
+def command_failure(arguments):
+    corner_model = _corner(arguments.fits, arguments.corner)
+    low, high = corner_model.supply_range
+    if not low <= arguments.supply <= high:
+        raise ModelError(f"supply {arguments.supply} V is outside the fitted range of {low} to {high} V at "
+                         f"{arguments.corner}")
+    failures = corner_model.failures(arguments.supply)
+    for name in MARGINS:
+        print(f"{name}_failure = {failures[name]:.4g}")
+    p_bit = bit_failure(failures)
+    print(f"bit_failure = {p_bit:.4g}")
+    print(f"bits = {arguments.bits}")
+    print(f"array_failure = {array_failure(p_bit, arguments.bits):.4g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tetgate.model",
+                                     description="Lowest working supply and failure probability from the model's fits.")
+    parser.add_argument("--fits", type=Path, default=FITS_FILE, help="table of fits (default: %(default)s)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    vmin = commands.add_parser("vmin", help="lowest supply at which an array fails with a probability of 0.1%%")
+    vmin.add_argument("--bits", type=_bits, default=MACRO_BITS)
+    vmin.add_argument("--corner", default="slow")
+    vmin.set_defaults(handler=command_vmin)
+    failure = commands.add_parser("failure", help="failure probability of each margin, a bit and an array at one supply")
+    failure.add_argument("--supply", type=float, required=True, help="supply in V, within the fitted range")
+    failure.add_argument("--corner", default="slow")
+    failure.add_argument("--bits", type=_bits, default=MACRO_BITS)
+    failure.set_defaults(handler=command_failure)
+    arguments = parser.parse_args(argv)
+
+    try:
+        run = fits_run(arguments.fits)
+        print(f"model: fits from {arguments.fits}, made by {run}")
+        print(f"model: corner {arguments.corner}")
+        return arguments.handler(arguments)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,13 +10,14 @@ from pathlib import Path
 from . import model
 from .curves import CurveError
 from .snm import snm_from_files
+from .write_trip import trip_from_files
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "circuits"))
 import gen_array  # noqa: E402
 
 FIT_SUPPLIES = (0.56, 0.64, 0.72)
-SAMPLES = 32
+SAMPLES = model.FIT_SAMPLES
 FIRST_SEED = 1
 CELL_DECK = ROOT / "benches" / "model_cell.sp"
 TERMS_DECK = ROOT / "benches" / "model_terms.sp"
@@ -93,25 +94,38 @@ def need(figures, names, where):
 
 
 def cell_draws(env, supply, folder):
-    """Margins of each mismatch draw of one cell at one supply."""
+    """Margins of each mismatch draw of one cell at one supply.
+
+    The write margin of a draw is the worse of its two trip points, WBL
+    swept with Q high and WBLB swept with QB high.
+    """
     header = mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text())
     body = CELL_DECK.read_text()
     draws = {name: [] for name in model.MARGINS}
+    sides = {"wbl": [], "wblb": []}
     for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
         where = folder / f"cell_{supply:.2f}_{seed}"
         text = (f"* model cell, seed {seed}\n{header}\n.option seed={seed}\n"
                 f".param vcell={supply}\n.include {env['SIGNOFF_NETLIST']}\n.include {LOAD_DECK}\n{body}")
         figures = run(where, "cell", text)
-        wtp_mv, read_ua = need(figures, ("wtp_mv", "read_ua"), where)
+        read_ua, = need(figures, ("read_ua",), where)
         try:
             hold = min(snm_from_files(where, "enabled"), snm_from_files(where, "standby"))
             half_select = snm_from_files(where, "half_select")
+            for side, trips in sides.items():
+                trips.append(trip_from_files(where, side) * 1000.0)
         except CurveError as error:
             raise BenchError(f"{where}: {error}") from error
         draws["hold"].append(hold * 1000.0)
         draws["half_select"].append(half_select * 1000.0)
-        draws["write"].append(wtp_mv)
+        draws["write"].append(min(sides["wbl"][-1], sides["wblb"][-1]))
         draws["read"].append(read_ua)
+
+    # Report each side of the write trip
+    for side, trips in sides.items():
+        side_fit = model.fit(trips)
+        print(f"model: write trip, {side.upper()} side, at {supply:.2f} V: mean {side_fit.mean:.4g}, "
+              f"sigma {side_fit.sigma:.4g}, {sum(trip == 0.0 for trip in trips)} of {len(trips)} at 0")
     return draws
 
 
@@ -119,13 +133,19 @@ def access_terms(env, supply, folder):
     """Static terms of the column, then the timed terms of a read on them."""
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     wires = {name: farads for name, _, _, farads in gen_array.bitline_loads(0)}
+    column = {name[:-1]: farads for name, _, _, farads in gen_array.bitline_loads(2)}
+    rails = {net: farads for _, net, _, farads in gen_array.rail_loads()}
     loads = (f".param vcell={supply}\n.param rbl_ff={wires['xcrbl0']}\n"
-             f".param rbl_wblb_ff={wires['xcrblc0']}\n.param rwl_ff={gen_array.RWL_CELL_FF * gen_array.BITS}\n")
+             f".param rbl_wblb_ff={wires['xcrblc0']}\n.param rwl_ff={gen_array.RWL_CELL_FF * gen_array.BITS}\n"
+             f".param column_ff={column['xcrbl']}\n.param column_wblb_ff={column['xcrblc']}\n"
+             f".param rgnd_ff={rails['RGND']}\n.param pcb_ff={gen_array.PCB_FF}\n")
     where = folder / f"terms_{supply:.2f}"
     text = (f"* model static terms at {supply} V\n{header}\n{loads}"
             f".include {env['SIGNOFF_NETLIST']}\n{TERMS_DECK.read_text()}")
-    trip_v, c_rbl_ff, dv_v, read_ua, keeper_ua = need(
-        run(where, "terms", text), ("trip_v", "c_rbl_ff", "dv_v", "read_ua", "keeper_ua"), where)
+    trip_v, c_rbl_ff, dv_v, read_ua, keeper_ua, stacks_q_v = need(
+        run(where, "terms", text), ("trip_v", "c_rbl_ff", "dv_v", "read_ua", "keeper_ua", "stacks_q_v"), where)
+    if stacks_q_v < 0.9 * supply:
+        raise BenchError(f"{where}: a read stack lost its stored one ({stacks_q_v:.3f} V)")
 
     # Give the read four times the discharge that the static terms predict
     discharge_ns = c_rbl_ff * 1e-15 * dv_v / ((read_ua - keeper_ua) * 1e-6) * 1e9
@@ -134,7 +154,11 @@ def access_terms(env, supply, folder):
     body = READ_DECK.read_text().replace("@TRIP@", f"{trip_v:.6g}").replace("@STOP@", f"{10 + 4 * discharge_ns:.3f}n")
     text = (f"* model timed terms at {supply} V\n{header}\n{loads}"
             f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}")
-    t_wl_ns, t_sense_ns = need(run(where, "read", text), ("t_wl_ns", "t_sense_ns"), where)
+    t_wl_ns, t_sense_ns, rgnd_peak_mv, others_so_v = need(
+        run(where, "read", text), ("t_wl_ns", "t_sense_ns", "rgnd_peak_mv", "others_so_v"), where)
+    if others_so_v < 0.5 * supply:
+        raise BenchError(f"{where}: a column outside column 0 did not read its one (SO at {others_so_v:.3f} V)")
+    print(f"model: read at {supply:.2f} V: read ground up to {rgnd_peak_mv:.1f} mV before SO0 rises")
     return model.AccessTerms(t_wl_ns, c_rbl_ff, dv_v, read_ua, keeper_ua, t_sense_ns)
 
 
@@ -171,7 +195,8 @@ def main():
     corner_model = model.CornerModel(supplies)
 
     # Compare the model's access with the transistor column at the corner
-    terms = access_terms(env, vdd, folder)
+    fitted = {supply: row_terms for supply, _, row_terms in rows}
+    terms = fitted[vdd] if vdd in fitted else access_terms(env, vdd, folder)
     model_ns = model.access_time_ns(terms)
     transistor_ns, q_hold_ns = column_access(env, folder)
     print(f"t_wl_ns = {terms.t_wl_ns:.4f}")
@@ -185,14 +210,18 @@ def main():
     print(f"q_hold_ns = {q_hold_ns:.4f}")
     print(f"access_error_pct = {model.access_error_pct(model_ns, transistor_ns):.3f}")
 
-    # Lowest working supply of the macro and of a 16 kb array
+    # Lowest working supply of the macro and of a 16 kb array, and its bound
+    # with every sigma at the upper confidence limit of its 32 draws
+    factor = model.sigma_bound_factor(SAMPLES)
+    print(f"model: bounds raise every sigma by {factor:.4f}")
     for label, bits in (("256b", model.MACRO_BITS), ("16kb", 16384)):
-        supply, bound = corner_model.lowest_supply(bits)
-        if bound == "above":
-            print(f"model: a {label} array fails at every supply up to {supply:.2f} V; that supply is printed as a lower bound")
-        elif bound == "at most":
-            print(f"model: a {label} array works at {supply:.2f} V, the bottom of the range; that supply is printed as an upper bound")
-        print(f"vmin_{label}_v = {supply:.4f}")
+        for name, fitted in (("v", corner_model), ("bound_v", corner_model.widened(factor))):
+            supply, bound = fitted.lowest_supply(bits)
+            if bound == "above":
+                print(f"model: a {label} array fails at every supply up to {supply:.2f} V; that supply is printed as a lower bound")
+            elif bound == "at most":
+                print(f"model: a {label} array works at {supply:.2f} V, the bottom of the range; that supply is printed as an upper bound")
+            print(f"vmin_{label}_{name} = {supply:.4f}")
 
     # Keep the fits for the committed table
     with (folder / "model_fits.csv").open("w") as handle:
