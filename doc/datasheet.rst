@@ -100,15 +100,17 @@ margins are taken at 0.72 V at every corner.
 Figure                          typical slow    fast    slow_fast fast_slow Source
 =============================== ======= ======= ======= ========= ========= ==============
 Read access, RWL to SO (ns)     3.074   8.054   1.711   5.141     3.773     extracted tile
-Read access, model (ns)         2.962   7.493   1.675   4.846     3.738     model
-Model error (%)                 3.6     7.0     2.1     5.7       0.9       model
+Read access, model (ns)         3.190   8.100   1.781   5.217     3.997     model
+Model error (%)                 3.8     0.6     4.1     1.5       5.9       model
 CLK fall to Q fall (ns)         2.188   6.850   0.983   3.319     3.111     extracted tile
 Hold SNM (mV)                   169.5   162.9   145.7   137.2     126.3     schematic
 Read SNM (mV)                   265.4   295.2   207.0   295.7     205.2     schematic
 Write trip point (mV)           161.3   83.6    254.5   99.5      244.2     schematic
 Half-select SNM (mV)            105.7   130.6   60.4    135.7     65.0      schematic
-Lowest working supply, 256 bits 0.557   0.669   <=0.51  0.648     <=0.51    model
-Lowest working supply, 16 kb    0.579   0.704   <=0.51  0.681     <=0.51    model
+Lowest working supply, 256 bits 0.566   0.667   <=0.51  0.635     <=0.51    model
+Bound, 256 bits                 0.578   0.695   <=0.51  0.674     0.518     model
+Lowest working supply, 16 kb    0.572   0.682   <=0.51  0.662     0.514     model
+Bound, 16 kb                    0.611   0.731   0.532   0.708     0.546     model
 =============================== ======= ======= ======= ========= ========= ==============
 
 The margins are mean minus 3 sigma over 100 fixed-seed mismatch samples of
@@ -117,7 +119,9 @@ standby state, with the latch ground at the level that the bias block
 settles to. The limits are 100 mV for hold and read SNM, 80 mV for the write
 trip point and 50 mV for half-select. The lowest working supply is where an
 array of that size fails with a probability of 0.1%; "<=0.51" means that the
-array still works at the bottom of the model's range.
+array still works at the bottom of the model's range. Each bound is the same
+supply with every fitted sigma raised to its upper 95% confidence limit (The
+model, below).
 
 ================================= ========= ===================================================
 Figure                            Value     Condition and source
@@ -138,13 +142,15 @@ Where the figures were made:
 
 * Margins, read access at slow with its mismatch row, standby leakage at 85
   C, wake-up, read and write energy, the setup run at slow, and the model
-  bench at every corner (read access, model access, CLK fall to Q and the
-  lowest working supplies): the sign-off run inside the ``.ci/run`` of commit
-  03a1ed9 in a fresh clone (``signoff run signoff/tetgate.toml``, 2026-12-25
-  01:53 UTC). The model bench's figures are the same, to the digits printed
-  here, as in ``signoff sim signoff/tetgate.toml model --corner
-  typical,slow,fast,slow_fast,fast_slow`` on commit 34e89fb, the run whose
-  fits ``tetgate/model_fits.csv`` holds.
+  bench's transistor column at every corner (read access and CLK fall to Q):
+  the sign-off run inside the ``.ci/run`` of commit 03a1ed9 in a fresh clone
+  (``signoff run signoff/tetgate.toml``, 2026-12-25 01:53 UTC).
+* The model's access time and error, the lowest working supplies and their
+  bounds: ``signoff sim signoff/tetgate.toml model --corner
+  typical,slow,fast,slow_fast,fast_slow`` on commit f92f6a2, the run whose
+  fits ``tetgate/model_fits.csv`` holds. Its transistor column gave the same
+  read access and CLK fall to Q, to the digits printed here, as the sign-off
+  run above.
 * The setup run at slow_fast: ``signoff sim signoff/tetgate.toml
   bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8; the
   sign-off runs this bench at slow alone.
@@ -202,27 +208,64 @@ wire; C_RBL is the read bitline's capacitance at the middle of its swing
 (the tile with its read path, 12 more cells and their wire, by an AC run); dV
 is the swing from the supply to the sense stage's trip point; I_read is the
 mean stack current over that swing, with the 16 stacks of an all-ones word on
-the read-ground footer; I_keeper is the keeper's mean current over the same
-swing; and t_sense is the time from the trip point to SO at half the supply,
-on a column discharged by one selected cell, with the sense stages of all 16
-columns switching on the standby switches' rails. The bench compares the sum
-with the read access of column 0 simulated on transistors (the read_access
-bench's own deck), within 15% at every corner.
+the read-ground footer and the other 15 bitlines at the supply; I_keeper is
+the keeper's mean current over the same swing; and t_sense is the time from
+the trip point to SO at half the supply in a read of an all-ones word. In
+that read every column holds a 1 in the selected row and discharges its own
+bitline through its own precharge, keeper and sense stage, all 16 stacks pull
+through the control block's read-ground footer, and the 16 sense stages
+switch on the standby switches' rails. Columns 1 to 15 carry the wire of a
+whole column but not its 15 idle cells, as in the read_access bench. The
+bench compares the sum with the read access of column 0 simulated on
+transistors (the read_access bench's own deck), within 15% at every corner.
 
 A bit fails when any of four margins fails: hold SNM (the worse of the enabled
 and the standby state) or half-select SNM at or below 0, a write trip point at
-or below 0, or a read stack too weak to read in 15 ns. Each margin is a
-Gaussian fitted to 32 fixed-seed mismatch samples of one cell at 0.56, 0.64
-and 0.72 V, and the read stack's spread is applied to the footer-loaded
-current of the access terms. Between the fitted supplies the means and sigmas
+or below 0, or a read stack too weak to read in 15 ns. The write trip point
+of a sample is the worse of two sweeps, WBL pulled down with Q high and WBLB
+pulled down with QB high, and a sample that holds the wrong state at the
+start of a sweep or never flips counts as 0. Each margin is a Gaussian fitted
+to 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V, and
+the read stack's spread is applied to the footer-loaded current of the
+access terms. Between the fitted supplies the means and sigmas
 are interpolated linearly and the access terms as logarithms. An array of N
 bits fails with probability 1 - (1 - p_bit)^N, and its lowest working supply
 is where that reaches 0.1%. The search stays within 50 mV of the fitted
 supplies.
 
-At slow the 256-bit macro works down to 0.669 V, limited by the write trip
-point and the read stack. A 16 kb array of the same cell would need 0.704 V at
-slow, so the stretch goal of 0.65 V is not met.
+A fit of 32 samples leaves sigma uncertain, and a 16 kb array is judged 5.3
+sigma out. The bench therefore also prints each lowest supply with every
+fitted sigma raised to its upper 95% confidence limit, sigma sqrt(31 /
+19.281), which is 1.268 times the fitted value (vmin_256b_bound_v,
+vmin_16kb_bound_v). The chi-square point is computed in tetgate/model.py.
+
+At slow the 256-bit macro works down to 0.667 V (0.695 V at the bound),
+limited by the write trip point. A 16 kb array of the same cell would need
+0.682 V at slow (0.731 V at the bound), so the stretch goal of 0.65 V is not
+met. Note that the worse of the two write sweeps is narrower than either
+sweep alone (a sigma of 22.6 mV against 27.6 mV for WBL and 20.2 mV for WBLB
+at 0.72 V, slow), so its fitted tail is optimistic. With the two sides' own
+fits, which the same run prints, and their tails added (a calculation outside
+the bench), the 16 kb array needs 0.704 V at slow.
+
+Command line
+~~~~~~~~~~~~
+
+The model answers from ``tetgate/model_fits.csv`` without a simulation. Each
+command first names the table and the run that made it.
+
+.. code-block:: text
+
+    python3 -m tetgate.model vmin --bits 4096 --corner slow
+    python3 -m tetgate.model failure --supply 0.70 --corner slow
+
+``vmin`` prints the lowest working supply of an array of that many bits
+(``vmin_v``) and its bound (``vmin_bound_v``). ``failure`` prints the
+failure probability of each margin, of one bit and of an array (``--bits``,
+256 by default) at one supply. A corner that the table does not hold, a
+supply outside the fitted range (0.56 to 0.72 V) or a size below one bit
+stops the command with exit code 2 and a message. ``--fits`` reads another
+table.
 
 Self-test controller
 --------------------
@@ -262,13 +305,13 @@ cycle later. Reset is asynchronous and gives every output a defined value
 before the first clock edge.
 
 The controller is checked in Icarus under cocotb (``make bist``). The macro is
-a Python memory whose Q is valid the model's latest access time (7.49 ns, at
+a Python memory whose Q is valid the model's latest access time (8.10 ns, at
 slow) after CLK rises and cleared 0.98 ns after CLK falls. Its 34 cases are a
 fault-free memory, stuck-at 0 and 1, transition faults up and down, inversion
 and idempotent coupling between neighbouring words and between neighbouring
 bits in both directions, a retention fault that appears only across the
 pause, a BWEN bit stuck at each level, and the bits that the model predicts
-to fail at 0.638 V, 30 mV below the macro's lowest working supply at slow.
+to fail at 0.637 V, 30 mV below the macro's lowest working supply at slow.
 Every case gives its expected verdict, and every access follows March C- in
 order. The reset test (21 reset lengths and release phases, every output
 sampled twice a cycle for 60 cycles) finds no unknown output.

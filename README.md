@@ -173,9 +173,9 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | read_energy | whole macro: zeros and then ones written to one word, then two reads of it; supply charge of the second write and of the second read, each cycle's window running from the falling edge before it to its own | energy_pj, write_energy_pj |
 | standby_leakage | whole macro after two writes, 1 ms of standby with every input group (A, D, BWEN, WEN) at the level that leaks most, then 200 us with each group at its other level; supply current averaged over the last 50 us of each state, the worst state as the figure, and the current of each block and switch | leakage_pa_per_bit, blocks_na, each block and switch |
 | hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state, each with the latch ground at the level that an operating point of the bias block and its stand-in load gives | snm_mv |
-| write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD | wtp_mv |
+| write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD; tetgate/write_trip.py takes the highest WBL level at which the cell has flipped, and 0 for a cell that does not hold its 1 at the start of the sweep or never flips | wtp_mv |
 | vssl_startup | the latch-ground bias block in standby with a stand-in for the array built from the cell's devices, started at 0 and at the supply, 2 s of transient | vssl_mv, vssl_spread_mv, settling times |
-| model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v, q_hold_ns, each term |
+| model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp, the write trip swept from both bitlines), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp, an all-ones word read through 16 read paths on the real footer), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v and their bounds (vmin_256b_bound_v, vmin_16kb_bound_v), q_hold_ns, each term |
 | bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by the model with 34 cases of injected faults, and its reset test | failures, unknown_outputs |
 | bist_flow | command bench (flow/run.py): K and K_fast in ngspice, the stock OpenROAD flow on the controller, and its timing at the kit's slow and fast Liberty with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, k_slow, k_fast, period_ns |
 
@@ -201,6 +201,8 @@ Two commands cover the work:
 - `make test` installs the Python packages of requirements.txt, checks that the committed generated files match their generators, runs the unit tests, then runs `signoff run` whole on each configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls it.
 
 After a run, `make results` rewrites the table of results and the pending list below from build/signoff/tetgate. Outside CI, `make bist` runs the controller's bench and reset test, `make datasheet_sweeps` runs the sweeps of read access over the supply and of standby leakage over temperature, `make datasheet_plots` draws the datasheet's curves, and `make model_table MODEL_RUN=... RUN_NAME=...` takes the model's fits into tetgate/model_fits.csv.
+
+The model answers from its committed fits without a simulation: `python3 -m tetgate.model vmin --bits 4096 --corner slow` prints the lowest working supply of an array of that size and its bound, and `python3 -m tetgate.model failure --supply 0.70 --corner slow` prints the failure probability of each margin, of a bit and of the macro. Both name the table and the run that made it. doc/datasheet.rst describes the model.
 
 ## Run times
 
