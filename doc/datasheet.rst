@@ -263,9 +263,9 @@ command first names the table and the run that made it.
 (``vmin_v``) and its bound (``vmin_bound_v``). ``failure`` prints the
 failure probability of each margin, of one bit and of an array (``--bits``,
 256 by default) at one supply. A corner that the table does not hold, a
-supply outside the fitted range (0.56 to 0.72 V) or a size below one bit
-stops the command with exit code 2 and a message. ``--fits`` reads another
-table.
+supply outside the fitted range (0.56 to 0.72 V), a size below one bit or an
+array that still fails 50 mV above the fitted range stops the command with
+exit code 2 and a message. ``--fits`` reads another table.
 
 Self-test controller
 --------------------

@@ -287,6 +287,13 @@ def test_command_refuses_what_has_no_fit(tmp_path, capsys, argv, words):
     assert words in err
 
 
+def test_command_refuses_an_array_that_fails_beyond_the_fits(tmp_path, capsys):
+    wide = NAMED.replace(",60,10,", ",60,300,").replace(",140,10,", ",140,300,").replace(",220,10,", ",220,300,")
+    code, out, err = command(tmp_path, capsys, "vmin", "--bits", "256", table=wide)
+    assert code == 2
+    assert "no lowest supply" in err and "vmin_v" not in out
+
+
 @pytest.mark.parametrize("bits", ["-5", "0", "4.5", "many"])
 def test_command_refuses_a_size_that_makes_no_sense(tmp_path, capsys, bits):
     with pytest.raises(SystemExit) as stop:

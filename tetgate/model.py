@@ -396,6 +396,10 @@ def _describe_bound(bits, supply, bound):
 def command_vmin(arguments):
     corner_model = _corner(arguments.fits, arguments.corner)
     factor = sigma_bound_factor(FIT_SAMPLES)
+    supply, bound = corner_model.lowest_supply(arguments.bits)
+    if bound == "above":
+        raise ModelError(f"{arguments.bits} bits fail at every supply up to {supply:.2f} V at {arguments.corner}, "
+                         f"50 mV above the fitted range, so the model has no lowest supply for them")
     print(f"bits = {arguments.bits}")
     for name, fitted in (("vmin_v", corner_model), ("vmin_bound_v", corner_model.widened(factor))):
         supply, bound = fitted.lowest_supply(arguments.bits)
