@@ -14,10 +14,11 @@ vclk_source clk_source 0 pwl(0 0 1n 0 1.1n {vcell})
 xbuffer clk clk_source vdd vss sg13g2_buf_1
 
 * control and decoder
-xcontrol clk vss vdd pcb ren wren ce rgnd vddz vddw vssz vdd vss tetgate_control
-xdecoder vss vss vss vss ren vss rwl rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9
+* No replica here, so DONE is held low and RWL stays up until CLK falls.
+xcontrol clk vss vdd vss pcb ren wren ce rgnd vddz vddw vssz vdd vss tetgate_control
+xdecoder vss vss vss vss ren vss vss rwl rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9
 + rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8
-+ wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddz vddw vssz vdd vss tetgate_decoder
++ wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rrwl vddz vddw vssz vdd vss tetgate_decoder
 
 * wire loads of the row, the read ground and the precharge line
 xcrwl rwl vss cparasitic c={rwl_ff * 1e-15}

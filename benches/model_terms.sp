@@ -31,7 +31,7 @@ xcol15 vdd vdd rbl 0 0 0 0 vdd vss tetgate_bitcell
 * Each cell's one is held through its write port, because the nodesets of a
 * DC run did not keep it.
 vclk_on clk_on 0 {vcell}
-xcontrol clk_on vss vdd pcb_c ren_c wren_c ce rgnd vddz vddw vssz vdd vss tetgate_control
+xcontrol clk_on vss vdd vss pcb_c ren_c wren_c ce rgnd vddz vddw vssz vdd vss tetgate_control
 vstack stack_rbl 0 {vcell}
 xstack0 vdd 0 stack_rbl vdd vdd rgnd 0 vdd vss tetgate_bitcell
 xstack1 vdd 0 vdd vdd vdd rgnd 0 vdd vss tetgate_bitcell

@@ -170,7 +170,7 @@ def column_access(env, folder):
             f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}\n")
     where = folder / "column"
     figures = run(where, "column", text)
-    return need(figures, ("access_ns", "q_hold_ns"), where)
+    return need(figures, ("access_ns", "clk_to_q_ns"), where)
 
 
 def main():
@@ -198,7 +198,7 @@ def main():
     fitted = {supply: row_terms for supply, _, row_terms in rows}
     terms = fitted[vdd] if vdd in fitted else access_terms(env, vdd, folder)
     model_ns = model.access_time_ns(terms)
-    transistor_ns, q_hold_ns = column_access(env, folder)
+    transistor_ns, clk_to_q_ns = column_access(env, folder)
     print(f"t_wl_ns = {terms.t_wl_ns:.4f}")
     print(f"c_rbl_ff = {terms.c_rbl_ff:.3f}")
     print(f"dv_v = {terms.dv_v:.4f}")
@@ -207,7 +207,7 @@ def main():
     print(f"t_sense_ns = {terms.t_sense_ns:.4f}")
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"transistor_access_ns = {transistor_ns:.4f}")
-    print(f"q_hold_ns = {q_hold_ns:.4f}")
+    print(f"clk_to_q_ns = {clk_to_q_ns:.4f}")
     print(f"access_error_pct = {model.access_error_pct(model_ns, transistor_ns):.3f}")
 
     # Lowest working supply of the macro and of a 16 kb array, and its bound
@@ -233,7 +233,7 @@ def main():
             values += [f"{getattr(fits[name], part):.6g}" for name in model.MARGINS for part in ("mean", "sigma")]
             values += [f"{getattr(row_terms, field):.6g}" for field in model.AccessTerms.__dataclass_fields__]
             handle.write(",".join(values) + "\n")
-        handle.write(f"# timing,{corner},{vdd},{model_ns:.4f},{q_hold_ns:.4f}\n")
+        handle.write(f"# timing,{corner},{vdd},{model_ns:.4f},{clk_to_q_ns:.4f}\n")
     return 0
 
 
