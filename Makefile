@@ -31,8 +31,8 @@ deps:
 
 # Type out the array, the top level and the whole-macro benches
 generated:
-	$(PYTHON) circuits/gen_array.py
-	$(PYTHON) benches/gen_benches.py
+	$(PYTHON) -m tetgate.array
+	$(PYTHON) -m tetgate.decks
 
 # Sweep the sizing tables
 tables: deps

@@ -151,6 +151,6 @@ xnb_replica rrs1 VDD rrs2 VSS sg13_lv_nmos w=1.6u l=0.13u
 xna_replica rrs2 VDD VSSZ VSS sg13_lv_nmos w=1.6u l=0.13u
 xrp_replica RRWL rrb VDDR VDDZ sg13_lv_pmos w=6.4u l=0.13u ng=2
 xrn_replica RRWL rrb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-xrnd_replica RRWL DONE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+xrnd_replica RRWL DONE VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 
 .ends tetgate_decoder

@@ -5,11 +5,13 @@ tetgate is a 256-bit static RAM of 16 words by 16 bits for IHP SG13G2. It is
 built from sg13_lv devices only and works from one supply of 0.72 to 0.88 V
 at 0 to 85 C without trim. Each bit is a ten-transistor cell, a 6T latch with
 a decoupled single-ended read buffer, so a read never disturbs the latch.
-The macro has no registers: you time it with the two phases of CLK and
-capture Q in your own logic before CLK falls. In standby (CEN high, CLK held
-low) the periphery is cut off by its own switches and the latch ground of
-the array is lifted by a clamp, which brings the macro to 9.6 pA per bit at
-typical (0.80 V, 27 C) and 448 pA per bit at 0.88 V and 85 C.
+Reads are self-timed: a replica column ends every read and closes a latch on
+each output, and Q holds the word last read until the next read completes.
+Inputs are not registered, so you hold them steady around CLK. In standby
+(CEN high, CLK held low) the periphery is cut off by its own switches and the
+latch ground of the array is lifted by a clamp, which brings the macro to
+@TYP_LEAK@ pA per bit at typical (0.80 V, 27 C) and @FAST_LEAK@ pA per bit
+at 0.88 V and 85 C.
 
 Every figure below names where it comes from: the schematic (the blocks'
 hand-written netlists), the extracted tile (the drawn core of rows 0 to 3 and
@@ -25,26 +27,36 @@ Ports
 ======== ========= ===== =====================================================
 Port     Direction Width Function
 ======== ========= ===== =====================================================
-CLK      input     1     high: access phase; low: precharge phase
+CLK      input     1     rising edge starts an access; low: precharge phase
 CEN      input     1     low: enabled; high: standby
 WEN      input     1     low: write; high: read
 A        input     4     word address
 D        input     16    write data
 BWEN     input     16    low: write this bit; high: keep it
-Q        output    16    read data, valid from the access time until CLK
-                         falls, 0 while CLK is low
+Q        output    16    the word last read, from CLK to Q after the read's
+                         rising edge until the next read completes; 0 in
+                         standby and after wake-up until the first read
 VDD, VSS supply          0.72 to 0.88 V
 ======== ========= ===== =====================================================
 
 Operation
 ---------
 
-While CLK is low every read bitline is precharged, every wordline is low and
-the decoder settles on the address. When CLK rises the addressed row is read
-(WEN high) or written (WEN low). A read discharges the read bitline of every
-stored 1, and Q rises the access time after CLK, stays valid until CLK
-falls, and returns to 0 shortly after. A write drives every bit whose BWEN is
-low and keeps every bit whose BWEN is high.
+While CLK is low every read bitline, the replica bitline included, is
+precharged, every wordline is low and the decoder settles on the address.
+When CLK rises the addressed row is read (WEN high) or written (WEN low).
+
+In a read the row's read wordline and the replica wordline rise together.
+The replica column discharges its bitline with four stacks against about
+seven bitlines' load, so its sense stage fires after the slowest cell of the
+row has reached its own sense trip. That event is DONE. DONE ends the read
+and replica wordlines at their drivers and closes the 16 output latches,
+and Q changes to the word read. DONE stays high until CLK falls and the
+replica bitline is precharged again.
+
+A write drives every bit whose BWEN is low and keeps every bit whose BWEN is
+high. It does not raise the replica wordline, so Q keeps the word last read
+through any number of writes.
 
 ::
 
@@ -54,40 +66,72 @@ low and keeps every bit whose BWEN is high.
                           |<-->|                    |<-->|
     A, WEN,  ----X========|====|=== stable =========|====|====X----
     D, BWEN       setup 2 ns                        hold 2 ns
-                                    |<- access ->|
-    Q      _________________________________/XXXXXXXXX\___________
-                                           valid      |<>| CLK fall to Q
+                                |<--- CLK to Q --->|
+    Q      ==== previous word read =================X== word read ==
+                                                   (read cycles only)
 
 A, CEN, WEN, D and BWEN must be stable from the setup time before the rising
-edge of CLK until the hold time after its falling edge. Q must be captured on
-or before the falling edge of CLK: it stays valid for at least the CLK fall
-to Q delay after it. The macro's own self-test controller registers Q on the
-falling edge.
+edge of CLK until the hold time after its falling edge. Capture Q at the next
+rising edge of CLK, or at any time from the latest CLK to Q after a read's
+rising edge until the earliest CLK to Q after the next read's rising edge.
+The macro's own self-test controller captures Q at the next rising edge.
 
 Standby is CEN high with CLK held low. The precharge stays on and every
-wordline stays low, so the data are kept. CEN must fall at least the wake-up
-time before the first rising edge of CLK after standby.
+wordline stays low, so the data are kept. The output latches are cleared
+when CEN rises, and Q is 0 in standby and after wake-up until the first read
+completes. CEN must fall at least the wake-up time before the first rising
+edge of CLK after standby. After power-up Q is undefined until the first
+read or standby.
 
 Timing
 ------
 
-=========================== ======= ======================================================
-Parameter                   Value   Source
-=========================== ======= ======================================================
-Cycle (CLK high half)       40 ns   the only cycle that the benches run
-Setup of A, CEN, WEN, D,    2 ns    bit_write_setup: masked writes and reads with every
-BWEN before CLK rises               input changing 2 ns before CLK rises, 0 bit errors at
-                                    slow and slow_fast (schematic, extracted tile)
-Hold after CLK falls        2 ns    every whole-macro bench changes its inputs 2 ns after
-                                    CLK falls, 0 bit errors at every corner
-Read access, RWL to sense   15 ns   limit at slow, 0.72 V, 0 C; 8.05 ns at slow and 9.49 ns
-output, at most                     at mean plus 3 sigma over 100 mismatch samples
-                                    (read_access, extracted tile)
-CLK fall to Q fall, at      0.98 ns at fast, the shortest of the five corners (model
-least                               bench's transistor column, extracted tile)
-Wake-up from standby        10 ns   wakeup: four reads after the rails start beyond any
-                                    settled standby level, 0 errors at every corner
-=========================== ======= ======================================================
+Every time is taken between 50% crossings of the supply unless the table
+says otherwise: CLK, the read wordline (RWL), the sense output of the read
+column (SO), DONE and Q.
+
+=========================== ========= ==================================================
+Parameter                   Value     Reference points and source
+=========================== ========= ==================================================
+Cycle (CLK high half)       40 ns     the only cycle that the benches run
+Setup of A, CEN, WEN, D,    2 ns      input change to CLK rising; bit_write_setup: masked
+BWEN before CLK rises                 writes and reads with every input changing 2 ns
+                                      before CLK rises, 0 bit errors at slow (schematic,
+                                      extracted tile)
+Hold after CLK falls        2 ns      CLK falling to input change; every whole-macro
+                                      bench changes its inputs 2 ns after CLK falls, and
+                                      bit_write_hold runs back-to-back writes that way,
+                                      0 bit errors at every corner
+CLK to Q, at most           20 ns     CLK rising to Q; @CLKQ_SLOW@ ns nominal and
+                                      @CLKQ_3S@ ns at mean plus 3 sigma over 100
+                                      mismatch samples at slow (row clk_to_q)
+CLK to Q, at least          2.5 ns    CLK rising to Q; @CLKQ_FAST@ ns at fast (row
+                                      clk_to_q_min)
+Read access, RWL to SO, at  15 ns     RWL rising to SO rising (the specification's
+most                                  figure, not a port timing); @ACC_SLOW@ ns at slow
+                                      and @ACC_3S@ ns at mean plus 3 sigma
+DONE before CLK falls, at   2 ns      DONE rising to CLK falling at slow, @DBF_NOM@ ns
+least                                 nominal and @DBF_3S@ ns at mean minus 3 sigma
+Wake-up from standby        10 ns     CEN falling to CLK rising; wakeup: four reads after
+                                      the rails start beyond any settled standby level,
+                                      0 errors at every corner
+=========================== ========= ==================================================
+
+CLK to Q at each corner, from the read_access bench (a read of an all-ones
+word into column 0 with the extracted tile in place; nominal, and mean plus
+3 sigma over 100 mismatch samples where the sign-off runs them):
+
+=========================== ======= ======= ======= ========= =========
+Figure (ns)                 typical slow    fast    slow_fast fast_slow
+=========================== ======= ======= ======= ========= =========
+CLK to RWL                  @T_RWL@
+RWL to SO (read access)     @T_ACC@
+CLK to DONE                 @T_DONE@
+DONE less SO (replica       @T_MARGIN@
+margin)
+CLK to Q                    @T_CLKQ@
+CLK to Q, mean plus 3 sigma @T_CLKQ3@
+=========================== ======= ======= ======= ========= =========
 
 Electrical characteristics
 --------------------------

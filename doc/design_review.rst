@@ -187,9 +187,11 @@ not exist, and the item stands in signoff/pending.
        earlier edge.
      - Publish the shortest delay from CLK falling to Q falling as Q's
        hold, and give it to the flow as a minimum input delay.
-     - The model bench prints q_hold_ns at every corner (0.98 ns at fast,
-       the shortest); the flow takes it as Q's minimum input delay from
-       the falling edge, and bist_hold_slack judges it.
+     - Superseded by the self-timed read: Q now holds until the next read
+       completes, and the controller captures it at the next rising edge.
+       Its hold budget is the published shortest CLK to Q (project row
+       clk_to_q_min at fast), which flow/run.py takes from
+       tetgate/macro.py and bist_hold_slack judges.
    * - R2-3
      - serious
      - A 1 read in the cycle after it was written is still rising on the
@@ -207,3 +209,151 @@ not exist, and the item stands in signoff/pending.
      - The model bench fits half-select margin beside hold, write trip and
        read current at three supplies (tests/test_model.py); the planted
        fault pulldown_minimum_width fails model_vmin_256b through it.
+
+Third review: the self-timed read and the landed design
+-------------------------------------------------------
+
+The plan for a self-timed macro was reviewed against the requirements, and
+the landed design was read and used as a user and an integrator would use
+it. Neither review simulated. The first table keeps the findings on the
+plan (DR-18 to DR-22), the second those on the landed design (LD-1 to
+LD-9). "Next step" marks a finding whose fix comes with the write-back of
+masked columns, which this design does not have yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-18
+     - serious
+     - Replica margin at slow: the column's read has a 3 sigma of 1.44 ns,
+       and a replica with a single narrow wordline gate, driver and sense
+       adds its own spread, which averaging its stacks does not remove.
+     - Replica of four stacks on about seven bitlines' load, with four
+       keepers of the column's kind; its NAND3 and wordline driver at twice
+       a row's widths in the decoder, its sense at four times a column's.
+     - Project rows replica_margin (100 samples at slow and slow_fast, mean
+       minus 3 sigma) and replica_margin_nominal (every corner).
+   * - DR-19
+     - serious
+     - A masked write's write phase at slow ends past the 20 ns high phase
+       of the 40 ns cycle.
+     - Next step (write-back). DONE alone is placed here.
+     - Project row done_before_fall (DONE 2 ns or more before CLK falls at
+       slow, mean plus 3 sigma). The write phase's own row comes with the
+       write-back.
+   * - DR-20
+     - serious
+     - With write-back, a write wordline that rises with its drivers
+       half-selects every masked cell for about 2 ns.
+     - Next step (write-back).
+     - Not built yet: half_select on the real write sequence comes with the
+       write-back.
+   * - DR-21
+     - moderate
+     - Output latches on VDD leak about 1 nA each at fast.
+     - The latches sit on VDDZ and VSSZ and CE clears them, so Q is 0 in
+       standby, held by the output stage's ungated pull-down.
+     - standby_leakage, with the replica and the latches as line items;
+       standby_leakage_stretch (stretch) with the narrower pull-down of the
+       next step.
+   * - DR-22
+     - moderate
+     - Ending the wordlines through REN and the NAND3 takes 3.4 ns after
+       DONE and leaves the bitlines' swing full.
+     - DONE cuts the read wordline drivers' own header, pulls that rail
+       down and pulls each wordline down at its driver.
+     - read_energy at typical; wordline_overlap at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LD-1
+     - serious
+     - write_trip at slow passes by 3.6 mV, about half the standard error
+       of mean minus 3 sigma at 100 samples.
+     - Next step: the narrower pull-down raises the trip point.
+     - Not built yet: write_trip_300 comes with the narrower pull-down.
+   * - LD-2
+     - serious
+     - The two minimum clamp devices set every cell's latch ground, with
+       a 3 sigma of about 42 mV, while vssl_level and vssl_fast were judged
+       nominal only; the start-up deck's two instances were two mismatch
+       draws; nothing read the data back after a settled standby.
+     - @LD2FIX@
+     - @LD2COVER@
+   * - LD-3
+     - moderate
+     - Back-to-back writes with the inputs changing at the 2 ns hold: no
+       bench ran them.
+     - bit_write_hold: five back-to-back writes to two rows, each driving
+       the bitlines against the row written before, with bits masked in one
+       write driven in the next, every input changing 2 ns after CLK falls.
+     - Project rows bit_write_hold (bit errors) and bit_write_hold_latch
+       (the smallest latch differential of the cells written before) at
+       every corner.
+   * - LD-4
+     - serious
+     - The model's read deck tied the other stacks' ground to VSS and
+       copied RBL into the other senses with an ideal source; the self-test
+       and the flow read an older run's fits and a typed Q time.
+     - benches/model_read.sp reads an all-ones word through 16 real read
+       paths on the real footer. The self-test bench and the flow take
+       every macro number from tetgate/macro.py, which reads the published
+       CLK to Q from the rows that check it.
+     - model_access_agreement; bist_bench, bist_setup_slack and
+       bist_hold_slack with rows clk_to_q and clk_to_q_min.
+   * - LD-5
+     - serious
+     - The datasheet gave the access time (RWL to SO) as the delay from
+       CLK to Q, about 3 ns short at slow.
+     - read_access measures CLK 50% to Q 50%; the datasheet publishes it at
+       every corner with its spread, and each timing figure's reference
+       points.
+     - read_access clk_to_q_ns; rows clk_to_q (slow, mean plus 3 sigma)
+       and clk_to_q_min (fast).
+   * - LD-6
+     - moderate
+     - The 16 kb lowest supply comes from 32 draws extrapolated to 5.3
+       sigma, and the model swept the write trip on one bitline.
+     - The model bench prints each lowest supply beside its bound with
+       every sigma at its upper 95% confidence limit, and sweeps the write
+       trip from both bitlines.
+     - Model bench figures vmin_256b_bound_v and vmin_16kb_bound_v;
+       tests/test_model.py.
+   * - LD-7
+     - moderate
+     - write_trip gave the best figure to a sample whose cell had flipped
+       before the sweep.
+     - tetgate/write_trip.py reports 0 for a cell that does not hold its
+       1 at the start or never flips.
+     - tests/test_write_trip.py, with a planted start in the wrong state.
+   * - LD-8
+     - moderate
+     - make ran the pattern twice for an hour without a word; the model had
+       no command line; the datasheet gave no leakage at 27 C and no pin
+       capacitance; the README named no Magic or Netgen.
+     - make says what it runs and runs the pattern once at typical;
+       python3 -m tetgate.model; pin_cap and standby leakage at typical in
+       the datasheet; the tool list completed.
+     - Rows pin_cap_* at typical; the datasheet's typical standby figure
+       from standby_leakage at typical (outside the sign-off).
+   * - LD-9
+     - moderate
+     - At slow the precharge turned on about 3 ns before the read wordline
+       fell.
+     - DONE ends the read and replica wordlines at their drivers.
+     - Project row wordline_overlap (RWL and RRWL below 10% of VDD before
+       PCB falls below 90%) at every corner; read_energy.
+

@@ -252,3 +252,63 @@ likely (1.6 in a million, against 9.7 for the write trip point). The
 weaker pull-up or a write assist for the write trip point, and a stronger
 read stack, each against its own standby leakage. The stretch row gates
 nothing and stays printed as not met.
+
+Read wordline held up after DONE
+--------------------------------
+
+In the first self-timed column (``signoff sim signoff/tetgate.toml
+read_access --corner slow --samples 0``) RWL took 4 ns to fall after DONE
+rose, and was still above 10% of VDD when the precharge turned on. DONE cut
+the header of the read wordline drivers, but the 16 drivers' sources on that
+rail held more charge than the selected row's 0.8 um DONE pull-down could
+take, and REN fell only 2.5 ns later through a 0.5 um pull-up in the
+control. The rail now has a 4 um pull-down of its own at DONE, so the
+selected driver takes its wordline most of the way down through its own
+pull-up, and the row's DONE pull-down (1.0 um) finishes below the PMOS
+threshold. RWL is now below 10% of VDD 3.0 ns after DONE at slow, 1.55 ns
+ahead of the precharge (the replica wordline 1.9 ns ahead, with a 2.4 um
+DONE pull-down for its two rows' load).
+
+DONE edge too slow for its load
+-------------------------------
+
+The first replica drove its wordline from a header, driver and NAND3 of its
+own at four times a row's widths. The header alone put 38 um of gate on DONE,
+about 90 um in all, and DONE took 1.5 ns from 10% to 90% at slow, so the
+latches' and the control's inverters of DONE switched late. The replica row
+now sits in the decoder at twice a row's widths on the rows' own header, and
+the DONE driver is 19.2 um wide.
+
+Output latch master switched after DONE
+---------------------------------------
+
+The first latch put an inverter and a balanced master in front of the slave.
+At slow the PMOS threshold is about 0.55 V, so the master's inverter began to
+pull up only once its input was below 0.15 V, and its output was still low
+when DONE rose (read_access at slow: CLK to Q 18.9 ns). The latch now takes
+SD straight into the master through a transmission gate with a 0.6 um PMOS,
+the master's inverter is skewed toward a rising SD, and the slave's NMOS is
+gated by DONE itself. The master settles 2.06 ns after SO at slow, 1.8 ns
+before DONE, and CLK to Q is 17.9 ns (read_access at slow, nominal).
+
+Replica margin at the fast PMOS corners
+---------------------------------------
+
+With one keeper on the replica bitline the nominal replica margin was 2.62 ns
+at slow but 0.41 ns at fast and 1.36 ns at slow_fast, because a strong
+keeper slows a column's single stack more than the replica's four. The
+replica now has four keepers of the column's own kind, one for each stack,
+and its MIM load was raised by 10%: 3.90 ns at slow, 2.36 ns at slow_fast and
+0.71 ns at fast, nominal.
+
+Read access samples stopped with 'timestep too small'
+-----------------------------------------------------
+
+Four of 30 mismatch samples of the self-timed read_access deck at slow
+stopped with 'timestep too small', one 13 ns into the run and three around
+the latches' edges after CLK fell. The deck then started the replica
+bitline and every read bitline at 0 V under uic, so DONE fired at the start.
+The deck now starts the read bitlines precharged and the output latches
+cleared, which cured the first sample, and puts a 1 Tohm shunt on every node
+(rshunt), which cured the others. The shunt draws under 1 pA a node, which
+no figure of the deck can see; the standby leakage bench has no shunt.

@@ -1,13 +1,8 @@
 """Wire loads that the array generator puts outside the drawn tile."""
 
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "circuits"))
-
-import gen_array  # noqa: E402
+from tetgate import array as gen_array
 
 
 def total(loads, net):

@@ -7,14 +7,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import model
+from . import array, model
 from .curves import CurveError
 from .snm import snm_from_files
 from .write_trip import trip_from_files
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "circuits"))
-import gen_array  # noqa: E402
 
 FIT_SUPPLIES = (0.56, 0.64, 0.72)
 SAMPLES = model.FIT_SAMPLES
@@ -132,13 +130,13 @@ def cell_draws(env, supply, folder):
 def access_terms(env, supply, folder):
     """Static terms of the column, then the timed terms of a read on them."""
     header = Path(env["SIGNOFF_HEADER"]).read_text()
-    wires = {name: farads for name, _, _, farads in gen_array.bitline_loads(0)}
-    column = {name[:-1]: farads for name, _, _, farads in gen_array.bitline_loads(2)}
-    rails = {net: farads for _, net, _, farads in gen_array.rail_loads()}
+    wires = {name: farads for name, _, _, farads in array.bitline_loads(0)}
+    column = {name[:-1]: farads for name, _, _, farads in array.bitline_loads(2)}
+    rails = {net: farads for _, net, _, farads in array.rail_loads()}
     loads = (f".param vcell={supply}\n.param rbl_ff={wires['xcrbl0']}\n"
-             f".param rbl_wblb_ff={wires['xcrblc0']}\n.param rwl_ff={gen_array.RWL_CELL_FF * gen_array.BITS}\n"
+             f".param rbl_wblb_ff={wires['xcrblc0']}\n.param rwl_ff={array.RWL_CELL_FF * array.BITS}\n"
              f".param column_ff={column['xcrbl']}\n.param column_wblb_ff={column['xcrblc']}\n"
-             f".param rgnd_ff={rails['RGND']}\n.param pcb_ff={gen_array.PCB_FF}\n")
+             f".param rgnd_ff={rails['RGND']}\n.param pcb_ff={array.PCB_FF}\n")
     where = folder / f"terms_{supply:.2f}"
     text = (f"* model static terms at {supply} V\n{header}\n{loads}"
             f".include {env['SIGNOFF_NETLIST']}\n{TERMS_DECK.read_text()}")

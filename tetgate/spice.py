@@ -6,6 +6,9 @@ import subprocess
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+# kit devices by subcircuit name, and what a terminal current vector calls them
+DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
 class SimulationError(RuntimeError):
@@ -79,3 +82,51 @@ def model_lines(process, cap="typ"):
     models = pdk_root() / "libs.tech" / "ngspice" / "models"
     return (f".lib {models}/cornerMOSlv.lib mos_{process}\n"
             f".lib {models}/cornerCAP.lib cap_{cap}\n")
+
+
+def subcircuits(folder=CIRCUITS):
+    """Every .subckt of circuits/ as {name: (ports, instance lines)}."""
+    found = {}
+    for path in sorted(Path(folder).glob("*.sp")):
+        current = None
+        joined = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                found[current] = ([word.lower() for word in words[2:]], [])
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                found[current][1].append(words)
+    return found
+
+
+def flat_devices(library, cell, path, nets):
+    """Yield (path, kind, [drain, gate, source, well nets]) for every transistor under cell."""
+    ports, instances = library[cell]
+    for words in instances:
+        cells = [word.lower() for word in words[1:] if "=" not in word]
+        name, pins, kind = words[0].lower(), cells[:-1], cells[-1]
+        here = [nets.get(pin, f"{path}.{pin}") for pin in pins]
+        if kind in DEVICES:
+            yield f"{path}.{name}", DEVICES[kind], here
+        elif kind == "tetgate_tile":
+            # The tile is simulated from its extraction, whose devices are
+            # renumbered: its current is the supply's less every other block's.
+            continue
+        elif kind in library:
+            inner = library[kind][0]
+            if len(inner) != len(here):
+                raise SimulationError(f"{path}.{name} has {len(here)} pins, {kind} has {len(inner)}")
+            yield from flat_devices(library, kind, f"{path}.{name}", dict(zip(inner, here)))
+        elif kind not in ("cparasitic", "cap_cmim"):
+            raise SimulationError(f"{path}.{name} uses unknown cell {kind}")

@@ -26,6 +26,8 @@ LEAKAGE_ITEMS = [("array_na", "array, the 248 cells outside the tile", None),
                  ("write_drivers_na", "write drivers (16)", None),
                  ("decoder_na", "decoder with its wordline drivers", None),
                  ("read_paths_na", "read paths outside the tile, precharge and sense (15)", None),
+                 ("replica_na", "replica column, its sense and the DONE buffer", None),
+                 ("latches_na", "output latches (16)", None),
                  ("control_na", "control, its gates and switches", None)]
 ARRAY_NA = 110.0
 PERIPHERY_NA = 30.0

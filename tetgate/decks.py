@@ -1,215 +1,19 @@
-"""Type out the whole-macro benches and their expected samples."""
+"""Type out the whole-macro and column benches and their expected samples."""
 
-import sys
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent / "circuits"))
+from .array import (BITS, DONE_FF, PCB_FF, TILE_COLUMNS, TILE_ROWS, WORDS, bitline_loads, in_tile,
+                    load_line, rail_loads, wordline_loads)
+from .leakage import SWITCH_DEVICES, device_vector, leakage_measures, supply_devices
+from .schedule import (CHECKERBOARD, INPUT_SETUP_NS, PERIOD_NS, START_NS, WAKE_VSSL_V, bit_write,
+                       bit_write_hold, hold_stress, pattern, read_access, read_energy, standby_leakage,
+                       wakeup)
 
-from gen_array import (BITS, DONE_FF, PCB_FF, TILE_COLUMNS, TILE_ROWS, WORDS, bitline_loads,  # noqa: E402
-                       in_tile, load_line, rail_loads, wordline_loads)
-
-PERIOD_NS = 40.0
-HOLD_NS = 2.0
-SETUP_NS = 1.0
-EDGE_NS = 0.1
-START_NS = 20.0
-# Published wake-up time: CEN low to the first rising edge of CLK.
-WAKE_NS = 10.0
-STANDBY_NS = 5000.0
-WAKE_VSSL_V = 0.28
-# published setup time, run with every input changing exactly this long before CLK rises
-INPUT_SETUP_NS = 2.0
-
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_write_driver",
           "tetgate_wl_driver", "tetgate_rwl_driver", "tetgate_decoder", "tetgate_control",
           "tetgate_vssl_bias", "tetgate_replica", "tetgate_q_latch", "tetgate_tile"]
 LEVELS = ["tetgate_array", "tetgate"]
-
-CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
-INVERSE = [~value & 0xFFFF for value in CHECKERBOARD]
-MASKED_WORD = 5
-MASK = 0x00FF
-
-
-class Schedule:
-    """Cycles of the macro, a memory model and the samples to check.
-
-    Q holds the word last read from the access that read it until the next
-    read completes, and is 0 in standby and after wake-up until the first
-    read. It is sampled a setup time before every rising edge of CLK.
-    """
-
-    def __init__(self, asleep=False, setup_ns=None):
-        self.setup_ns = setup_ns
-        self.time = START_NS
-        self.edges = {name: [(0.0, 0)] for name in self.signals()}
-        self.edges["CEN"] = [(0.0, 1 if asleep else 0)]
-        self.edges["WEN"] = [(0.0, 1)]
-        for bit in range(BITS):
-            self.edges[f"BWEN{bit}"] = [(0.0, 1)]
-        self.memory = [None] * WORDS
-        self.q = 0
-        self.q_word = -1
-        self.q_kind = "hold"
-        self.samples = []
-        self.writes = []
-        self.cycles = 0
-
-    @staticmethod
-    def signals():
-        return (["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(4)]
-                + [f"D{bit}" for bit in range(BITS)] + [f"BWEN{bit}" for bit in range(BITS)])
-
-    def set(self, name, value, time):
-        if self.edges[name][-1][1] != value:
-            self.edges[name].append((time, value))
-
-    def sample_q(self, time):
-        self.samples.append((time, self.q_kind, self.q_word, self.q))
-        self.q_kind = "hold"
-
-    def cycle(self, write, address, data=0, bwen=0):
-        """One access: inputs settle, CLK high for the second half."""
-        start = self.time
-        change = start + HOLD_NS if self.setup_ns is None else start + PERIOD_NS / 2 - self.setup_ns
-        self.set("WEN", 0 if write else 1, change)
-        for bit in range(4):
-            self.set(f"A{bit}", (address >> bit) & 1, change)
-        if write:
-            for bit in range(BITS):
-                self.set(f"D{bit}", (data >> bit) & 1, change)
-                self.set(f"BWEN{bit}", (bwen >> bit) & 1, change)
-        rise = start + PERIOD_NS / 2
-        fall = start + PERIOD_NS
-        self.set("CLK", 1, rise)
-        self.set("CLK", 0, fall)
-        self.sample_q(rise - SETUP_NS)
-        if write:
-            self.writes.append((rise, fall, address, bwen))
-            old = self.memory[address] if self.memory[address] is not None else 0
-            kept = old & bwen
-            self.memory[address] = (kept | (data & ~bwen)) & 0xFFFF
-        else:
-            expected = self.memory[address]
-            if expected is None:
-                raise ValueError(f"read of word {address} before it was written")
-            self.q, self.q_word, self.q_kind = expected, address, "read"
-        self.time = fall
-        self.cycles += 1
-
-    def write(self, address, data, bwen=0):
-        self.cycle(True, address, data, bwen)
-
-    def read(self, address):
-        self.cycle(False, address)
-
-    def standby(self, duration, wake=True):
-        """CEN high a hold time after the last edge, low a wake-up time before the next.
-
-        Q is sampled halfway through, where it must have cleared."""
-        self.sample_q(self.time + HOLD_NS / 2)
-        self.set("CEN", 1, self.time + HOLD_NS)
-        self.samples.append((self.time + duration / 2, "standby", -1, 0))
-        self.q, self.q_word, self.q_kind = 0, -1, "hold"
-        self.time += duration
-        if wake:
-            self.set("CEN", 0, self.time + PERIOD_NS / 2 - WAKE_NS)
-
-    def pwl(self, name):
-        points = []
-        for time, value in self.edges[name]:
-            level = "{vdd}" if value else "0"
-            previous = "0" if value else "{vdd}"
-            if time == 0.0:
-                points.append(f"0 {level}")
-            else:
-                points.append(f"{time - EDGE_NS / 2:.2f}n {previous} {time + EDGE_NS / 2:.2f}n {level}")
-        return " ".join(points)
-
-    def finish(self):
-        """Sample Q once more where the next rising edge would be."""
-        self.sample_q(self.time + PERIOD_NS / 2 - SETUP_NS)
-
-    def stop(self):
-        return self.time + PERIOD_NS / 2
-
-
-def pattern():
-    schedule = Schedule()
-    for word in range(WORDS):
-        schedule.write(word, CHECKERBOARD[word])
-    schedule.read(WORDS - 1)
-    schedule.standby(STANDBY_NS)
-    for word in range(WORDS):
-        schedule.read(word)
-    for word in range(WORDS):
-        schedule.write(word, INVERSE[word], MASK if word == MASKED_WORD else 0)
-        if word == MASKED_WORD:
-            schedule.read(word)
-    schedule.write(MASKED_WORD, INVERSE[MASKED_WORD])
-    for word in range(WORDS):
-        schedule.read(word)
-    schedule.finish()
-    return schedule
-
-
-def wakeup():
-    """Wake from fully collapsed standby rails and read the first words at once."""
-    schedule = Schedule(asleep=True)
-    schedule.memory = list(CHECKERBOARD)
-    schedule.set("CEN", 0, schedule.time + PERIOD_NS / 2 - WAKE_NS)
-    for word in range(4):
-        schedule.read(word)
-    schedule.finish()
-    return schedule
-
-
-def bit_write(setup_ns=None):
-    """Masked writes over opposite data, each read back at once."""
-    schedule = Schedule(setup_ns=setup_ns)
-    for word, data, mask in ((3, 0x0000, 0x0000), (3, 0xFFFF, 0xFFFE), (12, 0xFFFF, 0x0000),
-                             (12, 0x0000, 0x7FFF), (12, 0x0000, 0xFFFF)):
-        schedule.write(word, data, mask)
-        schedule.read(word)
-    schedule.finish()
-    return schedule
-
-
-# Back-to-back writes to two rows. Each write drives the bitlines against
-# what the row written just before holds, on bits that the write before
-# either drove or masked.
-HOLD_WRITES = ((6, 0x0000, 0x0000), (9, 0xFFFF, 0x0000), (6, 0x0000, 0x00FF),
-               (9, 0xFFFF, 0xFF00), (6, 0x0000, 0x0000))
-
-
-def bit_write_hold():
-    """Consecutive writes with every input changing at the published hold, then reads."""
-    schedule = Schedule()
-    for word, data, mask in HOLD_WRITES:
-        schedule.write(word, data, mask)
-    for word in sorted({word for word, _, _ in HOLD_WRITES}):
-        schedule.read(word)
-    schedule.finish()
-    return schedule
-
-
-def hold_stress(schedule):
-    """(window start, window end, row, bit, stored bit) of each cell that a write's
-    bitlines drive against what the row written just before holds."""
-    memory = [0] * WORDS
-    stressed = []
-    for index, (row, data, mask) in enumerate(HOLD_WRITES[:-1]):
-        memory[row] = ((memory[row] & mask) | (data & ~mask)) & 0xFFFF
-        _, next_data, next_mask = HOLD_WRITES[index + 1]
-        fall = schedule.writes[index][1]
-        next_fall = schedule.writes[index + 1][1]
-        for bit in range(BITS):
-            stored = (memory[row] >> bit) & 1
-            if not (next_mask >> bit) & 1 and ((next_data >> bit) & 1) != stored:
-                stressed.append((fall, next_fall, row, bit, stored))
-    return stressed
-
 
 def hold_measures(schedule):
     """Smallest latch differential, in the direction of the stored bit, of every stressed cell."""
@@ -232,56 +36,8 @@ def hold_saves(schedule):
     return [f"v({node}{side})" for node in nodes for side in ("q", "qb")]
 
 
-def read_energy():
-    """Zeros, then ones written over them, then two reads; the second write and read are measured."""
-    schedule = Schedule()
-    schedule.write(9, 0x0000)
-    schedule.write(9, 0xFFFF)
-    schedule.read(9)
-    schedule.read(9)
-    return schedule
-
-
-# Inputs in standby, each at the level that leaks most, and the other level
-# of each group that the bench also runs.
-STANDBY_BASE = {"A": 0, "D": 0, "BWEN": 0, "WEN": 0}
-SETTLE_NS = 1000000.0
-STATE_NS = 200000.0
-WINDOW_NS = 50000.0
-
-
-def standby_leakage():
-    """Two words written, then standby: the worst input state, then each group at its other level."""
-    schedule = Schedule()
-    schedule.write(0, 0x5555)
-    schedule.write(1, 0xAAAA)
-    start = schedule.time
-    schedule.standby(SETTLE_NS + STATE_NS * len(STANDBY_BASE))
-
-    def drive(group, level, time):
-        width = {"A": 4, "D": BITS, "BWEN": BITS, "WEN": 1}[group]
-        for bit in range(width):
-            schedule.set(group if width == 1 else f"{group}{bit}", level, time)
-
-    for group, level in STANDBY_BASE.items():
-        drive(group, level, start + 2 * HOLD_NS)
-    windows = {"worst": (start + SETTLE_NS - WINDOW_NS, start + SETTLE_NS)}
-    time = start + SETTLE_NS
-    for group, level in STANDBY_BASE.items():
-        drive(group, 1 - level, time)
-        windows[f"{group.lower()}_{1 - level}"] = (time + STATE_NS - WINDOW_NS, time + STATE_NS)
-        time += STATE_NS
-        drive(group, level, time)
-
-    # Wake and read both words back.
-    schedule.read(0)
-    schedule.read(1)
-    schedule.finish()
-    return schedule, windows
-
-
 def header(title, reltol, schedule, names, leaves, shunt=False):
-    lines = [f"* tetgate {title}, generated by benches/gen_benches.py; do not edit"]
+    lines = [f"* tetgate {title}, generated by tetgate/decks.py; do not edit"]
     lines += [f".include circuits/{name}.sp" for name in leaves]
     solver = [f".options method=gear reltol={reltol}"]
     if shunt:
@@ -406,7 +162,7 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
               "xreplica rrwl pcb done rgnd vddz vssz vdd vss tetgate_replica"]
     lines += [f"xlatch{column} sd{column} done ce q{column} vddz vssz vdd vss tetgate_q_latch"
               for column in range(BITS)]
-    # The lines carry the array's own loads (circuits/gen_array.py). Columns 2 to
+    # The lines carry the array's own loads (tetgate/array.py). Columns 2 to
     # 15 have no write port here, so their RBL couples to VSS in place of WBLB.
     loads = bitline_loads(0) + bitline_loads(1) + wordline_loads(0) + rail_loads()
     loads += [load for column in range(2, BITS)
@@ -429,16 +185,6 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
     # Run on to the next rising edge, by which the replica must be restored.
     return "\n".join(lines + control_lines(schedule, saves, max_step, measures,
                                             tail_ns=PERIOD_NS / 2 + 0.5))
-
-
-def read_access():
-    """Zeros written to word 0, ones over them in the next cycle, then the measured read."""
-    schedule = Schedule()
-    schedule.write(0, 0x0000)
-    schedule.write(0, 0xFFFF)
-    read_start = schedule.time
-    schedule.read(0)
-    return schedule, read_start
 
 
 def access_measures(read_start):
@@ -512,152 +258,6 @@ def energy_measures(start, stop, name="energy_pj"):
     ]
 
 
-# Standby rails and switches
-# A block's standby current is what its own devices draw from VDD and from the
-# standby headers' rails, summed over every device terminal (drain, gate,
-# source and well) on those nets. A header passes its rail's current on, so
-# its terminals on both nets cancel and leave only its own loss. The switches'
-# channel currents are printed beside the blocks.
-SUPPLY_NETS = ("vdd", "xdut.vddz", "xdut.vddw")
-SWITCH_DEVICES = {"rgnd_footer": "xdut.xcontrol.xrgnd", "vddz_header": "xdut.xcontrol.xvddz",
-                  "vddw_header": "xdut.xcontrol.xvddw", "vssz_footer": "xdut.xcontrol.xvssz",
-                  "vssl_footer": "xdut.xbias.xfoot", "vssl_clamp": "xdut.xbias.xclamp_bottom"}
-BLOCKS = ["array", "write_drivers", "decoder", "read_paths", "replica", "latches", "control"]
-DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-TERMINALS = ("ide", "ige", "ise", "ibe")
-
-
-def subcircuits():
-    """Every .subckt of circuits/ as {name: (ports, instance lines)}."""
-    found = {}
-    for path in sorted((HERE.parent / "circuits").glob("*.sp")):
-        current = None
-        joined = []
-        for line in path.read_text().splitlines():
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        for line in joined:
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                found[current] = ([word.lower() for word in words[2:]], [])
-            elif keyword == ".ends":
-                current = None
-            elif current and keyword.startswith("x"):
-                found[current][1].append(words)
-    return found
-
-
-def flat_devices(library, cell, path, nets):
-    """Yield (path, kind, [drain, gate, source, well nets]) for every transistor under cell."""
-    ports, instances = library[cell]
-    for words in instances:
-        cells = [word.lower() for word in words[1:] if "=" not in word]
-        name, pins, kind = words[0].lower(), cells[:-1], cells[-1]
-        here = [nets.get(pin, f"{path}.{pin}") for pin in pins]
-        if kind in DEVICES:
-            yield f"{path}.{name}", DEVICES[kind], here
-        elif kind == "tetgate_tile":
-            # The tile is simulated from its extraction, whose devices are
-            # renumbered: its current is the supply's less every other block's.
-            continue
-        elif kind in library:
-            inner = library[kind][0]
-            if len(inner) != len(here):
-                raise SystemExit(f"gen_benches: {path}.{name} has {len(here)} pins, {kind} has {len(inner)}")
-            yield from flat_devices(library, kind, f"{path}.{name}", dict(zip(inner, here)))
-        elif kind not in ("cparasitic", "cap_cmim"):
-            raise SystemExit(f"gen_benches: {path}.{name} uses unknown cell {kind}")
-
-
-def block_of(device):
-    parts = device.split(".")
-    top = parts[1]
-    if top == "xarray":
-        return "read_paths" if any(part.startswith(("xpre", "xsense")) for part in parts[2:]) else "array"
-    if top.startswith("xwrite"):
-        return "write_drivers"
-    if top.startswith("xlatch"):
-        return "latches"
-    if top == "xreplica":
-        return "replica"
-    return {"xcontrol": "control", "xdecoder": "decoder"}[top]
-
-
-def supply_devices():
-    """{block: [terminal current vectors]} for every device terminal on a supply net."""
-    library = subcircuits()
-    ports = library["tetgate"][0]
-    nets = {port: port for port in ports}
-    table = {block: [] for block in BLOCKS}
-    for device, kind, pins in flat_devices(library, "tetgate", "xdut", nets):
-        for terminal, net in zip(TERMINALS, pins):
-            if net in SUPPLY_NETS:
-                table[block_of(device)].append(f"@n.{device}.nsg13_lv_{kind}[{terminal}]")
-    return table
-
-
-def device_vector(name):
-    kind = "pmos" if "header" in name else "nmos"
-    return f"@n.{SWITCH_DEVICES[name]}.nsg13_lv_{kind}[ids]"
-
-
-def leakage_measures(windows, blocks):
-    """Supply current of each standby state, and the blocks of the first state."""
-    lines = []
-    for state, (start, stop) in windows.items():
-        lines += [f"meas tran supply_{state} avg i(vdd) from={start:.1f}n to={stop:.1f}n",
-                  f"let supply_{state}_na = -supply_{state} * 1e9",
-                  f'echo "supply_{state}_na = $&supply_{state}_na"']
-    first, (start, stop) = next(iter(windows.items()))
-    lines.append(f"* blocks in the {first} state")
-    lines.append("let blocks_na = 0")
-    for block, vectors in blocks.items():
-        lines.append(f"let {block}_sum = 0")
-        # A terminal current is positive out of the device, so the supply's share is its negative.
-        lines += [f"let {block}_sum = {block}_sum - {vector}" for vector in vectors]
-        lines += [f"meas tran {block}_avg avg {block}_sum from={start:.1f}n to={stop:.1f}n",
-                  f"let {block}_na = {block}_avg * 1e9",
-                  f"let blocks_na = blocks_na + {block}_na",
-                  f'echo "{block}_na = ${block}_na"'.replace("$" + block, "$&" + block)]
-    # The tile, taken by difference, is checked against its share at the
-    # blocks' own rates: its cells at the mean of the cells outside it, and
-    # column 0's read path at the mean of the other columns'.
-    tile_cells = TILE_ROWS * TILE_COLUMNS
-    lines += [f"let tile_na = supply_{first}_na - blocks_na",
-              f"let tile_share_na = array_na * {tile_cells} / {WORDS * BITS - tile_cells}"
-              f" + read_paths_na / {BITS - 1}",
-              "let tile_error_pct = 100 * (tile_na - tile_share_na) / tile_share_na",
-              "let blocks_na = blocks_na + tile_share_na",
-              f"let blocks_pct = 100 * (blocks_na - supply_{first}_na) / supply_{first}_na",
-              'echo "tile_na = $&tile_na"',
-              'echo "tile_share_na = $&tile_share_na"',
-              'echo "tile_error_pct = $&tile_error_pct"',
-              'echo "blocks_na = $&blocks_na"',
-              'echo "blocks_error_pct = $&blocks_pct"']
-    for name, device in SWITCH_DEVICES.items():
-        lines += [f"meas tran {name} avg {device_vector(name)} from={start:.1f}n to={stop:.1f}n",
-                  f"let {name}_na = abs({name}) * 1e9",
-                  f'echo "{name}_na = ${name}_na"'.replace("$" + name, "$&" + name)]
-    for rail in ("rgnd", "vddz", "vddw", "vssz", "vssl"):
-        lines += [f"meas tran {rail}_end find v(xdut.{rail}) at={stop:.1f}n",
-                  f"let {rail}_mv = {rail}_end * 1000",
-                  f'echo "{rail}_standby_mv = $&{rail}_mv"']
-    # The figure is the state that leaks most.
-    lines.append(f"let worst_na = supply_{first}_na")
-    for state in list(windows)[1:]:
-        lines.append(f"let worst_na = (supply_{state}_na gt worst_na) * supply_{state}_na"
-                     f" + (supply_{state}_na le worst_na) * worst_na")
-    lines += ["let leakage_pa_per_bit = worst_na * 1000 / 256",
-              'echo "leakage_pa_per_bit = $&leakage_pa_per_bit"']
-    return lines
-
-
 def write_measures(schedule):
     """Write wordline droop below VDD in each write, and the latch-ground bounce.
 
@@ -698,15 +298,15 @@ def release_measures(fall):
 
 
 def write_samples(name, schedule):
-    path = HERE / f"{name}_samples.csv"
-    rows = ["# generated by benches/gen_benches.py; do not edit", "time_ns,kind,word,expected"]
+    path = BENCHES / f"{name}_samples.csv"
+    rows = ["# generated by tetgate/decks.py; do not edit", "time_ns,kind,word,expected"]
     rows += [f"{time:.2f},{kind},{word},{value:04x}" for time, kind, word, value in schedule.samples]
     path.write_text("\n".join(rows) + "\n")
     print(f"wrote benches/{path.name} ({len(schedule.samples)} samples)")
 
 
 def write_deck(name, text):
-    (HERE / f"{name}.sp").write_text(text)
+    (BENCHES / f"{name}.sp").write_text(text)
     print(f"wrote benches/{name}.sp")
 
 
@@ -780,6 +380,7 @@ def main():
                                              checked + leakage_measures(windows, blocks), saves,
                                              max_step="5u"))
     write_samples("standby_leakage", schedule)
+
 
 if __name__ == "__main__":
     main()
