@@ -44,9 +44,9 @@ xcell14 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell15 RRBL VSS RGND VDD VSS tetgate_replica_cell
 
 * replica bitline load
-* A bitline's own wire, and the kit's MIM capacitor for the rest of about
-* seven bitlines, so the four stacks reach the sense trip later than one
-* stack does on a real column.
+* A bitline's own wire, and the kit's MIM capacitor for the rest: 205 fF in
+* all against a column's 37 fF at typical, so the four stacks reach the sense
+* trip about 40% later than one stack on a column.
 xcrrbl RRBL VSS cparasitic c=22.4f
 xcrrbl_extra RRBL VSS cap_cmim w=10.0u l=9.4u
 

@@ -48,7 +48,7 @@ When CLK rises the addressed row is read (WEN high) or written (WEN low).
 
 In a read the row's read wordline and the replica wordline rise together.
 The replica column discharges its bitline with four stacks against about
-seven bitlines' load, so its sense stage fires after the slowest cell of the
+five and a half bitlines' load, so its sense stage fires after the slowest cell of the
 row has reached its own sense trip. That event is DONE. DONE ends the read
 and replica wordlines at their drivers and closes the 16 output latches,
 and Q changes to the word read. DONE stays high until CLK falls and the

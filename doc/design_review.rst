@@ -234,7 +234,7 @@ masked columns, which this design does not have yet.
      - Replica margin at slow: the column's read has a 3 sigma of 1.44 ns,
        and a replica with a single narrow wordline gate, driver and sense
        adds its own spread, which averaging its stacks does not remove.
-     - Replica of four stacks on about seven bitlines' load, with four
+     - Replica of four stacks on about five and a half bitlines' load, with four
        keepers of the column's kind; its NAND3 and wordline driver at twice
        a row's widths in the decoder, its sense at four times a column's.
      - Project rows replica_margin (100 samples at slow and slow_fast, mean
