@@ -66,11 +66,12 @@ xcren REN VSS cparasitic c=8f
 xcwren WREN VSS cparasitic c=8f
 
 * cut the read wordlines' supply at DONE
-* One row and the replica read at a time. The supply is also pulled down at
-* DONE, so the selected driver's own pull-up takes its wordline most of the
-* way down, and each row's DONE pull-down stays small.
-xrheader VDDR DONE VDDZ VDDZ sg13_lv_pmos w=19.2u l=0.13u ng=8
-xrclamp VDDR DONE VSS VSS sg13_lv_nmos w=4.0u l=0.13u
+* One row and the replica row read at a time, 4.8 um of driver behind 2.7
+* times that of header. The supply is also pulled down at DONE, so the selected
+* driver's own pull-up takes its wordline most of the way down, and each
+* row's DONE pull-down stays small.
+xrheader VDDR DONE VDDZ VDDZ sg13_lv_pmos w=12.8u l=0.13u ng=6
+xrclamp VDDR DONE VSS VSS sg13_lv_nmos w=3.0u l=0.13u
 
 * decode and drive each row
 * The write wordline drivers have a header of their own, so that no other
@@ -141,16 +142,18 @@ xwnand15 pl3 ph3 WREN wb15 VDD VSSZ VDD VSS tetgate_decoder_nand3
 xwdrv15 wb15 WWL15 VDDW VSS tetgate_wl_driver
 
 * replica row
-* A row's NAND3 and driver at twice their widths, with the address inputs
-* tied active, into two rows' load.
+* A row's NAND3 at twice its widths, with the address inputs tied active,
+* and half a row's driver into half a row's load: its rise tracks a row's,
+* and a driver of two rows into two rows' load cost 0.14 pJ a read more at
+* typical (read_energy).
 xpa_replica rrb VDD VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xpb_replica rrb VDD VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xpc_replica rrb REN VDD VDD sg13_lv_pmos w=0.90u l=0.13u
 xnc_replica rrb REN rrs1 VSS sg13_lv_nmos w=1.6u l=0.13u
 xnb_replica rrs1 VDD rrs2 VSS sg13_lv_nmos w=1.6u l=0.13u
 xna_replica rrs2 VDD VSSZ VSS sg13_lv_nmos w=1.6u l=0.13u
-xrp_replica RRWL rrb VDDR VDDZ sg13_lv_pmos w=6.4u l=0.13u ng=2
-xrn_replica RRWL rrb VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-xrnd_replica RRWL DONE VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+xrp_replica RRWL rrb VDDR VDDZ sg13_lv_pmos w=1.6u l=0.13u
+xrn_replica RRWL rrb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xrnd_replica RRWL DONE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 .ends tetgate_decoder

@@ -6,13 +6,13 @@
 
 * local clock
 * DONE idles low, so its complement is held high from VDD.
-xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xdonen doneb DONE VSSZ VSS sg13_lv_nmos w=0.45u l=0.13u
+xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xdonen doneb DONE VSSZ VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * master, open while DONE is low
 * SD only rises during a read, so that is the edge to make fast here.
 xtmn SD doneb m VSS sg13_lv_nmos w=0.15u l=0.13u
-xtmp SD DONE m VDD sg13_lv_pmos w=0.60u l=0.13u
+xtmp SD DONE m VDD sg13_lv_pmos w=0.30u l=0.13u
 xmp mb m VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xmn mb m VSSZ VSS sg13_lv_nmos w=0.60u l=0.13u
 xmfp mf mb VDDZ VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -23,8 +23,8 @@ xtmfp mf doneb m VDD sg13_lv_pmos w=0.15u l=0.13u
 * slave, open while DONE is high
 * Its NMOS is gated by DONE itself, so a read of 1 reaches Q without
 * waiting for the local complement.
-xtsn mb DONE s VSS sg13_lv_nmos w=0.60u l=0.13u
-xtsp mb doneb s VDD sg13_lv_pmos w=0.60u l=0.13u
+xtsn mb DONE s VSS sg13_lv_nmos w=0.30u l=0.13u
+xtsp mb doneb s VDD sg13_lv_pmos w=0.30u l=0.13u
 xsbp sb s VDDZ VDD sg13_lv_pmos w=0.15u l=0.13u
 xsbn sb s VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xsfp sf sb VDD VDD sg13_lv_pmos w=0.15u l=0.13u

@@ -20,25 +20,26 @@ xfp f RWL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 .subckt tetgate_replica RRWL PCB DONE RGND VDDZ VSSZ VDD VSS
 
 * replica wordline load
-* Two rows' wire, and the gates of the 28 cells that two rows hold beyond the four below
-xcrrwl RRWL VSS cparasitic c=99.2f
-xcrrwl_gates RRWL VSS cap_cmim w=6.0u l=6.5u
+* Half a row's wire, and the gates of the four cells that half a row holds beyond the four below
+xcrrwl RRWL VSS cparasitic c=24.8f
+xcrrwl_gates RRWL VSS cap_cmim w=2.4u l=2.4u
 
 * replica cells
-* Rows 0, 4, 8 and 12 discharge RRBL; the others are idle like unread cells.
-xcell0 RRBL RRWL RGND VDD VSS tetgate_replica_cell
+* Rows 0, 4, 8 and 12 discharge RRBL through a foot of their own; the others
+* are idle like unread cells.
+xcell0 RRBL RRWL rfoot VDD VSS tetgate_replica_cell
 xcell1 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell2 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell3 RRBL VSS RGND VDD VSS tetgate_replica_cell
-xcell4 RRBL RRWL RGND VDD VSS tetgate_replica_cell
+xcell4 RRBL RRWL rfoot VDD VSS tetgate_replica_cell
 xcell5 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell6 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell7 RRBL VSS RGND VDD VSS tetgate_replica_cell
-xcell8 RRBL RRWL RGND VDD VSS tetgate_replica_cell
+xcell8 RRBL RRWL rfoot VDD VSS tetgate_replica_cell
 xcell9 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell10 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell11 RRBL VSS RGND VDD VSS tetgate_replica_cell
-xcell12 RRBL RRWL RGND VDD VSS tetgate_replica_cell
+xcell12 RRBL RRWL rfoot VDD VSS tetgate_replica_cell
 xcell13 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell14 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell15 RRBL VSS RGND VDD VSS tetgate_replica_cell
@@ -48,7 +49,7 @@ xcell15 RRBL VSS RGND VDD VSS tetgate_replica_cell
 * all against a column's 37 fF at typical, so the four stacks reach the sense
 * trip about 40% later than one stack on a column.
 xcrrbl RRBL VSS cparasitic c=22.4f
-xcrrbl_extra RRBL VSS cap_cmim w=10.0u l=9.4u
+xcrrbl_extra RRBL VSS cap_cmim w=10.0u l=8.8u
 
 * precharge and keepers
 * 2.0 um: a column's 0.50 um scaled with the load. Four keepers of the
@@ -69,10 +70,16 @@ xkeep3_bottom RRBL rso keeper3 VDD sg13_lv_pmos w=0.15u l=3.5u
 xsense_p rso RRBL VDDZ VDD sg13_lv_pmos w=3.2u l=0.13u
 xsense_n rso RRBL VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 
+* stop the replica's discharge
+* The sense's first stage cuts the four stacks from the read ground as soon
+* as the sense trips, ahead of DONE and the wordline. 2.0 um drops about as
+* much as the read-ground footer does under 16 stacks.
+xfoot rfoot doneb RGND VSS sg13_lv_nmos w=3.2u l=0.13u
+
 * buffer DONE
 * DONE idles low and its complement high, each held by its ungated side.
 xstage_p doneb rso VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xstage_n doneb rso VSSZ VSS sg13_lv_nmos w=4.8u l=0.13u ng=2
-xdone_p DONE doneb VDDZ VDD sg13_lv_pmos w=19.2u l=0.13u ng=8
+xstage_n doneb rso VSSZ VSS sg13_lv_nmos w=3.2u l=0.13u ng=2
+xdone_p DONE doneb VDDZ VDD sg13_lv_pmos w=12.8u l=0.13u ng=6
 xdone_n DONE doneb VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 .ends tetgate_replica

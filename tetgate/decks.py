@@ -160,7 +160,7 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
         lines.append(f"xsense{column} rbl{column} so{column} sd{column} vddz vssz vdd vss tetgate_sense")
     lines += ["", "* replica column and output latches",
               "xreplica rrwl pcb done rgnd vddz vssz vdd vss tetgate_replica"]
-    lines += [f"xlatch{column} sd{column} done ce q{column} vddz vssz vdd vss tetgate_q_latch"
+    lines += [f"xlatch{column} so{column} done ce q{column} vddz vssz vdd vss tetgate_q_latch"
               for column in range(BITS)]
     # The lines carry the array's own loads (tetgate/array.py). Columns 2 to
     # 15 have no write port here, so their RBL couples to VSS in place of WBLB.

@@ -2,48 +2,57 @@
 
 tetgate is a 256-bit static RAM macro of 16 words by 16 bits on IHP SG13G2, for the always-on scratchpad of an accelerator tile. It is built from sg13_lv transistors only and is designed for one supply of 0.72 to 0.88 V (0.80 V typical) at 0 to 85 C. Its main figure is an error-free read at 0.72 V without trim.
 
-Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read buffer. A PMOS pulls the buffer's foot to the supply in every unselected row, so a read never disturbs the latch and an idle cell draws no current from its read bitline. A read-ground footer and two standby switches (VDDZ, VSSZ) cut the periphery's leakage while the macro is in standby.
+Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read buffer. A PMOS pulls the buffer's foot to the supply in every unselected row, so a read never disturbs the latch and an idle cell draws no current from its read bitline. Reads are self-timed. A replica column of four read stacks on a heavier bitline fires DONE after the slowest cell of the row has reached its sense trip. DONE ends the read wordlines at their drivers and closes a latch on every sense output, so Q holds the word last read until the next read completes. A read-ground footer and two standby switches (VDDZ, VSSZ) cut the periphery's leakage while the macro is in standby, and a clamp lifts the latch ground of the array.
 
 ```
-            A[3:0]  CEN WEN CLK                D[15:0] BWEN[15:0]
-              |      |   |   |                      |      |
-        +-----v------v---v---v-----+        +-------v------v-------+
-        | control: PCB, REN, WREN, |------->| write drivers (x16)  |
-        | CE, footer, VDDZ, VSSZ   |        +----------+-----------+
-        +-----+--------------------+                   | WBL, WBLB
-              |                                        v
-        +-----v--------+  RWL[15:0]  +--------------------------------+
-        | NAND decoder |------------>|  array 16 x 16 ten-transistor  |
-        | + WL drivers |  WWL[15:0]  |  cells (tile = rows 0-3,       |
-        +--------------+------------>|  columns 0-1, with column 0's  |
-                                     |  precharge and sense)          |
-                                     +---------------+----------------+
-                                                     | RBL[15:0]
-                                     +---------------v----------------+
-                                     | precharge + keeper (x16)       |
-                                     | skewed-inverter sense (x16)    |
-                                     +---------------+----------------+
-                                                     v Q[15:0]
+            A[3:0]  CEN WEN CLK                 D[15:0] BWEN[15:0]
+              |      |   |   |                       |      |
+        +-----v------v---v---v------+        +-------v------v--------+
+        | control: PCB, REN, WREN,  |------->| write drivers (x16)   |
+        | CE, switches, VSSL bias   |        +-----------+-----------+
+        +-----+-----------^---------+                    | WBL, WBLB
+              |           | DONE                         v
+        +-----v--------+  |  RWL, WWL  +------------------------------+-------+
+        | NAND decoder |--+----------->| array 16 x 16 ten-transistor | rep-  |
+        | + WL drivers |  RRWL ------->| cells (core tile drawn)      | lica  |
+        +--------------+               +--------------+---------------+-------+
+                                                      | RBL[15:0]     | RRBL
+                                       +--------------v---------------v-------+
+                                       | precharge + keeper, skewed-inverter  |
+                                       | sense (x16)       | replica sense    |
+                                       +--------------+---------------+-------+
+                                                      | SD[15:0]      | DONE
+                                       +--------------v---------------v-------+
+                                       | Q latches (x16), closed by DONE      |
+                                       +--------------+-----------------------+
+                                                      v Q[15:0]
 ```
 
 ## Using the macro
 
-The macro is timed by the two phases of CLK. While CLK is low every read bitline is precharged, every wordline is low and the decoder settles on the address. While CLK is high the addressed row is read (WEN high) or written (WEN low). Q rises at the access time of a read of a 1, stays valid until CLK falls, and returns to 0 while CLK is low, so your logic must capture Q before CLK falls. No input or output is registered inside the macro.
+While CLK is low every read bitline is precharged, every wordline is low and the decoder settles on the address. When CLK rises the addressed row is read (WEN high) or written (WEN low). A read changes Q to the word read at CLK to Q after the rising edge, and Q then holds it through the falling edge, through writes and idle cycles, until the next read completes. Capture Q at the next rising edge of CLK. A write never changes Q. In standby Q is 0, and it stays 0 after wake-up until the first read. Inputs are not registered inside the macro.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
-| CLK | input | 1 | high: access phase, low: precharge phase |
+| CLK | input | 1 | rising edge starts an access; low: precharge phase |
 | CEN | input | 1 | low: enabled, high: standby |
 | WEN | input | 1 | low: write, high: read |
 | A | input | 4 | word address |
 | D | input | 16 | write data |
 | BWEN | input | 16 | low: write this bit, high: keep it |
-| Q | output | 16 | read data, valid from the access time until CLK falls |
+| Q | output | 16 | the word last read, from CLK to Q after the read's rising edge until the next read completes; 0 in standby |
 | VDD, VSS | supply | | 0.72 to 0.88 V |
 
-A, CEN, WEN, D and BWEN must be stable from a setup time of 2 ns before the rising edge of CLK until a hold time of 2 ns after its falling edge, in a 40 ns cycle. The whole-macro benches change their inputs 2 ns after CLK falls, and bit_write_setup changes them 2 ns before CLK rises. Standby is CEN high with CLK held low. CEN must fall at least the wake-up time of 10 ns before the first rising edge of CLK.
+| Timing | Value | Checked by |
+|---|---|---|
+| cycle | 40 ns, CLK high for 20 ns | every whole-macro bench |
+| setup of A, CEN, WEN, D, BWEN before CLK rises | 2 ns | bit_write_setup |
+| hold after CLK falls | 2 ns | every whole-macro bench, bit_write_hold |
+| CLK rising to Q, at most | 20 ns | clk_to_q (slow, mean plus 3 sigma) |
+| CLK rising to Q, at least | 2.5 ns | clk_to_q_min (fast) |
+| CEN falling to the first CLK rise after standby | 10 ns | wakeup |
 
-Each input loads your driver with 1.0 fF (BWEN) to 7.8 fF (CLK) at typical. [doc/datasheet.rst](doc/datasheet.rst) is the macro's user guide: its timing, its electrical characteristics at each corner with their sources, its pin capacitances, its main curves, the model and the self-test controller.
+Standby is CEN high with CLK held low. Each input loads your driver with about 1 fF (BWEN) to 8 fF (CLK) at typical (rows pin_cap_*). [doc/datasheet.rst](doc/datasheet.rst) is the macro's user guide: its timing with the reference point of every figure, its electrical characteristics at each corner with their sources, its pin capacitances, its main curves, the model and the self-test controller.
 
 ## Results
 
@@ -123,25 +132,26 @@ The array generator takes the wire loads of the cells outside the tile from the 
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corners of its rows. The whole-macro decks and read_access are typed out by benches/gen_benches.py, with their expected samples beside them. Inputs come from PWL sources through kit sg13g2_buf_1 cells, each Q drives the D input of a kit sg13g2_dfrbp_1, and Q is sampled 1 ns before each falling edge of CLK.
+Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corners of its rows. The whole-macro decks and read_access are typed out by tetgate/decks.py (`python3 -m tetgate.decks`), with their expected samples beside them; the cycles come from tetgate/schedule.py and the macro's numbers from tetgate/macro.py. Inputs come from PWL sources through kit sg13g2_buf_1 cells. Q0 drives the D input of a kit sg13g2_dfrbp_1 and Q1 to Q15 the flop's input stage alone (its three D-side devices). Q is sampled 1 ns before every rising edge of CLK, where it must hold the word last read (0 before the first read and after standby), and once more in each standby.
 
 | Bench | What it runs | Figure |
 |---|---|---|
-| pattern | whole macro: checkerboard to all 16 words, 5 us of standby, read back, inverse with word 5 masked by BWEN 0x00FF and read at once, word 5 rewritten, read back | bit_errors |
+| pattern | whole macro: checkerboard to all 16 words, one read, 5 us of standby (Q must clear), read back, inverse with word 5 masked by BWEN 0x00FF and read at once (Q must keep the last word read through the writes), word 5 rewritten, read back | bit_errors |
 | bit_write | whole macro: masked writes over opposite data (one with all 16 bits masked), each read back at once; also the bitline release after the write wordline, the written row's WWL droop below VDD and the latch-ground bounce | bit_errors, write_release_ns, wwl_droop_mv, vssl_bounce_mv |
 | wakeup | whole macro: checkerboard stored, standby rails set beyond any settled level (the latch ground at 280 mV), CEN low the wake-up time before the first of four reads | bit_errors |
-| read_access | column 0 with the tile and 12 more cells, the rest of row 0 on the real footer, the real control and decoder, the array's wire loads on every line it holds; zeros written, ones written over them, then the measured read. Q0 drives a kit flop; Q1 to Q15 drive the flop's input stage alone (its three D-side devices), which no figure reads | access_ns, rbl_at_so_mv, stack_ua, rgnd_peak_mv, q_hold_ns |
+| read_access | column 0 with the tile and 12 more cells, the rest of row 0 on the real footer, the real control, decoder, replica column and 16 output latches, the array's wire loads on every line it holds; zeros written, ones written over them, then the measured read, and on to the next rising edge. Q0 drives a kit flop; Q1 to Q15 drive the flop's input stage alone | access_ns (RWL to SO), clk_to_q_ns, done_ns, replica_margin_ns (DONE less SO), done_before_fall_ns, latch_setup_ns, capture_margin_ns, wl_overlap_ns, replica_restore_ns, rbl_at_so_mv, stack_ua, rgnd_peak_mv |
 | tile_rw (signoff/tile.toml) | the core tile alone at 0.72 V: column 0's cells written from ideal bitline and wordline sources, read back through its own read path | bit_errors, worst_level_pct |
 | bit_write_setup | the masked writes of bit_write with every input changing 2 ns before CLK rises, the published setup time | bit_errors |
+| bit_write_hold | whole macro: five back-to-back writes to two rows, each driving the bitlines against what the row written just before holds, with bits masked in one write driven in the next, every input changing 2 ns after CLK falls; then both words read back | bit_errors, latch_min_mv (smallest differential of the cells written before) |
 | read_energy | whole macro: zeros and then ones written to one word, then two reads of it; supply charge of the second write and of the second read, each cycle's window running from the falling edge before it to its own | energy_pj, write_energy_pj |
-| standby_leakage | whole macro after two writes, 1 ms of standby with every input group (A, D, BWEN, WEN) at the level that leaks most, then 200 us with each group at its other level; supply current averaged over the last 50 us of each state, the worst state as the figure, and the current of each block and switch | leakage_pa_per_bit, blocks_na, each block and switch |
+| standby_leakage | whole macro after two writes, 1 ms of standby with every input group (A, D, BWEN, WEN) at the level that leaks most, then 200 us with each group at its other level; supply current averaged over the last 50 us of each state, the worst state as the figure, and the current of each block and switch; then wake-up and both words read back | leakage_pa_per_bit, blocks_na, each block and switch, bit_errors |
 | hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state, each with the latch ground at the level that an operating point of the bias block and its stand-in load gives | snm_mv |
 | write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD; tetgate/write_trip.py takes the highest WBL level at which the cell has flipped, and 0 for a cell that does not hold its 1 at the start of the sweep or never flips | wtp_mv |
 | vssl_startup | the latch-ground bias block in standby with a stand-in for the array built from the cell's devices, started at 0 and at the supply, 2 s of transient | vssl_mv, vssl_spread_mv, settling times |
-| model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp, the write trip swept from both bitlines), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp, an all-ones word read through 16 read paths on the real footer), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v and their bounds (vmin_256b_bound_v, vmin_16kb_bound_v), q_hold_ns, each term |
+| model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp, the write trip swept from both bitlines), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp, an all-ones word read through 16 read paths on the real footer), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v and their bounds (vmin_256b_bound_v, vmin_16kb_bound_v), clk_to_q_ns, each term |
 | bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by tetgate/macro.py with 35 cases of injected faults, and its reset test | failures, unknown_outputs |
 | bist_flow | command bench (flow/run.py): K and K_fast in ngspice, the stock OpenROAD flow on the controller, and its timing at the kit's slow and fast Liberty with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, k_slow, k_fast, period_ns |
-| pin_cap | whole macro, enabled and idle: CLK, WEN, A0, A1, D0, BWEN0 and CEN each moved alone by a 100 ps ramp through 100 ohm (no kit buffer on these), the charge of each edge counted on its source, divided by VDD. It has no row, and the datasheet quotes it | cin_clk_ff, cin_cen_ff, cin_wen_ff, cin_a0_ff, cin_a1_ff, cin_d0_ff, cin_bwen0_ff, each with its rise and fall |
+| pin_cap | whole macro, enabled and idle: CLK, WEN, A0, A1, D0, BWEN0 and CEN each moved alone by a 100 ps ramp through 100 ohm (no kit buffer on these), the charge of each edge counted on its source, divided by VDD. The rows pin_cap_* hold the datasheet's published maxima at typical | cin_clk_ff, cin_cen_ff, cin_wen_ff, cin_a0_ff, cin_a1_ff, cin_d0_ff, cin_bwen0_ff, each with its rise and fall |
 
 The block benches in benches/blocks/ (decoder timing, control wake-up from settled standby levels, column read) were run outside the sign-off while the blocks were sized, and are not part of it.
 
