@@ -6,10 +6,12 @@ from statistics import NormalDist
 import pytest
 
 from tetgate import model
-from tetgate.model import AccessTerms, CornerModel, Gaussian, ModelError, SupplyFit
+from tetgate.model import AccessTerms, CornerModel, Gaussian, ModelError, ReadWindow, SupplyFit
 
 TERMS = AccessTerms(t_wl_ns=1.0, c_rbl_ff=30.0, dv_v=0.3, read_ua=3.1, keeper_ua=0.1, t_sense_ns=2.0)
 WIDE = Gaussian(1000.0, 1.0)
+# DONE far later than any read, with a small spread
+LATE = ReadWindow(done_ratio=100.0, setup_ratio=0.1, done_sigma_ns=0.1)
 
 
 def test_gaussian_tail():
@@ -43,6 +45,38 @@ def test_access_time():
     assert model.access_time_ns(TERMS, read_ua=0.1) == math.inf
 
 
+def test_hermite_rule_against_its_moments():
+    for count in (2, 5, 64):
+        rule = model.hermite_rule(count)
+        assert len(rule) == count
+        assert [node for node, _ in rule] == sorted(node for node, _ in rule)
+        assert sum(weight for _, weight in rule) == pytest.approx(math.sqrt(math.pi), rel=1e-12)
+        assert sum(weight * node ** 2 for node, weight in rule) == pytest.approx(math.sqrt(math.pi) / 2, rel=1e-12)
+    # the two-point rule has nodes at +-1/sqrt(2)
+    assert model.hermite_rule(2)[1][0] == pytest.approx(1.0 / math.sqrt(2.0), rel=1e-12)
+    for count in (1, 0, 4.5):
+        with pytest.raises(ModelError):
+            model.hermite_rule(count)
+
+
+@pytest.mark.parametrize("cell_sigma, done_sigma, z", [(1.0, 1.0, 3.0), (1.0, 1.0, 6.0), (0.3, 1.0, 5.0),
+                                                        (1.0, 0.3, 5.0), (2.0, 0.1, 7.0)])
+def test_expectation_of_two_gaussians_in_time(cell_sigma, done_sigma, z):
+    # A Gaussian cell time outlasts a Gaussian DONE with a closed-form probability
+    cell = Gaussian(10.0 - z * math.hypot(cell_sigma, done_sigma), cell_sigma)
+    done = Gaussian(10.0, done_sigma)
+    expected = NormalDist().cdf(-z)
+    assert done.expect(lambda time: cell.above(time)) == pytest.approx(expected, rel=1e-4)
+    assert cell.expect(lambda time: done.below(time)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_gaussian_upper_tail():
+    assert Gaussian(100.0, 10.0).above(130.0) == pytest.approx(1.3499e-3, rel=1e-3)
+    assert Gaussian(100.0, 10.0).above(70.0) == pytest.approx(0.99865, rel=1e-4)
+    with pytest.raises(ModelError):
+        Gaussian(1.0, -1.0).above(0.0)
+
+
 def test_slowest_read_is_the_inverse_of_access():
     current = model.slowest_read_ua(TERMS, limit_ns=15.0)
     assert current == pytest.approx(0.1 + 30e-15 * 0.3 / 12e-9 * 1e6)
@@ -73,16 +107,65 @@ def test_bit_failure_combines_margins():
     assert model.bit_failure({"a": 1.0, "b": 0.0}) == 1.0
 
 
+def test_read_window():
+    # nominal access 6 ns; DONE 9 ns after RWL leaves 6 ns of discharge, spread 10% / sqrt(4)
+    window = model.read_window(TERMS, Gaussian(3.0, 0.3), 1.5, 0.25)
+    assert window == ReadWindow(1.5, 0.25, pytest.approx(0.3, rel=1e-12))
+    # DONE before the column's wordline and sense delays are over
+    with pytest.raises(ModelError):
+        model.read_window(TERMS, Gaussian(3.0, 0.3), 0.45, 0.1)
+    # the latch's setup outlasting DONE, and a garbled fit
+    with pytest.raises(ModelError):
+        model.read_window(TERMS, Gaussian(3.0, 0.3), 0.25, 1.5)
+    with pytest.raises(ModelError):
+        model.read_window(TERMS, Gaussian(-3.0, 0.3), 1.5, 0.25)
+
+
+def test_read_failure_against_a_fixed_done():
+    # DONE 1.25 x 6 ns after RWL and the latch's setup needs 0.1 + 9 fC / 4.5 ns = 2.1 uA
+    fixed = ReadWindow(1.5, 0.25, 1e-9)
+    expected = NormalDist(3.1, 0.31).cdf(2.1)
+    assert model.read_failure(TERMS, Gaussian(3.0, 0.3), fixed) == pytest.approx(expected, rel=1e-6)
+    # a later DONE fails less, an earlier one more
+    later = model.read_failure(TERMS, Gaussian(3.0, 0.3), ReadWindow(1.75, 0.25, 1e-9))
+    earlier = model.read_failure(TERMS, Gaussian(3.0, 0.3), ReadWindow(1.25, 0.25, 1e-9))
+    assert later < expected / 10 and earlier > expected * 10
+
+
+def test_read_failure_with_done_spread_against_a_sum():
+    window = ReadWindow(1.5, 0.25, 0.6)
+    current = NormalDist(3.1, 0.31)
+    done = NormalDist(7.5, 0.6)
+    step = 0.6 / 200
+    total = sum(done.pdf(7.5 + step * index) * current.cdf(model.slowest_read_ua(TERMS, 7.5 + step * index))
+                for index in range(-2400, 2401)) * step
+    failure = model.read_failure(TERMS, Gaussian(3.0, 0.3), window)
+    assert failure == pytest.approx(total, rel=1e-5)
+    assert failure > 2 * current.cdf(2.1)
+
+
 def test_margin_failures_names_each_margin():
-    fits = {"hold": Gaussian(30.0, 10.0), "half_select": WIDE, "write": WIDE, "read": Gaussian(3.0, 0.3)}
-    failures = model.margin_failures(fits, TERMS)
+    fits = {"hold": Gaussian(30.0, 10.0), "half_select": WIDE, "write_wbl": Gaussian(60.0, 20.0),
+            "write_wblb": Gaussian(60.0, 30.0), "read": Gaussian(3.0, 0.3)}
+    failures = model.margin_failures(fits, TERMS, LATE)
+    assert set(failures) == set(model.FAILURES)
     assert failures["hold"] == pytest.approx(1.3499e-3, rel=1e-3)
     assert failures["half_select"] == 0.0
-    # stack of 3.1 uA with 10% spread against 0.85 uA needed
-    assert failures["read"] == pytest.approx(NormalDist(3.1, 0.31).cdf(0.85), rel=1e-6)
+    assert failures["read"] < 1e-20
     del fits["half_select"]
     with pytest.raises(ModelError):
-        model.margin_failures(fits, TERMS)
+        model.margin_failures(fits, TERMS, LATE)
+
+
+@pytest.mark.parametrize("wbl, wblb", [(Gaussian(60.0, 20.0), Gaussian(60.0, 30.0)),
+                                       (Gaussian(60.0, 30.0), Gaussian(60.0, 20.0))])
+def test_write_adds_the_tails_of_both_sides(wbl, wblb):
+    fits = {"hold": WIDE, "half_select": WIDE, "write_wbl": wbl, "write_wblb": wblb, "read": Gaussian(3.0, 0.3)}
+    failure = model.margin_failures(fits, TERMS, LATE)["write"]
+    # 3 sigma and 2 sigma tails
+    assert failure == pytest.approx(NormalDist().cdf(-3.0) + NormalDist().cdf(-2.0), rel=1e-9)
+    fits["write_wbl"] = fits["write_wblb"] = Gaussian(0.0, 10.0)
+    assert model.margin_failures(fits, TERMS, LATE)["write"] == 1.0
 
 
 def test_interpolation_in_any_order():
@@ -102,9 +185,9 @@ def corner(sigma=10.0):
     """Hold margin of 1000 mV per volt above 0.5 V; the other margins never fail."""
     entries = []
     for supply in (0.56, 0.64, 0.72):
-        fits = {"hold": Gaussian(1000.0 * (supply - 0.5), sigma), "half_select": WIDE, "write": WIDE,
-                "read": Gaussian(100.0, 1.0)}
-        entries.append(SupplyFit(supply, fits, AccessTerms(1.0, 30.0, 0.3, 100.0, 0.1, 2.0)))
+        fits = {"hold": Gaussian(1000.0 * (supply - 0.5), sigma), "half_select": WIDE, "write_wbl": WIDE,
+                "write_wblb": WIDE, "read": Gaussian(100.0, 1.0)}
+        entries.append(SupplyFit(supply, fits, AccessTerms(1.0, 30.0, 0.3, 100.0, 0.1, 2.0), LATE))
     return CornerModel(entries)
 
 
@@ -120,12 +203,13 @@ def test_lowest_supply_of_one_bit_and_of_256():
 def test_terms_interpolate_as_logarithms():
     entries = []
     for supply, current in ((0.56, 1.0), (0.64, 2.0), (0.72, 4.0)):
-        fits = {"hold": WIDE, "half_select": WIDE, "write": WIDE, "read": Gaussian(100.0, 1.0)}
-        entries.append(SupplyFit(supply, fits, AccessTerms(1.0, 30.0, 0.3, current, 0.1, 2.0)))
+        fits = {"hold": WIDE, "half_select": WIDE, "write_wbl": WIDE, "write_wblb": WIDE, "read": Gaussian(100.0, 1.0)}
+        entries.append(SupplyFit(supply, fits, AccessTerms(1.0, 30.0, 0.3, current, 0.1, 2.0), LATE))
     terms = CornerModel(entries)._terms(0.48)
     assert terms.read_ua == pytest.approx(0.5)
     assert CornerModel(entries)._terms(0.60).read_ua == pytest.approx(math.sqrt(2.0))
-    bad = [SupplyFit(entry.supply, entry.fits, AccessTerms(1.0, 30.0, 0.3, -1.0, 0.1, 2.0)) for entry in entries]
+    bad = [SupplyFit(entry.supply, entry.fits, AccessTerms(1.0, 30.0, 0.3, -1.0, 0.1, 2.0), LATE)
+           for entry in entries]
     with pytest.raises(ModelError):
         CornerModel(bad)._terms(0.60)
 
@@ -142,28 +226,20 @@ def test_corner_needs_three_supplies():
 
 
 TABLE = """# generated by tools/model_table.py from a test
-corner,supply_v,hold_mean,hold_sigma,half_select_mean,half_select_sigma,write_mean,write_sigma,read_mean,read_sigma,t_wl_ns,c_rbl_ff,dv_v,read_ua,keeper_ua,t_sense_ns
-{a},0.56,60,10,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2
-{a},0.64,140,10,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2
-{a},0.72,220,10,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2
-# timing,{a},0.72,{access_a},{hold_a}
-# timing,{b},0.88,{access_b},{hold_b}
+corner,supply_v,hold_mean,hold_sigma,half_select_mean,half_select_sigma,write_wbl_mean,write_wbl_sigma,write_wblb_mean,write_wblb_sigma,read_mean,read_sigma,t_wl_ns,c_rbl_ff,dv_v,read_ua,keeper_ua,t_sense_ns,done_ratio,setup_ratio,done_sigma_ns
+{a},0.56,60,10,1000,1,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2,100,0.1,0.1
+{a},0.64,140,10,1000,1,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2,100,0.1,0.1
+{a},0.72,220,10,1000,1,1000,1,1000,1,100,1,1,30,0.3,3.1,0.1,2,100,0.1,0.1
 """
 
 
-@pytest.mark.parametrize("first, second", [((9.0, 2.0), (5.0, 1.5)), ((5.0, 1.5), (9.0, 2.0))])
-def test_bist_timing_takes_latest_access_and_shortest_clear(tmp_path, first, second):
-    path = tmp_path / "fits.csv"
-    path.write_text(TABLE.format(a="slow", b="fast", access_a=first[0], hold_a=first[1],
-                                 access_b=second[0], hold_b=second[1]))
-    timing = model.bist_timing(path)
-    assert timing.access_ns == 9.0
-    assert timing.q_clear_ns == 1.5
+def test_table_columns_are_the_loaders():
+    assert TABLE.splitlines()[1] == ",".join(model.table_fields())
 
 
 def test_table_gives_vmin(tmp_path):
     path = tmp_path / "fits.csv"
-    path.write_text(TABLE.format(a="slow", b="fast", access_a=9, hold_a=2, access_b=5, hold_b=1))
+    path.write_text(TABLE.format(a="slow"))
     # hold margin 1000 mV/V above 0.5 V with 10 mV sigma
     p_bit = -math.expm1(math.log1p(-1e-3) / 256)
     expected = 0.5 + 10.0 * NormalDist().inv_cdf(1.0 - p_bit) / 1000.0
@@ -172,7 +248,7 @@ def test_table_gives_vmin(tmp_path):
 
 def test_predicted_failures_are_fixed_by_the_seed(tmp_path):
     path = tmp_path / "fits.csv"
-    path.write_text(TABLE.format(a="slow", b="fast", access_a=9, hold_a=2, access_b=5, hold_b=1))
+    path.write_text(TABLE.format(a="slow"))
     # at 0.5 V the hold margin is 0, so half the bits fail
     first = model.predicted_failures(0.5, 7, "slow", path)
     assert first == model.predicted_failures(0.5, 7, "slow", path)
@@ -185,15 +261,15 @@ def test_table_missing_or_garbled(tmp_path):
     with pytest.raises(ModelError):
         model.load_fits(tmp_path / "none.csv")
     path = tmp_path / "fits.csv"
-    path.write_text(TABLE.format(a="slow", b="fast", access_a=9, hold_a=2, access_b=5, hold_b=1)
-                    .replace("0.64,140", "0.64,abc"))
+    path.write_text(TABLE.format(a="slow").replace("0.64,140", "0.64,abc"))
+    with pytest.raises(ModelError):
+        model.load_fits(path)
+    path.write_text(TABLE.format(a="slow").replace(",done_sigma_ns", ",done_spread"))
     with pytest.raises(ModelError):
         model.load_fits(path)
     path.write_text("corner,supply_v\n")
     with pytest.raises(ModelError):
         model.load_fits(path)
-    with pytest.raises(ModelError):
-        model.bist_timing(path)
 
 
 @pytest.mark.parametrize("probability, dof, table", [
@@ -227,6 +303,8 @@ def test_widened_corner_scales_every_sigma_and_keeps_the_means():
         for name in model.MARGINS:
             assert entry.fits[name].mean == original.fits[name].mean
             assert entry.fits[name].sigma == pytest.approx(1.5 * original.fits[name].sigma)
+        assert entry.window.done_sigma_ns == pytest.approx(1.5 * original.window.done_sigma_ns)
+        assert entry.window.done_ratio == original.window.done_ratio
     with pytest.raises(ModelError):
         corner().widened(0.0)
 
@@ -245,7 +323,7 @@ NAMED = TABLE.replace("from a test", "from the model bench of a test run on comm
 
 def command(tmp_path, capsys, *argv, table=NAMED):
     path = tmp_path / "fits.csv"
-    path.write_text(table.format(a="slow", b="fast", access_a=9, hold_a=2, access_b=5, hold_b=1))
+    path.write_text(table.format(a="slow"))
     code = model.main(["--fits", str(path), *argv])
     out, err = capsys.readouterr()
     return code, out, err

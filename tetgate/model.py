@@ -8,17 +8,19 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-ACCESS_LIMIT_NS = 15.0
 ARRAY_FAILURE = 1e-3
 MACRO_BITS = 256
 WORDS = 16
 BITS = 16
 FIT_SAMPLES = 32
 SIGMA_CONFIDENCE = 0.95
+REPLICA_STACKS = 4
+HERMITE_NODES = 64
 FITS_FILE = Path(__file__).resolve().parent / "model_fits.csv"
 
-# Margins whose Gaussian tails make a bit fail; a margin fails at or below 0
-MARGINS = ("hold", "half_select", "write", "read")
+# Fitted margins, and the ways a bit fails
+MARGINS = ("hold", "half_select", "write_wbl", "write_wblb", "read")
+FAILURES = ("hold", "half_select", "write", "read")
 
 
 class ModelError(ValueError):
@@ -30,11 +32,26 @@ class Gaussian:
     mean: float
     sigma: float
 
-    def below(self, threshold):
-        """Probability that a draw lies at or below threshold."""
+    def _check(self):
         if not (math.isfinite(self.mean) and math.isfinite(self.sigma)) or self.sigma <= 0:
             raise ModelError(f"a Gaussian needs a finite mean and a positive sigma, not {self}")
+
+    def below(self, threshold):
+        """Probability that a draw lies at or below threshold."""
+        self._check()
         return 0.5 * math.erfc((self.mean - threshold) / (self.sigma * math.sqrt(2.0)))
+
+    def above(self, threshold):
+        """Probability that a draw lies above threshold."""
+        self._check()
+        return 0.5 * math.erfc((threshold - self.mean) / (self.sigma * math.sqrt(2.0)))
+
+    def expect(self, function, nodes=HERMITE_NODES):
+        """Mean of function over this Gaussian, by Gauss-Hermite quadrature."""
+        self._check()
+        scale = math.sqrt(2.0) * self.sigma
+        total = sum(weight * function(self.mean + scale * node) for node, weight in hermite_rule(nodes))
+        return total / math.sqrt(math.pi)
 
 
 @dataclass(frozen=True)
@@ -46,6 +63,69 @@ class AccessTerms:
     read_ua: float
     keeper_ua: float
     t_sense_ns: float
+
+
+@dataclass(frozen=True)
+class ReadWindow:
+    """Time that DONE leaves a read, against the model's own access time.
+
+    done_ratio is RWL-to-DONE and setup_ratio the output latch's setup, each
+    over the read access of the transistor column at the corner's supply.
+    done_sigma_ns is DONE's own spread at one supply.
+    """
+    done_ratio: float
+    setup_ratio: float
+    done_sigma_ns: float
+
+
+_HERMITE = {}
+
+
+def _hermite(count, x):
+    """Normalized Hermite function of order count at x, and its slope."""
+    previous, current = 0.0, math.pi ** -0.25
+    for order in range(1, count + 1):
+        previous, current = current, x * math.sqrt(2.0 / order) * current - math.sqrt((order - 1.0) / order) * previous
+    return current, math.sqrt(2.0 * count) * previous
+
+
+def hermite_rule(count):
+    """Nodes and weights of the count-point Gauss-Hermite rule (weight exp(-x^2))."""
+    if count in _HERMITE:
+        return _HERMITE[count]
+    if count < 2 or int(count) != count:
+        raise ModelError(f"a Hermite rule needs a whole number of two nodes or more, not {count}")
+
+    # Find the positive roots from the largest down by Newton's method
+    roots = []
+    for index in range(count // 2):
+        if index == 0:
+            x = math.sqrt(2.0 * count + 1.0) - 1.85575 * (2.0 * count + 1.0) ** (-1.0 / 6.0)
+        elif index == 1:
+            x = roots[0][0] - 1.14 * count ** 0.426 / roots[0][0]
+        elif index == 2:
+            x = 1.86 * roots[1][0] - 0.86 * roots[0][0]
+        elif index == 3:
+            x = 1.91 * roots[2][0] - 0.91 * roots[1][0]
+        else:
+            x = 2.0 * roots[index - 1][0] - roots[index - 2][0]
+        for _ in range(100):
+            value, slope = _hermite(count, x)
+            x -= value / slope
+            if abs(value / slope) < 1e-14:
+                break
+        else:
+            raise ModelError(f"the {count}-point Hermite rule did not converge")
+        _, slope = _hermite(count, x)
+        roots.append((x, 2.0 / (slope * slope)))
+
+    middle = []
+    if count % 2:
+        _, slope = _hermite(count, 0.0)
+        middle = [(0.0, 2.0 / (slope * slope))]
+    rule = [(-x, weight) for x, weight in roots] + middle + [(x, weight) for x, weight in reversed(roots)]
+    _HERMITE[count] = rule
+    return rule
 
 
 def fit(values):
@@ -137,12 +217,52 @@ def access_time_ns(terms, read_ua=None):
     return terms.t_wl_ns + discharge_ns + terms.t_sense_ns
 
 
-def slowest_read_ua(terms, limit_ns=ACCESS_LIMIT_NS):
+def slowest_read_ua(terms, limit_ns):
     """Stack current that reads in exactly limit_ns."""
     window_ns = limit_ns - terms.t_wl_ns - terms.t_sense_ns
     if window_ns <= 0:
         return math.inf
     return terms.keeper_ua + terms.c_rbl_ff * 1e-15 * terms.dv_v / (window_ns * 1e-9) * 1e6
+
+
+def read_window(terms, read, done_ratio, setup_ratio):
+    """DONE's timing at one supply, from the stack current's fit there.
+
+    The ratios are measured at the corner's own supply and scaled with the
+    model's nominal access time at every other supply, on the assumption
+    that the replica, the latch and the read column all slow down alike.
+    The replica's four stacks average their currents, so the spread of its
+    discharge is the stack's relative spread over sqrt(4). Its discharge is
+    taken as RWL-to-DONE less the column's wordline and sense delays. The
+    DONE buffer stays inside that time and so gets the stacks' spread, but
+    the own mismatch of the replica's wide sense and buffer stages is left
+    out.
+    """
+    if not (done_ratio > 0 and setup_ratio >= 0 and done_ratio > setup_ratio):
+        raise ModelError(f"DONE must follow the latch's setup, not ratios {done_ratio} and {setup_ratio}")
+    if not (read.mean > 0 and read.sigma > 0):
+        raise ModelError(f"the stack current needs a positive mean and sigma, not {read}")
+    nominal_ns = access_time_ns(terms)
+    discharge_ns = done_ratio * nominal_ns - terms.t_wl_ns - terms.t_sense_ns
+    if not (math.isfinite(discharge_ns) and discharge_ns > 0):
+        raise ModelError(f"DONE comes before the column's wordline and sense delays ({discharge_ns} ns left)")
+    sigma_ns = discharge_ns * read.sigma / read.mean / math.sqrt(REPLICA_STACKS)
+    return ReadWindow(done_ratio, setup_ratio, sigma_ns)
+
+
+def read_failure(terms, read, window):
+    """Probability that a bit's access outlasts the time that DONE allows.
+
+    The cell reads in access_time_ns(terms, I) with I drawn from the stack
+    current's fit. DONE, less the wordline's rise and the latch's setup, is
+    a Gaussian around the window's ratios times the nominal access.
+    """
+    if read.mean <= 0:
+        raise ModelError(f"read stack current must be positive, not {read.mean} uA")
+    current = Gaussian(terms.read_ua, terms.read_ua * read.sigma / read.mean)
+    nominal_ns = access_time_ns(terms)
+    allowed = Gaussian((window.done_ratio - window.setup_ratio) * nominal_ns, window.done_sigma_ns)
+    return allowed.expect(lambda allowed_ns: current.below(slowest_read_ua(terms, allowed_ns)))
 
 
 def access_error_pct(model_ns, transistor_ns):
@@ -152,27 +272,26 @@ def access_error_pct(model_ns, transistor_ns):
     return abs(model_ns - transistor_ns) / transistor_ns * 100.0
 
 
-def margin_failures(fits, terms):
+def margin_failures(fits, terms, window):
     """Probability of each failure of one bit at one supply.
 
     fits holds Gaussians of hold SNM (the worse state of each draw),
-    half-select SNM and write trip point in mV, and of the read stack
-    current in uA. The stack's spread is taken relative to its mean and
-    applied to the stack current of the block terms, which carries the
-    footer's drop of a whole row of ones.
+    half-select SNM and the write trip point of each side in mV, and of the
+    read stack current in uA. The stack's spread is taken relative to its
+    mean and applied to the stack current of the block terms, which carries
+    the footer's drop of a whole row of ones.
     """
     missing = [name for name in MARGINS if name not in fits]
     if missing:
         raise ModelError(f"no fit for {', '.join(missing)}")
-    read = fits["read"]
-    if read.mean <= 0:
-        raise ModelError(f"read stack current must be positive, not {read.mean} uA")
-    spread = Gaussian(terms.read_ua, terms.read_ua * read.sigma / read.mean)
+
+    # Add the two write sides' tails, an upper bound on either side failing
+    write = fits["write_wbl"].below(0.0) + fits["write_wblb"].below(0.0)
     return {
         "hold": fits["hold"].below(0.0),
         "half_select": fits["half_select"].below(0.0),
-        "write": fits["write"].below(0.0),
-        "read": spread.below(slowest_read_ua(terms)),
+        "write": min(write, 1.0),
+        "read": read_failure(terms, fits["read"], window),
     }
 
 
@@ -207,10 +326,11 @@ def interpolate(points, supply):
 
 @dataclass(frozen=True)
 class SupplyFit:
-    """Margin fits and access terms of one corner at one supply."""
+    """Margin fits, access terms and DONE's timing of one corner at one supply."""
     supply: float
     fits: dict
     terms: AccessTerms
+    window: ReadWindow
 
 
 class CornerModel:
@@ -230,7 +350,8 @@ class CornerModel:
         if not factor > 0:
             raise ModelError(f"a sigma factor must be positive, not {factor}")
         return CornerModel([
-            replace(entry, fits={name: Gaussian(fit.mean, fit.sigma * factor) for name, fit in entry.fits.items()})
+            replace(entry, fits={name: Gaussian(fit.mean, fit.sigma * factor) for name, fit in entry.fits.items()},
+                    window=replace(entry.window, done_sigma_ns=entry.window.done_sigma_ns * factor))
             for entry in self.supplies])
 
     def _gaussian(self, name, supply):
@@ -249,9 +370,18 @@ class CornerModel:
             values[field] = math.exp(interpolate([(x, math.log(y)) for x, y in points], supply))
         return AccessTerms(**values)
 
+    def _window(self, supply):
+        ratios = {field: interpolate([(entry.supply, getattr(entry.window, field)) for entry in self.supplies],
+                                     supply) for field in ("done_ratio", "setup_ratio")}
+        sigmas = [(entry.supply, entry.window.done_sigma_ns) for entry in self.supplies]
+        if any(sigma <= 0 for _, sigma in sigmas):
+            raise ModelError(f"DONE's sigma must be positive at every supply, got {sigmas}")
+        sigma = math.exp(interpolate([(x, math.log(y)) for x, y in sigmas], supply))
+        return ReadWindow(ratios["done_ratio"], ratios["setup_ratio"], sigma)
+
     def failures(self, supply):
         fits = {name: self._gaussian(name, supply) for name in MARGINS}
-        return margin_failures(fits, self._terms(supply))
+        return margin_failures(fits, self._terms(supply), self._window(supply))
 
     def bit_failure(self, supply):
         return bit_failure(self.failures(supply))
@@ -285,6 +415,12 @@ class CornerModel:
 
 # Figures for the self-test bench, from a committed table of a sign-off run
 
+def table_fields():
+    """Columns of a table of fits, one row for each corner and supply."""
+    fields = ["corner", "supply_v"] + [f"{name}_{part}" for name in MARGINS for part in ("mean", "sigma")]
+    return fields + list(AccessTerms.__dataclass_fields__) + list(ReadWindow.__dataclass_fields__)
+
+
 def load_fits(path=FITS_FILE):
     """CornerModel for each corner in the committed table of fits."""
     path = Path(path)
@@ -298,37 +434,13 @@ def load_fits(path=FITS_FILE):
             corner, supply = row["corner"], float(row["supply_v"])
             fits = {name: Gaussian(float(row[f"{name}_mean"]), float(row[f"{name}_sigma"])) for name in MARGINS}
             terms = AccessTerms(**{field: float(row[field]) for field in AccessTerms.__dataclass_fields__})
+            window = ReadWindow(**{field: float(row[field]) for field in ReadWindow.__dataclass_fields__})
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"{path}: unreadable row {row}: {error}") from error
-        rows.setdefault(corner, []).append(SupplyFit(supply, fits, terms))
+        rows.setdefault(corner, []).append(SupplyFit(supply, fits, terms, window))
     if not rows:
         raise ModelError(f"{path} holds no fits")
     return {corner: CornerModel(entries) for corner, entries in rows.items()}
-
-
-def load_timing(path=FITS_FILE):
-    """(corner, supply) -> (model access ns, CLK-fall-to-Q ns) from the table's notes."""
-    timing = {}
-    with Path(path).open() as handle:
-        for line in handle:
-            if line.startswith("# timing,"):
-                _, corner, supply, access, q_hold = line.strip().split(",")
-                timing[(corner, float(supply))] = (float(access), float(q_hold))
-    if not timing:
-        raise ModelError(f"{path} holds no timing lines")
-    return timing
-
-
-@dataclass(frozen=True)
-class BistTiming:
-    access_ns: float
-    q_clear_ns: float
-
-
-def bist_timing(path=FITS_FILE):
-    """Latest model access time and shortest CLK-fall-to-Q delay over the corners."""
-    timing = load_timing(path).values()
-    return BistTiming(max(access for access, _ in timing), min(q_hold for _, q_hold in timing))
 
 
 def vmin_256b_v(corner="slow", path=FITS_FILE):
@@ -346,7 +458,7 @@ def predicted_failures(vdd, seed, corner="slow", path=FITS_FILE):
     found = []
     for word in range(WORDS):
         for bit in range(BITS):
-            for name in MARGINS:
+            for name in FAILURES:
                 if draw.random() < failures[name]:
                     found.append((word, bit, name))
                     break
@@ -419,7 +531,7 @@ def command_failure(arguments):
         raise ModelError(f"supply {arguments.supply} V is outside the fitted range of {low} to {high} V at "
                          f"{arguments.corner}")
     failures = corner_model.failures(arguments.supply)
-    for name in MARGINS:
+    for name in FAILURES:
         print(f"{name}_failure = {failures[name]:.4g}")
     p_bit = bit_failure(failures)
     print(f"bit_failure = {p_bit:.4g}")

@@ -96,13 +96,13 @@ def need(figures, names, where):
 def cell_draws(env, supply, folder):
     """Margins of each mismatch draw of one cell at one supply.
 
-    The write margin of a draw is the worse of its two trip points, WBL
-    swept with Q high and WBLB swept with QB high.
+    Each write side keeps its own trip points, WBL swept with Q high and
+    WBLB swept with QB high.
     """
     header = mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text())
     body = CELL_DECK.read_text()
     draws = {name: [] for name in model.MARGINS}
-    sides = {"wbl": [], "wblb": []}
+    sides = {"wbl": draws["write_wbl"], "wblb": draws["write_wblb"]}
     for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
         where = folder / f"cell_{supply:.2f}_{seed}"
         text = (f"* model cell, seed {seed}\n{header}\n.option seed={seed}\n"
@@ -118,14 +118,12 @@ def cell_draws(env, supply, folder):
             raise BenchError(f"{where}: {error}") from error
         draws["hold"].append(hold * 1000.0)
         draws["half_select"].append(half_select * 1000.0)
-        draws["write"].append(min(sides["wbl"][-1], sides["wblb"][-1]))
         draws["read"].append(read_ua)
 
-    # Report each side of the write trip
+    # Count the draws that could not be written on each side
     for side, trips in sides.items():
-        side_fit = model.fit(trips)
-        print(f"model: write trip, {side.upper()} side, at {supply:.2f} V: mean {side_fit.mean:.4g}, "
-              f"sigma {side_fit.sigma:.4g}, {sum(trip == 0.0 for trip in trips)} of {len(trips)} at 0")
+        print(f"model: write trip, {side.upper()} side, at {supply:.2f} V: "
+              f"{sum(trip == 0.0 for trip in trips)} of {len(trips)} at 0")
     return draws
 
 
@@ -162,15 +160,31 @@ def access_terms(env, supply, folder):
     return model.AccessTerms(t_wl_ns, c_rbl_ff, dv_v, read_ua, keeper_ua, t_sense_ns)
 
 
+COLUMN_FIGURES = ("access_ns", "clk_to_rwl_ns", "done_ns", "latch_setup_ns", "clk_to_q_ns")
+
+
 def column_access(env, folder):
-    """Read access of column 0 on transistors, the read_access bench's own deck."""
+    """Read access, DONE and the latch of column 0 on transistors, the read_access bench's own deck."""
     body = "\n".join(line for line in COLUMN_DECK.read_text().splitlines()
                      if not line.startswith(".include circuits/"))
     text = (f"* model transistor column\n{Path(env['SIGNOFF_HEADER']).read_text()}\n"
             f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}\n")
     where = folder / "column"
     figures = run(where, "column", text)
-    return need(figures, ("access_ns", "clk_to_q_ns"), where)
+    return dict(zip(COLUMN_FIGURES, need(figures, COLUMN_FIGURES, where)))
+
+
+def done_ratios(column):
+    """RWL-to-DONE and the latch's setup, each over the column's read access."""
+    access_ns = column["access_ns"]
+    if not access_ns > 0:
+        raise BenchError(f"the transistor column's access must be positive, not {access_ns} ns")
+    done_ratio = (column["done_ns"] - column["clk_to_rwl_ns"]) / access_ns
+    setup_ratio = column["latch_setup_ns"] / access_ns
+    if not 0 <= setup_ratio < done_ratio:
+        raise BenchError(f"DONE must come after the latch's setup, not at {done_ratio:.3f} against "
+                         f"{setup_ratio:.3f} read accesses")
+    return done_ratio, setup_ratio
 
 
 def main():
@@ -180,25 +194,30 @@ def main():
     if not KIT_CELLS.is_file():
         raise BenchError(f"no kit cells at {KIT_CELLS}")
 
-    # Fit the margins and take the access terms at each supply
+    # Time DONE and the latch on the transistor column at the corner's supply
+    column = column_access(env, folder)
+    done_ratio, setup_ratio = done_ratios(column)
+
+    # Fit the margins and take the access terms and DONE's spread at each supply
     supplies = []
-    rows = []
     for supply in FIT_SUPPLIES:
         print(f"model: {corner} at {supply} V, {SAMPLES} draws", flush=True)
         draws = cell_draws(env, supply, folder)
         fits = {name: model.fit(values) for name, values in draws.items()}
         terms = access_terms(env, supply, folder)
-        supplies.append(model.SupplyFit(supply, fits, terms))
+        window = model.read_window(terms, fits["read"], done_ratio, setup_ratio)
+        supplies.append(model.SupplyFit(supply, fits, terms, window))
         for name, gaussian in fits.items():
             print(f"model: {name} at {supply:.2f} V: mean {gaussian.mean:.4g}, sigma {gaussian.sigma:.4g}")
-        rows.append((supply, fits, terms))
+        allowed_ns = (done_ratio - setup_ratio) * model.access_time_ns(terms)
+        print(f"model: DONE at {supply:.2f} V allows {allowed_ns:.3f} ns after RWL, sigma {window.done_sigma_ns:.4f} ns")
     corner_model = model.CornerModel(supplies)
 
     # Compare the model's access with the transistor column at the corner
-    fitted = {supply: row_terms for supply, _, row_terms in rows}
+    fitted = {entry.supply: entry.terms for entry in supplies}
     terms = fitted[vdd] if vdd in fitted else access_terms(env, vdd, folder)
     model_ns = model.access_time_ns(terms)
-    transistor_ns, clk_to_q_ns = column_access(env, folder)
+    transistor_ns = column["access_ns"]
     print(f"t_wl_ns = {terms.t_wl_ns:.4f}")
     print(f"c_rbl_ff = {terms.c_rbl_ff:.3f}")
     print(f"dv_v = {terms.dv_v:.4f}")
@@ -207,7 +226,10 @@ def main():
     print(f"t_sense_ns = {terms.t_sense_ns:.4f}")
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"transistor_access_ns = {transistor_ns:.4f}")
-    print(f"clk_to_q_ns = {clk_to_q_ns:.4f}")
+    for name in COLUMN_FIGURES[1:]:
+        print(f"{name} = {column[name]:.4f}")
+    print(f"done_ratio = {done_ratio:.4f}")
+    print(f"setup_ratio = {setup_ratio:.4f}")
     print(f"access_error_pct = {model.access_error_pct(model_ns, transistor_ns):.3f}")
 
     # Lowest working supply of the macro and of a 16 kb array, and its bound
@@ -225,15 +247,13 @@ def main():
 
     # Keep the fits for the committed table
     with (folder / "model_fits.csv").open("w") as handle:
-        fields = ["corner", "supply_v"] + [f"{name}_{part}" for name in model.MARGINS for part in ("mean", "sigma")]
-        fields += list(model.AccessTerms.__dataclass_fields__)
-        handle.write(",".join(fields) + "\n")
-        for supply, fits, row_terms in rows:
-            values = [corner, f"{supply}"]
-            values += [f"{getattr(fits[name], part):.6g}" for name in model.MARGINS for part in ("mean", "sigma")]
-            values += [f"{getattr(row_terms, field):.6g}" for field in model.AccessTerms.__dataclass_fields__]
+        handle.write(",".join(model.table_fields()) + "\n")
+        for entry in supplies:
+            values = [corner, f"{entry.supply}"]
+            values += [f"{getattr(entry.fits[name], part):.6g}" for name in model.MARGINS for part in ("mean", "sigma")]
+            values += [f"{getattr(entry.terms, field):.6g}" for field in model.AccessTerms.__dataclass_fields__]
+            values += [f"{getattr(entry.window, field):.6g}" for field in model.ReadWindow.__dataclass_fields__]
             handle.write(",".join(values) + "\n")
-        handle.write(f"# timing,{corner},{vdd},{model_ns:.4f},{clk_to_q_ns:.4f}\n")
     return 0
 
 
