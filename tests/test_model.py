@@ -108,17 +108,19 @@ def test_bit_failure_combines_margins():
 
 
 def test_read_window():
-    # nominal access 6 ns; DONE 9 ns after RWL leaves 6 ns of discharge, spread 10% / sqrt(4)
-    window = model.read_window(TERMS, Gaussian(3.0, 0.3), 1.5, 0.25)
+    # a replica of twice the column's 3 ns discharge, spread 10% / sqrt(4)
+    assert model.discharge_ns(TERMS) == pytest.approx(3.0)
+    window = model.read_window(TERMS, Gaussian(3.0, 0.3), 1.5, 0.25, 2.0)
     assert window == ReadWindow(1.5, 0.25, pytest.approx(0.3, rel=1e-12))
-    # DONE before the column's wordline and sense delays are over
+    assert model.read_window(TERMS, Gaussian(3.0, 0.6), 1.5, 0.25, 1.0).done_sigma_ns == pytest.approx(0.3)
+    # the latch's setup outlasting DONE, no replica, a keeper as strong as the stack, a garbled fit
+    for ratios in ((0.25, 1.5, 2.0), (1.5, 0.25, 0.0), (1.5, 0.25, -1.0)):
+        with pytest.raises(ModelError):
+            model.read_window(TERMS, Gaussian(3.0, 0.3), *ratios)
     with pytest.raises(ModelError):
-        model.read_window(TERMS, Gaussian(3.0, 0.3), 0.45, 0.1)
-    # the latch's setup outlasting DONE, and a garbled fit
+        model.read_window(AccessTerms(1.0, 30.0, 0.3, 0.1, 0.1, 2.0), Gaussian(3.0, 0.3), 1.5, 0.25, 2.0)
     with pytest.raises(ModelError):
-        model.read_window(TERMS, Gaussian(3.0, 0.3), 0.25, 1.5)
-    with pytest.raises(ModelError):
-        model.read_window(TERMS, Gaussian(-3.0, 0.3), 1.5, 0.25)
+        model.read_window(TERMS, Gaussian(-3.0, 0.3), 1.5, 0.25, 2.0)
 
 
 def test_read_failure_against_a_fixed_done():
@@ -391,7 +393,7 @@ def test_command_needs_a_table_that_names_its_run(tmp_path, capsys):
 def test_command_line_of_the_committed_table():
     import subprocess
     import sys
-    result = subprocess.run([sys.executable, "-m", "tetgate.model", "vmin", "--bits", "4096", "--corner", "slow"],
+    result = subprocess.run([sys.executable, "-m", "tetgate.model", "vmin", "--bits", "4096", "--corner", "fast"],
                             capture_output=True, text=True, cwd=model.FITS_FILE.parent.parent)
     assert result.returncode == 0, result.stderr
     assert "model_fits.csv" in result.stdout and "vmin_v = " in result.stdout

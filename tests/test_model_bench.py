@@ -5,7 +5,8 @@ import pytest
 from tetgate import model_bench
 from tetgate.model_bench import BenchError
 
-COLUMN = {"access_ns": 8.0, "clk_to_rwl_ns": 2.0, "done_ns": 14.0, "latch_setup_ns": 2.0, "clk_to_q_ns": 16.0}
+COLUMN = {"access_ns": 8.0, "clk_to_rwl_ns": 2.0, "done_ns": 14.0, "latch_setup_ns": 2.0, "clk_to_q_ns": 16.0,
+          "replica_discharge_ns": 6.0}
 
 
 def test_done_ratios():
@@ -28,3 +29,31 @@ def test_column_figures_must_all_be_there(tmp_path):
         model_bench.need(figures, model_bench.COLUMN_FIGURES, tmp_path)
     with pytest.raises(BenchError):
         model_bench.need(dict(COLUMN, done_ns=float("nan")), model_bench.COLUMN_FIGURES, tmp_path)
+
+
+DECK = """* a deck
+.include circuits/tetgate_tile.sp
+.control
+let half = @vdd[dc] / 2
+echo "access_ns = 1"
+.endc
+.end
+"""
+
+
+def test_column_deck_measures_the_replica_inside_the_control_block():
+    text = model_bench.column_deck(DECK, 0.3666)
+    lines = text.splitlines()
+    assert ".include circuits/tetgate_tile.sp" not in lines
+    trip = lines.index("meas tran t_rrbl_trip when v(xreplica.rrbl)=0.3666 fall=1 from=100.00n")
+    assert lines.index("let half = @vdd[dc] / 2") < lines.index(
+        "meas tran t_rrwl_half when v(rrwl)=$&half rise=1 from=100.00n") < trip < lines.index(".endc")
+    assert "let replica_discharge_ns = (t_rrbl_trip - t_rrwl_half) * 1e9" in lines
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".endc\n", ""), DECK.replace("let half", "let middle"),
+                                  DECK + ".control\n.endc\n"])
+def test_column_deck_refuses_a_deck_it_cannot_extend(deck):
+    with pytest.raises(BenchError):
+        model_bench.column_deck(deck, 0.3666)

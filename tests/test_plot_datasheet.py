@@ -114,3 +114,14 @@ def test_script_exits_non_zero_on_a_missing_row(tmp_path, capsys):
 def test_script_exits_non_zero_on_a_missing_run_folder(tmp_path, capsys):
     assert plot_datasheet.main(["--access", str(tmp_path / "none"), "--out", str(tmp_path / "plots")]) == 1
     assert "values.csv is missing" in capsys.readouterr().err
+
+
+def test_model_bounds_are_split_by_direction():
+    lowest = [(0.60, "found"), (0.51, "at most"), (0.77, "above"), (0.62, "found"), (0.77, "above"),
+              (0.51, "at most"), (0.65, "found")]
+    found, at_most, above = plot_datasheet.split_bounds(lowest)
+    assert found == [(256, 0.60), (16384, 0.62), (1048576, 0.65)]
+    assert at_most == [(1024, 0.51), (262144, 0.51)]
+    assert above == [(4096, 0.77), (65536, 0.77)]
+    with pytest.raises(DatasheetError, match="unknown bound"):
+        plot_datasheet.split_bounds([(0.60, "near")])

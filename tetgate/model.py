@@ -207,6 +207,14 @@ def sigma_bound_factor(samples, confidence=SIGMA_CONFIDENCE):
     return math.sqrt(dof / chi2_quantile(1.0 - confidence, dof))
 
 
+def discharge_ns(terms):
+    """C_RBL dV / (I_read - I_keeper), the bitline's part of a read."""
+    net_ua = terms.read_ua - terms.keeper_ua
+    if net_ua <= 0:
+        return math.inf
+    return terms.c_rbl_ff * 1e-15 * terms.dv_v / (net_ua * 1e-6) * 1e9
+
+
 def access_time_ns(terms, read_ua=None):
     """t_wl + C_RBL dV / (I_read - I_keeper) + t_sense."""
     read = terms.read_ua if read_ua is None else read_ua
@@ -225,28 +233,29 @@ def slowest_read_ua(terms, limit_ns):
     return terms.keeper_ua + terms.c_rbl_ff * 1e-15 * terms.dv_v / (window_ns * 1e-9) * 1e6
 
 
-def read_window(terms, read, done_ratio, setup_ratio):
+def read_window(terms, read, done_ratio, setup_ratio, replica_ratio):
     """DONE's timing at one supply, from the stack current's fit there.
 
-    The ratios are measured at the corner's own supply and scaled with the
-    model's nominal access time at every other supply, on the assumption
-    that the replica, the latch and the read column all slow down alike.
-    The replica's four stacks average their currents, so the spread of its
-    discharge is the stack's relative spread over sqrt(4). Its discharge is
-    taken as RWL-to-DONE less the column's wordline and sense delays. The
-    DONE buffer stays inside that time and so gets the stacks' spread, but
-    the own mismatch of the replica's wide sense and buffer stages is left
-    out.
+    done_ratio and setup_ratio are measured at the corner's own supply and
+    scaled with the model's nominal access time at every other supply, on
+    the assumption that the replica, the latch and the read column slow
+    down alike. replica_ratio is the replica's discharge over the column's
+    (discharge_ns), scaled likewise with the column's discharge.
+
+    The replica's four stacks average their currents, so its discharge
+    spreads by the stack's relative sigma over sqrt(4). The own mismatch of
+    the replica's wide sense inverter and DONE buffer is left out.
     """
     if not (done_ratio > 0 and setup_ratio >= 0 and done_ratio > setup_ratio):
         raise ModelError(f"DONE must follow the latch's setup, not ratios {done_ratio} and {setup_ratio}")
+    if not replica_ratio > 0:
+        raise ModelError(f"the replica's discharge must be positive, not {replica_ratio} column discharges")
     if not (read.mean > 0 and read.sigma > 0):
         raise ModelError(f"the stack current needs a positive mean and sigma, not {read}")
-    nominal_ns = access_time_ns(terms)
-    discharge_ns = done_ratio * nominal_ns - terms.t_wl_ns - terms.t_sense_ns
-    if not (math.isfinite(discharge_ns) and discharge_ns > 0):
-        raise ModelError(f"DONE comes before the column's wordline and sense delays ({discharge_ns} ns left)")
-    sigma_ns = discharge_ns * read.sigma / read.mean / math.sqrt(REPLICA_STACKS)
+    replica_ns = replica_ratio * discharge_ns(terms)
+    if not math.isfinite(replica_ns):
+        raise ModelError(f"the keeper is as strong as the stack in {terms}")
+    sigma_ns = replica_ns * read.sigma / read.mean / math.sqrt(REPLICA_STACKS)
     return ReadWindow(done_ratio, setup_ratio, sigma_ns)
 
 

@@ -160,18 +160,39 @@ def access_terms(env, supply, folder):
     return model.AccessTerms(t_wl_ns, c_rbl_ff, dv_v, read_ua, keeper_ua, t_sense_ns)
 
 
-COLUMN_FIGURES = ("access_ns", "clk_to_rwl_ns", "done_ns", "latch_setup_ns", "clk_to_q_ns")
+COLUMN_FIGURES = ("access_ns", "clk_to_rwl_ns", "done_ns", "latch_setup_ns", "clk_to_q_ns",
+                  "replica_discharge_ns")
 
 
-def column_access(env, folder):
-    """Read access, DONE and the latch of column 0 on transistors, the read_access bench's own deck."""
-    body = "\n".join(line for line in COLUMN_DECK.read_text().splitlines()
-                     if not line.startswith(".include circuits/"))
+def column_deck(text, trip_v):
+    """The read_access deck with a measure of the replica's discharge added.
+
+    The discharge runs from RRWL at half the supply to RRBL at trip_v, the
+    column's sense trip, which the replica's sense inverter shares at four
+    times the widths.
+    """
+    measure = (f"meas tran t_rrwl_half when v(rrwl)=$&half rise=1 from=100.00n\n"
+               f"meas tran t_rrbl_trip when v(xreplica.rrbl)={trip_v:.6g} fall=1 from=100.00n\n"
+               f"let replica_discharge_ns = (t_rrbl_trip - t_rrwl_half) * 1e9\n"
+               f"echo \"replica_discharge_ns = $&replica_discharge_ns\"\n.endc\n")
+    lines = [line for line in text.splitlines() if not line.startswith(".include circuits/")]
+    if lines.count(".endc") != 1 or not any(line.startswith("let half =") for line in lines):
+        raise BenchError(f"{COLUMN_DECK} needs one .control block that defines half")
+    return "\n".join(lines).replace("\n.endc\n", "\n" + measure) + "\n"
+
+
+def column_access(env, folder, trip_v):
+    """Read access, DONE, the latch and the replica of column 0 on transistors, the read_access bench's deck."""
+    body = column_deck(COLUMN_DECK.read_text(), trip_v)
     text = (f"* model transistor column\n{Path(env['SIGNOFF_HEADER']).read_text()}\n"
-            f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}\n")
+            f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}")
     where = folder / "column"
     figures = run(where, "column", text)
-    return dict(zip(COLUMN_FIGURES, need(figures, COLUMN_FIGURES, where)))
+    column = dict(zip(COLUMN_FIGURES, need(figures, COLUMN_FIGURES, where)))
+    if not 0 < column["replica_discharge_ns"] < column["done_ns"] - column["clk_to_rwl_ns"]:
+        raise BenchError(f"{where}: the replica's discharge of {column['replica_discharge_ns']:.3f} ns does not "
+                         f"fit between RWL and DONE")
+    return column
 
 
 def done_ratios(column):
@@ -194,28 +215,33 @@ def main():
     if not KIT_CELLS.is_file():
         raise BenchError(f"no kit cells at {KIT_CELLS}")
 
-    # Time DONE and the latch on the transistor column at the corner's supply
-    column = column_access(env, folder)
-    done_ratio, setup_ratio = done_ratios(column)
-
-    # Fit the margins and take the access terms and DONE's spread at each supply
-    supplies = []
+    # Fit the margins and take the access terms at each supply
+    measured = []
     for supply in FIT_SUPPLIES:
         print(f"model: {corner} at {supply} V, {SAMPLES} draws", flush=True)
         draws = cell_draws(env, supply, folder)
         fits = {name: model.fit(values) for name, values in draws.items()}
-        terms = access_terms(env, supply, folder)
-        window = model.read_window(terms, fits["read"], done_ratio, setup_ratio)
-        supplies.append(model.SupplyFit(supply, fits, terms, window))
         for name, gaussian in fits.items():
             print(f"model: {name} at {supply:.2f} V: mean {gaussian.mean:.4g}, sigma {gaussian.sigma:.4g}")
-        allowed_ns = (done_ratio - setup_ratio) * model.access_time_ns(terms)
+        measured.append((supply, fits, access_terms(env, supply, folder)))
+
+    # Time DONE, the latch and the replica on the transistor column at the corner's supply
+    terms_at = {supply: terms for supply, _, terms in measured}
+    terms = terms_at[vdd] if vdd in terms_at else access_terms(env, vdd, folder)
+    column = column_access(env, folder, vdd - terms.dv_v)
+    done_ratio, setup_ratio = done_ratios(column)
+    replica_ratio = column["replica_discharge_ns"] / model.discharge_ns(terms)
+
+    # Give DONE its spread at each supply
+    supplies = []
+    for supply, fits, supply_terms in measured:
+        window = model.read_window(supply_terms, fits["read"], done_ratio, setup_ratio, replica_ratio)
+        supplies.append(model.SupplyFit(supply, fits, supply_terms, window))
+        allowed_ns = (done_ratio - setup_ratio) * model.access_time_ns(supply_terms)
         print(f"model: DONE at {supply:.2f} V allows {allowed_ns:.3f} ns after RWL, sigma {window.done_sigma_ns:.4f} ns")
     corner_model = model.CornerModel(supplies)
 
     # Compare the model's access with the transistor column at the corner
-    fitted = {entry.supply: entry.terms for entry in supplies}
-    terms = fitted[vdd] if vdd in fitted else access_terms(env, vdd, folder)
     model_ns = model.access_time_ns(terms)
     transistor_ns = column["access_ns"]
     print(f"t_wl_ns = {terms.t_wl_ns:.4f}")
@@ -230,6 +256,7 @@ def main():
         print(f"{name} = {column[name]:.4f}")
     print(f"done_ratio = {done_ratio:.4f}")
     print(f"setup_ratio = {setup_ratio:.4f}")
+    print(f"replica_ratio = {replica_ratio:.4f}")
     print(f"access_error_pct = {model.access_error_pct(model_ns, transistor_ns):.3f}")
 
     # Lowest working supply of the macro and of a 16 kb array, and its bound

@@ -345,6 +345,16 @@ def model_curves(fits):
     return curves
 
 
+def split_bounds(lowest):
+    """(bits, supply) of each array size, found, bounded from above and bounded from below."""
+    groups = {"found": [], "at most": [], "above": []}
+    for bits, (supply, bound) in zip(ARRAY_BITS, lowest):
+        if bound not in groups:
+            raise DatasheetError(f"unknown bound {bound!r} at {bits} bits")
+        groups[bound].append((bits, supply))
+    return groups["found"], groups["at most"], groups["above"]
+
+
 def plot_model(fits, out):
     print(f"plot_datasheet: model from {shown(fits)}")
     if not Path(fits).is_file():
@@ -361,12 +371,12 @@ def plot_model(fits, out):
     for corner, (failure, lowest) in curves.items():
         colour = CORNER_COLOURS.get(corner, "0.5")
         left.semilogy(MODEL_SUPPLIES, [max(value, 1e-30) for value in failure], color=colour, label=corner)
-        found = [(bits, supply) for bits, (supply, bound) in zip(ARRAY_BITS, lowest) if bound == "found"]
-        bounded = [(bits, supply) for bits, (supply, bound) in zip(ARRAY_BITS, lowest) if bound != "found"]
+        found, at_most, above = split_bounds(lowest)
         right.semilogx([bits for bits, _ in found], [supply for _, supply in found], "o-", color=colour,
                        markersize=4)
-        right.semilogx([bits for bits, _ in bounded], [supply for _, supply in bounded], "v", color=colour,
-                       markerfacecolor="none", markersize=5)
+        for points, marker in ((at_most, "v"), (above, "^")):
+            right.semilogx([bits for bits, _ in points], [supply for _, supply in points], marker, color=colour,
+                           markerfacecolor="none", markersize=5)
     left.set_xlabel("VDD (V)")
     left.set_ylabel("bit failure probability")
     left.set_ylim(1e-30, 1)
@@ -380,7 +390,7 @@ def plot_model(fits, out):
     right.set_xlabel("array size (bits)")
     right.set_ylabel("lowest supply at 0.1% array failure (V)")
     right.minorticks_off()
-    right.legend(fontsize=7, loc="center right")
+    right.legend(fontsize=7, loc="lower right")
     save(fig, out / "model.png", title, None, dpi=90, origin=f"{shown(fits)}: {first}")
 
 
