@@ -100,17 +100,17 @@ margins are taken at 0.72 V at every corner.
 Figure                          typical slow    fast    slow_fast fast_slow Source
 =============================== ======= ======= ======= ========= ========= ==============
 Read access, RWL to SO (ns)     3.074   8.054   1.711   5.141     3.773     extracted tile
-Read access, model (ns)         3.190   8.100   1.781   5.217     3.997     model
-Model error (%)                 3.8     0.6     4.1     1.5       5.9       model
+Read access, model (ns)         3.153   8.013   1.767   5.182     3.940     model
+Model error (%)                 4.5     8.1     3.3     5.7       2.9       model
 CLK fall to Q fall (ns)         2.188   6.850   0.983   3.319     3.111     extracted tile
 Hold SNM (mV)                   169.5   162.9   145.7   137.2     126.3     schematic
 Read SNM (mV)                   265.4   295.2   207.0   295.7     205.2     schematic
 Write trip point (mV)           161.3   83.6    254.5   99.5      244.2     schematic
 Half-select SNM (mV)            105.7   130.6   60.4    135.7     65.0      schematic
-Lowest working supply, 256 bits 0.566   0.667   <=0.51  0.635     <=0.51    model
-Bound, 256 bits                 0.578   0.695   <=0.51  0.674     0.518     model
-Lowest working supply, 16 kb    0.572   0.682   <=0.51  0.662     0.514     model
-Bound, 16 kb                    0.611   0.731   0.532   0.708     0.546     model
+Lowest working supply, 256 bits 0.629   0.732   0.532   0.698     0.544     model
+Bound, 256 bits                 0.741   >=0.77  0.630   >=0.77    0.657     model
+Lowest working supply, 16 kb    0.699   >=0.77  0.590   >=0.77    0.615     model
+Bound, 16 kb                    >=0.77  >=0.77  0.731   >=0.77    >=0.77    model
 =============================== ======= ======= ======= ========= ========= ==============
 
 The margins are mean minus 3 sigma over 100 fixed-seed mismatch samples of
@@ -118,10 +118,13 @@ one cell with its column loads; hold SNM is the worse of the enabled and the
 standby state, with the latch ground at the level that the bias block
 settles to. The limits are 100 mV for hold and read SNM, 80 mV for the write
 trip point and 50 mV for half-select. The lowest working supply is where an
-array of that size fails with a probability of 0.1%; "<=0.51" means that the
-array still works at the bottom of the model's range. Each bound is the same
-supply with every fitted sigma raised to its upper 95% confidence limit (The
-model, below).
+array of that size fails with a probability of 0.1%; ">=0.77" means that the
+array still fails 50 mV above the fitted supplies, at the top of the model's
+range. Each bound is the same supply with every fitted sigma raised to its
+upper 95% confidence limit (The model, below). The model error is taken
+against the model bench's own transistor column, which reads in 3.301,
+8.724, 1.826, 5.493 and 4.058 ns at the five corners on the current replica
+and latches.
 
 ================================= ========= ===================================================
 Figure                            Value     Condition and source
@@ -187,10 +190,11 @@ Where the figures were made:
   (``signoff run signoff/tetgate.toml``, 2026-12-25 01:53 UTC).
 * The model's access time and error, the lowest working supplies and their
   bounds: ``signoff sim signoff/tetgate.toml model --corner
-  typical,slow,fast,slow_fast,fast_slow`` on commit f92f6a2, the run whose
-  fits ``tetgate/model_fits.csv`` holds. Its transistor column gave the same
-  read access and CLK fall to Q, to the digits printed here, as the sign-off
-  run above.
+  typical,slow,fast,slow_fast,fast_slow -j 3`` on commit 5ae1100 (schematic
+  blocks, extracted tile), the run whose fits ``tetgate/model_fits.csv``
+  holds. Its transistor column runs the read_access deck of that commit,
+  with the replica and the output latches that the sign-off run above did
+  not have yet.
 * The setup run at slow_fast: ``signoff sim signoff/tetgate.toml
   bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8; the
   sign-off runs this bench at slow alone.
@@ -228,8 +232,9 @@ by ``tools/plot_datasheet.py --margins`` from the sign-off run inside the
 .. image:: plots/model.png
 
 The model's bit-failure probability against supply, and the lowest working
-supply against array size at each corner. Hollow triangles mark an upper
-bound: the array still works at the bottom of the model's range.
+supply against array size at each corner. Hollow triangles mark a bound. One
+that points down means that the array still works at the bottom of the
+model's range, and one that points up means that it still fails at the top.
 
 .. image:: tile_layout.png
 
@@ -263,36 +268,74 @@ through the control block's read-ground footer, and the 16 sense stages
 switch on the standby switches' rails. Columns 1 to 15 carry the wire of a
 whole column but not its 15 idle cells, as in the read_access bench. The
 bench compares the sum with the read access of column 0 simulated on
-transistors (the read_access bench's own deck), within 15% at every corner.
+transistors (the read_access bench's own deck, with a measure of the replica's
+discharge added), within 15% at every corner.
 
 A bit fails when any of four margins fails: hold SNM (the worse of the enabled
 and the standby state) or half-select SNM at or below 0, a write trip point at
-or below 0, or a read stack too weak to read in 15 ns. The write trip point
-of a sample is the worse of two sweeps, WBL pulled down with Q high and WBLB
-pulled down with QB high, and a sample that holds the wrong state at the
-start of a sweep or never flips counts as 0. Each margin is a Gaussian fitted
-to 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V, and
-the read stack's spread is applied to the footer-loaded current of the
-access terms. Between the fitted supplies the means and sigmas
-are interpolated linearly and the access terms as logarithms. An array of N
-bits fails with probability 1 - (1 - p_bit)^N, and its lowest working supply
-is where that reaches 0.1%. The search stays within 50 mV of the fitted
-supplies.
+or below 0 on either side, or a read that ends after DONE allows it. The
+write trip point is swept from each side, WBL pulled down with Q high and
+WBLB pulled down with QB high, and a sample that holds the wrong state at the
+start of a sweep or never flips counts as 0. Each side has its own fit, and
+the two tails are added. Each margin is a Gaussian fitted to 32 fixed-seed
+mismatch samples of one cell at 0.56, 0.64 and 0.72 V. Between the fitted
+supplies the means and sigmas are interpolated linearly and the access terms
+as logarithms. An array of N bits fails with probability 1 - (1 - p_bit)^N,
+and its lowest working supply is where that reaches 0.1%. The search stays
+within 50 mV of the fitted supplies.
+
+A read of a 1 is right only when SO has crossed, and the output latch's
+master has settled on it, before DONE rises. The time that DONE allows is
+
+    t_allowed = (t_DONE - t_RWL) - t_setup
+
+where both terms are taken from the model bench's transistor column at the
+corner's own supply, each as a ratio to that column's read access, and are
+scaled with the model's nominal access time at every other supply. The
+model thus assumes that the replica column and the latch slow down with
+the supply as the read column does. A bit's access time is the access
+equation above with the cell's own stack current, drawn from the stack's
+fitted spread applied to the footer-loaded current of the access terms.
+
+DONE has a spread of its own. The replica's four stacks average their
+currents, so the sigma of its discharge is the nominal discharge times the
+stack's sigma over its mean, divided by sqrt(4). The nominal discharge is
+measured on the transistor column, from RRWL at half the supply to RRBL at
+the sense trip point, and is scaled with the column's discharge term
+(C_RBL dV / (I_read - I_keeper)) at the other supplies. The mismatch of the
+replica's wide sense inverter and DONE buffer is left out. The failure
+probability of a bit, P(t_access > t_allowed) with both random, is
+integrated over DONE by 64-point Gauss-Hermite quadrature. It matches the
+closed form of two Gaussians in time within 1e-4 (tests/test_model.py).
+
+============================== ======= ======= ======= ========= =========
+At the corner's own supply     typical slow    fast    slow_fast fast_slow
+============================== ======= ======= ======= ========= =========
+RWL to DONE (ns)               4.707   12.627  2.534   7.851     5.773
+Latch setup (ns)               0.711   2.061   0.333   1.204     0.919
+RWL to DONE / access           1.426   1.448   1.387   1.429     1.423
+Latch setup / access           0.215   0.236   0.182   0.219     0.227
+Replica discharge (ns)         2.884   7.224   1.683   4.518     3.553
+============================== ======= ======= ======= ========= =========
+
+The fits table holds both ratios and the sigma of DONE (done_ratio,
+setup_ratio, done_sigma_ns) at each fitted supply. At slow and 0.72 V, DONE
+allows 9.71 ns after RWL with a sigma of 0.234 ns.
 
 A fit of 32 samples leaves sigma uncertain, and a 16 kb array is judged 5.3
 sigma out. The bench therefore also prints each lowest supply with every
-fitted sigma raised to its upper 95% confidence limit, sigma sqrt(31 /
-19.281), which is 1.268 times the fitted value (vmin_256b_bound_v,
-vmin_16kb_bound_v). The chi-square point is computed in tetgate/model.py.
+fitted sigma, DONE's included, raised to its upper 95% confidence limit,
+sigma sqrt(31 / 19.281), which is 1.268 times the fitted value
+(vmin_256b_bound_v, vmin_16kb_bound_v). The chi-square point is computed in
+tetgate/model.py.
 
-At slow the 256-bit macro works down to 0.667 V (0.695 V at the bound),
-limited by the write trip point. A 16 kb array of the same cell would need
-0.682 V at slow (0.731 V at the bound), so the stretch goal of 0.65 V is not
-met. Note that the worse of the two write sweeps is narrower than either
-sweep alone (a sigma of 22.6 mV against 27.6 mV for WBL and 20.2 mV for WBLB
-at 0.72 V, slow), so its fitted tail is optimistic. With the two sides' own
-fits, which the same run prints, and their tails added (a calculation outside
-the bench), the 16 kb array needs 0.704 V at slow.
+The read limits the lowest working supply at every corner. DONE rises only
+about 1.2 nominal accesses after RWL once the latch's setup is taken off, so
+a cell whose stack current is about a third below the mean misses it. At
+slow the 256-bit macro needs 0.732 V, above the specification's 0.72 V, and
+a 16 kb array still fails at 0.77 V. Without DONE's spread the macro would
+need 0.680 V at slow. Without the read the write trip point alone would
+limit the macro to 0.669 V and a 16 kb array to 0.704 V at slow.
 
 Command line
 ~~~~~~~~~~~~
@@ -302,7 +345,7 @@ command first names the table and the run that made it.
 
 .. code-block:: text
 
-    python3 -m tetgate.model vmin --bits 4096 --corner slow
+    python3 -m tetgate.model vmin --bits 4096 --corner typical
     python3 -m tetgate.model failure --supply 0.70 --corner slow
 
 ``vmin`` prints the lowest working supply of an array of that many bits

@@ -138,7 +138,7 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state, each with the latch ground at the level that an operating point of the bias block and its stand-in load gives | snm_mv |
 | write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD; tetgate/write_trip.py takes the highest WBL level at which the cell has flipped, and 0 for a cell that does not hold its 1 at the start of the sweep or never flips | wtp_mv |
 | vssl_startup | the latch-ground bias block in standby with a stand-in for the array built from the cell's devices, started at 0 and at the supply, 2 s of transient | vssl_mv, vssl_spread_mv, settling times |
-| model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp, the write trip swept from both bitlines), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp, an all-ones word read through 16 read paths on the real footer), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v and their bounds (vmin_256b_bound_v, vmin_16kb_bound_v), q_hold_ns, each term |
+| model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp, the write trip swept from both bitlines), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp, an all-ones word read through 16 read paths on the real footer), and column 0 on transistors with the read_access deck and a measure of the replica's discharge | access_error_pct, vmin_256b_v, vmin_16kb_v and their bounds (vmin_256b_bound_v, vmin_16kb_bound_v), the column's clk_to_rwl_ns, done_ns, latch_setup_ns, clk_to_q_ns and replica_discharge_ns, done_ratio, setup_ratio, replica_ratio, each term |
 | bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by tetgate/macro.py with 35 cases of injected faults, and its reset test | failures, unknown_outputs |
 | bist_flow | command bench (flow/run.py): K and K_fast in ngspice, the stock OpenROAD flow on the controller, and its timing at the kit's slow and fast Liberty with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, k_slow, k_fast, period_ns |
 | pin_cap | whole macro, enabled and idle: CLK, WEN, A0, A1, D0, BWEN0 and CEN each moved alone by a 100 ps ramp through 100 ohm (no kit buffer on these), the charge of each edge counted on its source, divided by VDD. It has no row, and the datasheet quotes it | cin_clk_ff, cin_cen_ff, cin_wen_ff, cin_a0_ff, cin_a1_ff, cin_d0_ff, cin_bwen0_ff, each with its rise and fall |
