@@ -217,12 +217,9 @@ def discharge_ns(terms):
 
 def access_time_ns(terms, read_ua=None):
     """t_wl + C_RBL dV / (I_read - I_keeper) + t_sense."""
-    read = terms.read_ua if read_ua is None else read_ua
-    net_ua = read - terms.keeper_ua
-    if net_ua <= 0:
-        return math.inf
-    discharge_ns = terms.c_rbl_ff * 1e-15 * terms.dv_v / (net_ua * 1e-6) * 1e9
-    return terms.t_wl_ns + discharge_ns + terms.t_sense_ns
+    if read_ua is not None:
+        terms = replace(terms, read_ua=read_ua)
+    return terms.t_wl_ns + discharge_ns(terms) + terms.t_sense_ns
 
 
 def slowest_read_ua(terms, limit_ns):
@@ -263,8 +260,8 @@ def read_failure(terms, read, window):
     """Probability that a bit's access outlasts the time that DONE allows.
 
     The cell reads in access_time_ns(terms, I) with I drawn from the stack
-    current's fit. DONE, less the wordline's rise and the latch's setup, is
-    a Gaussian around the window's ratios times the nominal access.
+    current's fit. DONE after RWL, less the latch's setup, is a Gaussian
+    around the window's ratios times the nominal access.
     """
     if read.mean <= 0:
         raise ModelError(f"read stack current must be positive, not {read.mean} uA")
