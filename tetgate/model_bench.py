@@ -94,13 +94,13 @@ def need(figures, names, where):
 def cell_draws(env, supply, folder):
     """Margins of each mismatch draw of one cell at one supply.
 
-    The write margin of a draw is the worse of its two trip points, WBL
-    swept with Q high and WBLB swept with QB high.
+    Each write side keeps its own trip points, WBL swept with Q high and
+    WBLB swept with QB high.
     """
     header = mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text())
     body = CELL_DECK.read_text()
     draws = {name: [] for name in model.MARGINS}
-    sides = {"wbl": [], "wblb": []}
+    sides = {"wbl": draws["write_wbl"], "wblb": draws["write_wblb"]}
     for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
         where = folder / f"cell_{supply:.2f}_{seed}"
         text = (f"* model cell, seed {seed}\n{header}\n.option seed={seed}\n"
@@ -116,14 +116,12 @@ def cell_draws(env, supply, folder):
             raise BenchError(f"{where}: {error}") from error
         draws["hold"].append(hold * 1000.0)
         draws["half_select"].append(half_select * 1000.0)
-        draws["write"].append(min(sides["wbl"][-1], sides["wblb"][-1]))
         draws["read"].append(read_ua)
 
-    # Report each side of the write trip
+    # Count the draws that could not be written on each side
     for side, trips in sides.items():
-        side_fit = model.fit(trips)
-        print(f"model: write trip, {side.upper()} side, at {supply:.2f} V: mean {side_fit.mean:.4g}, "
-              f"sigma {side_fit.sigma:.4g}, {sum(trip == 0.0 for trip in trips)} of {len(trips)} at 0")
+        print(f"model: write trip, {side.upper()} side, at {supply:.2f} V: "
+              f"{sum(trip == 0.0 for trip in trips)} of {len(trips)} at 0")
     return draws
 
 
@@ -160,15 +158,52 @@ def access_terms(env, supply, folder):
     return model.AccessTerms(t_wl_ns, c_rbl_ff, dv_v, read_ua, keeper_ua, t_sense_ns)
 
 
-def column_access(env, folder):
-    """Read access of column 0 on transistors, the read_access bench's own deck."""
-    body = "\n".join(line for line in COLUMN_DECK.read_text().splitlines()
-                     if not line.startswith(".include circuits/"))
+COLUMN_FIGURES = ("access_ns", "clk_to_rwl_ns", "done_ns", "latch_setup_ns", "clk_to_q_ns",
+                  "replica_discharge_ns")
+
+
+def column_deck(text, trip_v):
+    """The read_access deck with a measure of the replica's discharge added.
+
+    The discharge runs from RRWL at half the supply to RRBL at trip_v, the
+    column's sense trip, which the replica's sense inverter shares at four
+    times the widths.
+    """
+    measure = (f"meas tran t_rrwl_half when v(rrwl)=$&half rise=1 from=100.00n\n"
+               f"meas tran t_rrbl_trip when v(xreplica.rrbl)={trip_v:.6g} fall=1 from=100.00n\n"
+               f"let replica_discharge_ns = (t_rrbl_trip - t_rrwl_half) * 1e9\n"
+               f"echo \"replica_discharge_ns = $&replica_discharge_ns\"\n.endc\n")
+    lines = [line for line in text.splitlines() if not line.startswith(".include circuits/")]
+    if lines.count(".endc") != 1 or not any(line.startswith("let half =") for line in lines):
+        raise BenchError(f"{COLUMN_DECK} needs one .control block that defines half")
+    return "\n".join(lines).replace("\n.endc\n", "\n" + measure) + "\n"
+
+
+def column_access(env, folder, trip_v):
+    """Read access, DONE, the latch and the replica of column 0 on transistors, the read_access bench's deck."""
+    body = column_deck(COLUMN_DECK.read_text(), trip_v)
     text = (f"* model transistor column\n{Path(env['SIGNOFF_HEADER']).read_text()}\n"
-            f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}\n")
+            f".include {env['SIGNOFF_NETLIST']}\n.include {KIT_CELLS}\n{body}")
     where = folder / "column"
     figures = run(where, "column", text)
-    return need(figures, ("access_ns", "clk_to_q_ns"), where)
+    column = dict(zip(COLUMN_FIGURES, need(figures, COLUMN_FIGURES, where)))
+    if not 0 < column["replica_discharge_ns"] < column["done_ns"] - column["clk_to_rwl_ns"]:
+        raise BenchError(f"{where}: the replica's discharge of {column['replica_discharge_ns']:.3f} ns does not "
+                         f"fit between RWL and DONE")
+    return column
+
+
+def done_ratios(column):
+    """RWL-to-DONE and the latch's setup, each over the column's read access."""
+    access_ns = column["access_ns"]
+    if not access_ns > 0:
+        raise BenchError(f"the transistor column's access must be positive, not {access_ns} ns")
+    done_ratio = (column["done_ns"] - column["clk_to_rwl_ns"]) / access_ns
+    setup_ratio = column["latch_setup_ns"] / access_ns
+    if not 0 <= setup_ratio < done_ratio:
+        raise BenchError(f"DONE must come after the latch's setup, not at {done_ratio:.3f} against "
+                         f"{setup_ratio:.3f} read accesses")
+    return done_ratio, setup_ratio
 
 
 def main():
@@ -179,24 +214,34 @@ def main():
         raise BenchError(f"no kit cells at {KIT_CELLS}")
 
     # Fit the margins and take the access terms at each supply
-    supplies = []
-    rows = []
+    measured = []
     for supply in FIT_SUPPLIES:
         print(f"model: {corner} at {supply} V, {SAMPLES} draws", flush=True)
         draws = cell_draws(env, supply, folder)
         fits = {name: model.fit(values) for name, values in draws.items()}
-        terms = access_terms(env, supply, folder)
-        supplies.append(model.SupplyFit(supply, fits, terms))
         for name, gaussian in fits.items():
             print(f"model: {name} at {supply:.2f} V: mean {gaussian.mean:.4g}, sigma {gaussian.sigma:.4g}")
-        rows.append((supply, fits, terms))
+        measured.append((supply, fits, access_terms(env, supply, folder)))
+
+    # Time DONE, the latch and the replica on the transistor column at the corner's supply
+    terms_at = {supply: terms for supply, _, terms in measured}
+    terms = terms_at[vdd] if vdd in terms_at else access_terms(env, vdd, folder)
+    column = column_access(env, folder, vdd - terms.dv_v)
+    done_ratio, setup_ratio = done_ratios(column)
+    replica_ratio = column["replica_discharge_ns"] / model.discharge_ns(terms)
+
+    # Give DONE its spread at each supply
+    supplies = []
+    for supply, fits, supply_terms in measured:
+        window = model.read_window(supply_terms, fits["read"], done_ratio, setup_ratio, replica_ratio)
+        supplies.append(model.SupplyFit(supply, fits, supply_terms, window))
+        allowed_ns = (done_ratio - setup_ratio) * model.access_time_ns(supply_terms)
+        print(f"model: DONE at {supply:.2f} V allows {allowed_ns:.3f} ns after RWL, sigma {window.done_sigma_ns:.4f} ns")
     corner_model = model.CornerModel(supplies)
 
     # Compare the model's access with the transistor column at the corner
-    fitted = {supply: row_terms for supply, _, row_terms in rows}
-    terms = fitted[vdd] if vdd in fitted else access_terms(env, vdd, folder)
     model_ns = model.access_time_ns(terms)
-    transistor_ns, clk_to_q_ns = column_access(env, folder)
+    transistor_ns = column["access_ns"]
     print(f"t_wl_ns = {terms.t_wl_ns:.4f}")
     print(f"c_rbl_ff = {terms.c_rbl_ff:.3f}")
     print(f"dv_v = {terms.dv_v:.4f}")
@@ -205,7 +250,11 @@ def main():
     print(f"t_sense_ns = {terms.t_sense_ns:.4f}")
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"transistor_access_ns = {transistor_ns:.4f}")
-    print(f"clk_to_q_ns = {clk_to_q_ns:.4f}")
+    for name in COLUMN_FIGURES[1:]:
+        print(f"{name} = {column[name]:.4f}")
+    print(f"done_ratio = {done_ratio:.4f}")
+    print(f"setup_ratio = {setup_ratio:.4f}")
+    print(f"replica_ratio = {replica_ratio:.4f}")
     print(f"access_error_pct = {model.access_error_pct(model_ns, transistor_ns):.3f}")
 
     # Lowest working supply of the macro and of a 16 kb array, and its bound
@@ -223,15 +272,13 @@ def main():
 
     # Keep the fits for the committed table
     with (folder / "model_fits.csv").open("w") as handle:
-        fields = ["corner", "supply_v"] + [f"{name}_{part}" for name in model.MARGINS for part in ("mean", "sigma")]
-        fields += list(model.AccessTerms.__dataclass_fields__)
-        handle.write(",".join(fields) + "\n")
-        for supply, fits, row_terms in rows:
-            values = [corner, f"{supply}"]
-            values += [f"{getattr(fits[name], part):.6g}" for name in model.MARGINS for part in ("mean", "sigma")]
-            values += [f"{getattr(row_terms, field):.6g}" for field in model.AccessTerms.__dataclass_fields__]
+        handle.write(",".join(model.table_fields()) + "\n")
+        for entry in supplies:
+            values = [corner, f"{entry.supply}"]
+            values += [f"{getattr(entry.fits[name], part):.6g}" for name in model.MARGINS for part in ("mean", "sigma")]
+            values += [f"{getattr(entry.terms, field):.6g}" for field in model.AccessTerms.__dataclass_fields__]
+            values += [f"{getattr(entry.window, field):.6g}" for field in model.ReadWindow.__dataclass_fields__]
             handle.write(",".join(values) + "\n")
-        handle.write(f"# timing,{corner},{vdd},{model_ns:.4f},{clk_to_q_ns:.4f}\n")
     return 0
 
 

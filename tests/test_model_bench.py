@@ -1,0 +1,59 @@
+"""Model bench's reading of the transistor column."""
+
+import pytest
+
+from tetgate import model_bench
+from tetgate.model_bench import BenchError
+
+COLUMN = {"access_ns": 8.0, "clk_to_rwl_ns": 2.0, "done_ns": 14.0, "latch_setup_ns": 2.0, "clk_to_q_ns": 16.0,
+          "replica_discharge_ns": 6.0}
+
+
+def test_done_ratios():
+    # DONE 12 ns and the setup 2 ns after RWL, over an 8 ns access
+    assert model_bench.done_ratios(COLUMN) == (pytest.approx(1.5), pytest.approx(0.25))
+
+
+@pytest.mark.parametrize("change", [{"done_ns": 3.0}, {"latch_setup_ns": 13.0}, {"latch_setup_ns": -1.0},
+                                    {"access_ns": 0.0}])
+def test_done_ratios_refuse_swapped_or_garbled_edges(change):
+    with pytest.raises(BenchError):
+        model_bench.done_ratios(dict(COLUMN, **change))
+
+
+def test_column_figures_must_all_be_there(tmp_path):
+    figures = dict(COLUMN)
+    assert model_bench.need(figures, model_bench.COLUMN_FIGURES, tmp_path) == list(COLUMN.values())
+    del figures["latch_setup_ns"]
+    with pytest.raises(BenchError, match="latch_setup_ns"):
+        model_bench.need(figures, model_bench.COLUMN_FIGURES, tmp_path)
+    with pytest.raises(BenchError):
+        model_bench.need(dict(COLUMN, done_ns=float("nan")), model_bench.COLUMN_FIGURES, tmp_path)
+
+
+DECK = """* a deck
+.include circuits/tetgate_tile.sp
+.control
+let half = @vdd[dc] / 2
+echo "access_ns = 1"
+.endc
+.end
+"""
+
+
+def test_column_deck_measures_the_replica_inside_the_control_block():
+    text = model_bench.column_deck(DECK, 0.3666)
+    lines = text.splitlines()
+    assert ".include circuits/tetgate_tile.sp" not in lines
+    trip = lines.index("meas tran t_rrbl_trip when v(xreplica.rrbl)=0.3666 fall=1 from=100.00n")
+    assert lines.index("let half = @vdd[dc] / 2") < lines.index(
+        "meas tran t_rrwl_half when v(rrwl)=$&half rise=1 from=100.00n") < trip < lines.index(".endc")
+    assert "let replica_discharge_ns = (t_rrbl_trip - t_rrwl_half) * 1e9" in lines
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".endc\n", ""), DECK.replace("let half", "let middle"),
+                                  DECK + ".control\n.endc\n"])
+def test_column_deck_refuses_a_deck_it_cannot_extend(deck):
+    with pytest.raises(BenchError):
+        model_bench.column_deck(deck, 0.3666)
