@@ -1,8 +1,9 @@
 * tetgate output latch
-* Master and slave on SD, the column's buffered sense output. The slave
-* opens when DONE rises. CE low sets the slave high, so Q rests at 0 on the
-* output stage's ungated pull-down.
-.subckt tetgate_q_latch SD DONE CE Q VDDZ VSSZ VDD VSS
+* Master and slave on SO, the column's sense output, which the master loads
+* with one transmission gate while DONE is low; the sense's own buffered
+* output is left unloaded. The slave opens when DONE rises. CE low sets the
+* slave high, so Q rests at 0 on the output stage's ungated pull-down.
+.subckt tetgate_q_latch SO DONE CE Q VDDZ VSSZ VDD VSS
 
 * local clock
 * DONE idles low, so its complement is held high from VDD.
@@ -10,9 +11,9 @@ xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xdonen doneb DONE VSSZ VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * master, open while DONE is low
-* SD only rises during a read, so that is the edge to make fast here.
-xtmn SD doneb m VSS sg13_lv_nmos w=0.15u l=0.13u
-xtmp SD DONE m VDD sg13_lv_pmos w=0.30u l=0.13u
+* SO only rises during a read, so that is the edge to make fast here.
+xtmn SO doneb m VSS sg13_lv_nmos w=0.15u l=0.13u
+xtmp SO DONE m VDD sg13_lv_pmos w=0.30u l=0.13u
 xmp mb m VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xmn mb m VSSZ VSS sg13_lv_nmos w=0.60u l=0.13u
 xmfp mf mb VDDZ VDD sg13_lv_pmos w=0.15u l=0.13u

@@ -49,7 +49,7 @@ xcell15 RRBL VSS RGND VDD VSS tetgate_replica_cell
 * all against a column's 37 fF at typical, so the four stacks reach the sense
 * trip about 40% later than one stack on a column.
 xcrrbl RRBL VSS cparasitic c=22.4f
-xcrrbl_extra RRBL VSS cap_cmim w=10.0u l=8.8u
+xcrrbl_extra RRBL VSS cap_cmim w=10.0u l=9.8u
 
 * precharge and keepers
 * 2.0 um: a column's 0.50 um scaled with the load. Four keepers of the

@@ -41,8 +41,9 @@ def header(title, reltol, schedule, names, leaves, shunt=False):
     lines += [f".include circuits/{name}.sp" for name in leaves]
     solver = [f".options method=gear reltol={reltol}"]
     if shunt:
-        solver = ["* A 1 Tohm shunt on every node: without it 4 of 30 mismatch samples at",
-                  "* slow stopped with 'timestep too small' in the output latches' edges.",
+        solver = ["* A 1 Tohm shunt on every node: without it 4 of 30 mismatch samples of",
+                  "* read_access at slow, and read_energy at typical, stopped with 'timestep",
+                  "* too small' at the output latches' edges. It draws under 1 pA a node.",
                   f".options method=gear reltol={reltol} rshunt=1e12"]
     lines += ["", "* solver"] + solver + ["",
               "* supplies",
@@ -97,8 +98,9 @@ def read_states(path, rbl):
             ".ic " + " ".join(f"v({path}xlatch{column}.s)={{vdd}}" for column in range(BITS))]
 
 
-def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="1n", states=None):
-    lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS)
+def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="1n", states=None,
+               shunt=True):
+    lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS, shunt)
     pins = " ".join(name.lower() for name in schedule.signals())
     pins += " " + " ".join(f"q{bit}" for bit in range(BITS))
     lines += ["", "* macro", f"xdut {pins} vdd vss tetgate", "",
@@ -376,9 +378,10 @@ def main():
              + [device_vector(name) for name in SWITCH_DEVICES]
              + [vector for vectors in blocks.values() for vector in vectors])
     saves += q_nodes()
+    # No shunt here: a pA a node would be a few percent of the standby current.
     write_deck("standby_leakage", macro_deck("standby leakage bench", schedule,
                                              checked + leakage_measures(windows, blocks), saves,
-                                             max_step="5u"))
+                                             max_step="5u", shunt=False))
     write_samples("standby_leakage", schedule)
 
 
