@@ -8,10 +8,11 @@ vdd vdd 0 {vdd}
 xdut wbl wblb rbl 0 0 rgnd vssl_cell vdd 0 tetgate_bitcell
 
 * latch ground
-* The bias block carries the stand-in for the other 255 latches. Its level
-* is found by an operating point of each state with the cell left alone, then
-* held by vvssl through rvssl while the cell's curves are swept, as the
-* latch ground's 2 pF holds it against one cell's noise.
+* The bias block carries the stand-in for the array's 256 latches, beside
+* the cell under test. Its level is found by an operating point of each state
+* with the cell left alone, then held by vvssl through rvssl while the cell's
+* curves are swept, as the latch ground's 2.8 pF holds it against one cell's
+* noise.
 vce ce 0 {vdd}
 xbias vssl ce 0 tetgate_vssl_bias
 vload vdd_load 0 {vdd}

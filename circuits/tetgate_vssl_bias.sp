@@ -5,13 +5,19 @@
 .subckt tetgate_vssl_bias VSSL CE VSS
 
 * footer
-* 56 um: a fully masked write (16 half-selected cells) lifts the latch ground 14 mV at fast_slow with 32 um (bit_write)
+* 56 um: a fully masked write (16 half-selected cells) lifts the latch ground 8.2 mV at fast_slow (bit_write)
 xfoot VSSL CE VSS VSS sg13_lv_nmos w=56.0u l=0.13u ng=28
 
 * standby clamp
-* Two diodes of the pull-downs' own type in series, at the lv NMOS's weakest size (a longer one leaks more).
-* One alone settles at 0.246 V at fast beside a 32 um footer (stand-in, vssl_startup), under the 0.25 V that
-* the leakage budget needs; the pair settles 28 mV higher.
-xclamp_top VSSL VSSL mid VSS sg13_lv_nmos w=0.15u l=0.13u
-xclamp_bottom mid VSSL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Three parallel stacks, each a diode with both gates on VSSL over one stacked diode. The clamp's mismatch
+* moves every cell's latch ground at once: one minimum pair gave 14 mV sigma at fast. A device of 0.15/35 um
+* has 270 times its area, and three stacks of them carry about the old pair's current at fast, because the
+* lv NMOS leaks more at longer L (0.15/0.13 is its weakest size). The clamp then adds 0.4 mV sigma at fast.
+* Long devices carry far more than short ones when cold, so the latch ground settles near 140 mV at the cold corners.
+xclamp_top0 VSSL VSSL mid0 VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_bottom0 mid0 VSSL VSS VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_top1 VSSL VSSL mid1 VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_bottom1 mid1 VSSL VSS VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_top2 VSSL VSSL mid2 VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_bottom2 mid2 VSSL VSS VSS sg13_lv_nmos w=0.15u l=35u
 .ends tetgate_vssl_bias
