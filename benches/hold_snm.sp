@@ -39,7 +39,11 @@ rforceq force xdut.q 1e-3
 rforceqb force xdut.qb 1e15
 
 * holding 0 on Q for the standby current
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
+* The guess for the latch ground keeps the standby operating point off the
+* cell's metastable one. Without it 72 of 100 samples at slow_fast settled
+* with Q and QB near 0.47 V, whose crowbar current lifted the latch ground
+* from 146 mV to about 195 mV.
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(vssl)=0.2
 
 .control
 let vmax = @vdd[dc]
