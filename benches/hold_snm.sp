@@ -11,7 +11,7 @@ xdut wbl wblb rbl 0 0 rgnd vssl_cell vdd 0 tetgate_bitcell
 * The bias block carries the stand-in for the array's 256 latches, beside
 * the cell under test. Its level is found by an operating point of each state
 * with the cell left alone, then held by vvssl through rvssl while the cell's
-* curves are swept, as the latch ground's 2.8 pF holds it against one cell's
+* curves are swept, as the latch ground's 3.1 pF holds it against one cell's
 * noise.
 vce ce 0 {vdd}
 xbias vssl ce 0 tetgate_vssl_bias

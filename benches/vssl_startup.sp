@@ -1,6 +1,7 @@
 * tetgate latch-ground bias start-up
 * The bias block in standby carries a stand-in for the array's leakage. The
-* latch ground is about 2.8 pF, charged by a few nA at fast and less when cold.
+* latch ground is about 3.1 pF in the macro and 2.8 pF here (README), charged
+* by 88 nA at fast and by 90 pA at slow.
 .include circuits/tetgate_vssl_bias.sp
 
 .include benches/vssl_load.sp

@@ -163,7 +163,7 @@ stored states, because gmin stepping discards them. The standby bench
 therefore runs a transient of 1 ms with steps of up to 5 us, which gives the
 same figure at 2 ms, and the bias block's own start-up bench runs for 2 s on
 a stand-in built from the cell's devices. Its first form started from .ic
-with uic and stopped with 'timestep too small' at 10 ps. It now holds each
+with uic and stopped with 'timestep too small' at 10 ps. It now holds the
 latch ground with a switch for the operating point and the first
 nanosecond.
 

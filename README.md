@@ -87,7 +87,19 @@ doc/datasheet.rst is the macro's user guide: its timing, its electrical characte
 
 ## Standby current
 
-The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby a clamp of two diodes of the pull-down's type lets it rise until the clamp carries the array's leakage, and every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
+The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby the footer is off and the latch ground rises until the clamp and the footer's own off current carry the array's leakage. The clamp is three parallel stacks of 0.15/35 um devices, each a diode of the pull-down's type with both gates on VSSL over one stacked diode. Every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
+
+The clamp sets the latch ground of every cell at once, so its mismatch is not averaged over the array. The first clamp, one pair of 0.15/0.13 um diodes, gave the settled level a sigma of 14 mV at fast. The lv NMOS leaks more at longer L, so parallel stacks of the same total current need very long devices: three stacks at L = 35 um carry 43 nA at fast against the old pair's 47 nA, and each device has 270 times the old area. In vssl_startup with 100 samples the level's sigma is 3.4 mV at fast, most of it from the footer and the array's own draws: with one group drawn at a time (an operating point of the bias block and the stand-in, 30 samples at fast) the clamp gave 0.4 mV, the footer 2.8 mV and the stand-in 2.0 mV. Long devices lose less current when cold than the short ones did, so the latch ground now settles at 136 to 146 mV at the cold corners and at typical, where it was 242 to 273 mV.
+
+| Corner | Level, nominal | Sigma, 100 samples | Mean plus 3 sigma | Mean minus 3 sigma |
+|---|---|---|---|---|
+| fast | 271.4 mV | 3.37 mV | 281.7 mV | 261.5 mV |
+| fast_slow | 215.4 mV | 2.77 mV | 223.9 mV | 207.3 mV |
+| slow_fast | 146.0 mV | 0.60 mV | 147.8 mV | 144.2 mV |
+| typical | 143.7 mV | 0.96 mV | 146.7 mV | 141.0 mV |
+| slow | 135.9 mV | 0.61 mV | 137.7 mV | 134.1 mV |
+
+The levels come from `signoff sim signoff/tetgate.toml vssl_startup --corner fast,fast_slow,slow_fast,typical,slow --samples 0` and, with the rows vssl_level and vssl_fast at 100 samples, from the same command without `--samples 0` (schematic).
 
 <!-- leakage begin -->
 Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, from the standby_leakage run of the sign-off (schematic, extracted tile):
@@ -109,17 +121,35 @@ The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 
 Channel current of each switch: read-ground footer 5.02 nA, VDDZ header 8.47 nA, VDDW header 1.41 nA, VSSZ footer 6.77 nA, latch-ground footer 43.52 nA, latch-ground clamp 47.26 nA. The latch ground settles at 263 mV.
 <!-- leakage end -->
 
-The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for the array's load on the latch ground, built from the cell's own devices as 256 fingers each. It was checked once against the whole macro in standby at every corner, both with the latch-ground footer at 32 um (the design before the footer was widened to 56 um). The macro ran standby_leakage for 20 ms of standby (`signoff sim signoff/tetgate.toml standby_leakage --corner NAME` with SETTLE_NS at 20 ms), and the stand-in ran vssl_startup. The current is the latch ground's, footer and clamp together.
+The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for the array's load on the latch ground (benches/vssl_load.sp), built from the cell's own devices as one instance of 16 fingers for each row, with the latch ground's wire. It was checked against the whole macro in standby at every corner with the 56 um footer and the three-stack clamp. The macro ran standby_leakage with 20 ms of standby: SETTLE_NS set to 20 ms in a copy of benches/gen_benches.py, which also summed the three clamp stacks, then `signoff sim signoff/tetgate.toml standby_leakage --corner NAME -j 2` on the schematic with the extracted tile. The stand-in's figures come from an operating point of the vssl_startup deck, whose level equals the one its transients settle at. The current is the latch ground's, footer and clamp together.
 
 | Corner | Macro | Stand-in | Difference |
 |---|---|---|---|
-| typical | 1.184 nA at 252.8 mV | 1.172 nA at 251.8 mV | -1.0% |
-| slow | 0.0217 nA at 270.1 mV | 0.0216 nA at 267.5 mV | -0.6% |
-| fast | 86.58 nA at 274.4 mV | 86.60 nA at 274.4 mV | 0.0% |
-| slow_fast | 0.1555 nA at 278.7 mV | 0.1467 nA at 275.9 mV | -5.7% |
-| fast_slow | 29.57 nA at 263.1 mV | 29.63 nA at 263.1 mV | +0.2% |
+| typical | 2.162 nA at 145.0 mV | 2.172 nA at 145.2 mV | +0.5% |
+| slow | 0.0895 nA at 139.6 mV | 0.0903 nA at 139.8 mV | +0.9% |
+| fast | 87.49 nA at 271.6 mV | 87.52 nA at 271.7 mV | +0.0% |
+| slow_fast | 0.3868 nA at 149.6 mV | 0.3893 nA at 149.8 mV | +0.6% |
+| fast_slow | 37.13 nA at 215.4 mV | 37.15 nA at 215.5 mV | +0.0% |
+
+With its high-side pull-ups as one instance of 16 fingers a row, the stand-in came out 11% low at slow_fast and 12% low at slow. The kit's model gives a finger of such an instance less gate current than a single device of the same size, and that gate current is half of the latch ground's current when cold. The pull-ups are now single devices.
 
 A first stand-in without the high side's pull-up and the read device came out 12% low at typical and 47% low at slow, where their gate current is half of the total.
+
+### Latch-ground capacitance
+
+The latch ground carries about 3.1 pF. AC runs at 1 kHz at typical, at the settled level of 145 mV, split it as follows; the cells' share is one latch of the cell's own single devices, with the kit's junction areas, times 256:
+
+| Part | Capacitance |
+|---|---|
+| wire, 4.71 fF per cell from the tile's extraction (circuits/gen_array.py) | 1,206 fF |
+| stored-zero nodes, which follow the latch ground through the on pull-downs: the other side's pull-up gates 827 fF, the pull-down gates 126 fF, the read devices' gates 110 fF, drain junctions 74 fF | 1,136 fF |
+| on pull-downs' gates and source junctions | 514 fF |
+| off pull-downs' source junctions and overlap | 76 fF |
+| clamp gates | 97 fF |
+| footer drain | 35 fF |
+| total | 3,064 fF |
+
+The stand-in's devices share their diffusions between fingers and come to 1,473 fF in place of the cells' 1,726 fF, so vssl_startup charges 2.8 pF. It brings the latch ground to within 10 mV of its level in 11 to 12 us at fast and in 0.9 to 2.8 ms at slow.
 
 ## Core tile layout
 
@@ -174,7 +204,7 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | standby_leakage | whole macro after two writes, 1 ms of standby with every input group (A, D, BWEN, WEN) at the level that leaks most, then 200 us with each group at its other level; supply current averaged over the last 50 us of each state, the worst state as the figure, and the current of each block and switch | leakage_pa_per_bit, blocks_na, each block and switch |
 | hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state, each with the latch ground at the level that an operating point of the bias block and its stand-in load gives | snm_mv |
 | write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD | wtp_mv |
-| vssl_startup | the latch-ground bias block in standby with a stand-in for the array built from the cell's devices, started at 0 and at the supply, 2 s of transient | vssl_mv, vssl_spread_mv, settling times |
+| vssl_startup | one latch-ground bias block in standby with a stand-in for the array built from the cell's devices and the latch ground's wire, started at 0 and then at the supply in the same run, so both starts share one mismatch draw, 2 s of transient each | vssl_mv, vssl_spread_mv, settling times |
 | model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp), and column 0 on transistors with the read_access deck | access_error_pct, vmin_256b_v, vmin_16kb_v, q_hold_ns, each term |
 | bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by the model with 34 cases of injected faults, and its reset test | failures, unknown_outputs |
 | bist_flow | command bench (flow/run.py): K and K_fast in ngspice, the stock OpenROAD flow on the controller, and its timing at the kit's slow and fast Liberty with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, k_slow, k_fast, period_ns |
