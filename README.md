@@ -89,15 +89,15 @@ doc/datasheet.rst is the macro's user guide: its timing, its electrical characte
 
 The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby the footer is off and the latch ground rises until the clamp and the footer's own off current carry the array's leakage. The clamp is three parallel stacks of 0.15/35 um devices, each a diode of the pull-down's type with both gates on VSSL over one stacked diode. Every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
 
-The clamp sets the latch ground of every cell at once, so its mismatch is not averaged over the array. The first clamp, one pair of 0.15/0.13 um diodes, gave the settled level a sigma of 14 mV at fast. The lv NMOS leaks more at longer L, so parallel stacks of the same total current need very long devices: three stacks at L = 35 um carry 43 nA at fast against the old pair's 47 nA, and each device has 270 times the old area. In vssl_startup with 100 samples the level's sigma is 3.4 mV at fast, most of it from the footer and the array's own draws: with one group drawn at a time (an operating point of the bias block and the stand-in, 30 samples at fast) the clamp gave 0.4 mV, the footer 2.8 mV and the stand-in 2.0 mV. Long devices lose less current when cold than the short ones did, so the latch ground now settles at 136 to 146 mV at the cold corners and at typical, where it was 242 to 273 mV.
+The clamp sets the latch ground of every cell at once, so its mismatch is not averaged over the array. The first clamp, one pair of 0.15/0.13 um diodes, gave the settled level a sigma of 14 mV at fast. The lv NMOS leaks more at longer L, so parallel stacks of the same total current need very long devices: three stacks at L = 35 um carry 43 nA at fast against the old pair's 47 nA, and each device has 270 times the old area. In vssl_startup with 100 samples the level's sigma is 3.4 mV at fast, most of it from the footer and the array's own draws: with one group drawn at a time (an operating point of the bias block and the stand-in, 30 samples at fast) the clamp gave 0.4 mV, the footer 2.8 mV and the stand-in 2.0 mV. Long devices lose less current when cold than the short ones did, so the latch ground now settles at 140 to 150 mV at the cold corners and at typical, where it was 242 to 273 mV.
 
 | Corner | Level, nominal | Sigma, 100 samples | Mean plus 3 sigma | Mean minus 3 sigma |
 |---|---|---|---|---|
-| fast | 271.4 mV | 3.37 mV | 281.7 mV | 261.5 mV |
-| fast_slow | 215.4 mV | 2.77 mV | 223.9 mV | 207.3 mV |
-| slow_fast | 146.0 mV | 0.60 mV | 147.8 mV | 144.2 mV |
-| typical | 143.7 mV | 0.96 mV | 146.7 mV | 141.0 mV |
-| slow | 135.9 mV | 0.61 mV | 137.7 mV | 134.1 mV |
+| fast | 271.7 mV | 3.36 mV | 281.9 mV | 261.8 mV |
+| fast_slow | 215.5 mV | 2.77 mV | 224.0 mV | 207.3 mV |
+| slow_fast | 149.8 mV | 0.65 mV | 151.8 mV | 147.9 mV |
+| typical | 145.2 mV | 0.93 mV | 148.1 mV | 142.5 mV |
+| slow | 139.8 mV | 0.63 mV | 141.7 mV | 137.9 mV |
 
 The levels come from `signoff sim signoff/tetgate.toml vssl_startup --corner fast,fast_slow,slow_fast,typical,slow --samples 0` and, with the rows vssl_level and vssl_fast at 100 samples, from the same command without `--samples 0` (schematic).
 
@@ -131,7 +131,7 @@ The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in for
 | slow_fast | 0.3868 nA at 149.6 mV | 0.3893 nA at 149.8 mV | +0.6% |
 | fast_slow | 37.13 nA at 215.4 mV | 37.15 nA at 215.5 mV | +0.0% |
 
-With its high-side pull-ups as one instance of 16 fingers a row, the stand-in came out 11% low at slow_fast and 12% low at slow. The kit's model gives a finger of such an instance less gate current than a single device of the same size, and that gate current is half of the latch ground's current when cold. The pull-ups are now single devices.
+With its high-side pull-ups as one instance of 16 fingers a row, the stand-in came out 11% low at slow_fast and 12% low at slow. The kit's model gives a finger of such an instance less gate current than a single device of the same size, and that gate current is half of the latch ground's current when cold. Each row's pull-ups are now one device of the cell's size with m=16, which gives the current of 16 single devices.
 
 A first stand-in without the high side's pull-up and the read device came out 12% low at typical and 47% low at slow, where their gate current is half of the total.
 
