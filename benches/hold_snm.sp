@@ -8,10 +8,11 @@ vdd vdd 0 {vdd}
 xdut wbl wblb rbl 0 0 rgnd vssl_cell vdd 0 tetgate_bitcell
 
 * latch ground
-* The bias block carries the stand-in for the other 255 latches. Its level
-* is found by an operating point of each state with the cell left alone, then
-* held by vvssl through rvssl while the cell's curves are swept, as the
-* latch ground's 2 pF holds it against one cell's noise.
+* The bias block carries the stand-in for the array's 256 latches, beside
+* the cell under test. Its level is found by an operating point of each state
+* with the cell left alone, then held by vvssl through rvssl while the cell's
+* curves are swept, as the latch ground's 3.1 pF holds it against one cell's
+* noise.
 vce ce 0 {vdd}
 xbias vssl ce 0 tetgate_vssl_bias
 vload vdd_load 0 {vdd}
@@ -38,7 +39,11 @@ rforceq force xdut.q 1e-3
 rforceqb force xdut.qb 1e15
 
 * holding 0 on Q for the standby current
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
+* The guess for the latch ground keeps the standby operating point off the
+* cell's metastable one. Without it 72 of 100 samples at slow_fast settled
+* with Q and QB near 0.47 V, whose crowbar current lifted the latch ground
+* from 146 mV to about 195 mV.
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(vssl)=0.2
 
 .control
 let vmax = @vdd[dc]

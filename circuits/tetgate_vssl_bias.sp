@@ -5,13 +5,21 @@
 .subckt tetgate_vssl_bias VSSL CE VSS
 
 * footer
-* 56 um: a fully masked write (16 half-selected cells) lifts the latch ground 14 mV at fast_slow with 32 um (bit_write)
+* 56 um: a fully masked write (16 half-selected cells) lifts the latch ground 8.2 mV at fast_slow (bit_write)
 xfoot VSSL CE VSS VSS sg13_lv_nmos w=56.0u l=0.13u ng=28
 
 * standby clamp
-* Two diodes of the pull-downs' own type in series, at the lv NMOS's weakest size (a longer one leaks more).
-* One alone settles at 0.246 V at fast beside a 32 um footer (stand-in, vssl_startup), under the 0.25 V that
-* the leakage budget needs; the pair settles 28 mV higher.
-xclamp_top VSSL VSSL mid VSS sg13_lv_nmos w=0.15u l=0.13u
-xclamp_bottom mid VSSL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Three parallel stacks, each a diode with both gates on VSSL over one stacked diode. Its mismatch moves
+* every cell's latch ground at once, and one pair of 0.15/0.13 um diodes gave the level 14 mV sigma at fast.
+* Parallel stacks of the same current need long devices, because the lv NMOS leaks more at longer L: three
+* stacks at 0.15/35 um carry 43 nA at fast against the pair's 47 nA and put the level at 272 mV, midway
+* between the 250 and 300 mV rows. Each device has 270 times the pair's area, and the clamp's own share of
+* the level's sigma at fast is 0.4 mV. Long devices lose less current when cold, so the latch ground
+* settles near 140 mV at slow, slow_fast and typical.
+xclamp_top0 VSSL VSSL mid0 VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_bottom0 mid0 VSSL VSS VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_top1 VSSL VSSL mid1 VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_bottom1 mid1 VSSL VSS VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_top2 VSSL VSSL mid2 VSS sg13_lv_nmos w=0.15u l=35u
+xclamp_bottom2 mid2 VSSL VSS VSS sg13_lv_nmos w=0.15u l=35u
 .ends tetgate_vssl_bias

@@ -81,32 +81,42 @@ Latch-ground stand-in
 ---------------------
 
 The bias block's start-up bench (vssl_startup) and hold_snm carry a stand-in
-for the array's load on the latch ground, built from the cell's own devices
-as 256 fingers each. It was checked once against the whole macro in standby
-at every corner, both with the latch-ground footer at 32 um (the design
-before the footer was widened to 56 um). The macro ran standby_leakage for
-20 ms of standby (``signoff sim signoff/tetgate.toml standby_leakage --corner
-NAME`` with SETTLE_NS at 20 ms), and the stand-in ran vssl_startup. The
-current is the latch ground's, footer and clamp together.
+for the array's load on the latch ground (benches/vssl_load.sp), built from
+the cell's own devices as one instance of 16 fingers for each row, with the
+latch ground's wire. It was checked against the whole macro in standby at
+every corner with the 56 um footer and the three-stack clamp. The macro ran
+standby_leakage with 20 ms of standby (SETTLE_NS set to 20 ms in a copy of
+the bench generator, which also summed the three clamp stacks), then
+``signoff sim signoff/tetgate.toml standby_leakage --corner NAME -j 2`` on
+the schematic with the extracted tile. This ran before the replica column
+and the output latches were added, which are not on the latch ground. The
+stand-in's figures come from an operating point of the vssl_startup deck,
+whose level equals the one its transients settle at. The current is the
+latch ground's, footer and clamp together.
 
 ========= ====================== ====================== ==========
 Corner    Macro                  Stand-in               Difference
 ========= ====================== ====================== ==========
-typical   1.184 nA at 252.8 mV   1.172 nA at 251.8 mV   -1.0%
-slow      0.0217 nA at 270.1 mV  0.0216 nA at 267.5 mV  -0.6%
-fast      86.58 nA at 274.4 mV   86.60 nA at 274.4 mV   0.0%
-slow_fast 0.1555 nA at 278.7 mV  0.1467 nA at 275.9 mV  -5.7%
-fast_slow 29.57 nA at 263.1 mV   29.63 nA at 263.1 mV   +0.2%
+typical   2.162 nA at 145.0 mV   2.172 nA at 145.2 mV   +0.5%
+slow      0.0895 nA at 139.6 mV  0.0903 nA at 139.8 mV  +0.9%
+fast      87.49 nA at 271.6 mV   87.52 nA at 271.7 mV   +0.0%
+slow_fast 0.3868 nA at 149.6 mV  0.3893 nA at 149.8 mV  +0.6%
+fast_slow 37.13 nA at 215.4 mV   37.15 nA at 215.5 mV   +0.0%
 ========= ====================== ====================== ==========
 
-A first stand-in without the high side's pull-up and the read device came
-out 12% low at typical and 47% low at slow, where their gate current is half
-of the total.
+With its high-side pull-ups as one instance of 16 fingers a row, the
+stand-in came out 11% low at slow_fast and 12% low at slow. The kit's model
+gives a finger of such an instance less gate current than a single device of
+the same size, and that gate current is half of the latch ground's current
+when cold. Each row's pull-ups are now one device of the cell's size with
+m=16, which gives the current of 16 single devices. A first stand-in without
+the high side's pull-up and the read device came out 12% low at typical and
+47% low at slow.
 
 Wire loads: extraction against the estimates
 --------------------------------------------
 
-The array generator (``circuits/gen_array.py``) puts a wire load on every line
+The array generator (``tetgate/array.py``) puts a wire load on every line
 for the cells outside the tile. It used estimates of 8 fF for a whole
 bitline, 6 fF for a whole wordline and 10 fF for RGND. The extraction of the
 drawn tile (``signoff extract signoff/tile.toml tetgate_tile``, Magic, wiring

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .array import (BITS, DONE_FF, PCB_FF, TILE_COLUMNS, TILE_ROWS, WORDS, bitline_loads, in_tile,
                     load_line, rail_loads, wordline_loads)
-from .leakage import SWITCH_DEVICES, device_vector, leakage_measures, supply_devices
+from .leakage import SWITCH_DEVICES, device_vectors, leakage_measures, supply_devices
 from .schedule import (CHECKERBOARD, INPUT_SETUP_NS, PERIOD_NS, START_NS, WAKE_VSSL_V, bit_write,
                        bit_write_hold, hold_stress, pattern, read_access, read_energy, standby_leakage,
                        wakeup)
@@ -350,7 +350,7 @@ def main():
                "* wake-up time is shown from a state that a long standby cannot pass."]
               + initial_states(nodes, ones)
               + ["* The latch ground starts above its highest settled level over the",
-                 "* corners (vssl_startup, 273 mV at slow_fast).",
+                 "* corners at mean plus 3 sigma (vssl_startup, 282 mV at fast).",
                  ".ic v(xdut.rgnd)={vdd} v(xdut.vssz)={vdd} v(xdut.vddz)=0 v(xdut.vddw)=0 "
                  f"v(xdut.vssl)={WAKE_VSSL_V}"])
     write_deck("wakeup", macro_deck("wake-up bench", schedule, checked, saves, states=states))
@@ -375,7 +375,7 @@ def main():
     schedule, windows = standby_leakage()
     blocks = supply_devices()
     saves = (["i(vdd)"] + [f"v(xdut.{rail})" for rail in ("rgnd", "vddz", "vddw", "vssz", "vssl")]
-             + [device_vector(name) for name in SWITCH_DEVICES]
+             + [vector for name in SWITCH_DEVICES for vector in device_vectors(name)]
              + [vector for vectors in blocks.values() for vector in vectors])
     saves += q_nodes()
     # No shunt here: a pA a node would be a few percent of the standby current.

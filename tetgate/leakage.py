@@ -13,7 +13,8 @@ from .spice import flat_devices, subcircuits
 SUPPLY_NETS = ("vdd", "xdut.vddz", "xdut.vddw")
 SWITCH_DEVICES = {"rgnd_footer": "xdut.xcontrol.xrgnd", "vddz_header": "xdut.xcontrol.xvddz",
                   "vddw_header": "xdut.xcontrol.xvddw", "vssz_footer": "xdut.xcontrol.xvssz",
-                  "vssl_footer": "xdut.xbias.xfoot", "vssl_clamp": "xdut.xbias.xclamp_bottom"}
+                  "vssl_footer": "xdut.xbias.xfoot",
+                  "vssl_clamp": tuple(f"xdut.xbias.xclamp_bottom{stack}" for stack in range(3))}
 BLOCKS = ["array", "write_drivers", "decoder", "read_paths", "replica", "latches", "control"]
 TERMINALS = ("ide", "ige", "ise", "ibe")
 
@@ -45,9 +46,12 @@ def supply_devices():
     return table
 
 
-def device_vector(name):
+def device_vectors(name):
+    """The channel current of each device of a switch; the clamp has several stacks."""
     kind = "pmos" if "header" in name else "nmos"
-    return f"@n.{SWITCH_DEVICES[name]}.nsg13_lv_{kind}[ids]"
+    devices = SWITCH_DEVICES[name]
+    devices = (devices,) if isinstance(devices, str) else devices
+    return [f"@n.{device}.nsg13_lv_{kind}[ids]" for device in devices]
 
 
 def leakage_measures(windows, blocks):
@@ -84,7 +88,8 @@ def leakage_measures(windows, blocks):
               'echo "blocks_na = $&blocks_na"',
               'echo "blocks_error_pct = $&blocks_pct"']
     for name, device in SWITCH_DEVICES.items():
-        lines += [f"meas tran {name} avg {device_vector(name)} from={start:.1f}n to={stop:.1f}n",
+        lines += [f"let {name}_sum = {' + '.join(device_vectors(name))}",
+                  f"meas tran {name} avg {name}_sum from={start:.1f}n to={stop:.1f}n",
                   f"let {name}_na = abs({name}) * 1e9",
                   f'echo "{name}_na = ${name}_na"'.replace("$" + name, "$&" + name)]
     for rail in ("rgnd", "vddz", "vddw", "vssz", "vssl"):

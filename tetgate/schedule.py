@@ -9,7 +9,8 @@ SAMPLE_LEAD_NS = 1.0
 EDGE_NS = 0.1
 START_NS = 20.0
 STANDBY_NS = 5000.0
-WAKE_VSSL_V = 0.28
+# above the highest settled latch ground at mean plus 3 sigma (vssl_startup, 282 mV at fast)
+WAKE_VSSL_V = 0.29
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
 INVERSE = [~value & 0xFFFF for value in CHECKERBOARD]

@@ -96,7 +96,19 @@ The tetgate.toml run of 2026-12-25 01:53 UTC is the sign-off inside the `.ci/run
 
 ## Standby current
 
-The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby a clamp of two diodes of the pull-down's type lets it rise until the clamp carries the array's leakage, and every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
+The latch ground (VSSL) is held at VSS by a footer while the macro is enabled. In standby the footer is off and the latch ground rises until the clamp and the footer's own off current carry the array's leakage. The clamp is three parallel stacks of 0.15/35 um devices, each a diode of the pull-down's type with both gates on VSSL over one stacked diode. Every idle stage of the periphery is held by its ungated side, its off side behind VDDZ or VSSZ.
+
+The clamp sets the latch ground of every cell at once, so its mismatch is not averaged over the array. The first clamp, one pair of 0.15/0.13 um diodes, gave the settled level a sigma of 14 mV at fast. The lv NMOS leaks more at longer L, so parallel stacks of the same total current need very long devices: three stacks at L = 35 um carry 43 nA at fast against the old pair's 47 nA, and each device has 270 times the old area. In vssl_startup with 100 samples the level's sigma is 3.4 mV at fast, most of it from the footer and the array's own draws: with one group drawn at a time (an operating point of the bias block and the stand-in, 30 samples at fast) the clamp gave 0.4 mV, the footer 2.8 mV and the stand-in 2.0 mV. Long devices lose less current when cold than the short ones did, so the latch ground now settles at 140 to 150 mV at the cold corners and at typical, where it was 242 to 273 mV.
+
+| Corner | Level, nominal | Sigma, 100 samples | Mean plus 3 sigma | Mean minus 3 sigma |
+|---|---|---|---|---|
+| fast | 271.7 mV | 3.36 mV | 281.9 mV | 261.8 mV |
+| fast_slow | 215.5 mV | 2.77 mV | 224.0 mV | 207.3 mV |
+| slow_fast | 149.8 mV | 0.65 mV | 151.8 mV | 147.9 mV |
+| typical | 145.2 mV | 0.93 mV | 148.1 mV | 142.5 mV |
+| slow | 139.8 mV | 0.63 mV | 141.7 mV | 137.9 mV |
+
+The levels come from `signoff sim signoff/tetgate.toml vssl_startup --corner fast,fast_slow,slow_fast,typical,slow --samples 0` and, with the rows vssl_level and vssl_fast at 100 samples, from the same command without `--samples 0` (schematic).
 
 <!-- leakage begin -->
 Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, from the standby_leakage run of the sign-off (schematic, extracted tile):
@@ -119,6 +131,22 @@ Channel current of each switch: read-ground footer 5.02 nA, VDDZ header 8.47 nA,
 <!-- leakage end -->
 
 At typical (tt, 0.80 V, 27 C) the macro draws 2.47 nA in standby, 9.64 pA per bit ([doc/datasheet.rst](doc/datasheet.rst)). vssl_startup and hold_snm carry a stand-in for the array's load on the latch ground, and [doc/runs.rst](doc/runs.rst) records its check against the whole macro.
+
+### Latch-ground capacitance
+
+The latch ground carries about 3.1 pF. AC runs at 1 kHz at typical, at the settled level of 145 mV, split it as follows; the cells' share is one latch of the cell's own single devices, with the kit's junction areas, times 256:
+
+| Part | Capacitance |
+|---|---|
+| wire, 4.71 fF per cell from the tile's extraction (circuits/gen_array.py) | 1,206 fF |
+| stored-zero nodes, which follow the latch ground through the on pull-downs: the other side's pull-up gates 827 fF, the pull-down gates 126 fF, the read devices' gates 110 fF, drain junctions 74 fF | 1,136 fF |
+| on pull-downs' gates and source junctions | 514 fF |
+| off pull-downs' source junctions and overlap | 76 fF |
+| clamp gates | 97 fF |
+| footer drain | 35 fF |
+| total | 3,064 fF |
+
+The stand-in's devices share their diffusions between fingers and come to 1,473 fF in place of the cells' 1,726 fF, so vssl_startup charges 2.8 pF. It brings the latch ground to within 10 mV of its level in 11 to 12 us at fast and in 0.9 to 2.8 ms at slow.
 
 ## Core tile layout
 
@@ -147,7 +175,7 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | standby_leakage | whole macro after two writes, 1 ms of standby with every input group (A, D, BWEN, WEN) at the level that leaks most, then 200 us with each group at its other level; supply current averaged over the last 50 us of each state, the worst state as the figure, and the current of each block and switch; then wake-up and both words read back | leakage_pa_per_bit, blocks_na, each block and switch, bit_errors |
 | hold_snm, read_snm, half_select | one cell with its column loads, both transfer curves from one mismatch draw; hold takes the worse of the enabled and the standby state, each with the latch ground at the level that an operating point of the bias block and its stand-in load gives | snm_mv |
 | write_trip | one cell, WBL swept down with WBLB high and WWL driven by tetgate_wl_driver from a rail 20 mV below VDD; tetgate/write_trip.py takes the highest WBL level at which the cell has flipped, and 0 for a cell that does not hold its 1 at the start of the sweep or never flips | wtp_mv |
-| vssl_startup | the latch-ground bias block in standby with a stand-in for the array built from the cell's devices, started at 0 and at the supply, 2 s of transient | vssl_mv, vssl_spread_mv, settling times |
+| vssl_startup | one latch-ground bias block in standby with a stand-in for the array built from the cell's devices and the latch ground's wire, started at 0 and then at the supply in the same run, so both starts share one mismatch draw, 2 s of transient each | vssl_mv, vssl_spread_mv, settling times |
 | model | command bench (tetgate/model_bench.py): 32 fixed-seed mismatch samples of one cell at 0.56, 0.64 and 0.72 V (benches/model_cell.sp, the write trip swept from both bitlines), the block terms of the access time at those supplies and at the corner's own (benches/model_terms.sp, benches/model_read.sp, an all-ones word read through 16 read paths on the real footer), and column 0 on transistors with the read_access deck and a measure of the replica's discharge | access_error_pct, vmin_256b_v, vmin_16kb_v and their bounds (vmin_256b_bound_v, vmin_16kb_bound_v), the column's clk_to_rwl_ns, done_ns, latch_setup_ns, clk_to_q_ns and replica_discharge_ns, done_ratio, setup_ratio, replica_ratio, each term |
 | bist, bist_reset | command benches: the self-test controller in Icarus under cocotb against a memory timed by tetgate/macro.py with 35 cases of injected faults, and its reset test | failures, unknown_outputs |
 | bist_flow | command bench (flow/run.py): K and K_fast in ngspice, the stock OpenROAD flow on the controller, and its timing at the kit's slow and fast Liberty with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns, k_slow, k_fast, period_ns |
