@@ -318,7 +318,8 @@ def main():
 
     # reltol 1e-3 and 5e-4 stop with 'timestep too small' in the reads after standby.
     schedule = pattern()
-    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves, "1e-4", "2n"))
+    # A 2 ns step stopped with 'timestep too small' in the reads of the self-timed macro.
+    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves, "1e-4", "1n"))
     write_samples("pattern", schedule)
 
     schedule = bit_write()
