@@ -146,6 +146,6 @@ xpur15 VDD low15 VDD VDD sg13_lv_pmos w=0.15u l=2.0u m=16
 xrd15 VDD low15 VDD VSS sg13_lv_nmos w=4.8u l=0.25u ng=16
 
 * wire
-* 4.71 fF per cell over 256 cells, as circuits/gen_array.py puts on VSSL
+* 4.71 fF per cell over 256 cells, as tetgate/array.py puts on VSSL
 xcwire VSSL VSS cparasitic c=1206f
 .ends tetgate_vssl_load

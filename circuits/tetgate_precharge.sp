@@ -7,8 +7,8 @@
 xpre RBL PCB VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 
 * keeper
-* two 0.15/3.5 um in series: 222 nA at plus 3 sigma, 8% of the minus 3 sigma stack at slow_fast with RGND at 50 mV
-* At fast they give 13 nA per 10 mV of droop against 2.1 nA from a selected cell storing 0.
-xkeep_top keeper SO VDD VDD sg13_lv_pmos w=0.15u l=3.5u
-xkeep_bottom RBL SO keeper VDD sg13_lv_pmos w=0.15u l=3.5u
+* One 0.15/7.25 um device: about 222 nA at plus 3 sigma, 8% of the minus 3 sigma stack at slow_fast with
+* RGND at 50 mV. A pair of 0.15/3.5 um in series between SO's gates left a node of a few tenths of a
+* femtofarad that each SO edge threw to -2.7 and +1.2 V, and the whole-macro runs stopped on it.
+xkeep RBL SO VDD VDD sg13_lv_pmos w=0.15u l=7.25u
 .ends tetgate_precharge

@@ -6,8 +6,11 @@
 .subckt tetgate_q_latch SO DONE CE Q VDDZ VSSZ VDD VSS
 
 * local clock
-* DONE idles low, so its complement is held high from VDD.
-xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* DONE idles low, so its complement is held high from VDD. The pull-up is
+* wide so that the master's feedback is off soon after DONE falls: two of 100
+* mismatch samples stopped with 'timestep too small' while all 16 masters
+* fought their feedback to take SO.
+xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 xdonen doneb DONE VSSZ VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * master, open while DONE is low
@@ -16,7 +19,7 @@ xtmn SO doneb m VSS sg13_lv_nmos w=0.15u l=0.13u
 xtmp SO DONE m VDD sg13_lv_pmos w=0.30u l=0.13u
 xmp mb m VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xmn mb m VSSZ VSS sg13_lv_nmos w=0.60u l=0.13u
-xmfp mf mb VDDZ VDD sg13_lv_pmos w=0.15u l=0.13u
+xmfp mf mb VDDZ VDD sg13_lv_pmos w=0.15u l=0.50u $ weak, so SO takes the master over it
 xmfn mf mb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xtmfn mf DONE m VSS sg13_lv_nmos w=0.15u l=0.13u
 xtmfp mf doneb m VDD sg13_lv_pmos w=0.15u l=0.13u

@@ -20,9 +20,8 @@ xfp f RWL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 .subckt tetgate_replica RRWL PCB DONE RGND VDDZ VSSZ VDD VSS
 
 * replica wordline load
-* Half a row's wire, and the gates of the four cells that half a row holds beyond the four below
+* Half a row's wire
 xcrrwl RRWL VSS cparasitic c=24.8f
-xcrrwl_gates RRWL VSS cap_cmim w=2.4u l=2.4u
 
 * replica cells
 * Rows 0, 4, 8 and 12 discharge RRBL through a foot of their own; the others
@@ -45,25 +44,23 @@ xcell14 RRBL VSS RGND VDD VSS tetgate_replica_cell
 xcell15 RRBL VSS RGND VDD VSS tetgate_replica_cell
 
 * replica bitline load
-* A bitline's own wire, and the kit's MIM capacitor for the rest: 205 fF in
-* all against a column's 37 fF at typical, so the four stacks reach the sense
-* trip about 40% later than one stack on a column.
+* A bitline's own wire and 144 fF more of wire run beside it, so the load
+* follows the bitlines' wire corner: about 200 fF against a column's 37 fF
+* at typical. The kit's MIM capacitor first held the extra 144 fF, and its
+* 55 mohm series resistor made a node so stiff that a few mismatch samples
+* stopped with 'timestep too small'.
 xcrrbl RRBL VSS cparasitic c=22.4f
-xcrrbl_extra RRBL VSS cap_cmim w=10.0u l=9.8u
+xcrrbl_extra RRBL VSS cparasitic c=144f
 
 * precharge and keepers
 * 2.0 um: a column's 0.50 um scaled with the load. Four keepers of the
 * column's own kind, one for each stack, so the replica slows with the
 * keeper at a fast PMOS corner as a column does.
 xpre RRBL PCB VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-xkeep0_top keeper0 rso VDD VDD sg13_lv_pmos w=0.15u l=3.5u
-xkeep0_bottom RRBL rso keeper0 VDD sg13_lv_pmos w=0.15u l=3.5u
-xkeep1_top keeper1 rso VDD VDD sg13_lv_pmos w=0.15u l=3.5u
-xkeep1_bottom RRBL rso keeper1 VDD sg13_lv_pmos w=0.15u l=3.5u
-xkeep2_top keeper2 rso VDD VDD sg13_lv_pmos w=0.15u l=3.5u
-xkeep2_bottom RRBL rso keeper2 VDD sg13_lv_pmos w=0.15u l=3.5u
-xkeep3_top keeper3 rso VDD VDD sg13_lv_pmos w=0.15u l=3.5u
-xkeep3_bottom RRBL rso keeper3 VDD sg13_lv_pmos w=0.15u l=3.5u
+xkeep0 RRBL rso VDD VDD sg13_lv_pmos w=0.15u l=7.25u
+xkeep1 RRBL rso VDD VDD sg13_lv_pmos w=0.15u l=7.25u
+xkeep2 RRBL rso VDD VDD sg13_lv_pmos w=0.15u l=7.25u
+xkeep3 RRBL rso VDD VDD sg13_lv_pmos w=0.15u l=7.25u
 
 * sense
 * The column's skewed inverter at four times its widths

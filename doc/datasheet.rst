@@ -206,9 +206,9 @@ back while it switches, so CLK's figure holds the start of a read.
 ========== ========= ====== ====== =====================================================
 Pin        Mean (fF) Rise   Fall   Same by construction
 ========== ========= ====== ====== =====================================================
-CLK        7.78      7.74   7.81
+CLK        6.82      6.79   6.86
 CEN        4.08      4.08   4.08
-WEN        3.45      3.45   3.45
+WEN        4.18      4.18   4.18
 A0         2.69      2.66   2.72   A2, which drives the upper predecoder as A0 drives
                                    the lower one
 A1         2.82      2.87   2.76   A3 likewise; A1 and A3 sit at the foot of their NAND2
@@ -217,51 +217,38 @@ D0         2.61      2.52   2.71   D1 to D15, each on its own copy of the write 
 BWEN0      1.01      0.99   1.04   BWEN1 to BWEN15, likewise
 ========== ========= ====== ====== =====================================================
 
-The figures come from ``signoff sim signoff/tetgate.toml pin_cap --corner
-typical`` on the decks of commit 302fe57 (benches/pin_cap.sp, schematic with
-the extracted tile in place, 1.5 minutes on one core). Each source's current
-is counted by a charge meter in the simulator, which reads 1% or better on
-known capacitors (tests/test_pin_cap.py). Integrating the saved current after
-the run read 2.6 to 4.5% lower on the macro and 4% low on a known capacitor, so it
-is not used.
+The rows pin_cap_* hold each figure to the published maximum: 12 fF for CLK,
+6 fF for CEN and WEN, 4 fF for A and D, and 2 fF for BWEN. Each source's
+current is counted by a charge meter in the simulator, which reads 1% or
+better on known capacitors (tests/test_pin_cap.py).
 
 Where the figures were made:
 
-* Margins, read access at slow with its mismatch row, standby leakage at 85
-  C, wake-up, read and write energy, the setup run at slow, and the model
-  bench's transistor column at every corner (read access and CLK fall to Q):
-  the sign-off run inside the ``.ci/run`` of commit 03a1ed9 in a fresh clone
-  (``signoff run signoff/tetgate.toml``, 2026-12-25 01:53 UTC).
-* The model's access time and error, the lowest working supplies and their
-  bounds: ``signoff sim signoff/tetgate.toml model --corner
-  typical,slow,fast,slow_fast,fast_slow -j 3`` on commit 5ae1100 (schematic
-  blocks, extracted tile), the run whose fits ``tetgate/model_fits.csv``
-  holds. Its transistor column runs the read_access deck of that commit,
-  with the replica and the output latches that the sign-off run above did
-  not have yet.
+* Timing, margins, read access with its mismatch rows, standby leakage at 85
+  C, wake-up, read and write energy, the setup run at slow, the pin
+  capacitances, and the model's figures and its transistor column at every
+  corner: the sign-off run inside the ``.ci/run`` of commit 07efef2 in a
+  fresh clone (``signoff run signoff/tetgate.toml``, @CI_STAMP@). The
+  model's fits table ``tetgate/model_fits.csv`` is taken from that run's
+  model bench (``make model_table``).
 * The setup run at slow_fast: ``signoff sim signoff/tetgate.toml
-  bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8; the
-  sign-off runs this bench at slow alone.
-* Standby leakage at typical: ``signoff sim signoff/tetgate.toml
-  standby_leakage --corner typical --samples 0`` on the decks of commit
-  75518d5 (schematic with the extracted tile in place, 2 minutes on one
-  core), which ``make datasheet_sweeps`` now repeats. The bench's 1 ms of
-  standby is ample at 27 C, where the latch ground settles within 0.25 ms
-  (vssl_startup at typical).
-* Standby leakage against temperature and read access against supply: ``make
-  datasheet_sweeps`` on the decks of commit df7af45, which are unchanged
-  since for these two benches. Every run of the two sweeps finished. The
-  bench settles for 1 ms, which was chosen at 85 C; at 0 C the supply
-  current moved by 0.1% between 1.0 and 1.8 ms, and no longer run was made.
+  bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8, before
+  the self-timed read; the sign-off runs this bench at slow alone.
+* Standby leakage at typical and against temperature at fast, and read access
+  and CLK to Q against supply: ``make datasheet_sweeps`` on the decks of
+  commit c9e7177, whose circuits and decks for these benches are the same as
+  those of 07efef2. The leakage bench settles for 1 ms, which was chosen at
+  85 C; at 0 C the supply current moved by 0.1% between 1.0 and 1.8 ms in an
+  earlier run, and no longer run was made.
 
 Curves
 ------
 
 .. image:: plots/read_access.png
 
-Read access against supply at slow, typical and fast, from the sense output
-(SO) and from Q, both timed from RWL rising (``make datasheet_sweeps``,
-extracted tile). Only slow at 0.72 V is held to the 15 ns limit.
+Read access (RWL to SO) and CLK to Q against supply at slow, typical and
+fast (``make datasheet_sweeps``, extracted tile). Only the read access at
+slow and 0.72 V is held to the 15 ns limit.
 
 .. image:: plots/standby_leakage.png
 
@@ -271,7 +258,7 @@ Standby leakage per bit against temperature at fast, 0.88 V.
 
 Cell margins at each corner at 0.72 V against their limits (schematic), drawn
 by ``tools/plot_datasheet.py --margins`` from the sign-off run inside the
-``.ci/run`` of commit 03a1ed9.
+``.ci/run`` of commit 07efef2.
 
 .. image:: plots/model.png
 

@@ -291,8 +291,14 @@ masked columns, which this design does not have yet.
        a 3 sigma of about 42 mV, while vssl_level and vssl_fast were judged
        nominal only; the start-up deck's two instances were two mismatch
        draws; nothing read the data back after a settled standby.
-     - @LD2FIX@
-     - @LD2COVER@
+     - The clamp is three parallel stacks of 0.15/35 um diodes, about the
+       old current at fast with a quarter of the spread; vssl_startup starts
+       one bias block twice in one run; the wake-up bench starts the latch
+       ground above the highest settled level at mean plus 3 sigma;
+       standby_leakage reads both words back after its standby.
+     - vssl_level and vssl_fast at mean plus and minus 3 sigma over 100
+       samples; wakeup at every corner; project row standby_readback at
+       fast.
    * - LD-3
      - moderate
      - Back-to-back writes with the inputs changing at the 2 ns hold: no

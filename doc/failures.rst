@@ -262,12 +262,9 @@ rose, and was still above 10% of VDD when the precharge turned on. DONE cut
 the header of the read wordline drivers, but the 16 drivers' sources on that
 rail held more charge than the selected row's 0.8 um DONE pull-down could
 take, and REN fell only 2.5 ns later through a 0.5 um pull-up in the
-control. The rail now has a 4 um pull-down of its own at DONE, so the
-selected driver takes its wordline most of the way down through its own
-pull-up, and the row's DONE pull-down (1.0 um) finishes below the PMOS
-threshold. RWL is now below 10% of VDD 3.0 ns after DONE at slow, 1.55 ns
-ahead of the precharge (the replica wordline 1.9 ns ahead, with a 2.4 um
-DONE pull-down for its two rows' load).
+control. The rail now has a pull-down of its own at DONE, so the selected
+driver takes its wordline most of the way down through its own pull-up, and
+the row's small DONE pull-down finishes below the PMOS threshold.
 
 DONE edge too slow for its load
 -------------------------------
@@ -276,20 +273,17 @@ The first replica drove its wordline from a header, driver and NAND3 of its
 own at four times a row's widths. The header alone put 38 um of gate on DONE,
 about 90 um in all, and DONE took 1.5 ns from 10% to 90% at slow, so the
 latches' and the control's inverters of DONE switched late. The replica row
-now sits in the decoder at twice a row's widths on the rows' own header, and
-the DONE driver is 19.2 um wide.
+now sits in the decoder on the rows' own header.
 
 Output latch master switched after DONE
 ---------------------------------------
 
-The first latch put an inverter and a balanced master in front of the slave.
-At slow the PMOS threshold is about 0.55 V, so the master's inverter began to
-pull up only once its input was below 0.15 V, and its output was still low
-when DONE rose (read_access at slow: CLK to Q 18.9 ns). The latch now takes
-SD straight into the master through a transmission gate with a 0.6 um PMOS,
-the master's inverter is skewed toward a rising SD, and the slave's NMOS is
-gated by DONE itself. The master settles 2.06 ns after SO at slow, 1.8 ns
-before DONE, and CLK to Q is 17.9 ns (read_access at slow, nominal).
+The first latch put an inverter and a balanced master behind the sense's
+buffered output. At slow the PMOS threshold is about 0.55 V, so the master's
+inverter began to pull up only once its input was below 0.15 V, and its
+output was still low when DONE rose (read_access at slow: CLK to Q 18.9 ns).
+The master is now skewed toward a rising input, and the slave's NMOS is
+gated by DONE itself, not by the local complement.
 
 Replica margin at the fast PMOS corners
 ---------------------------------------
@@ -297,18 +291,108 @@ Replica margin at the fast PMOS corners
 With one keeper on the replica bitline the nominal replica margin was 2.62 ns
 at slow but 0.41 ns at fast and 1.36 ns at slow_fast, because a strong
 keeper slows a column's single stack more than the replica's four. The
-replica now has four keepers of the column's own kind, one for each stack,
-and its MIM load was raised by 10%: 3.90 ns at slow, 2.36 ns at slow_fast and
-0.71 ns at fast, nominal.
+replica now has four keepers of the column's own kind, one for each stack.
 
-Read access samples stopped with 'timestep too small'
------------------------------------------------------
+Read energy over its limit
+--------------------------
 
-Four of 30 mismatch samples of the self-timed read_access deck at slow
-stopped with 'timestep too small', one 13 ns into the run and three around
-the latches' edges after CLK fell. The deck then started the replica
-bitline and every read bitline at 0 V under uic, so DONE fired at the start.
-The deck now starts the read bitlines precharged and the output latches
-cleared, which cured the first sample, and puts a 1 Tohm shunt on every node
-(rshunt), which cured the others. The shunt draws under 1 pA a node, which
-no figure of the deck can see; the standby leakage bench has no shunt.
+The first self-timed macro read at 1.10 pJ at typical against the
+specification's 1.0 pJ (``signoff sim signoff/tetgate.toml read_energy
+--corner typical``). The channel charge of single devices over the read cycle
+showed where it went: 169 fC into the replica wordline (a driver of two rows
+into two rows' load), 132 fC to restore the replica bitline, 135 fC into DONE
+and about 45 fC into the wordline drivers' switched rail. The replica row is
+now half a row's driver into half a row's load, the replica's four stacks
+are cut from the read ground by the sense's first stage as soon as the sense
+trips, and the header, the DONE driver and the latches' transmission gates
+were made smaller: 0.98, then 0.945 pJ. The architecture's budget of 0.8 pJ
+is not met.
+
+Model read judged against DONE at slow
+--------------------------------------
+
+Once the model judged a read against DONE less the output latch's setup, a
+cell about 4.5 sigma weak in read current at slow missed it, and the 256-bit
+lowest supply came out at 0.732 V against the project's 0.72 V
+(``signoff sim signoff/tetgate.toml model --corner slow``). The latch's master
+took its input from the sense's buffered output, which added 1.3 ns of setup
+at slow. The master now takes SO itself through its transmission gate (setup
+1.42 ns at slow against 2.06 ns), and the replica bitline's load was raised,
+which gives 0.6685 V.
+
+Whole-macro runs stopped with 'timestep too small'
+--------------------------------------------------
+
+After the replica and the latches were added, four of 30 mismatch samples of
+read_access at slow, read_energy at typical and the pattern at typical, slow
+and fast_slow stopped with 'timestep too small'. A dump of every node before
+the stop showed the middle node of each keeper's two 0.15/3.5 um PMOS in
+series swinging from -2.7 V to 1.2 V as SO switched, because the charge of
+the two long channels is shared onto a node of a few tenths of a femtofarad.
+The keepers are part of the drawn tile and are unchanged. The decks now
+start the read bitlines precharged and the output latches cleared, every
+whole-macro deck but the leakage bench puts a 1 Tohm shunt on every node
+(under 1 pA a node, which no figure of those decks can see), and the pattern
+runs at a maximum step of 1 ns in place of 2 ns. A run of the failing
+fast_slow pattern deck to 800 ns passed with a 1 ns step (and with reltol
+5e-5) and stopped at a 2 ns step with the shunt at 1 Tohm and at 1 Gohm.
+
+Pin charge read low
+-------------------
+
+The pin capacitance bench first integrated the saved source current after
+the run, which read 4% low on a known capacitor because the steps are coarse
+against the 100 ps edge. The charge is now counted in the simulator by a
+1 fF meter.
+
+Standby cleared the self-test's last read
+-----------------------------------------
+
+When the self-test controller moved its capture of Q to the rising edge after
+a read, CEN still rose on the falling edge before it. Q clears in standby, so
+the last read of a test (word 15) was captured as 0 in the cocotb bench. The
+controller now holds CLK for one more cycle with CEN low before it raises
+CEN.
+
+Model read deck with one stack on the footer
+--------------------------------------------
+
+The model's read deck tied the other 15 read stacks to ground and copied RBL
+into the other senses with an ideal source, so the read-ground footer carried
+one stack. With 16 real read paths on the footer, t_sense at slow grew from
+2.92 to 3.44 ns. Holding those cells with nodesets alone lost the stored ones
+in dynamic gmin stepping, so they keep their write-port hold and the deck
+checks them (stacks_q_v).
+
+Write-trip fit from the worse of two sweeps
+-------------------------------------------
+
+Taking the worse of the WBL and WBLB sweeps of each draw gave a narrower
+spread than either side (22.6 mV sigma at slow, 0.72 V, against 27.6 and
+20.2 mV) and a 16 kb lowest supply of 0.682 V in place of 0.704 V. Each side
+is now fitted on its own and their tails are added.
+
+Latch-ground clamp of two minimum diodes
+----------------------------------------
+
+The two minimum clamp diodes set every cell's latch ground, with a sigma of
+14 mV at fast (vssl_startup, 30 samples). Three parallel stacks of 0.15/35 um
+diodes carry about the same current at fast, with a sigma of 3.4 mV over 100
+samples, most of it now from the footer and the array's own devices. Long
+devices lose less current when cold, so the latch ground now settles near
+140 mV at slow, slow_fast and typical in place of 242 to 273 mV. With the
+clamp open the latch ground still stays under 300 mV at slow (278 to 286 mV),
+because the long devices' gate current still flows, so the planted fault is
+caught at the other corners only.
+
+Stand-in low when cold
+----------------------
+
+With its high-side pull-ups as one 16-finger instance a row, the latch-ground
+stand-in came out 11% low at slow_fast and 12% low at slow against the whole
+macro: a finger of such an instance has less gate current than a single
+device of the same size, and that gate current is half of the latch ground's
+current when cold. Each row's pull-ups are one device with m=16. The standby
+operating point of hold_snm also left the cell under test metastable in 72 of
+100 samples at slow_fast, which lifted the latch ground by its crowbar
+current; a nodeset on the latch ground settles it.

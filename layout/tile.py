@@ -225,13 +225,12 @@ def periphery(library):
     box(cell, METAL[1], 4.14, GATE_ROW - 0.13, 4.50, GATE_ROW + 0.13)
     box(cell, METAL[1], pre_source[0] - 0.13, pre_source[1], pre_source[0] + 0.13, PERIPHERY_HEIGHT)
 
-    # Keeper pair in series, gates joined beyond the far end
+    # Keeper, one long device, its gate joined along a bar
     keeper = top - 2.40
     box(cell, ACTIV, 0.60 - SOURCE_LENGTH, keeper, 7.85 + SOURCE_LENGTH, keeper + 0.15)
     box(cell, ACTIV, 0.22, keeper - 0.075, 0.52, keeper + 0.225)
     box(cell, ACTIV, 7.93, keeper - 0.075, 8.23, keeper + 0.225)
-    box(cell, GATPOLY, 0.60, keeper - ENDCAP, 4.10, keeper + 0.15 + ENDCAP)
-    box(cell, GATPOLY, 4.35, keeper - ENDCAP, 7.85, keeper + 0.15 + ENDCAP)
+    box(cell, GATPOLY, 0.60, keeper - ENDCAP, 7.85, keeper + 0.15 + ENDCAP)
     bar = keeper + 0.15 + ENDCAP + 0.15
     box(cell, GATPOLY, 0.60, bar - 0.15, 7.85, bar + 0.15)
     box(cell, CONT, 1.27, bar - 0.08, 1.43, bar + 0.08)

@@ -92,10 +92,21 @@ def control_lines(schedule, saves, max_step, measures, tail_ns=0.0):
 
 
 def read_states(path, rbl):
-    """Read bitlines precharged and output latches cleared, as after a standby."""
-    return [".ic " + " ".join(f"v({rbl(column)})={{vdd}}" for column in range(BITS))
-            + f" v({path}xreplica.rrbl)={{vdd}}",
-            ".ic " + " ".join(f"v({path}xlatch{column}.s)={{vdd}}" for column in range(BITS))]
+    """Read bitlines precharged, DONE low and the output latches cleared, as after a standby.
+
+    Every node of the read path that idles high starts high: under uic the
+    rest start at 0, and a start with DONE's complements at 0 stopped some
+    mismatch samples with 'timestep too small'."""
+    high = [rbl(column) for column in range(BITS)]
+    high += [f"{path}xreplica.rrbl", f"{path}xreplica.doneb", f"{path}xcontrol.doneb",
+             f"{path}xdecoder.vddr"]
+    latches = [f"{path}xlatch{column}." for column in range(BITS)]
+    high += [latch + node for latch in latches for node in ("s", "sf", "doneb", "mb")]
+    low = [latch + node for latch in latches for node in ("m", "mf", "sb")]
+    return [".ic " + " ".join(f"v({node})={{vdd}}" for node in high[index:index + 16])
+            for index in range(0, len(high), 16)] + [
+            ".ic " + " ".join(f"v({node})=0" for node in low[index:index + 16])
+            for index in range(0, len(low), 16)]
 
 
 def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="1n", states=None,

@@ -128,5 +128,5 @@ def flat_devices(library, cell, path, nets):
             if len(inner) != len(here):
                 raise SimulationError(f"{path}.{name} has {len(here)} pins, {kind} has {len(inner)}")
             yield from flat_devices(library, kind, f"{path}.{name}", dict(zip(inner, here)))
-        elif kind not in ("cparasitic", "cap_cmim"):
+        elif kind != "cparasitic":
             raise SimulationError(f"{path}.{name} uses unknown cell {kind}")

@@ -228,28 +228,28 @@ def plot_access(run, out):
     logs = run_logs(run, "read_access")
     config = configuration()
 
-    # Collect the sense output and Q times
+    # Collect the access (RWL to SO) and CLK to Q times
     curves = {}
     for corner in ACCESS_CORNERS:
         sense = [point(records, "read_access", corner, vdd=vdd) for vdd in SUPPLIES]
-        output = [log_point(logs, "read_access", "q_access_ns", corner, vdd=vdd) for vdd in SUPPLIES]
+        output = [log_point(logs, "read_access", "clk_to_q_ns", corner, vdd=vdd) for vdd in SUPPLIES]
         curves[corner] = (sense, output)
         for vdd, sense_ns, output_ns in zip(SUPPLIES, sense, output):
-            print(f"  {corner} vdd={vdd:.2f}: access_ns {sense_ns:.4g}, q_access_ns {output_ns:.4g}")
+            print(f"  {corner} vdd={vdd:.2f}: access_ns {sense_ns:.4g}, clk_to_q_ns {output_ns:.4g}")
 
     # Draw the sense output and Q of each corner
     title = "Read access time against supply"
     fig, axes = figure(title)
     for corner, (sense, output) in curves.items():
         colour = CORNER_COLOURS[corner]
-        axes.plot(SUPPLIES, sense, "o-", color=colour, label=f"{corner}, sense output")
-        axes.plot(SUPPLIES, output, "s--", color=colour, markersize=4, label=f"{corner}, Q")
+        axes.plot(SUPPLIES, sense, "o-", color=colour, label=f"{corner}, RWL to SO")
+        axes.plot(SUPPLIES, output, "s--", color=colour, markersize=4, label=f"{corner}, CLK to Q")
     ceiling = limit(config, "read_access", "max")
     judged = ", ".join(f"{name} {config['corner'][name]['vdd']:.2f} V"
                        for name in config["spec"]["read_access"].get("corners", config["corner"]))
     axes.axhline(ceiling, color="black", linestyle=":", label=f"limit {ceiling:g} ns ({judged})")
     axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("time from RWL rising (ns)")
+    axes.set_ylabel("time, 50% to 50% (ns)")
     axes.set_xticks(SUPPLIES)
     axes.set_ylim(bottom=0)
     axes.legend(fontsize=7, ncol=2, loc="upper right", bbox_to_anchor=(1, 0.92))

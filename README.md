@@ -138,7 +138,7 @@ The latch ground carries about 3.1 pF. AC runs at 1 kHz at typical, at the settl
 
 | Part | Capacitance |
 |---|---|
-| wire, 4.71 fF per cell from the tile's extraction (circuits/gen_array.py) | 1,206 fF |
+| wire, 4.71 fF per cell from the tile's extraction (tetgate/array.py) | 1,206 fF |
 | stored-zero nodes, which follow the latch ground through the on pull-downs: the other side's pull-up gates 827 fF, the pull-down gates 126 fF, the read devices' gates 110 fF, drain junctions 74 fF | 1,136 fF |
 | on pull-downs' gates and source junctions | 514 fF |
 | off pull-downs' source junctions and overlap | 76 fF |
