@@ -323,19 +323,33 @@ which gives 0.6685 V.
 Whole-macro runs stopped with 'timestep too small'
 --------------------------------------------------
 
-After the replica and the latches were added, four of 30 mismatch samples of
-read_access at slow, read_energy at typical and the pattern at typical, slow
-and fast_slow stopped with 'timestep too small'. A dump of every node before
-the stop showed the middle node of each keeper's two 0.15/3.5 um PMOS in
-series swinging from -2.7 V to 1.2 V as SO switched, because the charge of
-the two long channels is shared onto a node of a few tenths of a femtofarad.
-The keepers are part of the drawn tile and are unchanged. The decks now
-start the read bitlines precharged and the output latches cleared, every
-whole-macro deck but the leakage bench puts a 1 Tohm shunt on every node
-(under 1 pA a node, which no figure of those decks can see), and the pattern
-runs at a maximum step of 1 ns in place of 2 ns. A run of the failing
-fast_slow pattern deck to 800 ns passed with a 1 ns step (and with reltol
-5e-5) and stopped at a 2 ns step with the shunt at 1 Tohm and at 1 Gohm.
+After the replica and the latches were added, mismatch samples of
+read_access at slow, read_energy and bit_write at typical and all six
+pattern runs stopped with 'timestep too small' (the first ``.ci/run`` of the
+self-timed macro, commit 07efef2, and single runs before it). Each had its
+own cause, found by dumping every node up to the stop:
+
+* The keeper was two 0.15/3.5 um PMOS in series. Their middle node, a few
+  tenths of a femtofarad between two long channels, was thrown to -2.7 V and
+  1.2 V at each SO edge. The keeper is now one 0.15/7.25 um device, in the
+  schematic and in the drawn tile, whose DRC, LVS and tile_rw pass. With it
+  the failing bit_write deck ran through; a shunt of 1 Tohm or 1 Gohm on
+  every node and a maximum step of 0.5 ns had not helped.
+* The replica's extra bitline load was the kit's MIM capacitor, whose 55
+  mohm series resistor makes a node with a time constant of femtoseconds. A
+  failing sample ran through with the load drawn as wire. The extra 144 fF
+  is now wire beside the replica bitline, which also follows the bitlines'
+  wire corner.
+* Two of 100 samples stopped when DONE fell and all 16 latch masters took SO
+  against their own feedback. The latch's complement of DONE now rises
+  faster and its master feedback is weaker.
+* A start under uic with DONE's complements at 0 stopped some samples in the
+  first 3 ns. The decks now start every node of the read path that idles
+  high at the supply.
+
+Every whole-macro deck but the leakage bench also keeps a 1 Tohm shunt on
+every node (under 1 pA a node, which no figure of those decks can see), and
+the pattern runs at a maximum step of 1 ns.
 
 Pin charge read low
 -------------------

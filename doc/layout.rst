@@ -17,8 +17,8 @@ tie row (ptap under VSS, ntap under VDD). Both latch halves are the same
 translated shapes: the pull-down and pull-up share one vertical gate, the
 pull-ups are 0.15/2.0 um and lie over the pull-down and access device. The
 read stack and the foot pull-up sit at the right of the cell. The read
-periphery is drawn as one more row, flipped below row 0, with the keeper pair
-in a second PMOS row under its VDD rail.
+periphery is drawn as one more row, flipped below row 0, with the keeper (one
+0.15/7.25 um device) in a second PMOS row under its VDD rail.
 
 =========  ==========  ==========================================
 Layer      Direction   Nets
