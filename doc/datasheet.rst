@@ -79,7 +79,11 @@ The macro's own self-test controller captures Q at the next rising edge.
 Standby is CEN high with CLK held low. The precharge stays on and every
 wordline stays low, so the data are kept. The output latches are cleared
 when CEN rises, and Q is 0 in standby and after wake-up until the first read
-completes. CEN must fall at least the wake-up time before the first rising
+completes. After a read, keep CEN low through one more whole cycle (a write
+or an idle cycle) before you raise it: the replica column restores its
+bitline while CLK is low, and a run in which CEN rose 2 ns after the read's
+falling edge stopped with 'timestep too small', so that case is not
+characterized. CEN must fall at least the wake-up time before the first rising
 edge of CLK after standby. After power-up Q is undefined until the first
 read or standby.
 

@@ -410,3 +410,15 @@ current when cold. Each row's pull-ups are one device with m=16. The standby
 operating point of hold_snm also left the cell under test metastable in 72 of
 100 samples at slow_fast, which lifted the latch ground by its crowbar
 current; a nodeset on the latch ground settles it.
+
+Standby entered while the replica restores
+------------------------------------------
+
+With a read just before standby and CEN rising 2 ns after that read's
+falling edge, every pattern run but two stopped with 'timestep too small' 5
+to 9 ns after CLK fell (the ``.ci/run`` of commit 46df820). CE fell while
+DONE was still high, so each output latch's clear fought its open slave,
+and VDDZ collapsed under the DONE driver. The pattern now puts a write
+between that read and standby, and the datasheet asks for a whole cycle
+between a read and standby. A design that forces DONE low and closes the
+slaves when CE falls is not built, so that entry stays uncharacterized.

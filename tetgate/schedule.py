@@ -125,7 +125,11 @@ def pattern():
     schedule = Schedule()
     for word in range(WORDS):
         schedule.write(word, CHECKERBOARD[word])
+    # Q must hold the word read through a write, then clear in standby. Standby
+    # follows a whole cycle after the read, as the datasheet asks: CEN rising
+    # while the replica still restores its bitline stopped the run.
     schedule.read(WORDS - 1)
+    schedule.write(WORDS - 1, CHECKERBOARD[WORDS - 1])
     schedule.standby(STANDBY_NS)
     for word in range(WORDS):
         schedule.read(word)

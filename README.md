@@ -51,6 +51,7 @@ While CLK is low every read bitline is precharged, every wordline is low and the
 | CLK rising to Q, at most | 20 ns | clk_to_q (slow, mean plus 3 sigma) |
 | CLK rising to Q, at least | 2.5 ns | clk_to_q_min (fast) |
 | CEN falling to the first CLK rise after standby | 10 ns | wakeup |
+| CEN rising after a read | not before one more whole cycle | pattern (a write between the read and standby) |
 
 Standby is CEN high with CLK held low. Each input loads your driver with about 1 fF (BWEN) to 8 fF (CLK) at typical (rows pin_cap_*). [doc/datasheet.rst](doc/datasheet.rst) is the macro's user guide: its timing with the reference point of every figure, its electrical characteristics at each corner with their sources, its pin capacitances, its main curves, the model and the self-test controller.
 
