@@ -10,7 +10,7 @@ each output, and Q holds the word last read until the next read completes.
 Inputs are not registered, so you hold them steady around CLK. In standby
 (CEN high, CLK held low) the periphery is cut off by its own switches and the
 latch ground of the array is lifted by a clamp, which brings the macro to
-@TYP_LEAK@ pA per bit at typical (0.80 V, 27 C) and @FAST_LEAK@ pA per bit
+14.1 pA per bit at typical (0.80 V, 27 C) and 444 pA per bit
 at 0.88 V and 85 C.
 
 Every figure below names where it comes from: the schematic (the blocks'
@@ -100,42 +100,53 @@ Parameter                   Value     Reference points and source
 Cycle (CLK high half)       40 ns     the only cycle that the benches run
 Setup of A, CEN, WEN, D,    2 ns      input change to CLK rising; bit_write_setup: masked
 BWEN before CLK rises                 writes and reads with every input changing 2 ns
-                                      before CLK rises, 0 bit errors at slow (schematic,
-                                      extracted tile)
+                                      before CLK rises, at slow (schematic, extracted
+                                      tile)
 Hold after CLK falls        2 ns      CLK falling to input change; every whole-macro
                                       bench changes its inputs 2 ns after CLK falls, and
-                                      bit_write_hold runs back-to-back writes that way,
-                                      0 bit errors at every corner
-CLK to Q, at most           20 ns     CLK rising to Q; @CLKQ_SLOW@ ns nominal and
-                                      @CLKQ_3S@ ns at mean plus 3 sigma over 100
-                                      mismatch samples at slow (row clk_to_q)
-CLK to Q, at least          2.5 ns    CLK rising to Q; @CLKQ_FAST@ ns at fast (row
-                                      clk_to_q_min)
+                                      bit_write_hold runs back-to-back writes that way
+CLK to Q, at most           20 ns     CLK rising to Q, held by row clk_to_q at mean plus
+                                      3 sigma over 100 mismatch samples at slow; 17.93 ns
+                                      nominal at slow
+CLK to Q, at least          2.5 ns    CLK rising to Q, held by row clk_to_q_min at fast;
+                                      3.67 ns nominal at fast
 Read access, RWL to SO, at  15 ns     RWL rising to SO rising (the specification's
-most                                  figure, not a port timing); @ACC_SLOW@ ns at slow
-                                      and @ACC_3S@ ns at mean plus 3 sigma
-DONE before CLK falls, at   2 ns      DONE rising to CLK falling at slow, @DBF_NOM@ ns
-least                                 nominal and @DBF_3S@ ns at mean minus 3 sigma
+most                                  figure, not a port timing); 8.86 ns nominal at
+                                      slow, and row read_access_mismatch holds its mean
+                                      plus 3 sigma
+DONE before CLK falls, at   2 ns      DONE rising to CLK falling at slow, held by row
+least                                 done_before_fall at mean minus 3 sigma; 3.57 ns
+                                      nominal
 Wake-up from standby        10 ns     CEN falling to CLK rising; wakeup: four reads after
-                                      the rails start beyond any settled standby level,
-                                      0 errors at every corner
+                                      the rails start beyond any settled standby level
+Read to standby             one cycle after a read, CEN stays low through one more
+                                      cycle before it rises (see Operation)
 =========================== ========= ==================================================
 
 CLK to Q at each corner, from the read_access bench (a read of an all-ones
-word into column 0 with the extracted tile in place; nominal, and mean plus
-3 sigma over 100 mismatch samples where the sign-off runs them):
+word into column 0 with the extracted tile in place, nominal). Slow comes
+from the sign-off run inside the ``.ci/run`` of commit 46df820, the other
+corners from ``signoff sim signoff/tetgate.toml read_access --corner
+typical,fast,slow_fast,fast_slow --samples 0`` on commit 094a642, whose
+circuits are those of 46df820:
 
 =========================== ======= ======= ======= ========= =========
 Figure (ns)                 typical slow    fast    slow_fast fast_slow
 =========================== ======= ======= ======= ========= =========
-CLK to RWL                  @T_RWL@
-RWL to SO (read access)     @T_ACC@
-CLK to DONE                 @T_DONE@
-DONE less SO (replica       @T_MARGIN@
+CLK to RWL                  1.340   3.639   0.688   2.149     1.849
+RWL to SO (read access)     3.493   8.864   1.997   5.775     4.297
+CLK to DONE                 6.208   16.437  3.412   10.384    7.740
+DONE less SO (replica       1.375   3.934   0.727   2.460     1.594
 margin)
-CLK to Q                    @T_CLKQ@
-CLK to Q, mean plus 3 sigma @T_CLKQ3@
+CLK to Q                    6.732   17.929  3.672   11.321    8.409
 =========================== ======= ======= ======= ========= =========
+
+The mean plus 3 sigma of CLK to Q, the replica margin and DONE at slow and
+slow_fast come from 100 mismatch samples in every sign-off run, which hold
+them to their rows (clk_to_q, replica_margin, done_before_fall). No run of
+those samples on this design had finished when this page was written, so
+their figures are not given here; the README's table of results gives them
+from the run of record. CLK to Q is not sampled at the other corners.
 
 Electrical characteristics
 --------------------------
@@ -147,55 +158,47 @@ margins are taken at 0.72 V at every corner.
 =============================== ======= ======= ======= ========= ========= ==============
 Figure                          typical slow    fast    slow_fast fast_slow Source
 =============================== ======= ======= ======= ========= ========= ==============
-Read access, RWL to SO (ns)     3.074   8.054   1.711   5.141     3.773     extracted tile
-Read access, model (ns)         3.153   8.013   1.767   5.182     3.940     model
-Model error (%)                 4.5     8.1     3.3     5.7       2.9       model
-CLK fall to Q fall (ns)         2.188   6.850   0.983   3.319     3.111     extracted tile
-Hold SNM (mV)                   169.5   162.9   145.7   137.2     126.3     schematic
+Read access, RWL to SO (ns)     3.493   8.864   1.997   5.775     4.297     extracted tile
+CLK to Q (ns)                   6.732   17.929  3.672   11.321    8.409     extracted tile
+Hold SNM (mV)                   221.3   234.4   153.2   231.0     145.5     schematic
 Read SNM (mV)                   265.4   295.2   207.0   295.7     205.2     schematic
 Write trip point (mV)           161.3   83.6    254.5   99.5      244.2     schematic
 Half-select SNM (mV)            105.7   130.6   60.4    135.7     65.0      schematic
-Lowest working supply, 256 bits 0.629   0.732   0.532   0.698     0.544     model
-Bound, 256 bits                 0.741   >=0.77  0.630   >=0.77    0.657     model
-Lowest working supply, 16 kb    0.699   >=0.77  0.590   >=0.77    0.615     model
-Bound, 16 kb                    >=0.77  >=0.77  0.731   >=0.77    >=0.77    model
 =============================== ======= ======= ======= ========= ========= ==============
 
 The margins are mean minus 3 sigma over 100 fixed-seed mismatch samples of
-one cell with its column loads; hold SNM is the worse of the enabled and the
+one cell with its column loads, from the sign-off run inside the
+``.ci/run`` of commit 46df820; hold SNM is the worse of the enabled and the
 standby state, with the latch ground at the level that the bias block
 settles to. The limits are 100 mV for hold and read SNM, 80 mV for the write
-trip point and 50 mV for half-select. The lowest working supply is where an
-array of that size fails with a probability of 0.1%; ">=0.77" means that the
-array still fails 50 mV above the fitted supplies, at the top of the model's
-range. Each bound is the same supply with every fitted sigma raised to its
-upper 95% confidence limit (The model, below). The model error is taken
-against the model bench's own transistor column, which reads in 3.301,
-8.724, 1.826, 5.493 and 4.058 ns at the five corners on the current replica
-and latches.
+trip point and 50 mV for half-select. The model's access time, its error and
+the lowest working supplies of 256 bits and 16 kb with their bounds come
+from the model bench at every corner; no run of it on this design had
+finished when this page was written, and the README's table of results gives
+its rows from the run of record. ``tetgate/model_fits.csv`` still holds the
+fits of an earlier state of the replica (The model, below).
 
 ================================= ========= ===================================================
 Figure                            Value     Condition and source
 ================================= ========= ===================================================
-Read energy                       0.694 pJ  typical, an all-ones word read after a read of the
+Read energy                       0.974 pJ  typical, an all-ones word read after a read of the
                                             same word, supply charge of the cycle (schematic,
-                                            extracted tile)
-Write energy                      0.638 pJ  typical, ones written over zeros after a write,
+                                            extracted tile, sign-off run of 46df820); limit
+                                            1.0 pJ
+Write energy                      0.639 pJ  typical, ones written over zeros after a write,
                                             same bench
-Standby leakage per bit           448 pA    fast, 0.88 V, 85 C, inputs at the state that leaks
-                                            most (schematic, extracted tile); limit 600 pA,
-                                            stretch goal 300 pA not met
-Standby leakage per bit           30.5 pA   fast, 0.88 V, 0 C; 63.2 pA at 27 C and 159.6 pA at
+Standby leakage per bit           444 pA    fast, 0.88 V, 85 C, inputs at the state that leaks
+                                            most (schematic, extracted tile, sign-off run of
+                                            46df820); limit 600 pA, stretch goal 300 pA not met
+Standby leakage per bit           42.2 pA   fast, 0.88 V, 0 C; 82.4 pA at 27 C and 184.2 pA at
                                             55 C
-Standby leakage per bit           9.64 pA   typical, 0.80 V, 27 C, inputs at the state that
-                                            leaks most (schematic, extracted tile); 2.47 nA for
-                                            the macro
+Standby leakage per bit           14.1 pA  typical, 0.80 V, 27 C, inputs at the state that
+                                            leaks most (schematic, extracted tile); 3.62 nA
+                                            for the macro
 ================================= ========= ===================================================
 
-At typical the supply current of 2.47 nA splits into 1.38 nA for the 248
-cells outside the tile, 0.05 nA for the tile, 0.46 nA for the write drivers,
-0.27 nA for the decoder, 0.27 nA for the read paths outside the tile and
-0.04 nA for the control, and the latch ground settles at 243 mV.
+At typical the supply current splits into 2.25 nA for the 248 cells outside the tile, 0.06 nA for the tile, 0.47 nA for the write drivers, 0.33 nA for the decoder, 0.28 nA for the read paths outside the tile, 0.10 nA for the replica, 0.09 nA for the output latches and 0.04 nA for the control, and the latch ground
+settles at 145 mV.
 
 Pin capacitance
 ---------------
@@ -228,22 +231,23 @@ better on known capacitors (tests/test_pin_cap.py).
 
 Where the figures were made:
 
-* Timing, margins, read access with its mismatch rows, standby leakage at 85
-  C, wake-up, read and write energy, the setup run at slow, the pin
-  capacitances, and the model's figures and its transistor column at every
-  corner: the sign-off run inside the ``.ci/run`` of commit 07efef2 in a
-  fresh clone (``signoff run signoff/tetgate.toml``, @CI_STAMP@). The
-  model's fits table ``tetgate/model_fits.csv`` is taken from that run's
-  model bench (``make model_table``).
+* Margins, read access and CLK to Q at slow, standby leakage at 85 C, read
+  and write energy: the sign-off run inside the ``.ci/run`` of commit
+  46df820 in a fresh clone (``signoff run signoff/tetgate.toml``). That run
+  did not finish before this page was written; its pattern runs stopped on
+  the standby entry that the Operation section now forbids, and the pattern
+  was then changed (commit 094a642, no circuit change).
+* Read access and CLK to Q at the other corners: ``signoff sim
+  signoff/tetgate.toml read_access --corner typical,fast,slow_fast,fast_slow
+  --samples 0`` on commit 094a642.
+* Standby leakage at typical and against temperature at fast, and read
+  access and CLK to Q against supply: ``make datasheet_sweeps`` on commit
+  46df820. The leakage bench settles for 1 ms, which was chosen at 85 C.
+* Pin capacitance: ``make datasheet_sweeps`` on commit 46df820 (its pin_cap
+  run at typical).
 * The setup run at slow_fast: ``signoff sim signoff/tetgate.toml
   bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8, before
   the self-timed read; the sign-off runs this bench at slow alone.
-* Standby leakage at typical and against temperature at fast, and read access
-  and CLK to Q against supply: ``make datasheet_sweeps`` on the decks of
-  commit c9e7177, whose circuits and decks for these benches are the same as
-  those of 07efef2. The leakage bench settles for 1 ms, which was chosen at
-  85 C; at 0 C the supply current moved by 0.1% between 1.0 and 1.8 ms in an
-  earlier run, and no longer run was made.
 
 Curves
 ------
@@ -262,7 +266,8 @@ Standby leakage per bit against temperature at fast, 0.88 V.
 
 Cell margins at each corner at 0.72 V against their limits (schematic), drawn
 by ``tools/plot_datasheet.py --margins`` from the sign-off run inside the
-``.ci/run`` of commit 07efef2.
+``.ci/run`` of commit 03a1ed9, before the three-stack clamp; hold SNM has
+risen since (the table above), and this plot was not redrawn.
 
 .. image:: plots/model.png
 
@@ -277,6 +282,14 @@ The drawn core tile (``make plot``).
 
 The model
 ---------
+
+The figures of this section and ``tetgate/model_fits.csv`` come from the
+model bench run of commit 5ae1100, before the output latch took SO directly
+and before the replica's bitline load and keeper were changed. On that design
+the read against DONE set the 256-bit lowest supply at slow to 0.732 V. One
+model bench run at slow on a later state (single keeper, replica load 10% up,
+latch on SO; not a commit of its own) gave 0.6685 V, which meets the
+project's 0.72 V. The fits were not retaken from the present design.
 
 The model predicts the read access time and the probability that a bit
 fails, and from it the lowest supply at which an array of a given size works.
