@@ -57,6 +57,9 @@ Standby is CEN high with CLK held low. Each input loads your driver with about 1
 
 ## Results
 
+The table between the markers below is written by `make results` from a whole sign-off run. Its last whole run is still that of commit 03a1ed9, the design before the self-timed read, so its figures are not those of this design. The self-timed design's first `.ci/run` (commit 07efef2) and its second (commit 46df820) stopped in the pattern runs (doc/failures.rst, 'Whole-macro runs stopped' and 'Standby entered while the replica restores'); the second had not finished its other benches when this was written. doc/datasheet.rst gives the figures of this design that single runs and that partial run produced, each with its run. The run of record for this design is the landing's own `.ci/run`.
+
+
 <!-- results begin -->
 Figures from the signoff 1.6c run of 2026-12-25 01:53 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-25 01:53 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
@@ -110,6 +113,8 @@ The clamp sets the latch ground of every cell at once, so its mismatch is not av
 | slow | 139.8 mV | 0.63 mV | 141.7 mV | 137.9 mV |
 
 The levels come from `signoff sim signoff/tetgate.toml vssl_startup --corner fast,fast_slow,slow_fast,typical,slow --samples 0` and, with the rows vssl_level and vssl_fast at 100 samples, from the same command without `--samples 0` (schematic).
+
+The breakdown between the markers below is written by `make results` and still comes from the run of 03a1ed9, before the replica, the output latches and the three-stack clamp. The standby_leakage run inside the `.ci/run` of 46df820 gave 113.6 nA, 443.7 pA per bit, at fast: the array 90.2 nA, the tile 2.8 nA, the write drivers 4.07 nA, the decoder 11.7 nA, the read paths 1.57 nA, the replica column 0.95 nA, the 16 output latches 0.83 nA and the control 1.46 nA, with the latch ground at 272 mV, and both words read back after the standby without error.
 
 <!-- leakage begin -->
 Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, from the standby_leakage run of the sign-off (schematic, extracted tile):
@@ -215,7 +220,7 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The whole `.ci/run` of commit 03a1ed9 took 60 minutes on 8 cores, set by the six pattern runs of about 33 minutes each on one core. The whole sign-off took 390 CPU minutes. [doc/runs.rst](doc/runs.rst) gives each bench's CPU time and how the run times moved between CI runs.
+The last whole `.ci/run`, of commit 03a1ed9 (the design before the self-timed read), took 60 minutes on 8 cores and 390 CPU minutes of sign-off; [doc/runs.rst](doc/runs.rst) gives each bench's CPU time there. No whole run of the self-timed design has finished, so its CPU minutes by bench are not recorded yet. What is known: the pattern now runs at a 1 ns step in place of 2 ns, and the sign-off gains bit_write_hold (5 runs), 100 mismatch samples of vssl_startup at each corner (about 6 CPU minutes) and pin_cap (1.5 minutes); the plan's 379 CPU minutes is therefore not shown to hold.
 
 ## Pending
 
