@@ -329,8 +329,10 @@ def main():
 
     # reltol 1e-3 and 5e-4 stop with 'timestep too small' in the reads after standby.
     schedule = pattern()
-    # A 2 ns step stopped with 'timestep too small' in the reads of the self-timed macro.
-    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves, "1e-4", "1n"))
+    # A 2 ns step, and at typical reltol 1e-4 with a 1 ns step, stopped with
+    # 'timestep too small' in the self-timed macro; reltol 5e-5 ran a failing
+    # deck through.
+    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves, "5e-5", "1n"))
     write_samples("pattern", schedule)
 
     schedule = bit_write()
