@@ -349,7 +349,11 @@ own cause, found by dumping every node up to the stop:
 
 Every whole-macro deck but the leakage bench also keeps a 1 Tohm shunt on
 every node (under 1 pA a node, which no figure of those decks can see), and
-the pattern runs at a maximum step of 1 ns.
+the pattern runs at a maximum step of 1 ns. With all of this the pattern at
+typical, 0.80 V, still stopped at 745 ns, in the write that follows the read
+before standby (``signoff sim signoff/tetgate.toml pattern`` on commit
+094a642), so the pattern now runs at reltol 5e-5, which ran a failing
+fast_slow deck through to 800 ns at a 2 ns step.
 
 Pin charge read low
 -------------------
