@@ -34,7 +34,7 @@ xrenan renn CLK rens1 VSS sg13_lv_nmos w=1.5u l=0.13u $ late input at the output
 xrenbn rens1 CE rens2 VSS sg13_lv_nmos w=1.5u l=0.13u $ stacked off in standby
 xrencn rens2 WEN rens3 VSS sg13_lv_nmos w=1.5u l=0.13u $ as above
 xrendn rens3 doneb VSSZ VSS sg13_lv_nmos w=2.0u l=0.13u $ settled before CLK rises, so wide and at the foot; on VSSZ
-xrenp REN renn VDDZ VDD sg13_lv_pmos w=2.0u l=0.13u   $ REN 1.32 ns after CLK at slow into 16 NAND3 inputs and the replica row's; idles low, so on VDDZ
+xrenp REN renn VDDZ VDD sg13_lv_pmos w=2.0u l=0.13u   $ into 16 NAND3 inputs and the replica row's (1.32 ns after CLK at slow before the replica row was halved); idles low, so on VDDZ
 xrenn REN renn VSS VSS sg13_lv_nmos w=1.0u l=0.13u   $ REN falls after DONE in a read, after CLK in a write; the wordlines do not wait for it
 
 * gate the write enable
