@@ -69,8 +69,9 @@ xsense_n rso RRBL VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 
 * stop the replica's discharge
 * The sense's first stage cuts the four stacks from the read ground as soon
-* as the sense trips, ahead of DONE and the wordline. 2.0 um drops about as
-* much as the read-ground footer does under 16 stacks.
+* as the sense trips, ahead of DONE and the wordline. The read-ground footer
+* gives each of its 16 stacks 0.5 um (8.0 um); 3.2 um gives each of the four
+* replica stacks 0.8 um, so the foot drops less than the footer does.
 xfoot rfoot doneb RGND VSS sg13_lv_nmos w=3.2u l=0.13u
 
 * buffer DONE

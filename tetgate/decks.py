@@ -109,7 +109,12 @@ def read_states(path, rbl):
             for index in range(0, len(low), 16)]
 
 
-def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="1n", states=None,
+# Steps of at most 0.5 ns: with 1 ns, mismatch-free runs of the whole macro
+# stopped with 'timestep too small' in reads and at standby entry. ngspice's
+# ngdebug showed a NaN in the solution each time, after which every shorter
+# step failed too, so the stop comes from a Newton iterate thrown far off on
+# a long step, not from the tolerance (doc/failures.rst).
+def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="0.5n", states=None,
                shunt=True):
     lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS, shunt)
     pins = " ".join(name.lower() for name in schedule.signals())
@@ -327,12 +332,11 @@ def main():
     checked = ["wrdata q.txt " + " ".join(q_nodes())]
     saves = q_nodes() + ["v(clk)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
 
-    # reltol 1e-3 and 5e-4 stop with 'timestep too small' in the reads after standby.
+    # At a 1 ns step, four of six runs at reltol 2e-4 and two at 1e-4 stopped with
+    # 'timestep too small'; reltol 5e-5 took 58 minutes a run. A stop at 2e-4
+    # ran through at 0.5 ns.
     schedule = pattern()
-    # A 2 ns step, and at typical reltol 1e-4 with a 1 ns step, stopped with
-    # 'timestep too small' in the self-timed macro; reltol 5e-5 ran a failing
-    # deck through.
-    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves, "5e-5", "1n"))
+    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves))
     write_samples("pattern", schedule)
 
     schedule = bit_write()
@@ -383,7 +387,8 @@ def main():
     write_deck("read_energy", macro_deck("read energy bench", schedule,
                                          energy_measures(write_start, write_start + PERIOD_NS,
                                                          "write_energy_pj")
-                                         + energy_measures(read_start, read_start + PERIOD_NS), ["i(vdd)"]))
+                                         + energy_measures(read_start, read_start + PERIOD_NS), ["i(vdd)"],
+                                         max_step="1n"))
 
     # The latch ground settles in microseconds at fast, so steps of 5 us are allowed.
     schedule, windows = standby_leakage()

@@ -250,9 +250,12 @@ def standby_leakage():
 
 
 def read_access():
-    """Zeros written to word 0, ones over them in the next cycle, then the measured read."""
+    """Ones written over the zeros that word 0 starts with, then the measured read.
+
+    The cells start at 0 under uic, so the write flips every bit of the word
+    in the cycle before the read."""
     schedule = Schedule()
-    schedule.write(0, 0x0000)
+    schedule.memory[0] = 0x0000
     schedule.write(0, 0xFFFF)
     read_start = schedule.time
     schedule.read(0)
