@@ -72,6 +72,7 @@ xcwren WREN VSS cparasitic c=8f
 * row's DONE pull-down stays small.
 xrheader VDDR DONE VDDZ VDDZ sg13_lv_pmos w=12.8u l=0.13u ng=6
 xrclamp VDDR DONE VSS VSS sg13_lv_nmos w=3.0u l=0.13u
+xcvddr VDDR VSS cparasitic c=8f $ the drivers' shared supply up the 16 rows, as the lines above
 
 * decode and drive each row
 * The write wordline drivers have a header of their own, so that no other

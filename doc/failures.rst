@@ -426,3 +426,31 @@ and VDDZ collapsed under the DONE driver. The pattern now puts a write
 between that read and standby, and the datasheet asks for a whole cycle
 between a read and standby. A design that forces DONE low and closes the
 slaves when CE falls is not built, so that entry stays uncharacterized.
+
+A NaN behind 'timestep too small'
+---------------------------------
+
+After the circuit causes above were mended, whole-macro runs still stopped
+with 'timestep too small', each time with the same trouble node, the inner
+node of the bench's CLK buffer, which sits still at the supply. Runs of one
+stopping deck (bit_write at slow, reltol 1e-3) with ngspice's ngdebug set
+printed 'node xbuffer_clk.net1 is nan': the whole solution had become NaN,
+and the trouble node is only the first node of the matrix. The same deck
+stopped at the same time point, after the same 1,414 iterations at the last
+point, with the KLU solver, with pivrel 1e-2, without the 1 Tohm shunt,
+with gmin 1e-10, with abstol 1e-10 and vntol 1e-5, and with itl4 40. None of
+those settings touches the cause: once an iterate is NaN, every shorter step
+that follows starts from it and fails too.
+
+The stops came where the steps were long through a fast event: 1 ns steps
+through the sense's switching in that deck, and a step growing past 0.4 ns
+at the standby entry of the pattern (typical, 0.80 V, reltol 1e-4, 745 ns).
+At a 1 ns step, four of the six pattern runs stopped at reltol 2e-4 (in
+reads and at standby entry), two had stopped at 1e-4, and a run at 5e-5
+passed but took 58 minutes (typical, 0.72 V, beside seven other runs), near
+the bench's limit. The stop of the fast corner at 684 ns ran through with
+steps of at most 0.5 ns at reltol 2e-4 and at 1e-4, and with 1 ns steps at
+1e-4. The whole-macro benches now run with steps of at most 0.5 ns, the
+pattern at reltol 1e-4; read_energy keeps its 1 ns step, with which its
+figure was taken. The device whose evaluation first gave the NaN was not
+found.

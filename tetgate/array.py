@@ -30,6 +30,15 @@ PCB_FF = 7.0
 WREN_DRIVER_FF = 7.0
 # DONE runs along the 16 latches and up the decoder's 16 rows
 DONE_FF = 15.0
+# The standby rails VDDZ and VSSZ run along the 16 columns' sense, write driver
+# and latch (152 um), up the decoder's 16 rows (54 um) and through the control:
+# about 230 um of a rail twice as wide as DONE, so twice its load per um.
+# Without it each rail held only its devices' junctions. At standby entry the
+# output latches' clear pushes its current into VSSZ as the footer opens,
+# where pattern runs stopped with 'timestep too small' (doc/failures.rst).
+STANDBY_RAIL_FF = 35.0
+# VDDW runs up the 16 write wordline drivers, as the decoder's own lines do
+VDDW_FF = 8.0
 
 
 def bus(name, count):
@@ -134,6 +143,10 @@ def top():
               f"xcpcb PCB VSS cparasitic c={PCB_FF:g}f",
               f"xcwren WREN VSS cparasitic c={WREN_DRIVER_FF:g}f",
               f"xcdone DONE VSS cparasitic c={DONE_FF:g}f",
+              "", "* standby rail wire loads",
+              f"xcvddz VDDZ VSS cparasitic c={STANDBY_RAIL_FF:g}f",
+              f"xcvssz VSSZ VSS cparasitic c={STANDBY_RAIL_FF:g}f",
+              f"xcvddw VDDW VSS cparasitic c={VDDW_FF:g}f",
               ".ends tetgate", ""]
     return "\n".join(lines)
 

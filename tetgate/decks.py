@@ -2,8 +2,8 @@
 
 from pathlib import Path
 
-from .array import (BITS, DONE_FF, PCB_FF, TILE_COLUMNS, TILE_ROWS, WORDS, bitline_loads, in_tile,
-                    load_line, rail_loads, wordline_loads)
+from .array import (BITS, DONE_FF, PCB_FF, STANDBY_RAIL_FF, TILE_COLUMNS, TILE_ROWS, VDDW_FF, WORDS,
+                    bitline_loads, in_tile, load_line, rail_loads, wordline_loads)
 from .leakage import SWITCH_DEVICES, device_vectors, leakage_measures, supply_devices
 from .schedule import (CHECKERBOARD, INPUT_SETUP_NS, PERIOD_NS, START_NS, WAKE_VSSL_V, bit_write,
                        bit_write_hold, hold_stress, pattern, read_access, read_energy, standby_leakage,
@@ -186,7 +186,10 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
     loads += [load for column in range(2, BITS)
               for load in bitline_loads(column, wblb="VSS") if load[1].startswith("RBL")]
     lines += ["", "* wire loads outside the tile", f"xcpcb pcb vss cparasitic c={PCB_FF:g}f",
-              f"xcdone done vss cparasitic c={DONE_FF:g}f"]
+              f"xcdone done vss cparasitic c={DONE_FF:g}f",
+              f"xcvddz vddz vss cparasitic c={STANDBY_RAIL_FF:g}f",
+              f"xcvssz vssz vss cparasitic c={STANDBY_RAIL_FF:g}f",
+              f"xcvddw vddw vss cparasitic c={VDDW_FF:g}f"]
     lines += [load_line(load, str.lower) for load in loads]
     lines += ["", "* Q loads: a kit flop on Q0, the flop's input stage on the others"]
     lines += [q_load(0)] + [line for bit in range(1, BITS) for line in q_input_load(bit)]
