@@ -452,5 +452,20 @@ the bench's limit. The stop of the fast corner at 684 ns ran through with
 steps of at most 0.5 ns at reltol 2e-4 and at 1e-4, and with 1 ns steps at
 1e-4. The whole-macro benches now run with steps of at most 0.5 ns, the
 pattern at reltol 1e-4; read_energy keeps its 1 ns step, with which its
-figure was taken. The device whose evaluation first gave the NaN was not
+figure was taken.
+
+In the ``.ci/run`` of commit ef355f4, with those settings, the pattern runs at
+typical and slow_fast (0.72 V) still stopped at the standby entry, at 747.4
+and 748.8 ns, 5 to 7 ns after CEN rose behind a write, where two runs at a 1
+ns step had stopped before. That run was ended there. Each of these changes
+to the two stopping decks ran them through 765 ns: 50 fF or 200 fF of wire on
+VDDZ, VSSZ, VDDW and VDDR, a CE pull-down of 1.2 um in place of 0.30 um, and,
+as a probe only, the output latches without their clear. So the stop hangs
+on the exact path into standby, and none of these runs shows which one
+change removes it. What the entry does is plain, though: CE falls over about
+4 ns, and as the VSSZ footer opens the latches' clear drives its current
+into VSSZ, which had no wire load in the netlist, only its devices'
+junctions. VDDZ and VSSZ now carry an estimate of their wire (35 fF each,
+about 230 um of rail), VDDW and VDDR 8 fF each, as the control's other
+lines already did. The device whose evaluation first gave the NaN was not
 found.

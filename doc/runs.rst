@@ -8,11 +8,13 @@ Run times
 ---------
 
 The whole-macro benches run on one core each, with gear integration at
-reltol 1e-4 and a maximum step of 1 ns (2 ns in the pattern). Looser
-tolerances stop with 'timestep too small' in the reads after standby
-(``doc/failures.rst``). Each Newton iteration costs about 28 ms for the 4,099
-PSP devices of the macro (3,399) and its bench, so the 66-cycle pattern with
-its 5 us of standby misses the plan's budget of 12 minutes on one core.
+reltol 1e-4 and a maximum step of 0.5 ns; read_energy keeps the 1 ns step
+its figure was taken with, and the column bench read_access runs at 1 ns.
+Longer steps and looser tolerances stopped with 'timestep too small'
+(``doc/failures.rst``, 'A NaN behind timestep too small'). Each Newton
+iteration of the whole macro costs about 35 ms on one core of this machine
+(a short pattern deck at typical, 0.80 V: 3,535 iterations in 124 s), so the
+67-cycle pattern with its 5 us of standby takes the better part of an hour.
 
 The table gives the CPU time of each bench in the whole sign-off, from the
 ``.ci/run`` of commit 03a1ed9 in a fresh clone with an empty HOME on 8 cores.
