@@ -9,6 +9,11 @@ SAMPLE_LEAD_NS = 1.0
 EDGE_NS = 0.1
 START_NS = 20.0
 STANDBY_NS = 5000.0
+# CEN holds its level through extra source points this far apart after it rises
+FINE_STEP_NS = 0.25
+# The pattern's standby entry is stepped finely this long: runs stopped with a
+# NaN 3 to 7 ns after CEN rose, where the steps had grown past 0.4 ns.
+STANDBY_ENTRY_NS = 20.0
 # above the highest settled latch ground at mean plus 3 sigma (vssl_startup, 282 mV at fast)
 WAKE_VSSL_V = 0.29
 
@@ -40,6 +45,7 @@ class Schedule:
         self.q_kind = "hold"
         self.samples = []
         self.writes = []
+        self.fine = []
         self.cycles = 0
 
     @staticmethod
@@ -90,12 +96,16 @@ class Schedule:
     def read(self, address):
         self.cycle(False, address)
 
-    def standby(self, duration, wake=True):
+    def standby(self, duration, wake=True, fine_ns=0.0):
         """CEN high a hold time after the last edge, low a wake-up time before the next.
 
-        Q is sampled halfway through, where it must have cleared."""
+        Q is sampled halfway through, where it must have cleared. For fine_ns
+        after CEN rises its source gets a point every FINE_STEP_NS, each a
+        breakpoint that keeps the simulator's steps short."""
         self.sample_q(self.time + HOLD_NS / 2)
         self.set("CEN", 1, self.time + HOLD_NS)
+        if fine_ns:
+            self.fine.append(("CEN", self.time + HOLD_NS, fine_ns))
         self.samples.append((self.time + duration / 2, "standby", -1, 0))
         self.q, self.q_word, self.q_kind = 0, -1, "hold"
         self.time += duration
@@ -111,6 +121,11 @@ class Schedule:
                 points.append(f"0 {level}")
             else:
                 points.append(f"{time - EDGE_NS / 2:.2f}n {previous} {time + EDGE_NS / 2:.2f}n {level}")
+            for signal, start, length in self.fine:
+                if signal == name and start == time:
+                    steps = int(round(length / FINE_STEP_NS))
+                    points += [f"{start + EDGE_NS / 2 + step * FINE_STEP_NS:.2f}n {level}"
+                               for step in range(1, steps + 1)]
         return " ".join(points)
 
     def finish(self):
@@ -130,7 +145,7 @@ def pattern():
     # while the replica still restores its bitline stopped the run.
     schedule.read(WORDS - 1)
     schedule.write(WORDS - 1, CHECKERBOARD[WORDS - 1])
-    schedule.standby(STANDBY_NS)
+    schedule.standby(STANDBY_NS, fine_ns=STANDBY_ENTRY_NS)
     for word in range(WORDS):
         schedule.read(word)
     for word in range(WORDS):
