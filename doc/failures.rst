@@ -469,3 +469,39 @@ junctions. VDDZ and VSSZ now carry an estimate of their wire (35 fF each,
 about 230 um of rail), VDDW and VDDR 8 fF each, as the control's other
 lines already did. The device whose evaluation first gave the NaN was not
 found.
+
+With the rail loads in place, the generated benches were moved to the KLU
+solver, which took the same 3,647 time points as Sparse 1.3 in the first 760
+ns of the pattern at typical, within 6 nV on Q, in two thirds of the time.
+In the ``.ci/run`` of commit 86c2886 the pattern runs at fast and fast_slow
+(0.72 V) then stopped with the NaN at the standby entry again, at 744.9 and
+746.4 ns: the two solvers round differently, and at those corners that was
+enough to move the path through the entry. That run was ended there. The
+pattern's CEN source now holds its level through a point every 0.25 ns for
+20 ns after it rises. Each point is a breakpoint, after which the simulator
+starts again from a short step, so no step through the entry grows past
+0.25 ns. Both stopping corners then ran through 780 ns (``signoff sim
+signoff/tetgate.toml pattern --corner fast`` and ``--corner fast_slow`` at
+0.72 V, with the run cut at 780 ns). The cause of the NaN itself is still
+not known, so a stop at another fast event stays possible.
+
+Sign-off over the landing time
+------------------------------
+
+The ``.ci/run`` of commit a1a4828 was ended by its 7,200 s limit during
+``signoff run signoff/tetgate.toml``. Its pattern ran at reltol 5e-5 with 1 ns
+steps, which took 58 minutes a run beside seven other runs on this machine,
+and the sign-off also grew by the replica, the output latches, bit_write_hold
+and 100 mismatch samples of vssl_startup. The pattern now runs at reltol
+1e-4 with 0.5 ns steps, and every generated bench solves with KLU (above).
+
+Model bench measured the replica before the read
+------------------------------------------------
+
+When the read_access bench was changed to write word 0 once before the
+measured read, the read moved from 100 ns to 60 ns into the run. The model
+bench's column deck, which reuses that deck, still measured the replica's
+discharge from 100 ns, so its first measure found no crossing and the model
+rows were not measured at any corner (the ``.ci/run`` of commit cd8b8cf, whose
+other rows all met). The model bench now takes the read's start from the
+same schedule as the bench's deck.

@@ -45,9 +45,9 @@ def test_column_deck_measures_the_replica_inside_the_control_block():
     text = model_bench.column_deck(DECK, 0.3666)
     lines = text.splitlines()
     assert ".include circuits/tetgate_tile.sp" not in lines
-    trip = lines.index("meas tran t_rrbl_trip when v(xreplica.rrbl)=0.3666 fall=1 from=100.00n")
+    trip = lines.index("meas tran t_rrbl_trip when v(xreplica.rrbl)=0.3666 fall=1 from=60.00n")
     assert lines.index("let half = @vdd[dc] / 2") < lines.index(
-        "meas tran t_rrwl_half when v(rrwl)=$&half rise=1 from=100.00n") < trip < lines.index(".endc")
+        "meas tran t_rrwl_half when v(rrwl)=$&half rise=1 from=60.00n") < trip < lines.index(".endc")
     assert "let replica_discharge_ns = (t_rrbl_trip - t_rrwl_half) * 1e9" in lines
     assert lines[-1] == ".end"
 

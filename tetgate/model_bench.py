@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import array, model
+from . import array, model, schedule
 from .curves import CurveError
 from .snm import snm_from_files
 from .write_trip import trip_from_files
@@ -169,8 +169,9 @@ def column_deck(text, trip_v):
     column's sense trip, which the replica's sense inverter shares at four
     times the widths.
     """
-    measure = (f"meas tran t_rrwl_half when v(rrwl)=$&half rise=1 from=100.00n\n"
-               f"meas tran t_rrbl_trip when v(xreplica.rrbl)={trip_v:.6g} fall=1 from=100.00n\n"
+    _, read_start = schedule.read_access()
+    measure = (f"meas tran t_rrwl_half when v(rrwl)=$&half rise=1 from={read_start:.2f}n\n"
+               f"meas tran t_rrbl_trip when v(xreplica.rrbl)={trip_v:.6g} fall=1 from={read_start:.2f}n\n"
                f"let replica_discharge_ns = (t_rrbl_trip - t_rrwl_half) * 1e9\n"
                f"echo \"replica_discharge_ns = $&replica_discharge_ns\"\n.endc\n")
     lines = [line for line in text.splitlines() if not line.startswith(".include circuits/")]
