@@ -106,7 +106,7 @@ Hold after CLK falls        2 ns      CLK falling to input change; every whole-m
                                       bench changes its inputs 2 ns after CLK falls, and
                                       bit_write_hold runs back-to-back writes that way
 CLK to Q, at most           20 ns     CLK rising to Q, held by row clk_to_q at mean plus
-                                      3 sigma over 100 mismatch samples at slow; 17.93 ns
+                                      3 sigma over 100 mismatch samples at slow; 17.92 ns
                                       nominal at slow
 CLK to Q, at least          2.5 ns    CLK rising to Q, held by row clk_to_q_min at fast;
                                       3.67 ns nominal at fast
@@ -124,29 +124,43 @@ Read to standby             one cycle after a read, CEN stays low through one mo
 =========================== ========= ==================================================
 
 CLK to Q at each corner, from the read_access bench (a read of an all-ones
-word into column 0 with the extracted tile in place, nominal). Slow comes
-from the sign-off run inside the ``.ci/run`` of commit 46df820, the other
-corners from ``signoff sim signoff/tetgate.toml read_access --corner
-typical,fast,slow_fast,fast_slow --samples 0`` on commit 094a642, whose
-circuits are those of 46df820:
+word into column 0 with the extracted tile in place, nominal), in the
+sign-off run inside the ``.ci/run`` of commit cad22e8:
 
 =========================== ======= ======= ======= ========= =========
 Figure (ns)                 typical slow    fast    slow_fast fast_slow
 =========================== ======= ======= ======= ========= =========
-CLK to RWL                  1.340   3.639   0.688   2.149     1.849
-RWL to SO (read access)     3.493   8.864   1.997   5.775     4.297
-CLK to DONE                 6.208   16.437  3.412   10.384    7.740
-DONE less SO (replica       1.375   3.934   0.727   2.460     1.594
+CLK to RWL                  1.337   3.633   0.684   2.145     1.843
+RWL to SO (read access)     3.492   8.862   1.996   5.773     4.293
+CLK to DONE                 6.206   16.432  3.409   10.378    7.732
+DONE less SO (replica       1.377   3.936   0.729   2.460     1.597
 margin)
-CLK to Q                    6.732   17.929  3.672   11.321    8.409
+CLK to Q                    6.726   17.921  3.666   11.311    8.397
 =========================== ======= ======= ======= ========= =========
 
-The mean plus 3 sigma of CLK to Q, the replica margin and DONE at slow and
-slow_fast come from 100 mismatch samples in every sign-off run, which hold
-them to their rows (clk_to_q, replica_margin, done_before_fall). No run of
-those samples on this design had finished when this page was written, so
-their figures are not given here; the README's table of results gives them
-from the run of record. CLK to Q is not sampled at the other corners.
+At slow and slow_fast the same run draws 100 mismatch samples of column 0,
+the replica column and the control, and holds their spread to the rows
+clk_to_q, replica_margin, done_before_fall and read_access_mismatch. CLK to
+Q is not sampled at the other corners.
+
+=============================== ================ ================
+Figure (ns), 100 samples        slow             slow_fast
+=============================== ================ ================
+CLK to Q, mean plus 3 sigma     18.967           11.935
+CLK to DONE, mean plus 3 sigma  17.266           10.880
+DONE before CLK falls, mean     2.714            9.096
+minus 3 sigma
+Replica margin, mean minus 3    2.104            1.279
+sigma
+Read access, mean plus 3 sigma  10.429           6.785
+=============================== ================ ================
+
+The read wordline and the replica wordline are below 10% of VDD before the
+precharge turns on at every corner (row wordline_overlap, nominal). In one
+of the 100 samples at slow (sample 64) the read wordline stayed above 10% of
+VDD until after CLK fell, 4.0 ns after DONE, and was still above it 0.118 ns
+after PCB had fallen below 90% of VDD. That row judges the nominal runs
+only, so this sample is not held to it, and its cause has not been traced.
 
 Electrical characteristics
 --------------------------
@@ -158,8 +172,8 @@ margins are taken at 0.72 V at every corner.
 =============================== ======= ======= ======= ========= ========= ==============
 Figure                          typical slow    fast    slow_fast fast_slow Source
 =============================== ======= ======= ======= ========= ========= ==============
-Read access, RWL to SO (ns)     3.493   8.864   1.997   5.775     4.297     extracted tile
-CLK to Q (ns)                   6.732   17.929  3.672   11.321    8.409     extracted tile
+Read access, RWL to SO (ns)     3.492   8.862   1.996   5.773     4.293     extracted tile
+CLK to Q (ns)                   6.726   17.921  3.666   11.311    8.397     extracted tile
 Hold SNM (mV)                   221.3   234.4   153.2   231.0     145.5     schematic
 Read SNM (mV)                   265.4   295.2   207.0   295.7     205.2     schematic
 Write trip point (mV)           161.3   83.6    254.5   99.5      244.2     schematic
@@ -168,32 +182,29 @@ Half-select SNM (mV)            105.7   130.6   60.4    135.7     65.0      sche
 
 The margins are mean minus 3 sigma over 100 fixed-seed mismatch samples of
 one cell with its column loads, from the sign-off run inside the
-``.ci/run`` of commit 46df820; hold SNM is the worse of the enabled and the
-standby state, with the latch ground at the level that the bias block
-settles to. The limits are 100 mV for hold and read SNM, 80 mV for the write
-trip point and 50 mV for half-select. The model's access time, its error and
-the lowest working supplies of 256 bits and 16 kb with their bounds come
-from the model bench at every corner; no run of it on this design had
-finished when this page was written, and the README's table of results gives
-its rows from the run of record. ``tetgate/model_fits.csv`` still holds the
-fits of an earlier state of the replica (The model, below).
+``.ci/run`` of commit cad22e8, as are the read access and CLK to Q. Hold
+SNM is the worse of the enabled and the standby state, with the latch ground
+at the level that the bias block settles to. The limits are 100 mV for hold
+and read SNM, 80 mV for the write trip point and 50 mV for half-select. The
+model's access time, its error and the lowest working supplies of 256 bits
+and 16 kb with their bounds come from the model bench of the same run at
+every corner (The model, below).
 
 ================================= ========= ===================================================
 Figure                            Value     Condition and source
 ================================= ========= ===================================================
-Read energy                       0.974 pJ  typical, an all-ones word read after a read of the
+Read energy                       0.980 pJ  typical, an all-ones word read after a read of the
                                             same word, supply charge of the cycle (schematic,
-                                            extracted tile, sign-off run of 46df820); limit
-                                            1.0 pJ
+                                            extracted tile); limit 1.0 pJ
 Write energy                      0.639 pJ  typical, ones written over zeros after a write,
                                             same bench
 Standby leakage per bit           444 pA    fast, 0.88 V, 85 C, inputs at the state that leaks
-                                            most (schematic, extracted tile, sign-off run of
-                                            46df820); limit 600 pA, stretch goal 300 pA not met
-Standby leakage per bit           42.2 pA   fast, 0.88 V, 0 C; 82.4 pA at 27 C and 184.2 pA at
+                                            most (schematic, extracted tile); limit 600 pA,
+                                            stretch goal 300 pA not met
+Standby leakage per bit           @COLD@   fast, 0.88 V, 0 C; @T27@ at 27 C and @T55@ at
                                             55 C
-Standby leakage per bit           14.1 pA  typical, 0.80 V, 27 C, inputs at the state that
-                                            leaks most (schematic, extracted tile); 3.62 nA
+Standby leakage per bit           @TYP@  typical, 0.80 V, 27 C, inputs at the state that
+                                            leaks most (schematic, extracted tile); @TYPNA@
                                             for the macro
 ================================= ========= ===================================================
 
@@ -231,20 +242,14 @@ better on known capacitors (tests/test_pin_cap.py).
 
 Where the figures were made:
 
-* Margins, read access and CLK to Q at slow, standby leakage at 85 C, read
-  and write energy: the sign-off run inside the ``.ci/run`` of commit
-  46df820 in a fresh clone (``signoff run signoff/tetgate.toml``). That run
-  did not finish before this page was written; its pattern runs stopped on
-  the standby entry that the Operation section now forbids, and the pattern
-  was then changed (commit 094a642, no circuit change).
-* Read access and CLK to Q at the other corners: ``signoff sim
-  signoff/tetgate.toml read_access --corner typical,fast,slow_fast,fast_slow
-  --samples 0`` on commit 094a642.
+* Margins, read access and CLK to Q at every corner with their mismatch
+  spread, standby leakage at 85 C, read and write energy, the pin
+  capacitances and the model's figures: the sign-off run inside the
+  ``.ci/run`` of commit cad22e8 in a fresh clone with an empty HOME
+  (``signoff run signoff/tetgate.toml``).
 * Standby leakage at typical and against temperature at fast, and read
   access and CLK to Q against supply: ``make datasheet_sweeps`` on commit
-  46df820. The leakage bench settles for 1 ms, which was chosen at 85 C.
-* Pin capacitance: ``make datasheet_sweeps`` on commit 46df820 (its pin_cap
-  run at typical).
+  cad22e8. The leakage bench settles for 1 ms, which was chosen at 85 C.
 * The setup run at slow_fast: ``signoff sim signoff/tetgate.toml
   bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8, before
   the self-timed read; the sign-off runs this bench at slow alone.
@@ -284,12 +289,9 @@ The model
 ---------
 
 The figures of this section and ``tetgate/model_fits.csv`` come from the
-model bench run of commit 5ae1100, before the output latch took SO directly
-and before the replica's bitline load and keeper were changed. On that design
-the read against DONE set the 256-bit lowest supply at slow to 0.732 V. One
-model bench run at slow on a later state (single keeper, replica load 10% up,
-latch on SO; not a commit of its own) gave 0.6685 V, which meets the
-project's 0.72 V. The fits were not retaken from the present design.
+model bench of the sign-off run inside the ``.ci/run`` of commit cad22e8
+(schematic blocks, extracted tile), taken into the table by ``make
+model_table``.
 
 The model predicts the read access time and the probability that a bit
 fails, and from it the lowest supply at which an array of a given size works.
@@ -359,16 +361,16 @@ closed form of two Gaussians in time within 1e-4 (tests/test_model.py).
 ============================== ======= ======= ======= ========= =========
 At the corner's own supply     typical slow    fast    slow_fast fast_slow
 ============================== ======= ======= ======= ========= =========
-RWL to DONE (ns)               4.707   12.627  2.534   7.851     5.773
-Latch setup (ns)               0.711   2.061   0.333   1.204     0.919
-RWL to DONE / access           1.426   1.448   1.387   1.429     1.423
-Latch setup / access           0.215   0.236   0.182   0.219     0.227
-Replica discharge (ns)         2.884   7.224   1.683   4.518     3.553
+RWL to DONE (ns)               4.869   12.799  2.725   8.233     5.890
+Latch setup (ns)               0.458   1.308   0.216   0.728     0.585
+RWL to DONE / access           1.395   1.444   1.366   1.426     1.372
+Latch setup / access           0.131   0.148   0.108   0.126     0.136
+Replica discharge (ns)         3.014   7.530   1.781   4.789     3.685
 ============================== ======= ======= ======= ========= =========
 
 The fits table holds both ratios and the sigma of DONE (done_ratio,
 setup_ratio, done_sigma_ns) at each fitted supply. At slow and 0.72 V, DONE
-allows 9.71 ns after RWL with a sigma of 0.234 ns.
+allows 10.93 ns after RWL with a sigma of 0.244 ns.
 
 A fit of 32 samples leaves sigma uncertain, and a 16 kb array is judged 5.3
 sigma out. The bench therefore also prints each lowest supply with every
@@ -377,13 +379,16 @@ sigma sqrt(31 / 19.281), which is 1.268 times the fitted value
 (vmin_256b_bound_v, vmin_16kb_bound_v). The chi-square point is computed in
 tetgate/model.py.
 
-The read limits the lowest working supply at every corner. DONE rises only
-about 1.2 nominal accesses after RWL once the latch's setup is taken off, so
-a cell whose stack current is about a third below the mean misses it. At
-slow the 256-bit macro needs 0.732 V, above the specification's 0.72 V, and
-a 16 kb array still fails at 0.77 V. Without DONE's spread the macro would
-need 0.680 V at slow. Without the read the write trip point alone would
-limit the macro to 0.669 V and a 16 kb array to 0.704 V at slow.
+The write trip point limits the lowest working supply at slow and
+slow_fast, and the read at typical. At slow the 256-bit macro works down to
+0.669 V, under the project's 0.72 V, and a 16 kb array down to 0.705 V,
+above the stretch goal of 0.65 V. With every sigma raised to its bound these
+become 0.726 V, and for 16 kb a supply above 0.77 V, the top of the model's
+range. At slow and 0.67 V the model gives a bit a write failure probability
+of 3.3e-6 against 1.2e-7 for the read (``python3 -m tetgate.model failure
+--supply 0.67 --corner slow``). DONE comes about 1.3 nominal accesses after
+RWL once the latch's setup is taken off, so a read fails only for a cell
+whose stack current is about a quarter below the mean.
 
 Command line
 ~~~~~~~~~~~~
@@ -456,8 +461,9 @@ words and between neighbouring bits in both directions, a retention fault that
 appears only across the pause, a BWEN bit stuck at each level, a memory whose
 Q shows the inverted word from the earliest CLK-to-Q to the latest (a
 controller that samples Q too early fails it), and the bits that the model
-predicts to fail at 0.638 V, 30 mV below the macro's lowest working supply at
-slow. Every case gives its expected verdict, and every access follows March C-
+predicts to fail at 0.579 V, 90 mV below the macro's lowest working supply at
+slow (0.669 V); the bench steps down from 30 mV below it in 10 mV steps until
+the model predicts a failing bit. Every case gives its expected verdict, and every access follows March C-
 in order. The reset test (21 reset lengths and release phases, every output
 sampled twice a cycle for 60 cycles) finds no unknown output. A controller
 that captures Q on the falling edge after the read samples it exactly at the

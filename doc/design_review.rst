@@ -102,12 +102,12 @@ not exist, and the item stands in signoff/pending.
      - moderate
      - Six long pattern runs and faults on pattern_corners overrun CI.
      - Faults aimed at short benches (the planted fault reruns write_trip).
-       The pattern runs at reltol 1e-4 with a 2 ns maximum step and takes
-       28 to 58 minutes, so the plan's budget of 12 minutes on one core is
-       not met (doc/failures.rst).
-     - CI wall time (60 minutes on 8 cores in the run of 03a1ed9 with the
-       model, the flow and four faults; 68 in the run of 3d45206 and 40 in
-       that of 727c140 before them) and the pattern times recorded in the
+       The pattern runs at reltol 1e-4 with a 0.5 ns maximum step and the
+       KLU solver and takes 35 to 37 minutes inside the sign-off, so the
+       plan's budget of 12 minutes on one core is not met (doc/failures.rst).
+     - CI wall time (75 minutes on 8 cores in the run of cad22e8, the
+       self-timed design, with the model, the flow and four faults; 60 in
+       the run of 03a1ed9 before it) and each bench's CPU minutes in the
        README.
    * - DR-11
      - moderate

@@ -8,16 +8,18 @@ Run times
 ---------
 
 The whole-macro benches run on one core each, with gear integration at
-reltol 1e-4 and a maximum step of 0.5 ns; read_energy keeps the 1 ns step
-its figure was taken with, and the column bench read_access runs at 1 ns.
-Longer steps and looser tolerances stopped with 'timestep too small'
-(``doc/failures.rst``, 'A NaN behind timestep too small'). Each Newton
-iteration of the whole macro costs about 35 ms on one core of this machine
-(a short pattern deck at typical, 0.80 V: 3,535 iterations in 124 s), so the
-67-cycle pattern with its 5 us of standby takes the better part of an hour.
+reltol 1e-4, the KLU solver and a maximum step of 0.5 ns; read_energy keeps
+the 1 ns step its figure was taken with, and the column bench read_access
+runs at 1 ns. Longer steps and looser tolerances stopped with 'timestep too
+small' (``doc/failures.rst``, 'A NaN behind timestep too small'). KLU took
+the same time points as Sparse 1.3 in the first 760 ns of the pattern at
+typical, in two thirds of the time. Each pattern run took 35 to 37 minutes
+in the ``.ci/run`` of commit cad22e8, whose CPU minutes by bench the README
+gives (Run times).
 
-The table gives the CPU time of each bench in the whole sign-off, from the
-``.ci/run`` of commit 03a1ed9 in a fresh clone with an empty HOME on 8 cores.
+The table below is the earlier one, from the ``.ci/run`` of commit 03a1ed9,
+the design before the self-timed read, in a fresh clone with an empty HOME
+on 8 cores.
 Each run is timed from its deck being written to its log's last line, in the
 run folders under build/signoff/, so waits for a core are not in it. The
 command benches (model, bist, bist_reset, bist_flow) are timed the same way,

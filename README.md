@@ -57,46 +57,63 @@ Standby is CEN high with CLK held low. Each input loads your driver with about 1
 
 ## Results
 
-The table between the markers below is written by `make results` from a whole sign-off run. Its last whole run is still that of commit 03a1ed9, the design before the self-timed read, so its figures are not those of this design. The self-timed design's first `.ci/run` (commit 07efef2) and its second (commit 46df820) stopped in the pattern runs (doc/failures.rst, 'Whole-macro runs stopped' and 'Standby entered while the replica restores'); the second had not finished its other benches when this was written. doc/datasheet.rst gives the figures of this design that single runs and that partial run produced, each with its run. The run of record for this design is the landing's own `.ci/run`.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit cad22e8, the first whole run of the self-timed design, in a fresh clone with an empty HOME. Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
 
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-25 01:53 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-25 01:53 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-25 19:32 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-25 19:33 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
 | pattern_typical | at most 0 bits | 0 bits | typical | schematic, extracted tile | met |
 | pattern_corners | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
-| read_access | at most 15 ns | 8.054 ns | slow | schematic, extracted tile | met |
-| read_energy | at most 1 pJ | 0.6939 pJ | typical | schematic, extracted tile | met |
-| hold_snm | at least 100 mV (mean minus 3 sigma) | 126.3 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
+| read_access | at most 15 ns | 8.862 ns | slow | schematic, extracted tile | met |
+| read_energy | at most 1 pJ | 0.9797 pJ | typical | schematic, extracted tile | met |
+| hold_snm | at least 100 mV (mean minus 3 sigma) | 145.5 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
 | read_snm | at least 100 mV (mean minus 3 sigma) | 205.2 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
 | write_trip | at least 80 mV (mean minus 3 sigma) | 83.6 mV | slow vdd=0.72, 3sigma of 100 samples | schematic | met |
-| standby_leakage | at most 600 pA | 447.9 pA | fast | schematic, extracted tile | met |
-| standby_leakage_stretch | at most 300 pA | 447.9 pA | fast | schematic, extracted tile | stretch, not met |
-| model_access_agreement | at most 15 % | 6.97 % | slow | model against the extracted tile | met |
-| model_vmin_16kb | at most 0.65 V | 0.7038 V | slow | model | stretch, not met |
+| standby_leakage | at most 600 pA | 443.7 pA | fast | schematic, extracted tile | met |
+| standby_leakage_stretch | at most 300 pA | 443.7 pA | fast | schematic, extracted tile | stretch, not met |
+| model_access_agreement | at most 15 % | 4.902 % | slow | model against the extracted tile | met |
+| model_vmin_16kb | at most 0.65 V | 0.7048 V | slow | model | stretch, not met |
 | bist_bench | at most 0 tests | 0 tests | no corner (logic) | RTL in Icarus | met |
 | bist_reset | at most 0 outputs | 0 outputs | no corner (logic) | RTL in Icarus | met |
 | bist_route | at most 0 violations | 0 violations | one route | routed netlist, kit Liberty | met |
-| bist_setup_slack | at least 0 ns | 0.1497 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
-| bist_hold_slack | at least 0 ns | 0.1943 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
+| bist_setup_slack | at least 0 ns | 0.1476 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
+| bist_hold_slack | at least 0 ns | 0.2003 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
 | half_select | at least 50 mV (mean minus 3 sigma) | 60.43 mV | fast vdd=0.72, 3sigma of 100 samples | schematic | met |
 | bit_write | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
 | bit_write_supply | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
 | bit_write_setup | at most 0 bits | 0 bits | slow | schematic, extracted tile | met |
-| read_access_mismatch | at most 15 ns (mean plus 3 sigma) | 9.489 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
+| read_access_mismatch | at most 15 ns (mean plus 3 sigma) | 10.43 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
+| clk_to_q | at most 20 ns (mean plus 3 sigma) | 18.97 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
+| clk_to_q_min | at least 2.5 ns | 3.666 ns | fast | schematic, extracted tile | met |
 | wakeup | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
-| wwl_droop | at most 20 mV | 0.8936 mV | slow_fast vdd=0.72 | schematic, extracted tile | met |
-| wwl_droop_supply | at most 20 mV | 0.8936 mV | slow_fast | schematic, extracted tile | met |
-| vssl_startup | at most 10 mV | 0.0007 mV | slow_fast | schematic | met |
-| vssl_level | at most 300 mV | 273.3 mV | slow_fast | schematic | met |
-| vssl_fast | at least 250 mV | 262.7 mV | fast | schematic | met |
-| model_vmin_256b | at most 0.72 V | 0.6685 V | slow | model | met |
+| wwl_droop | at most 20 mV | 0.8769 mV | slow_fast vdd=0.72 | schematic, extracted tile | met |
+| wwl_droop_supply | at most 20 mV | 0.8769 mV | slow_fast | schematic, extracted tile | met |
+| vssl_startup | at most 10 mV | 0.0008 mV | slow | schematic | met |
+| vssl_level | at most 300 mV (mean plus 3 sigma) | 148.1 mV | typical, 3sigma of 100 samples | schematic | met |
+| vssl_fast | at least 250 mV (mean minus 3 sigma) | 261.8 mV | fast, 3sigma of 100 samples | schematic | met |
+| model_vmin_256b | at most 0.72 V | 0.6688 V | slow | model | met |
+| replica_margin | at least 0.5 ns (mean minus 3 sigma) | 1.279 ns | slow_fast, 3sigma of 100 samples | schematic, extracted tile | met |
+| replica_margin_nominal | at least 0.5 ns | 0.7293 ns | fast | schematic, extracted tile | met |
+| done_before_fall | at least 2 ns (mean minus 3 sigma) | 2.714 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
+| replica_precharge | at least 2 ns | 11.6 ns | slow | schematic, extracted tile | met |
+| wordline_overlap | at most 0 ns | 0 ns | all 5 runs | schematic, extracted tile | met |
+| bit_write_hold | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
+| bit_write_hold_latch | at least 500 mV | 672.5 mV | fast_slow | schematic, extracted tile | met |
+| standby_readback | at most 0 bits | 0 bits | fast | schematic, extracted tile | met |
+| pin_cap_clk | at most 12 fF | 6.824 fF | typical | schematic, extracted tile | met |
+| pin_cap_cen | at most 6 fF | 4.076 fF | typical | schematic, extracted tile | met |
+| pin_cap_wen | at most 6 fF | 4.178 fF | typical | schematic, extracted tile | met |
+| pin_cap_a0 | at most 4 fF | 2.693 fF | typical | schematic, extracted tile | met |
+| pin_cap_a1 | at most 4 fF | 2.815 fF | typical | schematic, extracted tile | met |
+| pin_cap_d0 | at most 4 fF | 2.614 fF | typical | schematic, extracted tile | met |
+| pin_cap_bwen0 | at most 2 fF | 1.011 fF | typical | schematic, extracted tile | met |
 | tile_rw | at most 0 bits | 0 bits | all 5 runs | extracted layout | met |
 <!-- results end -->
 
-The tetgate.toml run of 2026-12-25 01:53 UTC is the sign-off inside the `.ci/run` of commit 03a1ed9 in a fresh clone with an empty HOME. The model bench and the two lowest-supply rows come from tetgate/model.py; the model's access time is judged against column 0 simulated on transistors with the extracted tile in place.
+The model bench and the two lowest-supply rows come from tetgate/model.py; the model's access time is judged against column 0 simulated on transistors with the extracted tile in place.
 
 ## Standby current
 
@@ -114,26 +131,28 @@ The clamp sets the latch ground of every cell at once, so its mismatch is not av
 
 The levels come from `signoff sim signoff/tetgate.toml vssl_startup --corner fast,fast_slow,slow_fast,typical,slow --samples 0` and, with the rows vssl_level and vssl_fast at 100 samples, from the same command without `--samples 0` (schematic).
 
-The breakdown between the markers below is written by `make results` and still comes from the run of 03a1ed9, before the replica, the output latches and the three-stack clamp. The standby_leakage run inside the `.ci/run` of 46df820 gave 113.6 nA, 443.7 pA per bit, at fast: the array 90.2 nA, the tile 2.8 nA, the write drivers 4.07 nA, the decoder 11.7 nA, the read paths 1.57 nA, the replica column 0.95 nA, the 16 output latches 0.83 nA and the control 1.46 nA, with the latch ground at 272 mV, and both words read back after the standby without error.
+The breakdown between the markers below is written by `make results` from the same run. Both words written before the standby were read back after it without error (row standby_readback).
 
 <!-- leakage begin -->
 Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, from the standby_leakage run of the sign-off (schematic, extracted tile):
 
 | Block | Current | Budget |
 |---|---|---|
-| array, the 248 cells outside the tile | 93.54 nA |  |
-| core tile: 8 cells and column 0's read path (supply less the rest) | 3.12 nA |  |
-| write drivers (16) | 4.25 nA |  |
-| decoder with its wordline drivers | 10.50 nA |  |
-| read paths outside the tile, precharge and sense (15) | 1.81 nA |  |
-| control, its gates and switches | 1.43 nA |  |
-| array and tile together (with the tile's read path) | 96.66 nA | 110 nA |
-| periphery outside the tile | 17.99 nA | 30 nA |
-| supply current | 114.65 nA | 140 nA |
+| array, the 248 cells outside the tile | 90.17 nA |  |
+| core tile: 8 cells and column 0's read path (supply less the rest) | 2.80 nA |  |
+| write drivers (16) | 4.07 nA |  |
+| decoder with its wordline drivers | 11.73 nA |  |
+| read paths outside the tile, precharge and sense (15) | 1.57 nA |  |
+| replica column, its sense and the DONE buffer | 0.95 nA |  |
+| output latches (16) | 0.83 nA |  |
+| control, its gates and switches | 1.46 nA |  |
+| array and tile together (with the tile's read path) | 92.98 nA | 110 nA |
+| periphery outside the tile | 20.62 nA | 30 nA |
+| supply current | 113.59 nA | 140 nA |
 
-The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 outside it, its read path at the mean of the other 15) is 3.14 nA; with it in place of the tile's figure the blocks sum to 114.67 nA (+0.02% of the supply current).
+The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 outside it, its read path at the mean of the other 15) is 3.01 nA; with it in place of the tile's figure the blocks sum to 113.80 nA (+0.18% of the supply current).
 
-Channel current of each switch: read-ground footer 5.02 nA, VDDZ header 8.47 nA, VDDW header 1.41 nA, VSSZ footer 6.77 nA, latch-ground footer 43.52 nA, latch-ground clamp 47.26 nA. The latch ground settles at 263 mV.
+Channel current of each switch: read-ground footer 5.04 nA, VDDZ header 8.65 nA, VDDW header 1.41 nA, VSSZ footer 5.35 nA, latch-ground footer 44.22 nA, latch-ground clamp 43.27 nA. The latch ground settles at 272 mV.
 <!-- leakage end -->
 
 At typical (tt, 0.80 V, 27 C) the macro draws 2.47 nA in standby, 9.64 pA per bit ([doc/datasheet.rst](doc/datasheet.rst)). vssl_startup and hold_snm carry a stand-in for the array's load on the latch ground, and [doc/runs.rst](doc/runs.rst) records its check against the whole macro.
@@ -220,7 +239,32 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The last whole `.ci/run`, of commit 03a1ed9 (the design before the self-timed read), took 60 minutes on 8 cores and 390 CPU minutes of sign-off; [doc/runs.rst](doc/runs.rst) gives each bench's CPU time there. No whole run of the self-timed design has finished, so its CPU minutes by bench are not recorded yet. What is known: the pattern now runs at a 1 ns step in place of 2 ns, and the sign-off gains bit_write_hold (5 runs), 100 mismatch samples of vssl_startup at each corner (about 6 CPU minutes) and pin_cap (1.5 minutes); the plan's 379 CPU minutes is therefore not shown to hold.
+The `.ci/run` of commit cad22e8 took 75 minutes on 8 cores in a fresh clone with an empty HOME: the sign-off of signoff/tetgate.toml spent 3,335 s on its rows and 1,122 s on its four planted faults, and signoff/tile.toml 40 s. The table gives each bench's CPU minutes in that run, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
+
+| Bench | Runs | CPU minutes | Minutes a run (longest) |
+|---|---|---|---|
+| pattern | 6 | 214.3 | 35.7 (36.8) |
+| read_access | 205 | 81.0 | 0.40 (0.50) |
+| bit_write | 10 | 40.6 | 4.1 (4.2) |
+| model | 5 | 33.6 | 6.7 (7.3) |
+| hold_snm | 500 | 15.0 | 0.03 |
+| bit_write_hold | 5 | 13.6 | 2.7 (2.8) |
+| wakeup | 5 | 11.1 | 2.2 (2.3) |
+| bit_write_setup | 1 | 4.2 | 4.2 |
+| write_trip | 500 | 3.3 | 0.01 |
+| read_snm | 500 | 3.3 | 0.01 |
+| half_select | 500 | 3.1 | 0.01 |
+| standby_leakage | 1 | 3.0 | 3.0 |
+| vssl_startup | 205 | 2.2 | 0.01 |
+| bist_flow | 1 | 2.2 | 2.2 |
+| pin_cap | 1 | 1.9 | 1.9 |
+| read_energy | 1 | 1.8 | 1.8 |
+| bist | 1 | 0.1 | 0.1 |
+| bist_reset | 1 | under 0.1 | under 0.1 |
+| tile_rw (signoff/tile.toml) | 5 | 2.3 | 0.45 |
+| all rows | | 436.6 | |
+
+The rows took 437 CPU minutes, over the plan's 379. The pattern's six runs are half of it: each covers 67 cycles and 5 us of standby at steps of at most 0.5 ns, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'). The faults' time is not in the table: the fault pulldown_minimum_width reruns the model bench at every corner, and the four faults took 1,122 s of the run. doc/runs.rst keeps the run times of earlier runs.
 
 ## Pending
 
