@@ -201,14 +201,14 @@ Write energy                      0.639 pJ  typical, ones written over zeros aft
 Standby leakage per bit           444 pA    fast, 0.88 V, 85 C, inputs at the state that leaks
                                             most (schematic, extracted tile); limit 600 pA,
                                             stretch goal 300 pA not met
-Standby leakage per bit           @COLD@   fast, 0.88 V, 0 C; @T27@ at 27 C and @T55@ at
+Standby leakage per bit           42.2 pA   fast, 0.88 V, 0 C; 82.4 pA at 27 C and 184.2 pA at
                                             55 C
-Standby leakage per bit           @TYP@  typical, 0.80 V, 27 C, inputs at the state that
-                                            leaks most (schematic, extracted tile); @TYPNA@
+Standby leakage per bit           14.1 pA   typical, 0.80 V, 27 C, inputs at the state that
+                                            leaks most (schematic, extracted tile); 3.62 nA
                                             for the macro
 ================================= ========= ===================================================
 
-At typical the supply current splits into 2.25 nA for the 248 cells outside the tile, 0.06 nA for the tile, 0.47 nA for the write drivers, 0.33 nA for the decoder, 0.28 nA for the read paths outside the tile, 0.10 nA for the replica, 0.09 nA for the output latches and 0.04 nA for the control, and the latch ground
+At typical the supply current splits into 2.25 nA for the 248 cells outside the tile, 0.06 nA for the tile, 0.47 nA for the write drivers, 0.34 nA for the decoder, 0.28 nA for the read paths outside the tile, 0.10 nA for the replica, 0.09 nA for the output latches and 0.04 nA for the control, and the latch ground
 settles at 145 mV.
 
 Pin capacitance
@@ -271,8 +271,7 @@ Standby leakage per bit against temperature at fast, 0.88 V.
 
 Cell margins at each corner at 0.72 V against their limits (schematic), drawn
 by ``tools/plot_datasheet.py --margins`` from the sign-off run inside the
-``.ci/run`` of commit 03a1ed9, before the three-stack clamp; hold SNM has
-risen since (the table above), and this plot was not redrawn.
+``.ci/run`` of commit cad22e8.
 
 .. image:: plots/model.png
 

@@ -366,7 +366,7 @@ def plot_model(fits, out):
     # Draw the failure probability and the lowest supply side by side
     import matplotlib.pyplot as pyplot
     title = "Model: bit failure and lowest working supply"
-    fig, (left, right) = pyplot.subplots(1, 2, figsize=(6.6, 4.4), dpi=90)
+    fig, (left, right) = pyplot.subplots(1, 2, figsize=(6.6, 4.4), dpi=85)
     fig.suptitle(title, fontsize=11)
     for corner, (failure, lowest) in curves.items():
         colour = CORNER_COLOURS.get(corner, "0.5")
@@ -391,7 +391,7 @@ def plot_model(fits, out):
     right.set_ylabel("lowest supply at 0.1% array failure (V)")
     right.minorticks_off()
     right.legend(fontsize=7, loc="lower right")
-    save(fig, out / "model.png", title, None, dpi=90, origin=f"{shown(fits)}: {first}")
+    save(fig, out / "model.png", title, None, dpi=85, origin=f"{shown(fits)}: {first}")
 
 
 PLOTS = {"access": plot_access, "leakage": plot_leakage, "margins": plot_margins, "model": plot_model}

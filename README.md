@@ -155,7 +155,7 @@ The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 
 Channel current of each switch: read-ground footer 5.04 nA, VDDZ header 8.65 nA, VDDW header 1.41 nA, VSSZ footer 5.35 nA, latch-ground footer 44.22 nA, latch-ground clamp 43.27 nA. The latch ground settles at 272 mV.
 <!-- leakage end -->
 
-At typical (tt, 0.80 V, 27 C) the macro draws 2.47 nA in standby, 9.64 pA per bit ([doc/datasheet.rst](doc/datasheet.rst)). vssl_startup and hold_snm carry a stand-in for the array's load on the latch ground, and [doc/runs.rst](doc/runs.rst) records its check against the whole macro.
+At typical (tt, 0.80 V, 27 C) the macro draws 3.62 nA in standby, 14.1 pA per bit ([doc/datasheet.rst](doc/datasheet.rst)). vssl_startup and hold_snm carry a stand-in for the array's load on the latch ground, and [doc/runs.rst](doc/runs.rst) records its check against the whole macro.
 
 ### Latch-ground capacitance
 
