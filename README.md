@@ -57,11 +57,11 @@ Standby is CEN high with CLK held low. Each input loads your driver with about 1
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit cad22e8, the first whole run of the self-timed design, in a fresh clone with an empty HOME. Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 76ec3c0 in a fresh clone with an empty HOME. The run of commit cad22e8 before it, the first whole run of the self-timed design, gave the same figures. Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
 
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-25 19:32 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-25 19:33 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-25 21:00 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-25 21:01 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
