@@ -239,32 +239,32 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit cad22e8 took 75 minutes on 8 cores in a fresh clone with an empty HOME: the sign-off of signoff/tetgate.toml spent 3,335 s on its rows and 1,122 s on its four planted faults, and signoff/tile.toml 40 s. The table gives each bench's CPU minutes in that run, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
+The `.ci/run` of commit 76ec3c0, whose sign-off wrote the table of results, took 80 minutes on 8 cores in a fresh clone with an empty HOME: the sign-off of signoff/tetgate.toml spent 3,657 s on its rows and 1,110 s on its four planted faults, and signoff/tile.toml under a minute. For its first 15 minutes two runs of `make datasheet_sweeps` shared the machine with it. The `.ci/run` of commit cad22e8, with the same circuits and benches and nothing beside it, took 75 minutes (3,335 s of rows, 1,122 s of faults) and 437 CPU minutes of rows. The table gives each bench's CPU minutes in the run of 76ec3c0, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
 
 | Bench | Runs | CPU minutes | Minutes a run (longest) |
 |---|---|---|---|
-| pattern | 6 | 214.3 | 35.7 (36.8) |
-| read_access | 205 | 81.0 | 0.40 (0.50) |
-| bit_write | 10 | 40.6 | 4.1 (4.2) |
-| model | 5 | 33.6 | 6.7 (7.3) |
-| hold_snm | 500 | 15.0 | 0.03 |
-| bit_write_hold | 5 | 13.6 | 2.7 (2.8) |
-| wakeup | 5 | 11.1 | 2.2 (2.3) |
-| bit_write_setup | 1 | 4.2 | 4.2 |
-| write_trip | 500 | 3.3 | 0.01 |
-| read_snm | 500 | 3.3 | 0.01 |
-| half_select | 500 | 3.1 | 0.01 |
-| standby_leakage | 1 | 3.0 | 3.0 |
-| vssl_startup | 205 | 2.2 | 0.01 |
-| bist_flow | 1 | 2.2 | 2.2 |
-| pin_cap | 1 | 1.9 | 1.9 |
-| read_energy | 1 | 1.8 | 1.8 |
-| bist | 1 | 0.1 | 0.1 |
+| pattern | 6 | 236.3 | 39.4 (40.6) |
+| read_access | 205 | 85.9 | 0.42 (0.51) |
+| bit_write | 10 | 46.2 | 4.6 (4.9) |
+| model | 5 | 35.8 | 7.2 (7.4) |
+| hold_snm | 500 | 19.7 | 0.04 (0.08) |
+| bit_write_hold | 5 | 15.2 | 3.0 (3.1) |
+| wakeup | 5 | 11.2 | 2.2 (2.3) |
+| bit_write_setup | 1 | 4.7 | 4.7 |
+| write_trip | 500 | 3.5 | 0.01 |
+| read_snm | 500 | 3.4 | 0.01 |
+| half_select | 500 | 3.3 | 0.01 |
+| standby_leakage | 1 | 3.1 | 3.1 |
+| bist_flow | 1 | 2.5 | 2.5 |
+| read_energy | 1 | 2.4 | 2.4 |
+| pin_cap | 1 | 2.2 | 2.2 |
+| vssl_startup | 205 | 2.0 | 0.01 |
+| bist | 1 | 0.2 | 0.2 |
 | bist_reset | 1 | under 0.1 | under 0.1 |
-| tile_rw (signoff/tile.toml) | 5 | 2.3 | 0.45 |
-| all rows | | 436.6 | |
+| tile_rw (signoff/tile.toml) | 5 | 2.4 | 0.47 |
+| all rows | | 479.8 | |
 
-The rows took 437 CPU minutes, over the plan's 379. The pattern's six runs are half of it: each covers 67 cycles and 5 us of standby at steps of at most 0.5 ns, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'). The faults' time is not in the table: the fault pulldown_minimum_width reruns the model bench at every corner, and the four faults took 1,122 s of the run. doc/runs.rst keeps the run times of earlier runs.
+The rows took 480 CPU minutes in that run and 437 in the run of cad22e8, over the plan's 379. The pattern's six runs are half of it: each covers 67 cycles and 5 us of standby at steps of at most 0.5 ns, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'). The faults are not in the table: the fault pulldown_minimum_width reruns the model bench at every corner (18.5 CPU minutes), and the four faults took 1,110 s of the run. doc/runs.rst keeps the run times of earlier runs.
 
 ## Pending
 
