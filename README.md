@@ -239,7 +239,7 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit 76ec3c0, whose sign-off wrote the table of results, took 80 minutes on 8 cores in a fresh clone with an empty HOME: the sign-off of signoff/tetgate.toml spent 3,657 s on its rows and 1,110 s on its four planted faults, and signoff/tile.toml under a minute. For its first 15 minutes two runs of `make datasheet_sweeps` shared the machine with it. The `.ci/run` of commit cad22e8, with the same circuits and benches and nothing beside it, took 75 minutes (3,335 s of rows, 1,122 s of faults) and 437 CPU minutes of rows. The table gives each bench's CPU minutes in the run of 76ec3c0, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
+The `.ci/run` of commit 76ec3c0, whose sign-off wrote the table of results, took 80 minutes on 8 cores in a fresh clone with an empty HOME: the sign-off of signoff/tetgate.toml spent 3,657 s on its rows and 1,110 s on its four planted faults, and signoff/tile.toml under a minute. For its first 15 minutes `make datasheet_sweeps`, two simulations at a time, shared the machine with it. The `.ci/run` of commit cad22e8, with the same circuits and benches and nothing beside it, took 75 minutes (3,335 s of rows, 1,122 s of faults) and 437 CPU minutes of rows. The table gives each bench's CPU minutes in the run of 76ec3c0, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
 
 | Bench | Runs | CPU minutes | Minutes a run (longest) |
 |---|---|---|---|
