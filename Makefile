@@ -94,7 +94,8 @@ plot: layout
 
 signoff: layout
 
-# Sweep read access over the supply and standby leakage over temperature, and take
+# Sweep read access over the supply and standby leakage over temperature, draw
+# CLK to Q's spread at the corners that the sign-off does not sample, and take
 # standby leakage and the pin capacitances at typical
 .PHONY: datasheet_sweeps datasheet_plots model_table
 DATASHEET := build/datasheet
@@ -102,6 +103,8 @@ DATASHEET := build/datasheet
 datasheet_sweeps: generated layout
 	signoff sim signoff/tetgate.toml read_access --corner slow,typical,fast \
 	  --at vdd=0.72,0.80,0.88 --samples 0 --out $(DATASHEET)/read_access -j 2
+	signoff sim signoff/tetgate.toml read_access --corner typical,fast,fast_slow \
+	  --samples 100 --out $(DATASHEET)/clk_to_q -j 2
 	signoff sim signoff/tetgate.toml standby_leakage --corner fast \
 	  --at temp=0,27,55,85 --samples 0 --out $(DATASHEET)/standby_leakage -j 2
 	signoff sim signoff/tetgate.toml standby_leakage --corner typical \

@@ -12,11 +12,17 @@ xdut wbl wblb rbl 0 0 rgnd vssl_cell vdd 0 tetgate_bitcell
 * the cell under test. Its level is found by an operating point of each state
 * with the cell left alone, then held by vvssl through rvssl while the cell's
 * curves are swept, as the latch ground's 3.1 pF holds it against one cell's
-* noise.
+* noise. The curves are swept after a reset without the bias block and the
+* stand-in, which took three quarters of the run time and moved the held
+* level by nanovolts. The cell is the first instance, so the reset keeps its
+* mismatch draw.
+.param standin=1
+.if (standin == 1)
 vce ce 0 {vdd}
 xbias vssl ce 0 tetgate_vssl_bias
 vload vdd_load 0 {vdd}
 xload vssl vdd_load 0 tetgate_vssl_load
+.endif
 rcell vssl_cell vssl 1e-3
 vvssl vssl_hold 0 0
 rvssl vssl_hold vssl 1e15
@@ -49,14 +55,32 @@ rforceqb force xdut.qb 1e15
 let vmax = @vdd[dc]
 let step = vmax / 400
 
-* enabled state, the footer on
+* latch-ground levels, the cell left alone
+* The levels pass through the reset as variables of six digits, as alter
+* takes them.
 alter rforceq = 1e15
 alter rforceqb = 1e15
 op
 let level = v(vssl)
 let vssl_enabled_mv = level * 1000
 echo "vssl_enabled_mv = $&vssl_enabled_mv"
-alter vvssl dc = $&level
+set level_enabled = $&level
+alter vrgnd dc = $&vmax
+alter vce dc = 0
+op
+let level = v(vssl)
+let vssl_standby_mv = level * 1000
+echo "vssl_standby_mv = $&vssl_standby_mv"
+set level_standby = $&level
+
+* the cell alone on the held latch ground
+alterparam standin=0
+reset
+let vmax = @vdd[dc]
+let step = vmax / 400
+
+* enabled state, the footer on
+alter vvssl dc = $level_enabled
 alter rvssl = 1e-3
 alter rforceq = 1e-3
 alter rforceqb = 1e15
@@ -69,16 +93,7 @@ wrdata enabled_q.txt v(xdut.q)
 
 * standby state, read ground risen to the supply, the footer off
 alter vrgnd dc = $&vmax
-alter vce dc = 0
-alter rvssl = 1e15
-alter rforceq = 1e15
-alter rforceqb = 1e15
-op
-let level = v(vssl)
-let vssl_standby_mv = level * 1000
-echo "vssl_standby_mv = $&vssl_standby_mv"
-alter vvssl dc = $&level
-alter rvssl = 1e-3
+alter vvssl dc = $level_standby
 alter rforceq = 1e-3
 alter rforceqb = 1e15
 dc vforce 0 $&vmax $&step

@@ -1,17 +1,17 @@
 * tetgate model: one cell's margins at one supply
 * tetgate/model_bench.py puts the corner's header with the kit's mismatch
-* sections, a seed, the netlist and ".param vcell" ahead of this deck.
+* sections, a seed, the netlist and ".param vcell" ahead of this deck, and
+* the latch-ground levels of benches/model_cell_levels.sp in its @VSSL_...@
+* fields. The latch ground is held at those levels through every curve, so
+* the bias block and the array's stand-in are left out here: they took four
+* fifths of the run time and moved the held level by nanovolts.
 
 * stored state: 1 for Q high, 0 for QB high
 .param qstart=1
 
-* cell, latch-ground bias and its stand-in for the array
+* cell on a held latch ground
 vdd vdd 0 {vcell}
 xdut wbl wblb rbl wwl rwl rgnd vssl_cell vdd 0 tetgate_bitcell
-vce ce 0 {vcell}
-xbias vssl ce 0 tetgate_vssl_bias
-vload vdd_load 0 {vcell}
-xload vssl vdd_load 0 tetgate_vssl_load
 rcell vssl_cell vssl 1e-3
 vvssl vssl_hold 0 0
 rvssl vssl_hold vssl 1e15
@@ -38,10 +38,8 @@ rforceqb force xdut.qb 1e15
 let vmax = @vdd[dc]
 let step = vmax / 200
 
-* hold, enabled: latch ground from the bias block's operating point
-alter rforceq = 1e15
-op
-let level = v(vssl)
+* hold, enabled
+let level = @VSSL_ENABLED@
 alter vvssl dc = $&level
 alter rvssl = 1e-3
 alter rforceq = 1e-3
@@ -52,13 +50,10 @@ alter rforceqb = 1e-3
 dc vforce 0 $&vmax $&step
 wrdata enabled_q.txt v(xdut.q)
 
-* hold, standby: read ground at the supply, bias block disabled
+* hold, standby: read ground at the supply
 alter vrgnd dc = $&vmax
-alter vce dc = 0
-alter rvssl = 1e15
 alter rforceqb = 1e15
-op
-let level = v(vssl)
+let level = @VSSL_STANDBY@
 alter vvssl dc = $&level
 alter rvssl = 1e-3
 alter rforceq = 1e-3
@@ -71,11 +66,8 @@ wrdata standby_q.txt v(xdut.q)
 
 * half-select: write wordline high, both write bitlines high
 alter vrgnd dc = 0
-alter vce dc = $&vmax
-alter rvssl = 1e15
 alter rforceqb = 1e15
-op
-let level = v(vssl)
+let level = @VSSL_HALF_SELECT@
 alter vvssl dc = $&level
 alter rvssl = 1e-3
 alter vwwl dc = $&vmax
@@ -115,8 +107,7 @@ alterparam qstart=0
 reset
 alter rforceq = 1e15
 alter rforceqb = 1e15
-op
-let level = v(vssl)
+let level = @VSSL_FLIPPED@
 alter vvssl dc = $&level
 alter rvssl = 1e-3
 let wwl_level = vmax - 0.02

@@ -505,3 +505,43 @@ discharge from 100 ns, so its first measure found no crossing and the model
 rows were not measured at any corner (the ``.ci/run`` of commit cd8b8cf, whose
 other rows all met). The model bench now takes the read's start from the
 same schedule as the bench's deck.
+
+Sign-off over its CPU budget
+----------------------------
+
+The rows of the sign-off took 437 CPU minutes in the ``.ci/run`` of commit
+cad22e8, against the 379 that the design before the self-timed read was
+held to. Three benches had grown.
+
+The pattern's six runs took 214 of them. The global step limit of 0.5 ns
+spent about 9,960 of each run's 25,000 to 26,300 time points on the 5 us of
+standby, where nothing switches. The pattern deck now lets the step grow to
+50 ns and holds it under 0.5 ns with a step pacer outside the macro: two
+1 pF capacitors driven by a 220 MHz sine and cosine, whose truncation error
+limits the step while the macro is enabled and which are switched off from
+40 ns after CEN rises to 30 ns before it falls. Alone, at reltol 1e-4, the
+pacer held the steps to 0.473 ns at most (0.425 ns on average). The six runs
+then took 16,300 to 17,300 points, with 176 in standby, no bit errors and
+the same Q margin, and 188 CPU minutes in place of 214 (``signoff sim
+signoff/tetgate.toml pattern``, six runs together). The standby points had
+been cheap, so the runs shrank by 12% and not by the third of their points.
+
+An attempt to loosen the pattern to reltol 2e-4 as well, with the pacer at
+280 MHz for the same steps, stopped with the NaN of 'A NaN behind timestep
+too small' at typical (684.7 ns) and fast (684.0 ns), 4 ns into the first
+read, and at fast_slow at 5,806 ns in the second read after standby. The
+pattern stays at 1e-4.
+
+The model bench's cell decks and hold_snm swept the cell's curves with the
+latch-ground bias and the array's stand-in (96 devices) in the circuit,
+although the latch ground is held at its level through every curve. The
+stand-in took about four fifths of each run: 2.6 s against 0.5 s for a model
+cell deck, and 1.6 s against 0.5 s for a hold_snm sample. The model bench now
+finds the levels in a deck of their own (benches/model_cell_levels.sp) and
+sweeps the cell alone, and hold_snm sweeps after a reset that leaves the
+bias block and the stand-in out. The cell is the first instance in each
+deck, so it keeps its mismatch draw. The model bench at typical printed the
+same figures as in the run of cad22e8 in half the time, every write trip and
+read current of its 96 draws the same and every noise margin within 6 uV,
+and five hold_snm samples at five corners gave their noise margins within
+7 uV of that run.
