@@ -109,7 +109,8 @@ CLK to Q, at most           20 ns     CLK rising to Q, held by row clk_to_q at m
                                       3 sigma over 100 mismatch samples at slow; 17.92 ns
                                       nominal at slow
 CLK to Q, at least          2.5 ns    CLK rising to Q, held by row clk_to_q_min at fast;
-                                      3.67 ns nominal at fast
+                                      3.67 ns nominal at fast, 3.57 ns at mean minus
+                                      3 sigma (below)
 Read access, RWL to SO, at  15 ns     RWL rising to SO rising (the specification's
 most                                  figure, not a port timing); 8.86 ns nominal at
                                       slow, and row read_access_mismatch holds its mean
@@ -140,20 +141,28 @@ CLK to Q                    6.726   17.921  3.666   11.311    8.397
 
 At slow and slow_fast the same run draws 100 mismatch samples of column 0,
 the replica column and the control, and holds their spread to the rows
-clk_to_q, replica_margin, done_before_fall and read_access_mismatch. CLK to
-Q is not sampled at the other corners.
+clk_to_q, replica_margin, done_before_fall and read_access_mismatch. The
+same 100 samples at typical, fast and fast_slow come from ``make
+datasheet_sweeps`` on commit 1c4ebc2 (the same circuits, schematic blocks
+with the extracted tile), and no row judges them. Means plus or minus 3
+sigma over the 100 samples:
 
-=============================== ================ ================
-Figure (ns), 100 samples        slow             slow_fast
-=============================== ================ ================
-CLK to Q, mean plus 3 sigma     18.967           11.935
-CLK to DONE, mean plus 3 sigma  17.266           10.880
-DONE before CLK falls, mean     2.714            9.096
+=============================== ======= ======= ======= ========= =========
+Figure (ns)                     typical slow    fast    slow_fast fast_slow
+=============================== ======= ======= ======= ========= =========
+CLK to Q, mean plus 3 sigma     6.964   18.967  3.760   11.935    8.676
+CLK to Q, mean minus 3 sigma    6.494   16.950  3.571   10.732    8.122
+CLK to DONE, mean plus 3 sigma  6.404   17.266  3.494   10.880    7.962
+DONE before CLK falls, mean     13.595  2.714   16.504  9.096     12.037
 minus 3 sigma
-Replica margin, mean minus 3    2.104            1.279
+Replica margin, mean minus 3    0.875   2.104   0.501   1.279     1.013
 sigma
-Read access, mean plus 3 sigma  10.429           6.785
-=============================== ================ ================
+Read access, mean plus 3 sigma  3.929   10.429  2.192   6.785     4.801
+=============================== ======= ======= ======= ========= =========
+
+The replica margin is thinnest at fast, where its mean minus 3 sigma lies
+about 1 ps above the 0.5 ns that the rows hold at slow and slow_fast. The row
+replica_margin_nominal judges fast on its nominal run alone (0.729 ns).
 
 The read wordline and the replica wordline are below 10% of VDD before the
 precharge turns on at every corner (row wordline_overlap, nominal). In one
