@@ -80,8 +80,9 @@ not exist, and the item stands in signoff/pending.
        53 fF slows the wordline's fall (``signoff sim signoff/tetgate.toml
        bit_write --corner NAME --samples 0``, write_release_ns); one masked
        word in the pattern, read at once.
-     - Project rows bit_write at 0.72 V and at each corner's own supply;
-       half_select at every corner. bit_write prints the latch-ground
+     - Project rows bit_write at 0.72 V and at each corner's own supply
+       (at slow, slow_fast and fast_slow the own supply is 0.72 V, so one
+       run serves both rows); half_select at every corner. bit_write prints the latch-ground
        bounce of a fully masked write (vssl_bounce_mv).
    * - DR-8
      - moderate

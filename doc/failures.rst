@@ -545,3 +545,10 @@ same figures as in the run of cad22e8 in half the time, every write trip and
 read current of its 96 draws the same and every noise margin within 6 uV,
 and five hold_snm samples at five corners gave their noise margins within
 7 uV of that run.
+
+The rows at each corner's own supply, bit_write_supply and
+wwl_droop_supply, ran bit_write at slow, slow_fast and fast_slow once more,
+with the same deck as the rows bit_write and wwl_droop at 0.72 V, which is
+those corners' own supply. They now run at typical and fast alone, and the
+rows at 0.72 V judge the other three corners on the one run (the three
+runs took 13 CPU minutes in the ``.ci/run`` of commit c07fb75).
