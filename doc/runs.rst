@@ -21,6 +21,13 @@ before the pacer, and 29 to 33 minutes with it in six runs started
 together (``signoff sim signoff/tetgate.toml pattern``). The README gives
 the CPU minutes by bench of the last ``.ci/run`` (Run times).
 
+The rows of the self-timed design took 437 CPU minutes in the ``.ci/run`` of
+commit cad22e8 (75 minutes of wall time), 480 in that of 76ec3c0, which
+shared the machine with the datasheet sweeps for 15 minutes, 393 in that of
+c07fb75 with the step pacer and the model and hold_snm benches without the
+stand-in (61 minutes), and 388 in that of 1623d92 (59 minutes), whose table
+the README gives.
+
 The table below is the earlier one, from the ``.ci/run`` of commit 03a1ed9,
 the design before the self-timed read, in a fresh clone with an empty HOME
 on 8 cores.

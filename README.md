@@ -57,11 +57,11 @@ Standby is CEN high with CLK held low. Each input loads your driver with about 1
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 76ec3c0 in a fresh clone with an empty HOME. The run of commit cad22e8 before it, the first whole run of the self-timed design, gave the same figures. Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 1623d92 in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0 and c07fb75 before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
 
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-25 21:00 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-25 21:01 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-26 01:49 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 01:50 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -83,14 +83,14 @@ Figures from the signoff 1.6c run of 2026-12-25 21:00 UTC, verdict SIGNOFF PASS 
 | bist_hold_slack | at least 0 ns | 0.2003 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
 | half_select | at least 50 mV (mean minus 3 sigma) | 60.43 mV | fast vdd=0.72, 3sigma of 100 samples | schematic | met |
 | bit_write | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
-| bit_write_supply | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
+| bit_write_supply | at most 0 bits | 0 bits | all 2 runs | schematic, extracted tile | met |
 | bit_write_setup | at most 0 bits | 0 bits | slow | schematic, extracted tile | met |
 | read_access_mismatch | at most 15 ns (mean plus 3 sigma) | 10.43 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
 | clk_to_q | at most 20 ns (mean plus 3 sigma) | 18.97 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
 | clk_to_q_min | at least 2.5 ns | 3.666 ns | fast | schematic, extracted tile | met |
 | wakeup | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
 | wwl_droop | at most 20 mV | 0.8769 mV | slow_fast vdd=0.72 | schematic, extracted tile | met |
-| wwl_droop_supply | at most 20 mV | 0.8769 mV | slow_fast | schematic, extracted tile | met |
+| wwl_droop_supply | at most 20 mV | 0.7539 mV | typical | schematic, extracted tile | met |
 | vssl_startup | at most 10 mV | 0.0008 mV | slow | schematic | met |
 | vssl_level | at most 300 mV (mean plus 3 sigma) | 148.1 mV | typical, 3sigma of 100 samples | schematic | met |
 | vssl_fast | at least 250 mV (mean minus 3 sigma) | 261.8 mV | fast, 3sigma of 100 samples | schematic | met |
@@ -239,32 +239,32 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit 76ec3c0, whose sign-off wrote the table of results, took 80 minutes on 8 cores in a fresh clone with an empty HOME: the sign-off of signoff/tetgate.toml spent 3,657 s on its rows and 1,110 s on its four planted faults, and signoff/tile.toml under a minute. For its first 15 minutes `make datasheet_sweeps`, two simulations at a time, shared the machine with it. The `.ci/run` of commit cad22e8, with the same circuits and benches and nothing beside it, took 75 minutes (3,335 s of rows, 1,122 s of faults) and 437 CPU minutes of rows. The table gives each bench's CPU minutes in the run of 76ec3c0, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
+The `.ci/run` of commit 1623d92, whose sign-off wrote the table of results, took 59 minutes on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 2,952 s on its rows and 511 s on its four planted faults, and signoff/tile.toml under a minute. The table gives each bench's CPU minutes in that run, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
 
 | Bench | Runs | CPU minutes | Minutes a run (longest) |
 |---|---|---|---|
-| pattern | 6 | 236.3 | 39.4 (40.6) |
-| read_access | 205 | 85.9 | 0.42 (0.51) |
-| bit_write | 10 | 46.2 | 4.6 (4.9) |
-| model | 5 | 35.8 | 7.2 (7.4) |
-| hold_snm | 500 | 19.7 | 0.04 (0.08) |
-| bit_write_hold | 5 | 15.2 | 3.0 (3.1) |
-| wakeup | 5 | 11.2 | 2.2 (2.3) |
-| bit_write_setup | 1 | 4.7 | 4.7 |
-| write_trip | 500 | 3.5 | 0.01 |
-| read_snm | 500 | 3.4 | 0.01 |
-| half_select | 500 | 3.3 | 0.01 |
-| standby_leakage | 1 | 3.1 | 3.1 |
-| bist_flow | 1 | 2.5 | 2.5 |
-| read_energy | 1 | 2.4 | 2.4 |
-| pin_cap | 1 | 2.2 | 2.2 |
-| vssl_startup | 205 | 2.0 | 0.01 |
-| bist | 1 | 0.2 | 0.2 |
+| pattern | 6 | 180.7 | 30.1 (31.5) |
+| read_access | 205 | 94.6 | 0.46 (0.71) |
+| bit_write | 7 | 30.6 | 4.4 (4.6) |
+| model | 5 | 16.4 | 3.3 (3.7) |
+| wakeup | 5 | 15.5 | 3.1 (3.3) |
+| bit_write_hold | 5 | 15.1 | 3.0 (3.3) |
+| hold_snm | 500 | 5.6 | 0.01 |
+| bit_write_setup | 1 | 4.4 | 4.4 |
+| half_select | 500 | 3.4 | 0.01 |
+| vssl_startup | 205 | 3.1 | 0.02 (0.04) |
+| read_snm | 500 | 3.0 | 0.01 |
+| write_trip | 500 | 3.0 | 0.01 |
+| standby_leakage | 1 | 2.7 | 2.7 |
+| bist_flow | 1 | 2.3 | 2.3 |
+| pin_cap | 1 | 2.1 | 2.1 |
+| read_energy | 1 | 1.9 | 1.9 |
+| bist | 1 | 0.1 | 0.1 |
 | bist_reset | 1 | under 0.1 | under 0.1 |
-| tile_rw (signoff/tile.toml) | 5 | 2.4 | 0.47 |
-| all rows | | 479.8 | |
+| tile_rw (signoff/tile.toml) | 5 | 2.8 | 0.55 (0.57) |
+| all rows | | 387.5 | |
 
-The rows took 480 CPU minutes in that run and 437 in the run of cad22e8, over the plan's 379. The pattern's six runs are half of it: each covers 67 cycles and 5 us of standby at steps of at most 0.5 ns, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'). The faults are not in the table: the fault pulldown_minimum_width reruns the model bench at every corner (18.5 CPU minutes), and the four faults took 1,110 s of the run. doc/runs.rst keeps the run times of earlier runs.
+The rows took 388 CPU minutes, against the 379 that the design before the self-timed read was held to and 437 in the run of commit cad22e8. The pattern's six runs are under half of it. Each covers 67 cycles at steps of at most 0.5 ns, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'), and a step pacer in its deck lets the steps grow in its 5 us of standby. The same benches vary by up to a tenth from run to run on this machine: read_access took 86.7 CPU minutes and wakeup 12.6 in the `.ci/run` of commit c07fb75, whose rows took 393 with three more bit_write runs (doc/failures.rst, 'Sign-off over its CPU budget'). The faults are not in the table: their runs took 18.9 CPU minutes, 14.9 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
 
 ## Pending
 
