@@ -515,16 +515,21 @@ held to. Three benches had grown.
 
 The pattern's six runs took 214 of them. The global step limit of 0.5 ns
 spent about 9,960 of each run's 25,000 to 26,300 time points on the 5 us of
-standby, where nothing switches. The pattern deck now lets the step grow to
-50 ns and holds it under 0.5 ns with a step pacer outside the macro: two
-1 pF capacitors driven by a 220 MHz sine and cosine, whose truncation error
-limits the step while the macro is enabled and which are switched off from
-40 ns after CEN rises to 30 ns before it falls. Alone, at reltol 1e-4, the
-pacer held the steps to 0.473 ns at most (0.425 ns on average). The six runs
-then took 16,300 to 17,300 points, with 176 in standby, no bit errors and
-the same Q margin, and 188 CPU minutes in place of 214 (``signoff sim
-signoff/tetgate.toml pattern``, six runs together). The standby points had
-been cheap, so the runs shrank by 12% and not by the third of their points.
+standby, where nothing switches. A step pacer was tried: the step limit
+raised to 50 ns, and two 1 pF capacitors outside the macro, driven by a
+220 MHz sine and cosine through behavioural sources gated off from 40 ns
+after CEN rises to 30 ns before it falls, whose truncation error held the
+steps under 0.5 ns (0.473 ns at most alone, at reltol 1e-4) while the macro
+was enabled. The six runs then took 16,300 to 17,300 points, 176 of them in
+standby, with no bit errors, and 181 to 188 CPU minutes in place of 214
+(``signoff sim signoff/tetgate.toml pattern`` and the ``.ci/run`` of commits
+c07fb75 and 1623d92). The standby points had been cheap, so the runs shrank
+by 12% and not by the third of their points. The pacer was taken out again:
+its gated sines were behavioural (B) sources, and a bench holds a
+controlled source only to set a start condition or to measure. A pacer of
+independent sources (a sine, and a second one that starts in standby with
+the opposite phase and cancels it) was not built or run, so the pattern is
+back at a 0.5 ns limit over the whole run.
 
 An attempt to loosen the pattern to reltol 2e-4 as well, with the pacer at
 280 MHz for the same steps, stopped with the NaN of 'A NaN behind timestep
@@ -535,7 +540,7 @@ pattern stays at 1e-4.
 The model bench's cell decks and hold_snm swept the cell's curves with the
 latch-ground bias and the array's stand-in (96 devices) in the circuit,
 although the latch ground is held at its level through every curve. The
-stand-in took about four fifths of each run: 2.6 s against 0.5 s for a model
+stand-in took most of each run: 2.6 s against 0.5 s for a model
 cell deck, and 1.6 s against 0.5 s for a hold_snm sample. The model bench now
 finds the levels in a deck of their own (benches/model_cell_levels.sp) and
 sweeps the cell alone, and hold_snm sweeps after a reset that leaves the

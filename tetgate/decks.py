@@ -15,17 +15,6 @@ LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_writ
           "tetgate_vssl_bias", "tetgate_replica", "tetgate_q_latch", "tetgate_tile"]
 LEVELS = ["tetgate_array", "tetgate"]
 
-# Step pacer: at 220 MHz and reltol 1e-4 the pacer alone held the steps to
-# 0.47 ns at most. Its truncation error, and so its frequency, follows the
-# tolerance. It switches off this long after CEN rises, and is back on this
-# long before CEN falls.
-PACE_MHZ = 220
-PACE_RELTOL = "1e-4"
-PACE_ENTRY_NS = 40.0
-PACE_WAKE_NS = 30.0
-PACE_RAMP_NS = 20.0
-
-
 def hold_measures(schedule):
     """Smallest latch differential, in the direction of the stored bit, of every stressed cell."""
     lines = ["let latch_min_mv = 1e6"]
@@ -127,34 +116,9 @@ def read_states(path, rbl):
 # ngdebug showed a NaN in the solution each time, after which every shorter
 # step failed too, so the stop comes from a Newton iterate thrown far off on
 # a long step, not from the tolerance (doc/failures.rst).
-def pacer(schedule):
-    """A step pacer, on while the macro is enabled and off inside each standby."""
-    points = ["0 1"]
-    for entry, wake in schedule.standbys:
-        quiet = entry + PACE_ENTRY_NS
-        points.append(f"{quiet:.2f}n 1 {quiet + PACE_RAMP_NS:.2f}n 0")
-        if wake is not None:
-            busy = wake - PACE_WAKE_NS
-            points.append(f"{busy - PACE_RAMP_NS:.2f}n 0 {busy:.2f}n 1")
-    wave = "1 + 0.1 * v(pace_on) * {}(6.283185307 * %gE6 * time)" % PACE_MHZ
-    return ["", "* step pacer",
-            "* Two capacitors driven by sines, apart from the macro, keep the",
-            "* solver's steps under 0.5 ns while the macro is enabled, and let",
-            "* them grow in standby, where nothing switches. Longer steps through",
-            "* the macro's edges stopped runs with a NaN in the solution.",
-            f"vpace_on pace_on 0 pwl({' '.join(points)})",
-            f"bpace_sine pace_sine 0 v = {wave.format('sin')}",
-            f"bpace_cosine pace_cosine 0 v = {wave.format('cos')}",
-            "cpace_sine pace_sine 0 1p", "cpace_cosine pace_cosine 0 1p"]
-
-
 def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="0.5n", states=None,
-               shunt=True, paced=False):
+               shunt=True):
     lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS, shunt)
-    if paced:
-        if reltol != PACE_RELTOL:
-            raise ValueError(f"the step pacer is set for reltol {PACE_RELTOL}, not {reltol}")
-        lines += pacer(schedule)
     pins = " ".join(name.lower() for name in schedule.signals())
     pins += " " + " ".join(f"q{bit}" for bit in range(BITS))
     lines += ["", "* macro", f"xdut {pins} vdd vss tetgate", "",
@@ -374,11 +338,10 @@ def main():
     saves = q_nodes() + ["v(clk)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
 
     # At a 1 ns step, four of six runs at reltol 2e-4 and two at 1e-4 stopped with
-    # 'timestep too small'; reltol 5e-5 took 58 minutes a run. Paced to 0.5 ns,
-    # runs at 2e-4 still stopped in reads. The pacer lets the standby's steps grow.
+    # 'timestep too small'; reltol 5e-5 took 58 minutes a run. A stop at 2e-4
+    # ran through at 0.5 ns.
     schedule = pattern()
-    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves,
-                                     max_step="50n", paced=True))
+    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves))
     write_samples("pattern", schedule)
 
     schedule = bit_write()

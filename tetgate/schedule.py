@@ -46,7 +46,6 @@ class Schedule:
         self.samples = []
         self.writes = []
         self.fine = []
-        self.standbys = []
         self.cycles = 0
 
     @staticmethod
@@ -109,11 +108,9 @@ class Schedule:
             self.fine.append(("CEN", self.time + HOLD_NS, fine_ns))
         self.samples.append((self.time + duration / 2, "standby", -1, 0))
         self.q, self.q_word, self.q_kind = 0, -1, "hold"
-        entry = self.time + HOLD_NS
         self.time += duration
         if wake:
             self.set("CEN", 0, self.time + PERIOD_NS / 2 - WAKE_NS)
-        self.standbys.append((entry, self.time + PERIOD_NS / 2 - WAKE_NS if wake else None))
 
     def pwl(self, name):
         points = []
