@@ -1,17 +1,25 @@
 * tetgate model: one cell's margins at one supply
 * tetgate/model_bench.py puts the corner's header with the kit's mismatch
-* sections, a seed, the netlist and ".param vcell" ahead of this deck, and
-* the latch-ground levels of benches/model_cell_levels.sp in its @VSSL_...@
-* fields. The latch ground is held at those levels through every curve, so
-* the bias block and the array's stand-in are left out here: they took four
-* fifths of the run time and moved the held level by nanovolts.
+* sections, a seed, the netlist and ".param vcell" ahead of this deck.
+* The latch-ground levels are found with the bias block and the array's
+* stand-in in the circuit, then held while the cell's curves are swept
+* after a reset that leaves both out: they took four fifths of the run time
+* and moved the held level by nanovolts. The cell is the first instance, so
+* every reset keeps its mismatch draw.
 
 * stored state: 1 for Q high, 0 for QB high
 .param qstart=1
+.param standin=1
 
 * cell on a held latch ground
 vdd vdd 0 {vcell}
 xdut wbl wblb rbl wwl rwl rgnd vssl_cell vdd 0 tetgate_bitcell
+.if (standin == 1)
+vce ce 0 {vcell}
+xbias vssl ce 0 tetgate_vssl_bias
+vload vdd_load 0 {vcell}
+xload vssl vdd_load 0 tetgate_vssl_load
+.endif
 rcell vssl_cell vssl 1e-3
 vvssl vssl_hold 0 0
 rvssl vssl_hold vssl 1e15
@@ -35,12 +43,53 @@ rforceqb force xdut.qb 1e15
 .options itl1=1000
 .nodeset v(xdut.q)={qstart * vcell} v(xdut.qb)={(1 - qstart) * vcell}
 .control
+* latch-ground levels, the cell left alone
+* The levels pass through each reset in the const plot, at full precision.
+alter rforceq = 1e15
+op
+let vssl_enabled = v(vssl)
+print vssl_enabled
+setplot const
+let level_enabled = op1.vssl_enabled
+
+* standby: read ground at the supply, bias block disabled
+let vmax = @vdd[dc]
+alter vrgnd dc = $&vmax
+alter vce dc = 0
+op
+let vssl_standby = v(vssl)
+print vssl_standby
+setplot const
+let level_standby = op2.vssl_standby
+
+* enabled again, ahead of the half-select curves
+alter vrgnd dc = 0
+alter vce dc = $&vmax
+op
+let vssl_half_select = v(vssl)
+print vssl_half_select
+setplot const
+let level_half_select = op3.vssl_half_select
+
+* QB high, ahead of the write trip from the WBLB side
+alterparam qstart=0
+reset
+alter rforceq = 1e15
+op
+let vssl_flipped = v(vssl)
+print vssl_flipped
+setplot const
+let level_flipped = op4.vssl_flipped
+
+* the cell alone on the held latch ground
+alterparam standin=0
+alterparam qstart=1
+reset
 let vmax = @vdd[dc]
 let step = vmax / 200
 
 * hold, enabled
-let level = @VSSL_ENABLED@
-alter vvssl dc = $&level
+alter vvssl dc = const.level_enabled
 alter rvssl = 1e-3
 alter rforceq = 1e-3
 dc vforce 0 $&vmax $&step
@@ -53,8 +102,7 @@ wrdata enabled_q.txt v(xdut.q)
 * hold, standby: read ground at the supply
 alter vrgnd dc = $&vmax
 alter rforceqb = 1e15
-let level = @VSSL_STANDBY@
-alter vvssl dc = $&level
+alter vvssl dc = const.level_standby
 alter rvssl = 1e-3
 alter rforceq = 1e-3
 dc vforce 0 $&vmax $&step
@@ -67,8 +115,7 @@ wrdata standby_q.txt v(xdut.q)
 * half-select: write wordline high, both write bitlines high
 alter vrgnd dc = 0
 alter rforceqb = 1e15
-let level = @VSSL_HALF_SELECT@
-alter vvssl dc = $&level
+alter vvssl dc = const.level_half_select
 alter rvssl = 1e-3
 alter vwwl dc = $&vmax
 alter rforceq = 1e-3
@@ -107,8 +154,7 @@ alterparam qstart=0
 reset
 alter rforceq = 1e15
 alter rforceqb = 1e15
-let level = @VSSL_FLIPPED@
-alter vvssl dc = $&level
+alter vvssl dc = const.level_flipped
 alter rvssl = 1e-3
 let wwl_level = vmax - 0.02
 let wstep = -0.001

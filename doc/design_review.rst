@@ -103,9 +103,11 @@ not exist, and the item stands in signoff/pending.
      - moderate
      - Six long pattern runs and faults on pattern_corners overrun CI.
      - Faults aimed at short benches (the planted fault reruns write_trip).
-       The pattern runs at reltol 1e-4 with a 0.5 ns maximum step and the
-       KLU solver and takes 35 to 37 minutes inside the sign-off, so the
-       plan's budget of 12 minutes on one core is not met (doc/failures.rst).
+       The pattern runs at reltol 1e-4 with the KLU solver and steps under
+       0.5 ns while the macro is enabled, held there by a pacer of
+       independent sources outside the macro, and takes about 30 minutes,
+       so the plan's budget of 12 minutes on one core is not met
+       (doc/failures.rst).
      - CI wall time (75 minutes on 8 cores in the run of cad22e8, the
        self-timed design, with the model, the flow and four faults; 60 in
        the run of 03a1ed9 before the self-timed read) and each bench's CPU

@@ -524,12 +524,23 @@ was enabled. The six runs then took 16,300 to 17,300 points, 176 of them in
 standby, with no bit errors, and 181 to 188 CPU minutes in place of 214
 (``signoff sim signoff/tetgate.toml pattern`` and the ``.ci/run`` of commits
 c07fb75 and 1623d92). The standby points had been cheap, so the runs shrank
-by 12% and not by the third of their points. The pacer was taken out again:
-its gated sines were behavioural (B) sources, and a bench holds a
-controlled source only to set a start condition or to measure. A pacer of
-independent sources (a sine, and a second one that starts in standby with
-the opposite phase and cancels it) was not built or run, so the pattern is
-back at a 0.5 ns limit over the whole run.
+by 12% and not by the third of their points. That pacer was taken out
+again: its gated sines were behavioural (B) sources, and a bench holds a
+controlled source only to set a start condition or to measure.
+
+The pacer is now built from independent sources alone. Each capacitor's
+sine (200 MHz, 0.135 V, which alone holds the steps to 0.474 ns at most at
+reltol 1e-4) runs from the start, a second SIN source in series starts on a
+whole period 40 ns or more after CEN rises with the opposite phase and
+cancels it, and a third starts it again on a whole period 30 ns or more
+before CEN falls. In a run of the pacer alone each capacitor held one
+constant level through the standby. With it, the pattern at typical took
+17,251 time points at 0.80 V and 16,216 at 0.72 V, 102 of them in standby,
+with no bit errors, against 26,307 and 25,330 in the ``.ci/run`` of commit
+07bca3c, and 31.7 and 30.4 minutes with the two runs alone on the machine
+(``signoff sim signoff/tetgate.toml pattern --corner typical``). The other
+corners first ran with this pacer in the ``.ci/run`` that the README's run
+times come from.
 
 An attempt to loosen the pattern to reltol 2e-4 as well, with the pacer at
 280 MHz for the same steps, stopped with the NaN of 'A NaN behind timestep
@@ -542,14 +553,19 @@ latch-ground bias and the array's stand-in (96 devices) in the circuit,
 although the latch ground is held at its level through every curve. The
 stand-in took most of each run: 2.6 s against 0.5 s for a model
 cell deck, and 1.6 s against 0.5 s for a hold_snm sample. The model bench now
-finds the levels in a deck of their own (benches/model_cell_levels.sp) and
-sweeps the cell alone, and hold_snm sweeps after a reset that leaves the
-bias block and the stand-in out. The cell is the first instance in each
-deck, so it keeps its mismatch draw. The model bench at typical printed the
-same figures as in the run of cad22e8 in half the time, every write trip and
-read current of its 96 draws the same and every noise margin within 6 uV,
-and five hold_snm samples at five corners gave their noise margins within
-7 uV of that run.
+finds the levels first and then sweeps the cell after a reset that leaves
+the bias block and the stand-in out, and hold_snm does the same. The cell is
+the first instance in each deck, so every reset keeps its mismatch draw. The
+model bench at typical printed the same figures as in the run of cad22e8 in
+half the time, every write trip and read current of its 96 draws the same
+and every noise margin within 6 uV, and five hold_snm samples at five
+corners gave their noise margins within 7 uV of that run. The model's levels
+were first found in a second deck, a copy of the cell deck's netlist, and
+passed to the cell deck as printed figures. Found in the cell deck itself
+and kept through the resets in ngspice's const plot, they gave the same
+figures and fits at typical as the ``.ci/run`` of commit 07bca3c, every write
+trip and read current of the 96 draws the same and every noise margin within
+0.3 uV (``signoff sim signoff/tetgate.toml model --corner typical``).
 
 The rows at each corner's own supply, bit_write_supply and
 wwl_droop_supply, ran bit_write at slow, slow_fast and fast_slow once more,

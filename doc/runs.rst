@@ -8,23 +8,25 @@ Run times
 ---------
 
 The whole-macro benches run on one core each, with gear integration at
-reltol 1e-4, the KLU solver and a maximum step of 0.5 ns; read_energy keeps
+reltol 1e-4, the KLU solver and a maximum step of 0.5 ns (the pattern's steps
+are held under it by a pacer while the macro is enabled); read_energy keeps
 the 1 ns step its figure was taken with, and the column bench read_access
 runs at 1 ns. Longer steps and looser tolerances stopped with 'timestep too
 small' (``doc/failures.rst``, 'A NaN behind timestep too small'). KLU took
 the same time points as Sparse 1.3 in the first 760 ns of the pattern at
 typical, in two thirds of the time. Each pattern run took 35 to 37 minutes
-in the ``.ci/run`` of commit cad22e8, and 29 to 33 minutes with a step
-pacer that was taken out again (``doc/failures.rst``, 'Sign-off over its CPU
-budget'). The README gives the CPU minutes by bench of the last ``.ci/run`` (Run times).
+in the ``.ci/run`` of commit cad22e8 and 37 to 40 in that of 07bca3c, and 29
+to 33 minutes with the pacer of behavioural sources that was taken out
+again (``doc/failures.rst``, 'Sign-off over its CPU budget'). The README gives
+the CPU minutes by bench of the last ``.ci/run`` (Run times).
 
 The rows of the self-timed design took 437 CPU minutes in the ``.ci/run`` of
 commit cad22e8 (75 minutes of wall time), 480 in that of 76ec3c0, which
 shared the machine with the datasheet sweeps for 15 minutes, 393 in that of
 c07fb75 with a step pacer in the pattern and the model and hold_snm benches
-without the stand-in (61 minutes), and 388 in that of 1623d92 (59 minutes).
-The pacer is out again since, and the README gives the table of the last
-run.
+without the stand-in (61 minutes), 388 in that of 1623d92 (59 minutes), and
+442 in that of 07bca3c without a pacer (67 minutes). The pacer is now built
+from independent sources, and the README gives the table of the last run.
 
 The table below is the earlier one, from the ``.ci/run`` of commit 03a1ed9,
 the design before the self-timed read, in a fresh clone with an empty HOME

@@ -59,35 +59,20 @@ def test_column_deck_refuses_a_deck_it_cannot_extend(deck):
         model_bench.column_deck(deck, 0.3666)
 
 
-LEVELS = {"vssl_enabled": 0.2581, "vssl_standby": 0.2712, "vssl_half_select": 0.2583, "vssl_flipped": 0.2579}
-
-
-def test_fill_levels_puts_each_level_in_its_own_field(tmp_path):
-    body = "\n".join(f"let {name} = @{name.upper()}@" for name in reversed(list(LEVELS)))
-    filled = model_bench.fill_levels(body, LEVELS, tmp_path)
-    for name, level in LEVELS.items():
-        assert f"let {name} = {level!r}" in filled
-    assert "@" not in filled
-
-
-def test_fill_levels_refuses_missing_levels_or_fields(tmp_path):
-    body = "\n".join(f"let {name} = @{name.upper()}@" for name in LEVELS)
-    with pytest.raises(BenchError, match="vssl_standby"):
-        model_bench.fill_levels(body, {k: v for k, v in LEVELS.items() if k != "vssl_standby"}, tmp_path)
-    with pytest.raises(BenchError):
-        model_bench.fill_levels(body, dict(LEVELS, vssl_flipped=float("nan")), tmp_path)
-    with pytest.raises(BenchError, match="VSSL_HALF_SELECT"):
-        model_bench.fill_levels(body.replace("@VSSL_HALF_SELECT@", "0.25"), LEVELS, tmp_path)
-    with pytest.raises(BenchError, match="unfilled"):
-        model_bench.fill_levels(body + "\nlet x = @VSSL_OTHER@", LEVELS, tmp_path)
-
-
-def test_committed_decks_share_the_level_names():
-    levels = model_bench.LEVELS_DECK.read_text()
-    cell = model_bench.CELL_DECK.read_text()
+def test_cell_deck_finds_each_level_before_it_sweeps_without_the_stand_in():
+    deck = model_bench.CELL_DECK.read_text()
+    control = deck.split(".control\n", 1)[1]
+    first_sweep = control.index("\ndc ")
+    standin_out = control.index("alterparam standin=0\nalterparam qstart=1\nreset\n")
+    assert standin_out < first_sweep
     for name in model_bench.LEVELS:
-        assert f"print {name}" in levels
-        assert cell.count(f"@{name.upper()}@") == 1
-    # the cell deck holds neither the bias block nor the array's stand-in
-    assert "tetgate_vssl_bias" not in cell and "tetgate_vssl_load" not in cell
-    assert "tetgate_vssl_bias" in levels and "tetgate_vssl_load" in levels
+        level = name.replace("vssl_", "level_")
+        assert control.count(f"print {name}") == 1
+        assert control.index(f"let {level} = ") < standin_out
+        assert control.count(f"alter vvssl dc = const.{level}") == 1
+        assert control.index(f"alter vvssl dc = const.{level}") > standin_out
+    # the bias block and the array's stand-in are in the circuit only while standin is 1
+    guarded = deck.split(".if (standin == 1)\n", 1)[1].split(".endif\n", 1)[0]
+    assert "tetgate_vssl_bias" in guarded and "tetgate_vssl_load" in guarded
+    outside = deck.replace(guarded, "")
+    assert "tetgate_vssl_bias" not in outside and "tetgate_vssl_load" not in outside

@@ -1,5 +1,6 @@
 """Type out the whole-macro and column benches and their expected samples."""
 
+import math
 from pathlib import Path
 
 from .array import (BITS, DONE_FF, PCB_FF, STANDBY_RAIL_FF, TILE_COLUMNS, TILE_ROWS, VDDW_FF, WORDS,
@@ -14,6 +15,16 @@ LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_writ
           "tetgate_wl_driver", "tetgate_rwl_driver", "tetgate_decoder", "tetgate_control",
           "tetgate_vssl_bias", "tetgate_replica", "tetgate_q_latch", "tetgate_tile"]
 LEVELS = ["tetgate_array", "tetgate"]
+
+# Step pacer: at 200 MHz, 0.135 V and reltol 1e-4 the pacer alone holds the
+# steps to 0.474 ns at most. Its truncation error, and so its frequency,
+# follows the tolerance. It stops at least this long after CEN rises, and
+# starts again at least this long before CEN falls.
+PACE_MHZ = 200
+PACE_VOLTS = 0.135
+PACE_RELTOL = "1e-4"
+PACE_ENTRY_NS = 40.0
+PACE_WAKE_NS = 30.0
 
 def hold_measures(schedule):
     """Smallest latch differential, in the direction of the stored bit, of every stressed cell."""
@@ -116,9 +127,52 @@ def read_states(path, rbl):
 # ngdebug showed a NaN in the solution each time, after which every shorter
 # step failed too, so the stop comes from a Newton iterate thrown far off on
 # a long step, not from the tolerance (doc/failures.rst).
+def pacer(schedule):
+    """Two capacitors on sines that run while the macro is enabled and stop in standby.
+
+    Each sine is stopped by a second source in series, started on a whole
+    period with the opposite phase, and restarted by a third, so all three
+    are independent sources and each capacitor holds a constant in standby.
+    """
+    period = 1e3 / PACE_MHZ
+    stops, starts = [], []
+    for entry, wake in schedule.standbys:
+        stops.append(math.ceil((entry + PACE_ENTRY_NS) / period) * period)
+        if wake is not None:
+            starts.append(math.floor((wake - PACE_WAKE_NS) / period) * period)
+    if any(start <= stop for stop, start in zip(stops, starts)):
+        raise ValueError("a standby is too short for the step pacer to stop")
+    amplitude = f"{PACE_VOLTS:g}"
+    lines = ["", "* step pacer",
+             "* Two capacitors on sines, apart from the macro, keep the solver's",
+             "* steps under 0.5 ns while the macro is enabled, and let them grow",
+             "* in standby, where nothing switches. Longer steps through the",
+             "* macro's edges stopped runs with a NaN in the solution."]
+    for name, phase in (("sine", 0), ("cosine", 90)):
+        # offsets keep each series source at 0 V before its start
+        rest = PACE_VOLTS * math.sin(math.radians(phase))
+        sources = [(1.0, phase, 0.0)]
+        for stop in stops:
+            sources.append((rest, phase + 180, stop))
+        for start in starts:
+            sources.append((-rest or 0.0, phase, start))
+        node = "0"
+        for index, (offset, angle, delay) in enumerate(sources):
+            top = f"pace_{name}" if index == len(sources) - 1 else f"pace_{name}{index}"
+            lines.append(f"vpace_{name}{index} {top} {node} sin({offset:g} {amplitude} "
+                         f"{PACE_MHZ}MEG {delay:.3f}n 0 {angle % 360})")
+            node = top
+        lines.append(f"cpace_{name} pace_{name} 0 1p")
+    return lines
+
+
 def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="0.5n", states=None,
-               shunt=True):
+               shunt=True, paced=False):
     lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS, shunt)
+    if paced:
+        if reltol != PACE_RELTOL:
+            raise ValueError(f"the step pacer is set for reltol {PACE_RELTOL}, not {reltol}")
+        lines += pacer(schedule)
     pins = " ".join(name.lower() for name in schedule.signals())
     pins += " " + " ".join(f"q{bit}" for bit in range(BITS))
     lines += ["", "* macro", f"xdut {pins} vdd vss tetgate", "",
@@ -338,10 +392,11 @@ def main():
     saves = q_nodes() + ["v(clk)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
 
     # At a 1 ns step, four of six runs at reltol 2e-4 and two at 1e-4 stopped with
-    # 'timestep too small'; reltol 5e-5 took 58 minutes a run. A stop at 2e-4
-    # ran through at 0.5 ns.
+    # 'timestep too small'; reltol 5e-5 took 58 minutes a run. Paced to 0.5 ns,
+    # runs at 2e-4 still stopped in reads. The pacer lets the standby's steps grow.
     schedule = pattern()
-    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves))
+    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves,
+                                     max_step="50n", paced=True))
     write_samples("pattern", schedule)
 
     schedule = bit_write()

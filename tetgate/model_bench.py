@@ -18,7 +18,6 @@ FIT_SUPPLIES = (0.56, 0.64, 0.72)
 SAMPLES = model.FIT_SAMPLES
 FIRST_SEED = 1
 CELL_DECK = ROOT / "benches" / "model_cell.sp"
-LEVELS_DECK = ROOT / "benches" / "model_cell_levels.sp"
 LEVELS = ("vssl_enabled", "vssl_standby", "vssl_half_select", "vssl_flipped")
 TERMS_DECK = ROOT / "benches" / "model_terms.sp"
 READ_DECK = ROOT / "benches" / "model_read.sp"
@@ -93,18 +92,6 @@ def need(figures, names, where):
     return [figures[name] for name in names]
 
 
-def fill_levels(body, figures, where):
-    """The cell deck with each latch-ground field set to its level in V."""
-    for name, level in zip(LEVELS, need(figures, LEVELS, where)):
-        field = f"@{name.upper()}@"
-        if field not in body:
-            raise BenchError(f"{CELL_DECK}: no field {field}")
-        body = body.replace(field, repr(level))
-    if re.search(r"@VSSL_[A-Z_]+@", body):
-        raise BenchError(f"{CELL_DECK}: a latch-ground field is left unfilled")
-    return body
-
-
 def cell_draws(env, supply, folder):
     """Margins of each mismatch draw of one cell at one supply.
 
@@ -113,7 +100,6 @@ def cell_draws(env, supply, folder):
     """
     header = mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text())
     body = CELL_DECK.read_text()
-    levels_body = LEVELS_DECK.read_text()
     draws = {name: [] for name in model.MARGINS}
     sides = {"wbl": draws["write_wbl"], "wblb": draws["write_wblb"]}
     for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
@@ -121,13 +107,10 @@ def cell_draws(env, supply, folder):
         preamble = (f"{header}\n.option seed={seed}\n"
                     f".param vcell={supply}\n.include {env['SIGNOFF_NETLIST']}\n")
 
-        # Latch-ground levels with the bias block and the array's stand-in
-        figures = run(where, "levels", f"* model cell levels, seed {seed}\n{preamble}"
-                                       f".include {LOAD_DECK}\n{levels_body}")
-        cell = fill_levels(body, figures, where)
-
-        # Margins on the held latch ground
-        figures = run(where, "cell", f"* model cell, seed {seed}\n{preamble}{cell}")
+        # Latch-ground levels with the bias block and the array's stand-in, then the margins
+        figures = run(where, "cell", f"* model cell, seed {seed}\n{preamble}"
+                                     f".include {LOAD_DECK}\n{body}")
+        need(figures, LEVELS, where)
         read_ua, = need(figures, ("read_ua",), where)
         try:
             hold = min(snm_from_files(where, "enabled"), snm_from_files(where, "standby"))

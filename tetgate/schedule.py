@@ -46,6 +46,7 @@ class Schedule:
         self.samples = []
         self.writes = []
         self.fine = []
+        self.standbys = []
         self.cycles = 0
 
     @staticmethod
@@ -108,9 +109,12 @@ class Schedule:
             self.fine.append(("CEN", self.time + HOLD_NS, fine_ns))
         self.samples.append((self.time + duration / 2, "standby", -1, 0))
         self.q, self.q_word, self.q_kind = 0, -1, "hold"
+        entry = self.time + HOLD_NS
         self.time += duration
+        wake_time = self.time + PERIOD_NS / 2 - WAKE_NS if wake else None
         if wake:
-            self.set("CEN", 0, self.time + PERIOD_NS / 2 - WAKE_NS)
+            self.set("CEN", 0, wake_time)
+        self.standbys.append((entry, wake_time))
 
     def pwl(self, name):
         points = []
