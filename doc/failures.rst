@@ -538,9 +538,12 @@ constant level through the standby. With it, the pattern at typical took
 17,251 time points at 0.80 V and 16,216 at 0.72 V, 102 of them in standby,
 with no bit errors, against 26,307 and 25,330 in the ``.ci/run`` of commit
 07bca3c, and 31.7 and 30.4 minutes with the two runs alone on the machine
-(``signoff sim signoff/tetgate.toml pattern --corner typical``). The other
-corners first ran with this pacer in the ``.ci/run`` that the README's run
-times come from.
+(``signoff sim signoff/tetgate.toml pattern --corner typical``). In the
+``.ci/run`` of commit 0551041 the six runs took 15,267 to 17,251 points with
+no bit errors and 183.5 CPU minutes, against 231 in that of 07bca3c, and the
+rows took 378 CPU minutes, within the budget of 379 by 1 minute. Runs of the
+same benches vary by up to a tenth on this machine, so the budget is met in
+that run and not with a margin.
 
 An attempt to loosen the pattern to reltol 2e-4 as well, with the pacer at
 280 MHz for the same steps, stopped with the NaN of 'A NaN behind timestep

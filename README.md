@@ -57,11 +57,11 @@ Standby is CEN high with CLK held low. Each input loads your driver with about 1
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 07bca3c in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75 and 1623d92 before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 0551041 in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75, 1623d92 and 07bca3c before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
 
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-26 03:05 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 03:05 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-26 05:45 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 05:45 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -239,32 +239,32 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit 07bca3c, whose sign-off wrote the table of results, took 67 minutes on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 3,392 s on its rows and 570 s on its four planted faults, and signoff/tile.toml under a minute. The table gives each bench's CPU minutes in that run, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
+The `.ci/run` of commit 0551041, whose sign-off wrote the table of results, took 58 minutes on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 2,899 s on its rows and 498 s on its four planted faults, and signoff/tile.toml under a minute. The table gives each bench's CPU minutes in that run, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
 
 | Bench | Runs | CPU minutes | Minutes a run (longest) |
 |---|---|---|---|
-| pattern | 6 | 231.0 | 38.5 (39.9) |
-| read_access | 205 | 93.4 | 0.46 (0.56) |
-| bit_write | 7 | 34.6 | 4.9 (5.3) |
-| bit_write_hold | 5 | 19.0 | 3.8 (3.9) |
-| model | 5 | 17.0 | 3.4 (3.9) |
-| wakeup | 5 | 11.7 | 2.3 (2.5) |
-| hold_snm | 500 | 5.5 | 0.01 (0.02) |
-| bit_write_setup | 1 | 5.0 | 5.0 |
-| half_select | 500 | 3.9 | 0.01 (0.03) |
-| read_snm | 500 | 3.4 | 0.01 |
-| write_trip | 500 | 3.2 | 0.01 |
-| pin_cap | 1 | 3.1 | 3.1 |
-| bist_flow | 1 | 2.7 | 2.7 |
-| standby_leakage | 1 | 2.6 | 2.6 |
+| pattern | 6 | 183.5 | 30.6 (32.1) |
+| read_access | 205 | 87.5 | 0.43 (0.66) |
+| bit_write | 7 | 31.9 | 4.6 (4.9) |
+| model | 5 | 15.7 | 3.1 (3.5) |
+| bit_write_hold | 5 | 14.3 | 2.9 (2.9) |
+| wakeup | 5 | 11.4 | 2.3 (2.4) |
+| hold_snm | 500 | 5.9 | 0.01 (0.02) |
+| bit_write_setup | 1 | 4.8 | 4.8 |
+| half_select | 500 | 3.3 | 0.01 (0.02) |
+| read_snm | 500 | 3.2 | 0.01 |
+| write_trip | 500 | 3.1 | 0.01 |
+| standby_leakage | 1 | 2.7 | 2.7 |
+| bist_flow | 1 | 2.2 | 2.2 |
+| pin_cap | 1 | 2.1 | 2.1 |
 | vssl_startup | 205 | 2.0 | 0.01 |
-| read_energy | 1 | 1.8 | 1.8 |
+| read_energy | 1 | 2.0 | 2.0 |
 | bist | 1 | 0.1 | 0.1 |
 | bist_reset | 1 | under 0.1 | under 0.1 |
-| tile_rw (signoff/tile.toml) | 5 | 2.2 | 0.44 (0.45) |
-| all rows | | 442.2 | |
+| tile_rw (signoff/tile.toml) | 5 | 2.2 | 0.45 (0.47) |
+| all rows | | 377.8 | |
 
-The rows took 442 CPU minutes, over the 379 that the design before the self-timed read was held to (437 in the run of commit cad22e8). The pattern's six runs are over half of it: each covers 67 cycles and 5 us of standby at steps of at most 0.5 ns, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'). A step pacer that let the standby's steps grow brought the rows to 388 CPU minutes in the run of commit 1623d92, and was taken out because it was built from behavioural sources (doc/failures.rst, 'Sign-off over its CPU budget'). The same benches vary by up to a tenth from run to run on this machine. The faults are not in the table: their runs took 23.6 CPU minutes, 16.9 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
+The rows took 378 CPU minutes, within the 379 that the design before the self-timed read was held to, with 1 minute to spare. The same benches vary by up to a tenth from run to run on this machine, so another run can land above it (442 in the run of commit 07bca3c, 388 in that of 1623d92). The pattern's six runs are about half of it: each covers 67 cycles at steps under 0.5 ns, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'), and 5 us of standby, in which a step pacer of independent sources outside the macro lets the steps grow to 50 ns (doc/failures.rst, 'Sign-off over its CPU budget'). The faults are not in the table: their runs took 18.8 CPU minutes, 14.5 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
 
 ## Pending
 
