@@ -3,9 +3,10 @@
 * sections, a seed, the netlist and ".param vcell" ahead of this deck.
 * The latch-ground levels are found with the bias block and the array's
 * stand-in in the circuit, then held while the cell's curves are swept
-* after a reset that leaves both out: they took four fifths of the run time
-* and moved the held level by nanovolts. The cell is the first instance, so
-* every reset keeps its mismatch draw.
+* after a reset that leaves both out, because they took four fifths of the
+* run time. Through the 1 mOhm hold their currents would move the held level
+* by under a nanovolt. The cell is the first instance, so every reset keeps
+* its mismatch draw.
 
 * stored state: 1 for Q high, 0 for QB high
 .param qstart=1

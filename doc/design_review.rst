@@ -103,9 +103,9 @@ not exist, and the item stands in signoff/pending.
      - moderate
      - Six long pattern runs and faults on pattern_corners overrun CI.
      - Faults aimed at short benches (the planted fault reruns write_trip).
-       The pattern runs at reltol 1e-4 with the KLU solver and steps under
-       0.5 ns while the macro is enabled, held there by a pacer of
-       independent sources outside the macro, and takes about 30 minutes,
+       The pattern runs at reltol 1e-4 with the KLU solver and steps of
+       0.502 ns at most while the macro is enabled, held there by a pacer
+       of independent sources outside the macro, and takes about 30 minutes,
        so the plan's budget of 12 minutes on one core is not met
        (doc/failures.rst).
      - CI wall time (58 minutes on 8 cores in the run of 0551041, the

@@ -519,7 +519,7 @@ standby, where nothing switches. A step pacer was tried: the step limit
 raised to 50 ns, and two 1 pF capacitors outside the macro, driven by a
 220 MHz sine and cosine through behavioural sources gated off from 40 ns
 after CEN rises to 30 ns before it falls, whose truncation error held the
-steps under 0.5 ns (0.473 ns at most alone, at reltol 1e-4) while the macro
+steps near 0.5 ns (0.473 ns at most alone, at reltol 1e-4) while the macro
 was enabled. The six runs then took 16,300 to 17,300 points, 176 of them in
 standby, with no bit errors, and 181 to 188 CPU minutes in place of 214
 (``signoff sim signoff/tetgate.toml pattern`` and the ``.ci/run`` of commits
@@ -540,7 +540,8 @@ with no bit errors, against 26,307 and 25,330 in the ``.ci/run`` of commit
 07bca3c, and 31.7 and 30.4 minutes with the two runs alone on the machine
 (``signoff sim signoff/tetgate.toml pattern --corner typical``). In the
 ``.ci/run`` of commit 0551041 the six runs took 15,267 to 17,251 points with
-no bit errors and 183.5 CPU minutes, against 231 in that of 07bca3c, and the
+no bit errors, steps of 0.502 ns at most while the macro was enabled (three
+steps in all over 0.5 ns) and 183.5 CPU minutes, against 231 in that of 07bca3c, and the
 rows took 378 CPU minutes, within the budget of 379 by 1 minute. Runs of the
 same benches vary by up to a tenth on this machine, so the budget is met in
 that run and not with a margin.

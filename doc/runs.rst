@@ -8,16 +8,18 @@ Run times
 ---------
 
 The whole-macro benches run on one core each, with gear integration at
-reltol 1e-4, the KLU solver and a maximum step of 0.5 ns (the pattern's steps
-are held under it by a pacer while the macro is enabled); read_energy keeps
+reltol 1e-4, the KLU solver and a maximum step of 0.5 ns (the pattern's limit
+is 50 ns, and a pacer holds its steps to 0.502 ns at most while the macro is
+enabled); read_energy keeps
 the 1 ns step its figure was taken with, and the column bench read_access
 runs at 1 ns. Longer steps and looser tolerances stopped with 'timestep too
 small' (``doc/failures.rst``, 'A NaN behind timestep too small'). KLU took
 the same time points as Sparse 1.3 in the first 760 ns of the pattern at
 typical, in two thirds of the time. Each pattern run took 35 to 37 minutes
-in the ``.ci/run`` of commit cad22e8 and 37 to 40 in that of 07bca3c, and 29
+in the ``.ci/run`` of commit cad22e8 and 37 to 40 in that of 07bca3c, 29
 to 33 minutes with the pacer of behavioural sources that was taken out
-again (``doc/failures.rst``, 'Sign-off over its CPU budget'). The README gives
+again, and 28 to 32 minutes with the pacer of independent sources in that
+of 0551041 (``doc/failures.rst``, 'Sign-off over its CPU budget'). The README gives
 the CPU minutes by bench of the last ``.ci/run`` (Run times).
 
 The rows of the self-timed design took 437 CPU minutes in the ``.ci/run`` of

@@ -26,6 +26,7 @@ PACE_RELTOL = "1e-4"
 PACE_ENTRY_NS = 40.0
 PACE_WAKE_NS = 30.0
 
+
 def hold_measures(schedule):
     """Smallest latch differential, in the direction of the stored bit, of every stressed cell."""
     lines = ["let latch_min_mv = 1e6"]
@@ -145,9 +146,9 @@ def pacer(schedule):
     amplitude = f"{PACE_VOLTS:g}"
     lines = ["", "* step pacer",
              "* Two capacitors on sines, apart from the macro, keep the solver's",
-             "* steps under 0.5 ns while the macro is enabled, and let them grow",
-             "* in standby, where nothing switches. Longer steps through the",
-             "* macro's edges stopped runs with a NaN in the solution."]
+             "* steps near 0.5 ns or under while the macro is enabled, and let",
+             "* them grow in standby, where nothing switches. Longer steps through",
+             "* the macro's edges stopped runs with a NaN in the solution."]
     for name, phase in (("sine", 0), ("cosine", 90)):
         # offsets keep each series source at 0 V before its start
         rest = PACE_VOLTS * math.sin(math.radians(phase))

@@ -264,7 +264,7 @@ The `.ci/run` of commit 0551041, whose sign-off wrote the table of results, took
 | tile_rw (signoff/tile.toml) | 5 | 2.2 | 0.45 (0.47) |
 | all rows | | 377.8 | |
 
-The rows took 378 CPU minutes, within the 379 that the design before the self-timed read was held to, with 1 minute to spare. The same benches vary by up to a tenth from run to run on this machine, so another run can land above it (442 in the run of commit 07bca3c, 388 in that of 1623d92). The pattern's six runs are about half of it: each covers 67 cycles at steps under 0.5 ns, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'), and 5 us of standby, in which a step pacer of independent sources outside the macro lets the steps grow to 50 ns (doc/failures.rst, 'Sign-off over its CPU budget'). The faults are not in the table: their runs took 18.8 CPU minutes, 14.5 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
+The rows took 378 CPU minutes, within the 379 that the design before the self-timed read was held to, with 1 minute to spare. The same benches vary by up to a tenth from run to run on this machine, so another run can land above it (442 in the run of commit 07bca3c, 388 in that of 1623d92). The pattern's six runs are about half of it: each covers 67 cycles at steps of 0.502 ns at most, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'), and 5 us of standby, in which a step pacer of independent sources outside the macro lets the steps grow to 50 ns (doc/failures.rst, 'Sign-off over its CPU budget'). The faults are not in the table: their runs took 18.8 CPU minutes, 14.5 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
 
 ## Pending
 
