@@ -546,6 +546,12 @@ rows took 378 CPU minutes, within the budget of 379 by 1 minute. Runs of the
 same benches vary by up to a tenth on this machine, so the budget is met in
 that run and not with a margin.
 
+Starting read_access's stimulus 15 ns earlier, to cut the idle start from
+its 140 ns run, was tried at typical (``signoff sim signoff/tetgate.toml
+read_access --corner typical --samples 0`` on a copy with the start moved).
+Its figures moved by under 1 ps, but the run took 26.2 s against 24.3 s for
+the unchanged deck beside it, so it was not kept.
+
 An attempt to loosen the pattern to reltol 2e-4 as well, with the pacer at
 280 MHz for the same steps, stopped with the NaN of 'A NaN behind timestep
 too small' at typical (684.7 ns) and fast (684.0 ns), 4 ns into the first
