@@ -127,7 +127,7 @@ Read to standby             one cycle after a read, CEN stays low through one mo
 CLK to Q at each corner, from the read_access bench (a read of an all-ones
 word into column 0 with the extracted tile in place, nominal), in the
 sign-off run inside the ``.ci/run`` of commit cad22e8 (those of commits
-1623d92 and 0551041 gave the same figures):
+1623d92, 0551041 and f41301a gave the same figures):
 
 =========================== ======= ======= ======= ========= =========
 Figure (ns)                 typical slow    fast    slow_fast fast_slow

@@ -108,10 +108,11 @@ not exist, and the item stands in signoff/pending.
        of independent sources outside the macro, and takes about 30 minutes,
        so the plan's budget of 12 minutes on one core is not met
        (doc/failures.rst).
-     - CI wall time (58 minutes on 8 cores in the run of 0551041, the
+     - CI wall time (59 minutes on 8 cores in the run of f41301a, the
        self-timed design with the pacer, with the model, the flow and four
-       faults; 75 in the run of cad22e8; 60 in the run of 03a1ed9 before the
-       self-timed read) and each bench's CPU minutes in the README.
+       faults; 58 in that of 0551041; 75 in the run of cad22e8; 60 in the
+       run of 03a1ed9 before the self-timed read) and each bench's CPU
+       minutes in the README.
    * - DR-11
      - moderate
      - Cell margins found only after the array is built force every row

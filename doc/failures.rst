@@ -542,9 +542,11 @@ with no bit errors, against 26,307 and 25,330 in the ``.ci/run`` of commit
 ``.ci/run`` of commit 0551041 the six runs took 15,267 to 17,251 points with
 no bit errors, steps of 0.502 ns at most while the macro was enabled (three
 steps in all over 0.5 ns) and 183.5 CPU minutes, against 231 in that of 07bca3c, and the
-rows took 378 CPU minutes, within the budget of 379 by 1 minute. Runs of the
-same benches vary by up to a tenth on this machine, so the budget is met in
-that run and not with a margin.
+rows took 378 CPU minutes, within the budget of 379 by 1 minute. In the
+``.ci/run`` of commit f41301a, whose decks differ from those of 0551041 only
+in comments, the pattern took 189.8 and the rows 385 CPU minutes, over the
+budget. Runs of the same benches vary by up to a tenth on this machine, so
+the budget is met in some runs and missed in others, and it stays open.
 
 Starting read_access's stimulus 15 ns earlier, to cut the idle start from
 its 140 ns run, was tried at typical (``signoff sim signoff/tetgate.toml

@@ -28,8 +28,9 @@ shared the machine with the datasheet sweeps for 15 minutes, 393 in that of
 c07fb75 with a step pacer in the pattern and the model and hold_snm benches
 without the stand-in (61 minutes), 388 in that of 1623d92 (59 minutes), and
 442 in that of 07bca3c without a pacer (67 minutes), and 378 in that of
-0551041 with the pacer built from independent sources (58 minutes), whose
-table the README gives.
+0551041 with the pacer built from independent sources (58 minutes). The same
+decks took 385 in the run of f41301a (59 minutes), whose table the README
+gives.
 
 The table below is the earlier one, from the ``.ci/run`` of commit 03a1ed9,
 the design before the self-timed read, in a fresh clone with an empty HOME

@@ -57,11 +57,11 @@ Standby is CEN high with CLK held low. Each input loads your driver with about 1
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 0551041 in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75, 1623d92 and 07bca3c before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit f41301a in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75, 1623d92, 07bca3c and 0551041 before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
 
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-26 05:45 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 05:45 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-26 06:51 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 06:51 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -239,32 +239,32 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit 0551041, whose sign-off wrote the table of results, took 58 minutes on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 2,899 s on its rows and 498 s on its four planted faults, and signoff/tile.toml under a minute. The table gives each bench's CPU minutes in that run, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
+The `.ci/run` of commit f41301a, whose sign-off wrote the table of results, took 59 minutes on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 2,943 s on its rows and 564 s on its four planted faults, and signoff/tile.toml under a minute. The table gives each bench's CPU minutes in that run, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
 
 | Bench | Runs | CPU minutes | Minutes a run (longest) |
 |---|---|---|---|
-| pattern | 6 | 183.5 | 30.6 (32.1) |
-| read_access | 205 | 87.5 | 0.43 (0.66) |
-| bit_write | 7 | 31.9 | 4.6 (4.9) |
-| model | 5 | 15.7 | 3.1 (3.5) |
-| bit_write_hold | 5 | 14.3 | 2.9 (2.9) |
-| wakeup | 5 | 11.4 | 2.3 (2.4) |
-| hold_snm | 500 | 5.9 | 0.01 (0.02) |
-| bit_write_setup | 1 | 4.8 | 4.8 |
-| half_select | 500 | 3.3 | 0.01 (0.02) |
-| read_snm | 500 | 3.2 | 0.01 |
-| write_trip | 500 | 3.1 | 0.01 |
-| standby_leakage | 1 | 2.7 | 2.7 |
-| bist_flow | 1 | 2.2 | 2.2 |
+| pattern | 6 | 189.8 | 31.6 (32.8) |
+| read_access | 205 | 86.3 | 0.42 (0.60) |
+| bit_write | 7 | 30.4 | 4.3 (4.6) |
+| model | 5 | 16.4 | 3.3 (3.6) |
+| bit_write_hold | 5 | 14.4 | 2.9 (3.0) |
+| wakeup | 5 | 11.0 | 2.2 (2.3) |
+| hold_snm | 500 | 8.1 | 0.02 (0.04) |
+| bit_write_setup | 1 | 4.4 | 4.4 |
+| read_snm | 500 | 3.6 | 0.01 |
+| half_select | 500 | 3.3 | 0.01 |
+| write_trip | 500 | 3.2 | 0.01 |
+| standby_leakage | 1 | 2.8 | 2.8 |
+| read_energy | 1 | 2.3 | 2.3 |
+| bist_flow | 1 | 2.3 | 2.3 |
 | pin_cap | 1 | 2.1 | 2.1 |
-| vssl_startup | 205 | 2.0 | 0.01 |
-| read_energy | 1 | 2.0 | 2.0 |
+| vssl_startup | 205 | 1.9 | 0.01 |
 | bist | 1 | 0.1 | 0.1 |
 | bist_reset | 1 | under 0.1 | under 0.1 |
-| tile_rw (signoff/tile.toml) | 5 | 2.2 | 0.45 (0.47) |
-| all rows | | 377.8 | |
+| tile_rw (signoff/tile.toml) | 5 | 2.2 | 0.43 (0.44) |
+| all rows | | 384.6 | |
 
-The rows took 378 CPU minutes, within the 379 that the design before the self-timed read was held to, with 1 minute to spare. The same benches vary by up to a tenth from run to run on this machine, so another run can land above it (442 in the run of commit 07bca3c, 388 in that of 1623d92). The pattern's six runs are about half of it: each covers 67 cycles at steps of 0.502 ns at most, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'), and 5 us of standby, in which a step pacer of independent sources outside the macro lets the steps grow to 50 ns (doc/failures.rst, 'Sign-off over its CPU budget'). The faults are not in the table: their runs took 18.8 CPU minutes, 14.5 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
+The rows took 385 CPU minutes, over the 379 that the design before the self-timed read was held to. The run of commit 0551041, with the same decks but for comments, took 378, and that of 07bca3c, before the step pacer, 442. The same benches vary by up to a tenth from run to run on this machine (hold_snm took 5.9 CPU minutes in the one run and 8.1 in the other), so the budget is met in some runs and missed in others. The pattern's six runs are about half of it: each covers 67 cycles at steps of 0.502 ns at most, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'), and 5 us of standby, in which a step pacer of independent sources outside the macro lets the steps grow to 50 ns (doc/failures.rst, 'Sign-off over its CPU budget'). The faults are not in the table: their runs took 21.3 CPU minutes, 16.8 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
 
 ## Pending
 
