@@ -8,6 +8,7 @@ GENERATED := circuits/tetgate_array.sp circuits/tetgate.sp \
 	benches/bit_write_hold.sp benches/bit_write_hold_samples.csv benches/standby_leakage_samples.csv \
 	benches/bit_write_setup.sp benches/bit_write_setup_samples.csv \
 	benches/wakeup.sp benches/wakeup_samples.csv benches/read_access.sp \
+	benches/standby_entry.sp benches/standby_entry_samples.csv \
 	benches/read_energy.sp benches/standby_leakage.sp
 TABLES := sizing/tables/gm_over_id.csv sizing/tables/off_current_fast.csv \
 	sizing/tables/on_current_slow.csv sizing/tables/write_trip_slow_fast.csv \
@@ -79,6 +80,7 @@ test: fresh lint unit signoff
 # Rewrite the README's table of results from the last sign-off run
 results:
 	$(PYTHON) tools/results_table.py build/signoff/tetgate/report.json README.md
+	$(PYTHON) tools/run_counts.py build/signoff/tetgate build/signoff/tile README.md
 
 clean:
 	rm -rf build spec

@@ -149,6 +149,7 @@ let vmax = @vdd[dc]
 let half = vmax / 2
 let rail90 = 0.9 * vmax
 tran 20p @STOP@
+rusage totiter traniter tranpoints
 meas tran t_rwl50 when v(rwl)=$&half rise=1
 meas tran t_rwl90 when v(rwl)=$&rail90 rise=1
 meas tran t_cross when v(rbl0)=@TRIP@ fall=1

@@ -162,6 +162,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk_meter) v(wen_meter) v(a0_meter) v(a1_meter) v(d0_meter) v(bwen0_meter) v(cen_meter)
 tran 0.01n 208n 0 0.5n uic
+rusage totiter traniter tranpoints
 let vsupply = @vdd[dc]
 
 * take the charge into CLK over each edge

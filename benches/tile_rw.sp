@@ -48,6 +48,7 @@ xload q_load q0 vdd vss sg13g2_buf_1
 .control
 save v(q0) v(rbl0)
 tran 10p 320n
+rusage totiter traniter tranpoints
 * Q0 half a nanosecond before each read wordline falls
 meas tran q_r0 find v(q0) at=91.5n
 meas tran q_r1 find v(q0) at=111.5n

@@ -34,6 +34,7 @@ let vmax = @vdd[dc]
 * Steps grow to 50 ms once the level moves slowly; 2 s is more than ten
 * settling times at every corner.
 tran 1n 2 0 50m
+rusage totiter traniter tranpoints
 meas tran low_end find v(vssl) at=2
 meas tran low_before find v(vssl) at=1.5
 meas tran array_end find i(vmeter) at=2
@@ -51,6 +52,7 @@ echo "array_na = $&array_na"
 * start from the supply
 alter @vstart[pwl] = [ 0 0 0.5n $&vmax ]
 tran 1n 2 0 50m
+rusage totiter traniter tranpoints
 meas tran high_start find v(vssl) at=1n
 meas tran high_end find v(vssl) at=2
 let high_near = high_end + 0.01

@@ -3,7 +3,7 @@
 
 * invert the enable
 xcep CE CEN VDD VDD sg13_lv_pmos w=1.0u l=0.35u       $ CE 1.3 ns after CEN at slow, 0.44 nA off at fast
-xcen CE CEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u      $ only pulls CE down on entry to standby
+xcen CE CEN VSS VSS sg13_lv_nmos w=0.9u l=0.13u       $ CE falls in 1.1 ns at typical; in 3 ns at 0.30 um, and the latches clearing together on that ramp stopped ngspice
 xcebp ceb CE VDD VDD sg13_lv_pmos w=0.30u l=0.35u     $ only turns the header off on entry to standby
 xcebn ceb CE VSS VSS sg13_lv_nmos w=0.60u l=0.13u     $ header on 2.3 ns after CE at slow, 0.8 nA off at fast
 
@@ -55,4 +55,13 @@ xrgnd RGND CE VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4     $ 21 mV at 51 uA (16 
 xvddz VDDZ ceb VDD VDD sg13_lv_pmos w=24.0u l=0.35u ng=12  $ 28 mV droop at slow with the planned loads, 45 mV with the sense and driver sizes in use; 8.0 nA in standby at fast
 xvddw VDDW ceb VDD VDD sg13_lv_pmos w=4.0u l=0.35u ng=2   $ the write wordline drivers' own header: WWL within 20 mV of VDD in a write (bit_write)
 xvssz VSSZ CE VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=3     $ 21 mV rise at slow with the planned loads, 48 mV with the driver sizes in use; 3.5 nA in standby at fast
+
+* decouple the standby rails
+* N+ junctions of 15 x 15 um on the substrate, about 210 fF at 0 V and
+* 165 fF at 0.8 V of reverse bias. With only the rails' wire, the current
+* that the 16 output latch masters switch into VSSZ in a read stopped ngspice
+* with 'timestep too small'. A gate-oxide decoupler of the same charge leaks
+* about 0.5 uA at fast, and a junction next to nothing.
+xdecap_vddz VSS VDDZ dantenna l=15u w=15u
+xdecap_vssz VSS VSSZ dantenna l=15u w=15u
 .ends tetgate_control

@@ -2,7 +2,8 @@
 * Master and slave on SO, the column's sense output, which the master loads
 * with one transmission gate while DONE is low; the sense's own buffered
 * output is left unloaded. The slave opens when DONE rises. CE low sets the
-* slave high, so Q rests at 0 on the output stage's ungated pull-down.
+* slave high through its own feedback once DONE has fallen, so Q rests at 0
+* on the output stage's ungated pull-down.
 .subckt tetgate_q_latch SO DONE CE Q VDDZ VSSZ VDD VSS
 
 * local clock
@@ -31,15 +32,14 @@ xtsn mb DONE s VSS sg13_lv_nmos w=0.30u l=0.13u
 xtsp mb doneb s VDD sg13_lv_pmos w=0.30u l=0.13u
 xsbp sb s VDDZ VDD sg13_lv_pmos w=0.15u l=0.13u
 xsbn sb s VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* The feedback is a NAND with CE, so in standby it drives the slave high
+* itself and no clear fights it. Its pull-downs are doubled for the stack.
 xsfp sf sb VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xsfn sf sb VSSZ VSS sg13_lv_nmos w=0.15u l=0.13u
+xsfcp sf CE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xsfn sf sb sfs VSS sg13_lv_nmos w=0.30u l=0.13u
+xsfcn sfs CE VSSZ VSS sg13_lv_nmos w=0.30u l=0.13u
 xtsfn sf doneb s VSS sg13_lv_nmos w=0.15u l=0.13u
 xtsfp sf DONE s VDD sg13_lv_pmos w=0.15u l=0.13u
-
-* clear
-* CE low holds the slave high from VDD. After wake-up the loop keeps it
-* there from its ungated sides until the first read.
-xclear s CE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 
 * output stage
 * Q idles low, so its pull-up sits behind VDDZ.

@@ -17,7 +17,7 @@ xfn f RWL RGND VSS sg13_lv_nmos w=0.30u l=0.25u
 xfp f RWL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 .ends tetgate_replica_cell
 
-.subckt tetgate_replica RRWL PCB DONE RGND VDDZ VSSZ VDD VSS
+.subckt tetgate_replica RRWL PCB DONE CE RGND VDDZ VSSZ VDD VSS
 
 * replica wordline load
 * Half a row's wire
@@ -76,8 +76,12 @@ xfoot rfoot doneb RGND VSS sg13_lv_nmos w=3.2u l=0.13u
 
 * buffer DONE
 * DONE idles low and its complement high, each held by its ungated side.
+* CE low ends DONE at once, so that the output latches' slaves close before
+* their clear acts and the DONE driver no longer draws on VDDZ as it opens.
 xstage_p doneb rso VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xstage_n doneb rso VSSZ VSS sg13_lv_nmos w=3.2u l=0.13u ng=2
+xstage_cep doneb CE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xstage_n doneb rso stage_foot VSS sg13_lv_nmos w=3.2u l=0.13u ng=2
+xstage_cen stage_foot CE VSSZ VSS sg13_lv_nmos w=6.4u l=0.13u ng=4 $ settled before CLK rises, so wide and at the foot
 xdone_p DONE doneb VDDZ VDD sg13_lv_pmos w=12.8u l=0.13u ng=6
 xdone_n DONE doneb VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 .ends tetgate_replica

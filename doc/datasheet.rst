@@ -79,12 +79,11 @@ The macro's own self-test controller captures Q at the next rising edge.
 Standby is CEN high with CLK held low. The precharge stays on and every
 wordline stays low, so the data are kept. The output latches are cleared
 when CEN rises, and Q is 0 in standby and after wake-up until the first read
-completes. After a read, keep CEN low through one more whole cycle (a write
-or an idle cycle) before you raise it: the replica column restores its
-bitline while CLK is low, and a run in which CEN rose 2 ns after the read's
-falling edge stopped with 'timestep too small', so that case is not
-characterized. CEN must fall at least the wake-up time before the first rising
-edge of CLK after standby. After power-up Q is undefined until the first
+completes. CEN may rise from the hold time after the falling edge of any
+access, a read included, while the replica column still restores its
+bitline: CE falling ends DONE at once, and each output latch is cleared
+through its own feedback once its slave has closed. CEN must fall at least
+the wake-up time before the first rising edge of CLK after standby. After power-up Q is undefined until the first
 read or standby.
 
 Timing
@@ -120,8 +119,10 @@ least                                 done_before_fall at mean minus 3 sigma; 3.
                                       nominal
 Wake-up from standby        10 ns     CEN falling to CLK rising; wakeup: four reads after
                                       the rails start beyond any settled standby level
-Read to standby             one cycle after a read, CEN stays low through one more
-                                      cycle before it rises (see Operation)
+Access to standby           2 ns      CLK falling to CEN rising, after a read or a write;
+                                      standby_entry: CEN rising at the hold and 5 ns
+                                      after a read of ones and at the hold after a write,
+                                      Q below 10% of VDD 50 ns later, both words read back
 =========================== ========= ==================================================
 
 CLK to Q at each corner, from the read_access bench (a read of an all-ones
@@ -166,11 +167,9 @@ about 1 ps above the 0.5 ns that the rows hold at slow and slow_fast. The row
 replica_margin_nominal judges fast on its nominal run alone (0.729 ns).
 
 The read wordline and the replica wordline are below 10% of VDD before the
-precharge turns on at every corner (row wordline_overlap, nominal). In one
-of the 100 samples at slow (sample 64) the read wordline stayed above 10% of
-VDD until after CLK fell, 4.0 ns after DONE, and was still above it 0.118 ns
-after PCB had fallen below 90% of VDD. That row judges the nominal runs
-only, so this sample is not held to it, and its cause has not been traced.
+precharge turns on at every corner (row wordline_overlap, nominal) and in
+every one of the 100 mismatch samples at slow and slow_fast (row
+wordline_overlap_mismatch).
 
 Electrical characteristics
 --------------------------
@@ -217,6 +216,36 @@ Standby leakage per bit           14.1 pA   typical, 0.80 V, 27 C, inputs at the
                                             leaks most (schematic, extracted tile); 3.62 nA
                                             for the macro
 ================================= ========= ===================================================
+
+A read's supply charge at typical splits by block as follows. Each block's
+supply pins were given their own 0 V source in a copy of the read_energy
+deck, run outside the sign-off on the design of commit @COMMIT@ with 1 ns
+steps, and each source's current was integrated over the read's window (the
+falling edge before the read to its own). The blocks add up to the supply's
+1,232 fC (0.986 pJ), and the switched rails' own share is under 1 fC.
+
+=============================================================== ======= =====
+Block                                                           Charge  Share
+=============================================================== ======= =====
+Read bitlines of columns 1 to 15 (precharge and keeper)         405 fC  33%
+Sense stages of columns 1 to 15 (skewed inverter and buffer)    162 fC  13%
+Replica sense, DONE buffer and DONE driver                      162 fC  13%
+Read wordline drivers and their header (a row and the replica)  149 fC  12%
+Replica bitline (precharge and keepers)                         132 fC  11%
+Control (PCB, REN, DONE's complement, CE, WEN, WREN)            82 fC   7%
+Output latches (16)                                             65 fC   5%
+Column 0 in the drawn tile (precharge, sense, eight cells)      40 fC   3%
+Cells of the read row outside the tile (foot pull-ups)          22 fC   2%
+Decoder's predecoders and NAND3 gates                           9 fC    1%
+Replica cells and write drivers                                 6 fC    0%
+=============================================================== ======= =====
+
+Every read bitline of an all-ones word is fully discharged by the time DONE
+ends the read at typical, because DONE is timed for the slowest cell at
+slow, so the bitlines and their sense stages' crowbar current take nearly
+half of the read. The schematic's budget of 0.90 pJ (row read_energy_budget),
+which leaves room for the wire that drawing the periphery adds, is not met.
+doc/failures.rst ('Read energy over its budget') records the attempts.
 
 At typical the supply current splits into 2.25 nA for the 248 cells outside the tile, 0.06 nA for the tile, 0.47 nA for the write drivers, 0.34 nA for the decoder, 0.28 nA for the read paths outside the tile, 0.10 nA for the replica, 0.09 nA for the output latches and 0.04 nA for the control, and the latch ground
 settles at 145 mV.
@@ -456,7 +485,8 @@ compared on the falling edge after that. The controller needs the macro's held
 Q: the latest CLK-to-Q (20 ns) must pass before the capturing edge, and the
 next read may change Q no sooner than the earliest CLK-to-Q (2.5 ns) after it.
 After the last read of a test, CEN stays low with CLK held for one more cycle,
-because standby clears Q before the capturing edge. Reset is asynchronous and
+because standby clears Q before the controller's capturing edge. The macro
+itself would allow CEN to rise at the hold time after that read. Reset is asynchronous and
 gives every output a defined value before the first clock edge.
 
 The controller is checked in Icarus under cocotb (``make bist``). The macro is

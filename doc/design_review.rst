@@ -367,3 +367,81 @@ masked columns, which this design does not have yet.
      - Project row wordline_overlap (RWL and RRWL below 10% of VDD before
        PCB falls below 90%) at every corner; read_energy.
 
+
+Fourth review: the landed self-timed read
+-----------------------------------------
+
+The self-timed read was read as a designer reads it, and read_access was
+rerun with its waveforms saved. A bench of the whole macro written outside
+the project, in the way an integrator writes one, was run against it. The
+plan of the next steps was reviewed by hand. The table keeps the findings
+that this design covers. ST-2, ST-7 and DR-23, DR-24, DR-26 and DR-27 come
+with the read's margins under mismatch at fast and with the write-back of
+masked columns, which this design does not have yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - ST-1
+     - serious
+     - CEN rising at the hold after a read: CE falls while DONE is high,
+       each latch's clear fights its open slave and VDDZ collapses under
+       the DONE driver. After a write the clear is a ratioed set against
+       the slave's feedback.
+     - CE ends DONE through a NAND in the replica's DONE buffer. The
+       latch's clear device is gone, and its slave feedback is a NAND with
+       CE that sets the slave once it has closed. The datasheet's
+       restriction after a read is removed.
+     - Project rows standby_entry and standby_entry_q at 0.72 V at every
+       corner and standby_entry_supply and standby_entry_q_supply at
+       typical and fast.
+   * - ST-3
+     - serious
+     - One of 100 samples at slow kept its read wordline above 10% of VDD
+       0.118 ns after the precharge turned on.
+     - Traced to the row's 0.8 um DONE pull-down, alone below the
+       pull-up's threshold once VDDR has fallen; now 1.2 um
+       (doc/failures.rst, 'Read wordline held up after DONE').
+     - Project row wordline_overlap_mismatch on every sample at slow and
+       slow_fast; wordline_overlap nominal at every corner.
+   * - ST-4
+     - moderate
+     - Read energy is 0.980 pJ at typical against the specification's 1.0
+       pJ while the periphery's wire is still estimated.
+     - Not met. The read's charge is split by block in the datasheet, and
+       three attempts at 0.90 pJ are recorded (doc/failures.rst, 'Read
+       energy over its budget').
+     - Project row read_energy_budget (0.90 pJ at typical), pending in
+       signoff/pending.
+   * - ST-5
+     - serious
+     - The macro's netlist stopped ngspice in an ordinary bench, in a read
+       and at standby entries, and the project's own decks passed only with
+       a step pacer and breakpoints on CEN.
+     - Junction decouplers on VDDZ and VSSZ, and a CE pull-down that
+       ends CE's ramp before the latches clear on it (doc/failures.rst, 'A
+       NaN behind timestep too small'). The pacer and the CEN points are
+       gone from every bench.
+     - Every whole-macro bench in the sign-off, with the settings that
+       the README gives for a bench of the macro.
+   * - ST-6
+     - minor
+     - The sign-off's cost was budgeted in CPU minutes, which vary by a
+       tenth between runs of the same decks.
+     - Every transient deck prints ngspice's time points and iterations.
+     - tools/run_counts.py and the README's run-time table.
+   * - DR-25
+     - serious
+     - standby_entry as first planned, with every entry followed by the
+       rails' settling, costs thousands of CPU minutes.
+     - Each entry ends 100 ns after CEN rises. Retention and wake-up from
+       settled rails stay with wakeup and standby_leakage's read-back. The
+       sweep of entry times ran outside the sign-off (doc/failures.rst,
+       'Standby entered while the replica restores').
+     - standby_entry; the sweep's record.

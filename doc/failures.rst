@@ -266,6 +266,24 @@ control. The rail now has a pull-down of its own at DONE, so the selected
 driver takes its wordline most of the way down through its own pull-up, and
 the row's small DONE pull-down finishes below the PMOS threshold.
 
+That finish was still too slow in one mismatch sample at slow. In sample 64
+of 100 (seed 64) RWL0 stayed above 10% of VDD 4.0 ns after DONE and 0.118 ns
+after PCB had fallen below 90% of VDD, while the other 99 samples left
+0.03 to 2 ns (mean 1.12 ns, sigma 0.41 ns). A copy of that sample's deck with
+the decoder's nodes saved showed the cause: VDDR was below 10% 1.14 ns
+after DONE, and the row's pull-up followed it down only to about 0.5 V,
+where its gate was still low and it stopped conducting. Below that the
+0.8 um DONE pull-down alone sank about 15 uA near threshold, so RWL0 crept
+down at 0.17 V/ns, and REN raised the row's NAND3 output only 3.65 ns after
+DONE. The sample also had a late DONE (17.04 ns against 16.43 ns
+nominal). Doubling the clamp moved the overlap only to 0.098 ns. The DONE
+pull-down is now 1.2 um: sample 64 then reaches 10% 2.81 ns after DONE, and
+over the 100 samples at slow the smallest margin is 1.08 ns (mean 1.95 ns,
+sigma 0.35 ns). The wider device loads DONE, which comes 25 ps later at slow
+nominal and CLK to Q 61 ps later (``signoff sim signoff/tetgate.toml
+read_access --corner slow`` with 100 samples, before and after). The row
+wordline_overlap_mismatch now judges every sample at slow and slow_fast.
+
 DONE edge too slow for its load
 -------------------------------
 
@@ -307,6 +325,41 @@ are cut from the read ground by the sense's first stage as soon as the sense
 trips, and the header, the DONE driver and the latches' transmission gates
 were made smaller: 0.98, then 0.945 pJ. The architecture's budget of 0.8 pJ
 is not met.
+
+Read energy over its budget
+---------------------------
+
+The schematic must read at 0.90 pJ or less at typical, to leave room for
+the wire that drawing the periphery adds. It reads at 0.986 pJ (row
+read_energy_budget). A split of the read's charge by block (the datasheet's
+table) puts 33% in the fully discharged bitlines and 13% in their sense
+stages, which sit in the drawn tile, and 11% in the replica bitline, whose
+load and four stacks set the replica's tracking. Three attempts were run on
+copies of the design outside the sign-off (``signoff sim
+signoff/tetgate.toml read_energy --corner typical`` and ``read_access`` at
+slow and fast, nominal):
+
+* The read wordline drivers' header and clamp were removed, so that REN and
+  the NAND3 end the wordlines: 0.922 pJ, but the read wordline then stayed
+  up 1.8 ns into the precharge at slow. Resized so that it did not, the
+  best case read at 0.918 pJ with a replica margin of 0.721 ns at fast
+  (0.73 ns before), and CLK to Q at slow rose to 18.14 ns where the margin
+  was held. This also undoes the rule that DONE ends the wordlines at
+  their drivers, so it was not taken.
+* With that rule kept, the clamp was stopped one PMOS threshold above VSS
+  and the drivers were drawn with two fingers on a shared VDDR diffusion:
+  0.9575 pJ, with every nominal timing figure met but the read wordline
+  below 10% only 0.39 ns before the precharge at slow, where the row's
+  DONE pull-down had just been widened for a mismatch sample (Read
+  wordline held up after DONE). It was not taken.
+* One shared complement of DONE for the 16 output latches in place of their
+  own inverters saves a further 10 fC (0.949 pJ with the change above),
+  measured on a hand-edited copy of the deck with no timing run.
+
+None of these reaches 0.90 pJ. About half of the read's charge is in the
+tile's read path and the replica's tracking load, so the budget needs a
+change of architecture, for example a sense that stops each column's
+discharge at its own trip, or a narrower bitline swing.
 
 Model read judged against DONE at slow
 --------------------------------------
@@ -422,10 +475,25 @@ With a read just before standby and CEN rising 2 ns after that read's
 falling edge, every pattern run but two stopped with 'timestep too small' 5
 to 9 ns after CLK fell (the ``.ci/run`` of commit 46df820). CE fell while
 DONE was still high, so each output latch's clear fought its open slave,
-and VDDZ collapsed under the DONE driver. The pattern now puts a write
-between that read and standby, and the datasheet asks for a whole cycle
-between a read and standby. A design that forces DONE low and closes the
-slaves when CE falls is not built, so that entry stays uncharacterized.
+and VDDZ collapsed under the DONE driver. Even after a write the clear was
+a ratioed set of a 0.30 um PMOS against the slave feedback's 0.15 um NMOS on
+VSSZ. For a while the pattern put a write between that read and standby, and
+the datasheet asked for a whole cycle between a read and standby.
+
+CE now ends DONE through a NAND in the replica's DONE buffer (its foot on
+VSSZ, a PMOS on CE from VDD), so the slaves close within a gate delay of CE.
+The latch's clear device is gone. Its slave feedback is a NAND of the
+slave's complement and CE, so once the slave has closed the feedback itself
+drives the slave high, and nothing is left to fight. standby_entry runs the
+entry at the hold after a read of ones, at the worst point of the
+replica's restore and at the hold after a write. CEN was swept outside the
+sign-off every 1 ns after the read's falling edge, from 2 to 9 ns at slow
+(DONE is low about 8.4 ns after CLK falls there) and from 2 to 5 ns at
+fast, on copies of the standby_entry deck with the first entry moved (0.5 ns
+steps). Every point gave 0 bit errors and Q at 0 in standby. The supply's
+peak through the entry was 112.1 to 115.5 uA at slow, highest at the hold
+and next at 5 ns (114.0 uA), and 238.8 to 241.6 uA at fast, highest at 5 ns.
+So 5 ns is the second case of standby_entry.
 
 A NaN behind 'timestep too small'
 ---------------------------------
@@ -484,6 +552,36 @@ starts again from a short step, so no step through the entry grows past
 signoff/tetgate.toml pattern --corner fast`` and ``--corner fast_slow`` at
 0.72 V, with the run cut at 780 ns). The cause of the NaN itself is still
 not known, so a stop at another fast event stays possible.
+
+A copy of the pattern without the pacer and the CEN points (typical, 0.80
+V, reltol 3e-4, steps of at most 1 ns, cut at 700 ns) stopped 4.8 ns into
+its first read, at 684.8 ns, as an integrator's bench had. The read's stop
+came from the switched rails. The 16 output latch masters switch their
+current into VSSZ at once, and VDDZ and VSSZ carried only their 35 fF of
+wire. The same copy ran through 700 ns with 200 fF of wire on each rail
+(3,039 time points, 11,638 iterations), with a 130 um2 MIM capacitor on each
+(3,023 and 11,631) and with an N+ junction of 15 x 15 um on each (2,864 and
+11,182). A gate-oxide decoupler was measured and left out: a 20/0.13 um lv
+NMOS gives 11.9 fF and draws 32 nA through its gate at fast and 0.88 V. The
+junctions, about 210 fF each at 0 V, are now in the control.
+
+With the junctions in place and neither pacer nor CEN points, the whole
+pattern at reltol 1e-4 stopped at typical (0.80 V) at 745.5 ns with steps of
+at most 2 ns, 3.5 ns after CEN rose behind the last write. With steps of up
+to 50 ns it ran through at typical (17,694 time points, 0 bit errors) but
+stopped at fast (0.72 V) at 744.7 ns. Waveforms of the stopping copy showed
+CE falling from 0.8 to 0.2 V over 3.1 ns, through a 0.30 um pull-down sized
+for CEN's pin capacitance alone. On that ramp the eight latches that held
+ones were cleared together while the VSSZ footer turned off under them. With
+a 1.2 um pull-down the pattern ran through 800 ns at typical with 2 ns
+steps, and at fast with 2 ns and with 50 ns steps, but CEN's pin capacitance
+rose from 4.08 to 5.98 fF against its 6 fF. CE's pull-down is now 0.9 um:
+CE falls from 90% to 10% in 1.13 ns at typical (0.81 ns at 1.2 um), CEN
+loads its driver with 5.34 fF, and the pattern ran through 800 ns with 2 ns
+steps at typical (0.80 V) and at fast (0.72 V). The device whose
+evaluation gives the NaN is still not known. The whole-macro benches now run
+with steps of at most 2 ns, as an integrator's bench would, and with no pacer
+and no breakpoints.
 
 Sign-off over the landing time
 ------------------------------

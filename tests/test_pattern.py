@@ -136,3 +136,43 @@ def test_unknown_kind_fails():
     words = [0x1234]
     with pytest.raises(CurveError, match="unknown sample kind"):
         pattern.check(waveform(words), [(39e-9, "precharge", 0, 0x1234)], VDD)
+
+
+def test_standby_peak_takes_the_highest_bit_at_the_standby_samples():
+    times = [0.0, 10e-9, 20e-9]
+    columns = {"time": times}
+    for bit in range(16):
+        columns[f"v(q{bit})"] = [0.0, 0.0, 0.0]
+    columns["v(q3)"] = [0.0, 0.02, 0.04]
+    columns["v(q9)"] = [0.0, 0.05, 0.0]
+    standby = [(5e-9, "standby", -1, 0), (15e-9, "standby", -1, 0)]
+    # q9 at 5 ns is 0.025 V, q9 at 15 ns 0.025 V, q3 at 15 ns 0.03 V
+    assert pattern.standby_peak(columns, standby) == pytest.approx(0.03)
+    # a read sample at the highest point is not a standby sample
+    assert pattern.standby_peak(columns, standby + [(10e-9, "read", 0, 0)]) == pytest.approx(0.03)
+    assert pattern.standby_peak(columns, [(10e-9, "standby", -1, 0)]) == pytest.approx(0.05)
+
+
+def test_standby_peak_is_none_without_standby_and_refuses_missing_columns():
+    columns = waveform([0xFFFF])
+    assert pattern.standby_peak(columns, samples_for([0xFFFF])) is None
+    del columns["v(q15)"]
+    with pytest.raises(CurveError, match="q15"):
+        pattern.standby_peak(columns, [(10e-9, "standby", -1, 0)])
+    with pytest.raises(CurveError, match="outside"):
+        pattern.standby_peak(waveform([0xFFFF]), [(1.0, "standby", -1, 0)])
+
+
+def test_main_prints_the_standby_level_in_percent_of_the_supply(tmp_path, monkeypatch, capsys):
+    lines = ["time " + " ".join(f"v(q{bit})" for bit in range(16))]
+    lines += [f"{time:g} " + " ".join("0.0144" if bit == 7 else "0" for bit in range(16))
+              for time in (0.0, 100e-9)]
+    (tmp_path / "q.txt").write_text("\n".join(lines) + "\n")
+    samples = tmp_path / "samples.csv"
+    samples.write_text("time_ns,kind,word,expected\n50.00,standby,-1,0000\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.72")
+    assert pattern.main(["pattern", str(samples)]) == 0
+    printed = capsys.readouterr().out
+    assert "standby_q_pct = 2.000" in printed
+    assert "bit_errors = 0" in printed

@@ -135,7 +135,7 @@ def top():
               f"xarray {bus('WBL', BITS)} {bus('WBLB', BITS)} {bus('WWL', WORDS)} {bus('RWL', WORDS)} "
               f"PCB {bus('SO', BITS)} RGND VSSL VDDZ VSSZ VDD VSS tetgate_array", "",
               "* replica column beside column 15",
-              "xreplica RRWL PCB DONE RGND VDDZ VSSZ VDD VSS tetgate_replica", "",
+              "xreplica RRWL PCB DONE CE RGND VDDZ VSSZ VDD VSS tetgate_replica", "",
               "* output latches"]
     for column in range(BITS):
         lines.append(f"xlatch{column} SO{column} DONE CE Q{column} VDDZ VSSZ VDD VSS tetgate_q_latch")

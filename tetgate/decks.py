@@ -1,31 +1,22 @@
 """Type out the whole-macro and column benches and their expected samples."""
 
-import math
 from pathlib import Path
 
 from .array import (BITS, DONE_FF, PCB_FF, STANDBY_RAIL_FF, TILE_COLUMNS, TILE_ROWS, VDDW_FF, WORDS,
                     bitline_loads, in_tile, load_line, rail_loads, wordline_loads)
 from .leakage import SWITCH_DEVICES, device_vectors, leakage_measures, supply_devices
 from .schedule import (CHECKERBOARD, INPUT_SETUP_NS, PERIOD_NS, START_NS, WAKE_VSSL_V, bit_write,
-                       bit_write_hold, hold_stress, pattern, read_access, read_energy, standby_leakage,
-                       wakeup)
+                       bit_write_hold, hold_stress, pattern, read_access, read_energy, standby_entry,
+                       standby_leakage, wakeup)
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_write_driver",
           "tetgate_wl_driver", "tetgate_rwl_driver", "tetgate_decoder", "tetgate_control",
           "tetgate_vssl_bias", "tetgate_replica", "tetgate_q_latch", "tetgate_tile"]
 LEVELS = ["tetgate_array", "tetgate"]
-
-# Step pacer: at 200 MHz, 0.135 V and reltol 1e-4 the pacer alone holds the
-# steps to 0.474 ns at most. Its truncation error, and so its frequency,
-# follows the tolerance. It stops at least this long after CEN rises, and
-# starts again at least this long before CEN falls.
-PACE_MHZ = 200
-PACE_VOLTS = 0.135
-PACE_RELTOL = "1e-4"
-PACE_ENTRY_NS = 40.0
-PACE_WAKE_NS = 30.0
-
+# Longest step of the whole-macro benches, as an integrator's bench would set
+# it. Steps of up to 50 ns gave the same figures at typical.
+MAX_STEP = "2n"
 
 def hold_measures(schedule):
     """Smallest latch differential, in the direction of the stored bit, of every stressed cell."""
@@ -101,7 +92,8 @@ def control_lines(schedule, saves, max_step, measures, tail_ns=0.0):
     groups = [saves[index:index + 8] for index in range(0, len(saves), 8)]
     return (["", ".control", "set wr_singlescale", "set wr_vecnames"]
             + [f"save {' '.join(group)}" for group in groups]
-            + [f"tran 0.1n {schedule.stop() + tail_ns:.1f}n 0 {max_step} uic"]
+            + [f"tran 0.1n {schedule.stop() + tail_ns:.1f}n 0 {max_step} uic",
+               "rusage totiter traniter tranpoints"]
             + measures + [".endc", ".end", ""])
 
 
@@ -123,57 +115,10 @@ def read_states(path, rbl):
             for index in range(0, len(low), 16)]
 
 
-# Steps of at most 0.5 ns: with 1 ns, mismatch-free runs of the whole macro
-# stopped with 'timestep too small' in reads and at standby entry. ngspice's
-# ngdebug showed a NaN in the solution each time, after which every shorter
-# step failed too, so the stop comes from a Newton iterate thrown far off on
-# a long step, not from the tolerance (doc/failures.rst).
-def pacer(schedule):
-    """Two capacitors on sines that run while the macro is enabled and stop in standby.
-
-    Each sine is stopped by a second source in series, started on a whole
-    period with the opposite phase, and restarted by a third, so all three
-    are independent sources and each capacitor holds a constant in standby.
-    """
-    period = 1e3 / PACE_MHZ
-    stops, starts = [], []
-    for entry, wake in schedule.standbys:
-        stops.append(math.ceil((entry + PACE_ENTRY_NS) / period) * period)
-        if wake is not None:
-            starts.append(math.floor((wake - PACE_WAKE_NS) / period) * period)
-    if any(start <= stop for stop, start in zip(stops, starts)):
-        raise ValueError("a standby is too short for the step pacer to stop")
-    amplitude = f"{PACE_VOLTS:g}"
-    lines = ["", "* step pacer",
-             "* Two capacitors on sines, apart from the macro, keep the solver's",
-             "* steps near 0.5 ns or under while the macro is enabled, and let",
-             "* them grow in standby, where nothing switches. Longer steps through",
-             "* the macro's edges stopped runs with a NaN in the solution."]
-    for name, phase in (("sine", 0), ("cosine", 90)):
-        # offsets keep each series source at 0 V before its start
-        rest = PACE_VOLTS * math.sin(math.radians(phase))
-        sources = [(1.0, phase, 0.0)]
-        for stop in stops:
-            sources.append((rest, phase + 180, stop))
-        for start in starts:
-            sources.append((-rest or 0.0, phase, start))
-        node = "0"
-        for index, (offset, angle, delay) in enumerate(sources):
-            top = f"pace_{name}" if index == len(sources) - 1 else f"pace_{name}{index}"
-            lines.append(f"vpace_{name}{index} {top} {node} sin({offset:g} {amplitude} "
-                         f"{PACE_MHZ}MEG {delay:.3f}n 0 {angle % 360})")
-            node = top
-        lines.append(f"cpace_{name} pace_{name} 0 1p")
-    return lines
-
-
-def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step="0.5n", states=None,
-               shunt=True, paced=False):
+def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step=None, states=None,
+               shunt=True):
     lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS, shunt)
-    if paced:
-        if reltol != PACE_RELTOL:
-            raise ValueError(f"the step pacer is set for reltol {PACE_RELTOL}, not {reltol}")
-        lines += pacer(schedule)
+    max_step = max_step or MAX_STEP
     pins = " ".join(name.lower() for name in schedule.signals())
     pins += " " + " ".join(f"q{bit}" for bit in range(BITS))
     lines += ["", "* macro", f"xdut {pins} vdd vss tetgate", "",
@@ -234,7 +179,7 @@ def column_deck(schedule, measures, reltol="1e-4", max_step="1n"):
         lines.append(f"xpre{column} rbl{column} pcb so{column} vdd tetgate_precharge")
         lines.append(f"xsense{column} rbl{column} so{column} sd{column} vddz vssz vdd vss tetgate_sense")
     lines += ["", "* replica column and output latches",
-              "xreplica rrwl pcb done rgnd vddz vssz vdd vss tetgate_replica"]
+              "xreplica rrwl pcb done ce rgnd vddz vssz vdd vss tetgate_replica"]
     lines += [f"xlatch{column} so{column} done ce q{column} vddz vssz vdd vss tetgate_q_latch"
               for column in range(BITS)]
     # The lines carry the array's own loads (tetgate/array.py). Columns 2 to
@@ -375,6 +320,23 @@ def release_measures(fall):
     ]
 
 
+def entry_measures(schedule, window_ns=100.0):
+    """Supply's peak current and DONE's level through each standby entry."""
+    lines = ["let isupply = -i(vdd)", "let entry_peak_ua = 0", "let standby_done_pct = 0"]
+    for index, (entry, _) in enumerate(schedule.standbys):
+        lines += [
+            f"meas tran entry_peak{index} max isupply from={entry:.2f}n to={entry + window_ns:.2f}n",
+            f"meas tran done_at{index} find v(xdut.done) at={entry + window_ns / 2:.2f}n",
+            f"let peak{index} = entry_peak{index} * 1e6",
+            f"let done{index} = done_at{index} / @vdd[dc] * 100",
+            f"let entry_peak_ua = (peak{index} gt entry_peak_ua) * peak{index}"
+            f" + (peak{index} le entry_peak_ua) * entry_peak_ua",
+            f"let standby_done_pct = (done{index} gt standby_done_pct) * done{index}"
+            f" + (done{index} le standby_done_pct) * standby_done_pct"]
+    lines += ['echo "entry_peak_ua = $&entry_peak_ua"', 'echo "standby_done_pct = $&standby_done_pct"']
+    return lines
+
+
 def write_samples(name, schedule):
     path = BENCHES / f"{name}_samples.csv"
     rows = ["# generated by tetgate/decks.py; do not edit", "time_ns,kind,word,expected"]
@@ -392,12 +354,8 @@ def main():
     checked = ["wrdata q.txt " + " ".join(q_nodes())]
     saves = q_nodes() + ["v(clk)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
 
-    # At a 1 ns step, four of six runs at reltol 2e-4 and two at 1e-4 stopped with
-    # 'timestep too small'; reltol 5e-5 took 58 minutes a run. Paced to 0.5 ns,
-    # runs at 2e-4 still stopped in reads. The pacer lets the standby's steps grow.
     schedule = pattern()
-    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves,
-                                     max_step="50n", paced=True))
+    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves))
     write_samples("pattern", schedule)
 
     schedule = bit_write()
@@ -408,6 +366,12 @@ def main():
                                        saves + ["v(xdut.wwl3)", "v(xdut.wwl12)", "v(xdut.wbl0)",
                                                 "v(xdut.vssl)", "v(xdut.vddw)"]))
     write_samples("bit_write", schedule)
+
+    schedule = standby_entry()
+    write_deck("standby_entry", macro_deck("standby entry bench", schedule,
+                                           checked + entry_measures(schedule),
+                                           saves + ["i(vdd)", "v(xdut.done)"]))
+    write_samples("standby_entry", schedule)
 
     schedule = bit_write_hold()
     write_deck("bit_write_hold", macro_deck("back-to-back write bench at the published hold time",
@@ -448,8 +412,7 @@ def main():
     write_deck("read_energy", macro_deck("read energy bench", schedule,
                                          energy_measures(write_start, write_start + PERIOD_NS,
                                                          "write_energy_pj")
-                                         + energy_measures(read_start, read_start + PERIOD_NS), ["i(vdd)"],
-                                         max_step="1n"))
+                                         + energy_measures(read_start, read_start + PERIOD_NS), ["i(vdd)"]))
 
     # The latch ground settles in microseconds at fast, so steps of 5 us are allowed.
     schedule, windows = standby_leakage()

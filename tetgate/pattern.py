@@ -78,6 +78,18 @@ def value_at(times, values, time):
     return values[low] + share * (values[high] - values[low])
 
 
+def standby_peak(columns, samples, bits=BITS):
+    """Highest level of any Q bit at the standby samples, in V, or None without one."""
+    times = [time for time, kind, _, _ in samples if kind == "standby"]
+    if not times:
+        return None
+    names = [f"v(q{bit})" for bit in range(bits)]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise CurveError(f"no column for {', '.join(missing)}")
+    return max(value_at(columns["time"], columns[name], time) for time in times for name in names)
+
+
 def check(columns, samples, vdd, bits=BITS):
     """Count wrong bits; return (errors by kind, worst margin to vdd/2 in V, failures)."""
     names = [f"v(q{bit})" for bit in range(bits)]
@@ -118,6 +130,7 @@ def main(argv):
         samples = read_samples(argv[1])
         columns = read_table(folder / "q.txt")
         errors, worst, failures = check(columns, samples, vdd)
+        peak = standby_peak(columns, samples)
     except CurveError as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
@@ -127,6 +140,8 @@ def main(argv):
     for kind in KINDS:
         print(f"{kind}_bit_errors = {errors[kind]}")
     print(f"q_margin_mv = {worst * 1000:.1f}")
+    if peak is not None:
+        print(f"standby_q_pct = {max(peak, 0.0) / vdd * 100:.3f}")
     print(f"bit_errors = {sum(errors.values())}")
     return 0
 

@@ -9,11 +9,6 @@ SAMPLE_LEAD_NS = 1.0
 EDGE_NS = 0.1
 START_NS = 20.0
 STANDBY_NS = 5000.0
-# CEN holds its level through extra source points this far apart after it rises
-FINE_STEP_NS = 0.25
-# The pattern's standby entry is stepped finely this long: runs stopped with a
-# NaN 3 to 7 ns after CEN rose, where the steps had grown past 0.4 ns.
-STANDBY_ENTRY_NS = 20.0
 # above the highest settled latch ground at mean plus 3 sigma (vssl_startup, 282 mV at fast)
 WAKE_VSSL_V = 0.29
 
@@ -45,7 +40,6 @@ class Schedule:
         self.q_kind = "hold"
         self.samples = []
         self.writes = []
-        self.fine = []
         self.standbys = []
         self.cycles = 0
 
@@ -97,19 +91,20 @@ class Schedule:
     def read(self, address):
         self.cycle(False, address)
 
-    def standby(self, duration, wake=True, fine_ns=0.0):
-        """CEN high a hold time after the last edge, low a wake-up time before the next.
+    def standby(self, duration, wake=True, entry_ns=HOLD_NS):
+        """CEN high entry_ns after the last falling edge, low a wake-up time before the next rise.
 
-        Q is sampled halfway through, where it must have cleared. For fine_ns
-        after CEN rises its source gets a point every FINE_STEP_NS, each a
-        breakpoint that keeps the simulator's steps short."""
+        Q is sampled halfway between CEN rising and the end of the standby,
+        where it must have cleared."""
+        if entry_ns < HOLD_NS:
+            raise ValueError(f"CEN rises {entry_ns} ns after CLK falls, inside the {HOLD_NS} ns hold")
+        if entry_ns >= duration:
+            raise ValueError(f"a standby of {duration} ns ends before CEN rises at {entry_ns} ns")
+        entry = self.time + entry_ns
         self.sample_q(self.time + HOLD_NS / 2)
-        self.set("CEN", 1, self.time + HOLD_NS)
-        if fine_ns:
-            self.fine.append(("CEN", self.time + HOLD_NS, fine_ns))
-        self.samples.append((self.time + duration / 2, "standby", -1, 0))
+        self.set("CEN", 1, entry)
+        self.samples.append((entry + (duration - entry_ns) / 2, "standby", -1, 0))
         self.q, self.q_word, self.q_kind = 0, -1, "hold"
-        entry = self.time + HOLD_NS
         self.time += duration
         wake_time = self.time + PERIOD_NS / 2 - WAKE_NS if wake else None
         if wake:
@@ -125,11 +120,6 @@ class Schedule:
                 points.append(f"0 {level}")
             else:
                 points.append(f"{time - EDGE_NS / 2:.2f}n {previous} {time + EDGE_NS / 2:.2f}n {level}")
-            for signal, start, length in self.fine:
-                if signal == name and start == time:
-                    steps = int(round(length / FINE_STEP_NS))
-                    points += [f"{start + EDGE_NS / 2 + step * FINE_STEP_NS:.2f}n {level}"
-                               for step in range(1, steps + 1)]
         return " ".join(points)
 
     def finish(self):
@@ -144,12 +134,10 @@ def pattern():
     schedule = Schedule()
     for word in range(WORDS):
         schedule.write(word, CHECKERBOARD[word])
-    # Q must hold the word read through a write, then clear in standby. Standby
-    # follows a whole cycle after the read, as the datasheet asks: CEN rising
-    # while the replica still restores its bitline stopped the run.
+    # Q must hold the word read through a write, then clear in standby.
     schedule.read(WORDS - 1)
     schedule.write(WORDS - 1, CHECKERBOARD[WORDS - 1])
-    schedule.standby(STANDBY_NS, fine_ns=STANDBY_ENTRY_NS)
+    schedule.standby(STANDBY_NS)
     for word in range(WORDS):
         schedule.read(word)
     for word in range(WORDS):
@@ -266,6 +254,35 @@ def standby_leakage():
     schedule.read(1)
     schedule.finish()
     return schedule, windows
+
+
+# Standby entry: each standby lasts this long after CEN rises
+ENTRY_STANDBY_NS = 100.0
+ENTRY_WORD = 3
+ENTRY_OTHER_WORD = 12
+ENTRY_OTHER_DATA = 0xA5A5
+# CEN rises this long after a read's falling edge in the second case, the
+# worst entry of the sweep at slow and fast
+ENTRY_WORST_NS = 5.0
+
+
+def standby_entry(read_entries=(HOLD_NS, ENTRY_WORST_NS)):
+    """Standby entered after a read of ones at each of read_entries, and after a write.
+
+    Each standby is short, because the rails take tens of microseconds to
+    settle. Both words are read back after the last wake-up."""
+    schedule = Schedule()
+    schedule.write(ENTRY_WORD, 0xFFFF)
+    for entry_ns in read_entries:
+        schedule.read(ENTRY_WORD)
+        schedule.standby(entry_ns + ENTRY_STANDBY_NS, entry_ns=entry_ns)
+    schedule.read(ENTRY_WORD)
+    schedule.write(ENTRY_OTHER_WORD, ENTRY_OTHER_DATA)
+    schedule.standby(HOLD_NS + ENTRY_STANDBY_NS)
+    schedule.read(ENTRY_WORD)
+    schedule.read(ENTRY_OTHER_WORD)
+    schedule.finish()
+    return schedule
 
 
 def read_access():

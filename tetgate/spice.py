@@ -110,6 +110,11 @@ def subcircuits(folder=CIRCUITS):
     return found
 
 
+# Kit passives that carry no supply current of their own: wire loads and the
+# standby rails' junction decouplers
+PASSIVES = ("cparasitic", "dantenna")
+
+
 def flat_devices(library, cell, path, nets):
     """Yield (path, kind, [drain, gate, source, well nets]) for every transistor under cell."""
     ports, instances = library[cell]
@@ -128,5 +133,5 @@ def flat_devices(library, cell, path, nets):
             if len(inner) != len(here):
                 raise SimulationError(f"{path}.{name} has {len(here)} pins, {kind} has {len(inner)}")
             yield from flat_devices(library, kind, f"{path}.{name}", dict(zip(inner, here)))
-        elif kind != "cparasitic":
+        elif kind not in PASSIVES:
             raise SimulationError(f"{path}.{name} uses unknown cell {kind}")

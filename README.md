@@ -2,7 +2,7 @@
 
 tetgate is a 256-bit static RAM macro of 16 words by 16 bits on IHP SG13G2, for the always-on scratchpad of an accelerator tile. It is built from sg13_lv transistors only and is designed for one supply of 0.72 to 0.88 V (0.80 V typical) at 0 to 85 C. Its main figure is an error-free read at 0.72 V without trim.
 
-Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read buffer. A PMOS pulls the buffer's foot to the supply in every unselected row, so a read never disturbs the latch and an idle cell draws no current from its read bitline. Reads are self-timed. A replica column of four read stacks on a heavier bitline fires DONE after the slowest cell of the row has reached its sense trip. DONE ends the read wordlines at their drivers and closes a latch on every sense output, so Q holds the word last read until the next read completes. A read-ground footer and two standby switches (VDDZ, VSSZ) cut the periphery's leakage while the macro is in standby, and a clamp lifts the latch ground of the array.
+Each bit is a ten-transistor cell: a 6T latch and a decoupled single-ended read buffer. A PMOS pulls the buffer's foot to the supply in every unselected row, so a read never disturbs the latch and an idle cell draws no current from its read bitline. Reads are self-timed. A replica column of four read stacks on a heavier bitline fires DONE after the slowest cell of the row has reached its sense trip. DONE ends the read wordlines at their drivers and closes a latch on every sense output, so Q holds the word last read until the next read completes. A read-ground footer and two standby switches (VDDZ, VSSZ) cut the periphery's leakage while the macro is in standby, and a clamp lifts the latch ground of the array. Each switched rail carries a junction decoupler of about 0.2 pF. CEN may rise at the hold time after any access: CE falling ends DONE at once, and each output latch then clears through its own feedback.
 
 ```
             A[3:0]  CEN WEN CLK                 D[15:0] BWEN[15:0]
@@ -51,9 +51,13 @@ While CLK is low every read bitline is precharged, every wordline is low and the
 | CLK rising to Q, at most | 20 ns | clk_to_q (slow, mean plus 3 sigma) |
 | CLK rising to Q, at least | 2.5 ns | clk_to_q_min (fast) |
 | CEN falling to the first CLK rise after standby | 10 ns | wakeup |
-| CEN rising after a read | not before one more whole cycle | pattern (a write between the read and standby) |
+| CEN rising after any access, a read included | from the hold after CLK falls | standby_entry (at the hold and 5 ns after a read, at the hold after a write) |
 
 Standby is CEN high with CLK held low. Each input loads your driver with about 1 fF (BWEN) to 8 fF (CLK) at typical (rows pin_cap_*). [doc/datasheet.rst](doc/datasheet.rst) is the macro's user guide: its timing with the reference point of every figure, its electrical characteristics at each corner with their sources, its pin capacitances, its main curves, the model and the self-test controller.
+
+### Simulating the macro
+
+circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspice bench on the kit's models. Use `.options method=gear reltol=1e-4` and a maximum step of up to 2 ns; no pacing source, no breakpoints on CEN and no tighter tolerance are needed. Start the transient with `uic` and set the cells' latches with `.ic`, because an operating point of the whole macro takes minutes and can leave latches metastable, and drive the inputs through buffers with finite edges (the benches use the kit's sg13g2_buf_1). Every whole-macro bench of the sign-off runs this way, at every corner, with the KLU solver and a 1 Tohm shunt added (both speed it up or steady the mismatch runs; standby_entry at typical also ran through without them). Trapezoidal integration was not tried on the macro. Steps of up to 50 ns gave the same figures as 2 ns and 0.5 ns at typical in bit_write, bit_write_hold, read_energy, wakeup and standby_entry, but the sign-off proves 2 ns, the step an integrator's bench usually sets. doc/failures.rst ('A NaN behind timestep too small') records why: the NaN that stopped earlier runs depends on the path of steps through the standby entry, and its device is still not known.
 
 ## Results
 
@@ -194,6 +198,7 @@ Every bench is a plain ngspice deck in benches/ that `signoff` runs at the corne
 | wakeup | whole macro: checkerboard stored, standby rails set beyond any settled level (the latch ground at 280 mV), CEN low the wake-up time before the first of four reads | bit_errors |
 | read_access | column 0 with the tile and 12 more cells, the rest of row 0 on the real footer, the real control, decoder, replica column and 16 output latches, the array's wire loads on every line it holds; zeros written, ones written over them, then the measured read, and on to the next rising edge. Q0 drives a kit flop; Q1 to Q15 drive the flop's input stage alone | access_ns (RWL to SO), clk_to_q_ns, done_ns, replica_margin_ns (DONE less SO), done_before_fall_ns, latch_setup_ns, capture_margin_ns, wl_overlap_ns, replica_restore_ns, rbl_at_so_mv, stack_ua, rgnd_peak_mv |
 | tile_rw (signoff/tile.toml) | the core tile alone at 0.72 V: column 0's cells written from ideal bitline and wordline sources, read back through its own read path | bit_errors, worst_level_pct |
+| standby_entry | whole macro: a word of ones written and read, CEN rising at the hold after the read's falling edge, then after another read 5 ns after it (the worst point of the replica's restore in a sweep at slow and fast), then after a write at the hold, each standby 100 ns long; Q checked before, 50 ns into and after each standby, and both words read back after the last wake-up | bit_errors, standby_q_pct (highest Q bit 50 ns after CEN rises, percent of VDD), entry_peak_ua (supply's peak through an entry), standby_done_pct |
 | bit_write_setup | the masked writes of bit_write with every input changing 2 ns before CLK rises, the published setup time | bit_errors |
 | bit_write_hold | whole macro: five back-to-back writes to two rows, each driving the bitlines against what the row written just before holds, with bits masked in one write driven in the next, every input changing 2 ns after CLK falls; then both words read back | bit_errors, latch_min_mv (smallest differential of the cells written before) |
 | read_energy | whole macro: zeros and then ones written to one word, then two reads of it; supply charge of the second write and of the second read, each cycle's window running from the falling edge before it to its own | energy_pj, write_energy_pj |
