@@ -219,8 +219,8 @@ Standby leakage per bit           14.1 pA   typical, 0.80 V, 27 C, inputs at the
 
 A read's supply charge at typical splits by block as follows. Each block's
 supply pins were given their own 0 V source in a copy of the read_energy
-deck, run outside the sign-off on the design of commit @COMMIT@ with 1 ns
-steps, and each source's current was integrated over the read's window (the
+deck, run outside the sign-off on the design of commit 627f25c (its CE
+pull-down then 1.2 um, which does not switch in a read) with 1 ns steps, and each source's current was integrated over the read's window (the
 falling edge before the read to its own). The blocks add up to the supply's
 1,232 fC (0.986 pJ), and the switched rails' own share is under 1 fC.
 

@@ -8,12 +8,15 @@ Run times
 ---------
 
 The whole-macro benches run on one core each, with gear integration at
-reltol 1e-4, the KLU solver and a maximum step of 0.5 ns (the pattern's limit
-is 50 ns, and a pacer holds its steps to 0.502 ns at most while the macro is
-enabled); read_energy keeps
-the 1 ns step its figure was taken with, and the column bench read_access
-runs at 1 ns. Longer steps and looser tolerances stopped with 'timestep too
-small' (``doc/failures.rst``, 'A NaN behind timestep too small'). KLU took
+reltol 1e-4, the KLU solver and a maximum step of 2 ns, with no pacer and no
+breakpoints on CEN; pin_cap keeps 0.5 ns through its 100 ps edges, and the
+column bench read_access runs at 1 ns. Until the standby rails were
+decoupled and CE's fall sharpened, steps of over 0.5 ns stopped with
+'timestep too small' (``doc/failures.rst``, 'A NaN behind timestep too
+small'), and the pattern ran at 0.5 ns with a step pacer. Every transient
+deck prints ngspice's time points and iterations, which repeat exactly for a
+deck and seed where CPU minutes vary by a tenth, so the README's table gives
+both (tools/run_counts.py). KLU took
 the same time points as Sparse 1.3 in the first 760 ns of the pattern at
 typical, in two thirds of the time. Each pattern run took 35 to 37 minutes
 in the ``.ci/run`` of commit cad22e8 and 37 to 40 in that of 07bca3c, 29
