@@ -578,10 +578,22 @@ steps, and at fast with 2 ns and with 50 ns steps, but CEN's pin capacitance
 rose from 4.08 to 5.98 fF against its 6 fF. CE's pull-down is now 0.9 um:
 CE falls from 90% to 10% in 1.13 ns at typical (0.81 ns at 1.2 um), CEN
 loads its driver with 5.34 fF, and the pattern ran through 800 ns with 2 ns
-steps at typical (0.80 V) and at fast (0.72 V). The device whose
-evaluation gives the NaN is still not known. The whole-macro benches now run
-with steps of at most 2 ns, as an integrator's bench would, and with no pacer
-and no breakpoints.
+steps at typical (0.80 V) and at fast (0.72 V).
+
+The ``.ci/run`` of commit c13261e then ran every whole-macro bench with steps
+of at most 2 ns and no pacer or breakpoints. The pattern passed at typical
+(0.80 and 0.72 V), slow, slow_fast and fast_slow (19,659 to 20,878 time
+points, 0 bit errors), but two reads at slow_fast stopped with the NaN,
+standby_entry at 229.9 ns and bit_write_hold at 287.8 ns, and the pattern at
+fast (0.72 V) was ended by its 90-minute limit. Copies of that fast run cut
+at 1,000, 2,000 and 2,200 ns took 3,906, 4,406 and 4,506 time points at about
+two iterations a point through the standby, with the rails drifting
+smoothly (VDDZ at 0.57 V and VSSZ at 0.09 V 1.4 us into the standby), but
+the copy cut at 2,500 ns did not finish in twice the time the first 2,200 ns
+had taken, so something between 1.46 and 1.76 us after CEN rose holds the
+solver there. The whole-macro benches went back to steps of at most 0.5 ns,
+still without the pacer and the CEN points. The device whose evaluation
+gives the NaN, and the cause of the slow standby at fast, are not known.
 
 Sign-off over the landing time
 ------------------------------

@@ -8,12 +8,11 @@ Run times
 ---------
 
 The whole-macro benches run on one core each, with gear integration at
-reltol 1e-4, the KLU solver and a maximum step of 2 ns, with no pacer and no
-breakpoints on CEN; pin_cap keeps 0.5 ns through its 100 ps edges, and the
-column bench read_access runs at 1 ns. Until the standby rails were
-decoupled and CE's fall sharpened, steps of over 0.5 ns stopped with
-'timestep too small' (``doc/failures.rst``, 'A NaN behind timestep too
-small'), and the pattern ran at 0.5 ns with a step pacer. Every transient
+reltol 1e-4, the KLU solver and a maximum step of 0.5 ns, with no pacer and
+no breakpoints on CEN, and the column bench read_access runs at 1 ns. Steps
+of 2 ns still stopped reads at slow_fast with 'timestep too small' after the
+standby rails were decoupled and CE's fall sharpened (``doc/failures.rst``,
+'A NaN behind timestep too small'). Every transient
 deck prints ngspice's time points and iterations, which repeat exactly for a
 deck and seed where CPU minutes vary by a tenth, so the README's table gives
 both (tools/run_counts.py). KLU took

@@ -14,9 +14,9 @@ LEAVES = ["tetgate_bitcell", "tetgate_precharge", "tetgate_sense", "tetgate_writ
           "tetgate_wl_driver", "tetgate_rwl_driver", "tetgate_decoder", "tetgate_control",
           "tetgate_vssl_bias", "tetgate_replica", "tetgate_q_latch", "tetgate_tile"]
 LEVELS = ["tetgate_array", "tetgate"]
-# Longest step of the whole-macro benches, as an integrator's bench would set
-# it. Steps of up to 50 ns gave the same figures at typical.
-MAX_STEP = "2n"
+# Longest step of the whole-macro benches. With 2 ns, reads at slow_fast
+# still stopped with the NaN of 'timestep too small' (doc/failures.rst).
+MAX_STEP = "0.5n"
 
 def hold_measures(schedule):
     """Smallest latch differential, in the direction of the stored bit, of every stressed cell."""
