@@ -169,7 +169,9 @@ replica_margin_nominal judges fast on its nominal run alone (0.729 ns).
 The read wordline and the replica wordline are below 10% of VDD before the
 precharge turns on at every corner (row wordline_overlap, nominal) and in
 every one of the 100 mismatch samples at slow and slow_fast (row
-wordline_overlap_mismatch).
+wordline_overlap_mismatch; the read_access runs inside the ``.ci/run`` of
+commit c13261e, whose column deck and circuits are those of this design,
+printed 0 ns in all 205 runs).
 
 Electrical characteristics
 --------------------------

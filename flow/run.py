@@ -47,6 +47,7 @@ x5 n5 n4 vdd 0 sg13g2_inv_1
 {loads}
 .control
 tran 1p 24n
+rusage totiter traniter tranpoints
 meas tran t_rise trig v(n2) val={half} fall=1 targ v(n3) val={half} rise=1
 meas tran t_fall trig v(n2) val={half} rise=1 targ v(n3) val={half} fall=1
 let delay_ps = (t_rise + t_fall) / 2 * 1e12

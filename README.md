@@ -57,11 +57,11 @@ Standby is CEN high with CLK held low. Each input loads your driver with about 1
 
 ### Simulating the macro
 
-circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspice bench on the kit's models with `.options method=gear reltol=1e-4` and a maximum step of 0.5 ns. No pacing source, no breakpoints on CEN and no tighter tolerance are needed. Start the transient with `uic` and set the cells' latches with `.ic`, because an operating point of the whole macro takes minutes and can leave latches metastable, and drive the inputs through buffers with finite edges (the benches use the kit's sg13g2_buf_1). Every whole-macro bench of the sign-off runs this way at every corner, with the KLU solver and a 1 Tohm shunt added. standby_entry at typical, with 2 ns steps, also ran through without the solver and the shunt. Trapezoidal integration was not tried on the macro. Longer steps are not safe yet: with 2 ns steps the sign-off's reads at slow_fast stopped with 'timestep too small' (standby_entry and bit_write_hold), and the pattern at fast spent over 90 minutes in its standby, although 2 ns and 50 ns gave the same figures as 0.5 ns at typical in bit_write, bit_write_hold, read_energy, wakeup and standby_entry. doc/failures.rst ('A NaN behind timestep too small') records the attempts; the device whose evaluation gives the NaN is still not known.
+circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspice bench on the kit's models with `.options method=gear reltol=1e-4` and a maximum step of 0.5 ns while the macro is enabled. No breakpoints on CEN and no tighter tolerance are needed, but a long standby at fast needs longer steps (below). Start the transient with `uic` and set the cells' latches with `.ic`, because an operating point of the whole macro takes minutes and can leave latches metastable, and drive the inputs through buffers with finite edges (the benches use the kit's sg13g2_buf_1). Every whole-macro bench of the sign-off runs this way at every corner, with the KLU solver and a 1 Tohm shunt added. The pattern alone keeps its step pacer (two capacitors on independent sine sources outside the macro, stopped in standby), because with 0.5 or 2 ns steps all through, its 5 us standby at fast did not finish within the bench's 90 minutes, while standby_leakage, whose steps may grow to 5 us, takes that corner's standby in minutes. standby_entry at typical, with 2 ns steps, also ran through without the solver and the shunt. Trapezoidal integration was not tried on the macro. Longer steps are not safe yet: with 2 ns steps the sign-off's reads at slow_fast stopped with 'timestep too small' (standby_entry and bit_write_hold), and the pattern at fast spent over 90 minutes in its standby, although 2 ns and 50 ns gave the same figures as 0.5 ns at typical in bit_write, bit_write_hold, read_energy, wakeup and standby_entry. doc/failures.rst ('A NaN behind timestep too small') records the attempts; the device whose evaluation gives the NaN is still not known.
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit f41301a in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75, 1623d92, 07bca3c and 0551041 before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit f41301a in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75, 1623d92, 07bca3c and 0551041 before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run. The rows added since (standby_entry, standby_entry_q and their rows at each corner's own supply, wordline_overlap_mismatch and read_energy_budget) and the present design have no complete sign-off run yet: the `.ci/run` of commit c13261e ran them with 2 ns steps and stopped in two reads at slow_fast and in the pattern at fast (doc/failures.rst, 'A NaN behind timestep too small'). In that run standby_entry met both rows at every corner it finished, read_energy was 0.986 pJ and standby leakage 443.9 pA per bit at fast.
 
 
 <!-- results begin -->
@@ -270,6 +270,11 @@ The `.ci/run` of commit f41301a, whose sign-off wrote the table of results, took
 | all rows | | 384.6 | |
 
 The rows took 385 CPU minutes, over the 379 that the design before the self-timed read was held to. The run of commit 0551041, with the same decks but for comments, took 378, and that of 07bca3c, before the step pacer, 442. The same benches vary by up to a tenth from run to run on this machine (hold_snm took 5.9 CPU minutes in the one run and 8.1 in the other), so the budget is met in some runs and missed in others. The pattern's six runs are about half of it: each covers 67 cycles at steps of 0.502 ns at most, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'), and 5 us of standby, in which a step pacer of independent sources outside the macro lets the steps grow to 50 ns (doc/failures.rst, 'Sign-off over its CPU budget'). The faults are not in the table: their runs took 21.3 CPU minutes, 16.8 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
+
+No complete `.ci/run` of the present design has finished yet. Every transient deck now prints ngspice's time points and Newton iterations, which repeat exactly for a deck and its seed where CPU minutes vary by up to a tenth, and `make results` writes them between the markers below, summed over each bench's runs by tools/run_counts.py, with each bench's CPU minutes, from the sign-off run in build/signoff/.
+
+<!-- runs begin -->
+<!-- runs end -->
 
 ## Pending
 
