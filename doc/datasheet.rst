@@ -167,11 +167,12 @@ about 1 ps above the 0.5 ns that the rows hold at slow and slow_fast. The row
 replica_margin_nominal judges fast on its nominal run alone (0.729 ns).
 
 The read wordline and the replica wordline are below 10% of VDD before the
-precharge turns on at every corner (row wordline_overlap, nominal) and in
-every one of the 100 mismatch samples at slow and slow_fast (row
-wordline_overlap_mismatch; the read_access runs inside the ``.ci/run`` of
-commit c13261e, whose column deck and circuits are those of this design,
-printed 0 ns in all 205 runs).
+precharge turns on at every corner (row wordline_overlap, nominal). The row
+wordline_overlap_mismatch judges every one of the 100 mismatch samples at
+slow and slow_fast and has no complete sign-off run yet. Over the 100
+samples at slow, run outside the sign-off with the present read wordline
+driver, the read wordline was below 10% of VDD at least 1.08 ns before the
+precharge turned on.
 
 Electrical characteristics
 --------------------------

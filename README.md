@@ -61,7 +61,7 @@ circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspi
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit f41301a in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75, 1623d92, 07bca3c and 0551041 before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run. The rows added since (standby_entry, standby_entry_q and their rows at each corner's own supply, wordline_overlap_mismatch and read_energy_budget) and the present design have no complete sign-off run yet: the `.ci/run` of commit c13261e ran them with 2 ns steps and stopped in two reads at slow_fast and in the pattern at fast (doc/failures.rst, 'A NaN behind timestep too small'). In that run standby_entry met both rows at every corner it finished, read_energy was 0.986 pJ and standby leakage 443.9 pA per bit at fast.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit f41301a in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75, 1623d92, 07bca3c and 0551041 before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run. The rows added since (standby_entry, standby_entry_q and their rows at each corner's own supply, wordline_overlap_mismatch and read_energy_budget) and the present design have no complete sign-off run yet: the `.ci/run` of commit c13261e ran them with 2 ns steps and stopped in two reads at slow_fast and in the pattern at fast (doc/failures.rst, 'A NaN behind timestep too small'). In that run standby_entry gave 0 bit errors in every run that finished, read_energy was 0.986 pJ and standby leakage 443.9 pA per bit at fast.
 
 
 <!-- results begin -->
