@@ -282,7 +282,11 @@ The rows pin_cap_* hold each figure to the published maximum: 12 fF for CLK,
 current is counted by a charge meter in the simulator, which reads 1% or
 better on known capacitors (tests/test_pin_cap.py).
 
-Where the figures were made:
+Where the figures were made (the tables above predate this revision's
+DONE gating at CE, the output latch's NAND feedback, the rails' decouplers,
+the wider CE and row DONE pull-downs, and the sign-off of this revision has
+not finished; the read energy of this revision is 0.986 pJ, from its read
+charge split above):
 
 * Margins, read access and CLK to Q at every corner with their mismatch
   spread, standby leakage at 85 C, read and write energy, the pin
