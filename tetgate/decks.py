@@ -409,9 +409,9 @@ def main():
     checked = ["wrdata q.txt " + " ".join(q_nodes())]
     saves = q_nodes() + ["v(clk)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
 
-    # With steps of 0.5 or 2 ns all through, the pattern at fast did not get
-    # through its standby within 90 minutes, so the pacer lets the standby's
-    # steps grow while it holds them near 0.5 ns whenever the macro is enabled.
+    # With 2 ns steps all through, the pattern at fast did not get through its
+    # standby within 90 minutes (0.5 ns looked no better), so the pacer lets
+    # the standby's steps grow while it holds them near 0.5 ns when enabled.
     schedule = pattern()
     write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves,
                                      max_step="50n", paced=True))
