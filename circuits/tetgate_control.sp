@@ -3,7 +3,7 @@
 
 * invert the enable
 xcep CE CEN VDD VDD sg13_lv_pmos w=1.0u l=0.35u       $ CE 1.3 ns after CEN at slow, 0.44 nA off at fast
-xcen CE CEN VSS VSS sg13_lv_nmos w=0.9u l=0.13u       $ CE falls in 1.1 ns at typical; in 3 ns at 0.30 um, and the latches clearing together on that ramp stopped ngspice
+xcen CE CEN VSS VSS sg13_lv_nmos w=0.9u l=0.13u       $ CE falls 90% to 10% in 1.1 ns at typical; at 0.30 um it took 3.1 ns from 0.8 to 0.2 V, and the latches clearing together on that ramp stopped ngspice
 xcebp ceb CE VDD VDD sg13_lv_pmos w=0.30u l=0.35u     $ only turns the header off on entry to standby
 xcebn ceb CE VSS VSS sg13_lv_nmos w=0.60u l=0.13u     $ header on 2.3 ns after CE at slow, 0.8 nA off at fast
 
@@ -60,8 +60,8 @@ xvssz VSSZ CE VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=3     $ 21 mV rise at slow 
 * N+ junctions of 15 x 15 um on the substrate, about 210 fF at 0 V and
 * 165 fF at 0.8 V of reverse bias. With only the rails' wire, the current
 * that the 16 output latch masters switch into VSSZ in a read stopped ngspice
-* with 'timestep too small'. A gate-oxide decoupler of the same charge leaks
-* about 0.5 uA at fast, and a junction next to nothing.
+* with 'timestep too small'. A gate-oxide decoupler of the same charge would
+* leak about 0.5 uA at fast (a 20/0.13 um lv NMOS gives 11.9 fF and 32 nA).
 xdecap_vddz VSS VDDZ dantenna l=15u w=15u
 xdecap_vssz VSS VSSZ dantenna l=15u w=15u
 .ends tetgate_control

@@ -77,7 +77,8 @@ xfoot rfoot doneb RGND VSS sg13_lv_nmos w=3.2u l=0.13u
 * buffer DONE
 * DONE idles low and its complement high, each held by its ungated side.
 * CE low ends DONE at once, so that the output latches' slaves close before
-* their clear acts and the DONE driver no longer draws on VDDZ as it opens.
+* their feedback clears them and the DONE driver no longer draws on VDDZ as
+* the header opens.
 xstage_p doneb rso VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xstage_cep doneb CE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xstage_n doneb rso stage_foot VSS sg13_lv_nmos w=3.2u l=0.13u ng=2
