@@ -427,9 +427,10 @@ masked columns, which this design does not have yet.
      - Junction decouplers on VDDZ and VSSZ, and a CE pull-down that
        ends CE's ramp before the latches clear on it. The CEN points are
        gone, but steps of 2 ns still stop reads at slow_fast, so a bench
-       of the macro needs steps of 0.5 ns, and the pattern keeps its pacer
-       for its standby at fast (doc/failures.rst, 'A NaN behind timestep
-       too small'). Not resolved.
+       of the macro needs steps of 0.5 ns, or longer steps left to the
+       truncation error through a long standby, as the pattern takes them
+       (doc/failures.rst, 'A NaN behind timestep too small'). Not
+       resolved.
      - Every whole-macro bench in the sign-off, with the settings that
        the README gives for a bench of the macro. The NaN's cause is not
        found.

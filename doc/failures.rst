@@ -593,9 +593,9 @@ the copy cut at 2,500 ns did not finish in twice the time the first 2,200 ns
 had taken, so something between 1.46 and 1.76 us after CEN rose holds the
 solver there. A copy cut at 2,700 ns with 0.5 ns steps was also still
 running after 32 CPU minutes, when it was ended. The whole-macro benches went back to steps of
-at most 0.5 ns without the CEN points, and the pattern alone took its step
-pacer back, which lets the standby's steps grow as standby_leakage's do
-(its 1.8 ms of standby at fast takes minutes). The device whose evaluation
+at most 0.5 ns without the CEN points. The pattern's step limit is 50 ns, so
+its steps are left to the truncation error and grow through the standby as
+standby_leakage's do (its 1.8 ms of standby at fast takes minutes). The device whose evaluation
 gives the NaN, and the cause of the slow standby at fast with short steps,
 are not known.
 

@@ -10,7 +10,7 @@ Run times
 The whole-macro benches run on one core each, with gear integration at
 reltol 1e-4, the KLU solver and a maximum step of 0.5 ns, with no
 breakpoints on CEN, and the column bench read_access runs at 1 ns. The
-pattern keeps its step pacer, with steps of up to 50 ns in standby. Steps
+pattern's step limit is 50 ns, so its steps grow through its standby. Steps
 of 2 ns still stopped reads at slow_fast with 'timestep too small' after the
 standby rails were decoupled and CE's fall sharpened (``doc/failures.rst``,
 'A NaN behind timestep too small'). Every transient

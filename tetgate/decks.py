@@ -1,6 +1,5 @@
 """Type out the whole-macro and column benches and their expected samples."""
 
-import math
 from pathlib import Path
 
 from .array import (BITS, DONE_FF, PCB_FF, STANDBY_RAIL_FF, TILE_COLUMNS, TILE_ROWS, VDDW_FF, WORDS,
@@ -18,17 +17,6 @@ LEVELS = ["tetgate_array", "tetgate"]
 # Longest step of the whole-macro benches. With 2 ns, reads at slow_fast
 # still stopped with the NaN of 'timestep too small' (doc/failures.rst).
 MAX_STEP = "0.5n"
-
-# Step pacer: at 200 MHz, 0.135 V and reltol 1e-4 the pacer alone holds the
-# steps to 0.474 ns at most. Its truncation error, and so its frequency,
-# follows the tolerance. It stops at least this long after CEN rises, and
-# starts again at least this long before CEN falls.
-PACE_MHZ = 200
-PACE_VOLTS = 0.135
-PACE_RELTOL = "1e-4"
-PACE_ENTRY_NS = 40.0
-PACE_WAKE_NS = 30.0
-
 
 def hold_measures(schedule):
     """Smallest latch differential, in the direction of the stored bit, of every stressed cell."""
@@ -127,52 +115,9 @@ def read_states(path, rbl):
             for index in range(0, len(low), 16)]
 
 
-def pacer(schedule):
-    """Two capacitors on sines that run while the macro is enabled and stop in standby.
-
-    Each sine is stopped by a second source in series, started on a whole
-    period with the opposite phase, and restarted by a third, so all three
-    are independent sources and each capacitor holds a constant in standby.
-    """
-    period = 1e3 / PACE_MHZ
-    stops, starts = [], []
-    for entry, wake in schedule.standbys:
-        stops.append(math.ceil((entry + PACE_ENTRY_NS) / period) * period)
-        if wake is not None:
-            starts.append(math.floor((wake - PACE_WAKE_NS) / period) * period)
-    if any(start <= stop for stop, start in zip(stops, starts)):
-        raise ValueError("a standby is too short for the step pacer to stop")
-    amplitude = f"{PACE_VOLTS:g}"
-    lines = ["", "* step pacer",
-             "* Two capacitors on sines, apart from the macro, keep the solver's",
-             "* steps near 0.5 ns or under while the macro is enabled, and let",
-             "* them grow in standby, where nothing switches. Longer steps through",
-             "* the macro's edges stopped runs with a NaN in the solution."]
-    for name, phase in (("sine", 0), ("cosine", 90)):
-        # offsets keep each series source at 0 V before its start
-        rest = PACE_VOLTS * math.sin(math.radians(phase))
-        sources = [(1.0, phase, 0.0)]
-        for stop in stops:
-            sources.append((rest, phase + 180, stop))
-        for start in starts:
-            sources.append((-rest or 0.0, phase, start))
-        node = "0"
-        for index, (offset, angle, delay) in enumerate(sources):
-            top = f"pace_{name}" if index == len(sources) - 1 else f"pace_{name}{index}"
-            lines.append(f"vpace_{name}{index} {top} {node} sin({offset:g} {amplitude} "
-                         f"{PACE_MHZ}MEG {delay:.3f}n 0 {angle % 360})")
-            node = top
-        lines.append(f"cpace_{name} pace_{name} 0 1p")
-    return lines
-
-
 def macro_deck(title, schedule, measures, saves, reltol="1e-4", max_step=None, states=None,
-               shunt=True, paced=False):
+               shunt=True):
     lines = header(title, reltol, schedule, schedule.signals(), LEAVES + LEVELS, shunt)
-    if paced:
-        if reltol != PACE_RELTOL:
-            raise ValueError(f"the step pacer is set for reltol {PACE_RELTOL}, not {reltol}")
-        lines += pacer(schedule)
     max_step = max_step or MAX_STEP
     pins = " ".join(name.lower() for name in schedule.signals())
     pins += " " + " ".join(f"q{bit}" for bit in range(BITS))
@@ -409,12 +354,11 @@ def main():
     checked = ["wrdata q.txt " + " ".join(q_nodes())]
     saves = q_nodes() + ["v(clk)", "v(xdut.rgnd)", "v(xdut.vddz)", "v(xdut.vssz)"]
 
-    # With 2 ns steps all through, the pattern at fast did not get through its
-    # standby within 90 minutes (0.5 ns looked no better), so the pacer lets
-    # the standby's steps grow while it holds them near 0.5 ns when enabled.
+    # The pattern's steps are left to the truncation error, so they grow
+    # through its 5 us of standby. With 2 ns steps all through, its standby
+    # at fast did not finish within the bench's 90 minutes.
     schedule = pattern()
-    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves,
-                                     max_step="50n", paced=True))
+    write_deck("pattern", macro_deck("pattern bench", schedule, checked, saves, max_step="50n"))
     write_samples("pattern", schedule)
 
     schedule = bit_write()

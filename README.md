@@ -57,7 +57,7 @@ Standby is CEN high with CLK held low. Each input loads your driver with about 1
 
 ### Simulating the macro
 
-circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspice bench on the kit's models with `.options method=gear reltol=1e-4` and a maximum step of 0.5 ns while the macro is enabled. No breakpoints on CEN and no tighter tolerance are needed, but a long standby at fast needs longer steps (below). Start the transient with `uic` and set the cells' latches with `.ic`, because an operating point of the whole macro takes minutes and can leave latches metastable, and drive the inputs through buffers with finite edges (the benches use the kit's sg13g2_buf_1). Every whole-macro bench of the sign-off runs this way at every corner, with the KLU solver and a 1 Tohm shunt added. The pattern alone keeps its step pacer (two capacitors on independent sine sources outside the macro, stopped in standby), because with 2 ns steps all through, its 5 us standby at fast did not finish within the bench's 90 minutes, and a copy with 0.5 ns steps was still in that standby after 32 CPU minutes, while standby_leakage, whose steps may grow to 5 us, takes that corner's standby in minutes. standby_entry at typical, with 2 ns steps, also ran through without the solver and the shunt. Trapezoidal integration was not tried on the macro. Longer steps are not safe yet: with 2 ns steps the sign-off's reads at slow_fast stopped with 'timestep too small' (standby_entry and bit_write_hold), and the pattern at fast spent over 90 minutes in its standby, although 2 ns and 50 ns gave the same figures as 0.5 ns at typical in bit_write, bit_write_hold, read_energy, wakeup and standby_entry. doc/failures.rst ('A NaN behind timestep too small') records the attempts; the device whose evaluation gives the NaN is still not known.
+circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspice bench on the kit's models with `.options method=gear reltol=1e-4` and a maximum step of 0.5 ns, or, for a run with a long standby, a step limit of 50 ns that leaves the steps to the truncation error. No pacing source, no breakpoints on CEN and no tighter tolerance are needed. Start the transient with `uic` and set the cells' latches with `.ic`, because an operating point of the whole macro takes minutes and can leave latches metastable, and drive the inputs through buffers with finite edges (the benches use the kit's sg13g2_buf_1). Every whole-macro bench of the sign-off runs this way at every corner, with the KLU solver and a 1 Tohm shunt added: the pattern with its steps limited to 50 ns, the others at 0.5 ns. With 2 ns steps all through, the pattern's 5 us standby at fast did not finish within the bench's 90 minutes, and a copy with 0.5 ns steps was still in that standby after 32 CPU minutes, while standby_leakage, whose steps may grow to 5 us, takes that corner's standby in minutes. standby_entry at typical, with 2 ns steps, also ran through without the solver and the shunt. Trapezoidal integration was not tried on the macro. Longer steps are not safe yet: with 2 ns steps the sign-off's reads at slow_fast stopped with 'timestep too small' (standby_entry and bit_write_hold), and the pattern at fast spent over 90 minutes in its standby, although 2 ns and 50 ns gave the same figures as 0.5 ns at typical in bit_write, bit_write_hold, read_energy, wakeup and standby_entry. doc/failures.rst ('A NaN behind timestep too small') records the attempts; the device whose evaluation gives the NaN is still not known.
 
 ## Results
 
