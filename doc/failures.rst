@@ -595,7 +595,12 @@ solver there. A copy cut at 2,700 ns with 0.5 ns steps was also still
 running after 32 CPU minutes, when it was ended. The whole-macro benches went back to steps of
 at most 0.5 ns without the CEN points. The pattern's step limit is 50 ns, so
 its steps are left to the truncation error and grow through the standby as
-standby_leakage's do (its 1.8 ms of standby at fast takes minutes). The device whose evaluation
+standby_leakage's do (its 1.8 ms of standby at fast takes minutes). A copy
+of the fast run with that limit ran to 2,600 ns in 3,735 time points and
+13,877 iterations, 10 of the points between 2.1 and 2.6 us. The nodes that
+moved most there were the inner nodes of the decoder's NAND stacks and the
+write drivers' stacks, which float between off devices, by about 30 mV. Why
+short steps stall there was not traced further. The device whose evaluation
 gives the NaN, and the cause of the slow standby at fast with short steps,
 are not known.
 
