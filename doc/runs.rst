@@ -35,6 +35,13 @@ without the stand-in (61 minutes), 388 in that of 1623d92 (59 minutes), and
 decks took 385 in the run of f41301a (59 minutes), whose table the README
 gives.
 
+The ``.ci/run`` of commit ec8a3b3, with no step pacer and no CEN points,
+took 4,575 s of wall time, 3,831 s of it in the rows of
+``signoff run signoff/tetgate.toml``. Every row met but two: read_energy_budget,
+which is pending, and wordline_overlap_mismatch, which was not judged because
+its configuration named the row driver as its cell, and the bench holds the
+row drivers only inside the decoder. The row now names the decoder.
+
 The table below is the earlier one, from the ``.ci/run`` of commit 03a1ed9,
 the design before the self-timed read, in a fresh clone with an empty HOME
 on 8 cores.
