@@ -10,7 +10,7 @@ each output, and Q holds the word last read until the next read completes.
 Inputs are not registered, so you hold them steady around CLK. In standby
 (CEN high, CLK held low) the periphery is cut off by its own switches and the
 latch ground of the array is lifted by a clamp, which brings the macro to
-14.1 pA per bit at typical (0.80 V, 27 C) and 444 pA per bit
+14.2 pA per bit at typical (0.80 V, 27 C) and 444 pA per bit
 at 0.88 V and 85 C.
 
 Every figure below names where it comes from: the schematic (the blocks'
@@ -105,17 +105,17 @@ Hold after CLK falls        2 ns      CLK falling to input change; every whole-m
                                       bench changes its inputs 2 ns after CLK falls, and
                                       bit_write_hold runs back-to-back writes that way
 CLK to Q, at most           20 ns     CLK rising to Q, held by row clk_to_q at mean plus
-                                      3 sigma over 100 mismatch samples at slow; 17.92 ns
+                                      3 sigma over 100 mismatch samples at slow; 17.96 ns
                                       nominal at slow
 CLK to Q, at least          2.5 ns    CLK rising to Q, held by row clk_to_q_min at fast;
-                                      3.67 ns nominal at fast, 3.57 ns at mean minus
+                                      3.67 ns nominal at fast, 3.58 ns at mean minus
                                       3 sigma (below)
 Read access, RWL to SO, at  15 ns     RWL rising to SO rising (the specification's
 most                                  figure, not a port timing); 8.86 ns nominal at
                                       slow, and row read_access_mismatch holds its mean
                                       plus 3 sigma
 DONE before CLK falls, at   2 ns      DONE rising to CLK falling at slow, held by row
-least                                 done_before_fall at mean minus 3 sigma; 3.57 ns
+least                                 done_before_fall at mean minus 3 sigma; 3.49 ns
                                       nominal
 Wake-up from standby        10 ns     CEN falling to CLK rising; wakeup: four reads after
                                       the rails start beyond any settled standby level
@@ -127,52 +127,50 @@ Access to standby           2 ns      CLK falling to CEN rising, after a read or
 
 CLK to Q at each corner, from the read_access bench (a read of an all-ones
 word into column 0 with the extracted tile in place, nominal), in the
-sign-off run inside the ``.ci/run`` of commit cad22e8 (those of commits
-1623d92, 0551041 and f41301a gave the same figures):
+sign-off run inside the ``.ci/run`` of commit 91e41a4:
 
 =========================== ======= ======= ======= ========= =========
 Figure (ns)                 typical slow    fast    slow_fast fast_slow
 =========================== ======= ======= ======= ========= =========
-CLK to RWL                  1.337   3.633   0.684   2.145     1.843
-RWL to SO (read access)     3.492   8.862   1.996   5.773     4.293
-CLK to DONE                 6.206   16.432  3.409   10.378    7.732
-DONE less SO (replica       1.377   3.936   0.729   2.460     1.597
+CLK to RWL                  1.323   3.624   0.674   2.130     1.823
+RWL to SO (read access)     3.486   8.861   1.986   5.770     4.282
+CLK to DONE                 6.235   16.514  3.422   10.440    7.765
+DONE less SO (replica       1.425   4.029   0.762   2.539     1.661
 margin)
-CLK to Q                    6.726   17.921  3.666   11.311    8.397
+CLK to Q                    6.735   17.958  3.670   11.333    8.406
 =========================== ======= ======= ======= ========= =========
 
 At slow and slow_fast the same run draws 100 mismatch samples of column 0,
 the replica column and the control, and holds their spread to the rows
 clk_to_q, replica_margin, done_before_fall and read_access_mismatch. The
-same 100 samples at typical, fast and fast_slow come from ``make
-datasheet_sweeps`` on commit 1c4ebc2 (the same circuits, schematic blocks
-with the extracted tile), and no row judges them. Means plus or minus 3
+same 100 samples at typical, fast and fast_slow come from the sweeps of
+``make datasheet_sweeps`` run on commit 91e41a4 (schematic blocks with the
+extracted tile), and no row judges them. Means plus or minus 3
 sigma over the 100 samples:
 
 =============================== ======= ======= ======= ========= =========
 Figure (ns)                     typical slow    fast    slow_fast fast_slow
 =============================== ======= ======= ======= ========= =========
-CLK to Q, mean plus 3 sigma     6.964   18.967  3.760   11.935    8.676
-CLK to Q, mean minus 3 sigma    6.494   16.950  3.571   10.732    8.122
-CLK to DONE, mean plus 3 sigma  6.404   17.266  3.494   10.880    7.962
-DONE before CLK falls, mean     13.595  2.714   16.504  9.096     12.037
+CLK to Q, mean plus 3 sigma     6.981   19.052  3.765   11.979    8.691
+CLK to Q, mean minus 3 sigma    6.506   16.984  3.576   10.755    8.133
+CLK to DONE, mean plus 3 sigma  6.437   17.353  3.510   10.944    7.999
+DONE before CLK falls, mean     13.562  2.629   16.488  9.032     11.999
 minus 3 sigma
-Replica margin, mean minus 3    0.875   2.104   0.501   1.279     1.013
+Replica margin, mean minus 3    0.921   2.203   0.531   1.353     1.072
 sigma
-Read access, mean plus 3 sigma  3.929   10.429  2.192   6.785     4.801
+Read access, mean plus 3 sigma  3.922   10.427  2.182   6.783     4.788
 =============================== ======= ======= ======= ========= =========
 
 The replica margin is thinnest at fast, where its mean minus 3 sigma lies
-about 1 ps above the 0.5 ns that the rows hold at slow and slow_fast. The row
-replica_margin_nominal judges fast on its nominal run alone (0.729 ns).
+31 ps above the 0.5 ns that the rows hold at slow and slow_fast. The row
+replica_margin_nominal judges fast on its nominal run alone (0.762 ns).
 
 The read wordline and the replica wordline are below 10% of VDD before the
-precharge turns on at every corner (row wordline_overlap, nominal). The row
-wordline_overlap_mismatch judges every one of the 100 mismatch samples at
-slow and slow_fast and has no complete sign-off run yet. Over the 100
-samples at slow, run outside the sign-off with the present read wordline
-driver, the read wordline was below 10% of VDD at least 1.08 ns before the
-precharge turned on.
+precharge turns on at every corner (row wordline_overlap, nominal), and on
+every one of the 100 mismatch samples at slow and slow_fast (row
+wordline_overlap_mismatch). Over those samples the later of the two
+wordlines fell below 10% of VDD at least 0.99 ns (slow) and 7.76 ns
+(slow_fast) before the precharge turned on, 1.88 and 8.29 ns on average.
 
 Electrical characteristics
 --------------------------
@@ -184,8 +182,8 @@ margins are taken at 0.72 V at every corner.
 =============================== ======= ======= ======= ========= ========= ==============
 Figure                          typical slow    fast    slow_fast fast_slow Source
 =============================== ======= ======= ======= ========= ========= ==============
-Read access, RWL to SO (ns)     3.492   8.862   1.996   5.773     4.293     extracted tile
-CLK to Q (ns)                   6.726   17.921  3.666   11.311    8.397     extracted tile
+Read access, RWL to SO (ns)     3.486   8.861   1.986   5.770     4.282     extracted tile
+CLK to Q (ns)                   6.735   17.958  3.670   11.333    8.406     extracted tile
 Hold SNM (mV)                   221.3   234.4   153.2   231.0     145.5     schematic
 Read SNM (mV)                   265.4   295.2   207.0   295.7     205.2     schematic
 Write trip point (mV)           161.3   83.6    254.5   99.5      244.2     schematic
@@ -194,7 +192,7 @@ Half-select SNM (mV)            105.7   130.6   60.4    135.7     65.0      sche
 
 The margins are mean minus 3 sigma over 100 fixed-seed mismatch samples of
 one cell with its column loads, from the sign-off run inside the
-``.ci/run`` of commit cad22e8, as are the read access and CLK to Q. Hold
+``.ci/run`` of commit 91e41a4, as are the read access and CLK to Q. Hold
 SNM is the worse of the enabled and the standby state, with the latch ground
 at the level that the bias block settles to. The limits are 100 mV for hold
 and read SNM, 80 mV for the write trip point and 50 mV for half-select. The
@@ -205,18 +203,18 @@ every corner (The model, below).
 ================================= ========= ===================================================
 Figure                            Value     Condition and source
 ================================= ========= ===================================================
-Read energy                       0.980 pJ  typical, an all-ones word read after a read of the
+Read energy                       0.986 pJ  typical, an all-ones word read after a read of the
                                             same word, supply charge of the cycle (schematic,
                                             extracted tile); limit 1.0 pJ
-Write energy                      0.639 pJ  typical, ones written over zeros after a write,
+Write energy                      0.637 pJ  typical, ones written over zeros after a write,
                                             same bench
 Standby leakage per bit           444 pA    fast, 0.88 V, 85 C, inputs at the state that leaks
                                             most (schematic, extracted tile); limit 600 pA,
                                             stretch goal 300 pA not met
-Standby leakage per bit           42.2 pA   fast, 0.88 V, 0 C; 82.4 pA at 27 C and 184.2 pA at
+Standby leakage per bit           42.2 pA   fast, 0.88 V, 0 C; 82.5 pA at 27 C and 184.3 pA at
                                             55 C
-Standby leakage per bit           14.1 pA   typical, 0.80 V, 27 C, inputs at the state that
-                                            leaks most (schematic, extracted tile); 3.62 nA
+Standby leakage per bit           14.2 pA   typical, 0.80 V, 27 C, inputs at the state that
+                                            leaks most (schematic, extracted tile); 3.64 nA
                                             for the macro
 ================================= ========= ===================================================
 
@@ -250,7 +248,7 @@ half of the read. The schematic's budget of 0.90 pJ (row read_energy_budget),
 which leaves room for the wire that drawing the periphery adds, is not met.
 doc/failures.rst ('Read energy over its budget') records the attempts.
 
-At typical the supply current splits into 2.25 nA for the 248 cells outside the tile, 0.06 nA for the tile, 0.47 nA for the write drivers, 0.34 nA for the decoder, 0.28 nA for the read paths outside the tile, 0.10 nA for the replica, 0.09 nA for the output latches and 0.04 nA for the control, and the latch ground
+At typical the supply current splits into 2.25 nA for the 248 cells outside the tile, 0.06 nA for the tile, 0.47 nA for the write drivers, 0.34 nA for the decoder, 0.28 nA for the read paths outside the tile, 0.11 nA for the replica, 0.08 nA for the output latches and 0.04 nA for the control, and the latch ground
 settles at 145 mV.
 
 Pin capacitance
@@ -267,7 +265,7 @@ back while it switches, so CLK's figure holds the start of a read.
 Pin        Mean (fF) Rise   Fall   Same by construction
 ========== ========= ====== ====== =====================================================
 CLK        6.82      6.79   6.86
-CEN        4.08      4.08   4.08
+CEN        5.34      5.34   5.34
 WEN        4.18      4.18   4.18
 A0         2.69      2.66   2.72   A2, which drives the upper predecoder as A0 drives
                                    the lower one
@@ -282,20 +280,20 @@ The rows pin_cap_* hold each figure to the published maximum: 12 fF for CLK,
 current is counted by a charge meter in the simulator, which reads 1% or
 better on known capacitors (tests/test_pin_cap.py).
 
-Where the figures were made (the tables above predate this revision's
-DONE gating at CE, the output latch's NAND feedback, the rails' decouplers,
-the wider CE and row DONE pull-downs, and the sign-off of this revision has
-not finished; the read energy of this revision is 0.986 pJ, from its read
-charge split above):
+Where the figures were made:
 
 * Margins, read access and CLK to Q at every corner with their mismatch
-  spread, standby leakage at 85 C, read and write energy, the pin
-  capacitances and the model's figures: the sign-off run inside the
-  ``.ci/run`` of commit cad22e8 in a fresh clone with an empty HOME
-  (``signoff run signoff/tetgate.toml``).
-* Standby leakage at typical and against temperature at fast, and read
-  access and CLK to Q against supply: ``make datasheet_sweeps`` on commit
-  cad22e8. The leakage bench settles for 1 ms, which was chosen at 85 C.
+  spread at slow and slow_fast, standby leakage at 85 C, read and write
+  energy, the pin capacitances and the model's figures: the sign-off run
+  inside the ``.ci/run`` of commit 91e41a4 in a fresh clone with an empty
+  HOME (``signoff run signoff/tetgate.toml``).
+* Standby leakage at typical and against temperature at fast, read access
+  and CLK to Q against supply, and the mismatch spread of the read at
+  typical, fast and fast_slow: the commands of ``make datasheet_sweeps`` on
+  commit 91e41a4, run with 8 jobs in place of its 2. The leakage bench
+  settles for 1 ms, which was chosen at 85 C. Its figures at 85 C and the
+  pin capacitances were the sign-off's to the digit.
+* The read's charge split by block: the run on commit 627f25c named above.
 * The setup run at slow_fast: ``signoff sim signoff/tetgate.toml
   bit_write_setup --corner slow_fast`` on the decks of commit 2646ce8, before
   the self-timed read; the sign-off runs this bench at slow alone.
@@ -317,7 +315,7 @@ Standby leakage per bit against temperature at fast, 0.88 V.
 
 Cell margins at each corner at 0.72 V against their limits (schematic), drawn
 by ``tools/plot_datasheet.py --margins`` from the sign-off run inside the
-``.ci/run`` of commit cad22e8.
+``.ci/run`` of commit 91e41a4.
 
 .. image:: plots/model.png
 
@@ -334,7 +332,7 @@ The model
 ---------
 
 The figures of this section and ``tetgate/model_fits.csv`` come from the
-model bench of the sign-off run inside the ``.ci/run`` of commit cad22e8
+model bench of the sign-off run inside the ``.ci/run`` of commit 91e41a4
 (schematic blocks, extracted tile), taken into the table by ``make
 model_table``.
 
@@ -406,16 +404,16 @@ closed form of two Gaussians in time within 1e-4 (tests/test_model.py).
 ============================== ======= ======= ======= ========= =========
 At the corner's own supply     typical slow    fast    slow_fast fast_slow
 ============================== ======= ======= ======= ========= =========
-RWL to DONE (ns)               4.869   12.799  2.725   8.233     5.890
-Latch setup (ns)               0.458   1.308   0.216   0.728     0.585
-RWL to DONE / access           1.395   1.444   1.366   1.426     1.372
-Latch setup / access           0.131   0.148   0.108   0.126     0.136
-Replica discharge (ns)         3.014   7.530   1.781   4.789     3.685
+RWL to DONE (ns)               4.912   12.889  2.748   8.309     5.943
+Latch setup (ns)               0.458   1.313   0.214   0.737     0.589
+RWL to DONE / access           1.409   1.455   1.384   1.440     1.388
+Latch setup / access           0.131   0.148   0.108   0.128     0.138
+Replica discharge (ns)         3.018   7.531   1.782   4.794     3.692
 ============================== ======= ======= ======= ========= =========
 
 The fits table holds both ratios and the sigma of DONE (done_ratio,
 setup_ratio, done_sigma_ns) at each fitted supply. At slow and 0.72 V, DONE
-allows 10.93 ns after RWL with a sigma of 0.244 ns.
+allows 11.00 ns after RWL with a sigma of 0.244 ns.
 
 A fit of 32 samples leaves sigma uncertain, and a 16 kb array is judged 5.3
 sigma out. The bench therefore also prints each lowest supply with every
@@ -428,9 +426,9 @@ The write trip point limits the lowest working supply at slow and
 slow_fast, and the read at typical. At slow the 256-bit macro works down to
 0.669 V, under the project's 0.72 V, and a 16 kb array down to 0.705 V,
 above the stretch goal of 0.65 V. With every sigma raised to its bound these
-become 0.726 V, and for 16 kb a supply above 0.77 V, the top of the model's
+become 0.724 V, and for 16 kb a supply above 0.77 V, the top of the model's
 range. At slow and 0.67 V the model gives a bit a write failure probability
-of 3.3e-6 against 1.2e-7 for the read (``python3 -m tetgate.model failure
+of 3.3e-6 against 6.1e-8 for the read (``python3 -m tetgate.model failure
 --supply 0.67 --corner slow``). DONE comes about 1.3 nominal accesses after
 RWL once the latch's setup is taken off, so a read fails only for a cell
 whose stack current is about a quarter below the mean.

@@ -400,7 +400,7 @@ masked columns, which this design does not have yet.
        restriction after a read is removed.
      - Project rows standby_entry and standby_entry_q at 0.72 V at every
        corner and standby_entry_supply and standby_entry_q_supply at
-       typical and fast.
+       typical and fast, all met in the sign-off run of commit 91e41a4.
    * - ST-3
      - serious
      - One of 100 samples at slow kept its read wordline above 10% of VDD
@@ -409,7 +409,8 @@ masked columns, which this design does not have yet.
        pull-up's threshold once VDDR has fallen; now 1.2 um
        (doc/failures.rst, 'Read wordline held up after DONE').
      - Project row wordline_overlap_mismatch on every sample at slow and
-       slow_fast; wordline_overlap nominal at every corner.
+       slow_fast; wordline_overlap nominal at every corner. Both met in
+       the sign-off run of commit 91e41a4 (0.99 ns to spare at slow).
    * - ST-4
      - moderate
      - Read energy is 0.980 pJ at typical against the specification's 1.0
@@ -439,7 +440,8 @@ masked columns, which this design does not have yet.
      - The sign-off's cost was budgeted in CPU minutes, which vary by a
        tenth between runs of the same decks.
      - Every transient deck prints ngspice's time points and iterations.
-     - tools/run_counts.py and the README's run-time table.
+     - tools/run_counts.py and the README's run-time table, filled from
+       the ``.ci/run`` of commit 91e41a4.
    * - DR-25
      - serious
      - standby_entry as first planned, with every entry followed by the

@@ -604,6 +604,14 @@ short steps stall there was not traced further. The device whose evaluation
 gives the NaN, and the cause of the slow standby at fast with short steps,
 are not known.
 
+So three attempts at the NaN's cause are recorded here: the solver's
+settings under ngdebug, the load on the switched rails with CE's pull-down
+and the latch's clear, and the rails' junction decouplers with a sharper CE.
+Each moved or removed a stop, and none found the device. A bench of the
+macro therefore takes the settings that the README gives ('Simulating the
+macro'): steps of at most 0.5 ns, or a limit of 50 ns that leaves them to the
+truncation error, not a fixed limit between the two.
+
 Sign-off over the landing time
 ------------------------------
 

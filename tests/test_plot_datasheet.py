@@ -40,6 +40,13 @@ def test_where_is_split_into_corner_settings_and_statistic():
     assert plot_datasheet.parse_where("slow_fast vdd=0.72, 3sigma of 100 samples") == \
         ("slow_fast", {"vdd": 0.72}, "3sigma of 100 samples")
     assert plot_datasheet.parse_where("fast temp=85.0") == ("fast", {"temp": 85.0}, None)
+    assert plot_datasheet.parse_where("slow sample 64") == ("slow", {}, "sample 64")
+    assert plot_datasheet.parse_where("slow_fast vdd=0.72 sample 3") == \
+        ("slow_fast", {"vdd": 0.72}, "sample 3")
+    for garbled in ("slow sample", "slow sample x", "slow sample 1 sample 2",
+                    "slow sample 1, 3sigma of 100 samples"):
+        with pytest.raises(plot_datasheet.DatasheetError):
+            plot_datasheet.parse_where(garbled)
 
 
 def test_missing_point_fails(tmp_path):

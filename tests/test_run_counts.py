@@ -36,6 +36,33 @@ def test_counts_add_up_over_the_runs_of_a_bench(tmp_path):
     assert rows[-1] == "| all rows | | 8,700 | 34,500 | 7.5 | |"
 
 
+def test_a_command_run_counts_the_ngspice_logs_below_it(tmp_path):
+    run = tmp_path / "spec/model/typical"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("vmin_256b_v = 0.67\n")
+    for name, points, total in (("column", 900, 4000), ("terms_0.72", 100, 300)):
+        (run / name).mkdir()
+        (run / name / f"{name}.sp").write_text("* deck\ntran 0.1n 10n\n")
+        (run / name / f"{name}.log").write_text(RUSAGE.format(total=total, points=points))
+    make_run(tmp_path / "spec/model/slow", 50, 200)
+    table = run_counts.bench_counts(tmp_path)
+    # two runs, not one for each deck that a command ran
+    assert table["model"][:3] == (2, 1050, 4500)
+
+
+def test_a_logic_command_has_no_counts(tmp_path):
+    run = tmp_path / "spec/bist/typical"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("bist_bench = 0\n")
+    assert run_counts.bench_counts(tmp_path)["bist"][:3] == (1, None, None)
+
+
+def test_a_folder_without_a_run_log_fails(tmp_path):
+    (tmp_path / "spec/pattern/typical").mkdir(parents=True)
+    with pytest.raises(run_counts.CountError, match="no run.log or command.log"):
+        run_counts.bench_counts(tmp_path)
+
+
 def test_a_run_logs_counts_are_summed_over_its_analyses(tmp_path):
     log = tmp_path / "vssl.log"
     log.write_text(RUSAGE.format(total=100, points=40) + RUSAGE.format(total=7, points=3))

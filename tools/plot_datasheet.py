@@ -50,12 +50,23 @@ def parse_where(text):
     if not words:
         raise DatasheetError(f"where {text!r} names no corner")
     settings = {}
-    for word in words[1:]:
+    sample = None
+    rest = iter(words[1:])
+    for word in rest:
+        if word == "sample":
+            # one mismatch sample of a row that judges every sample ("slow sample 64")
+            index = next(rest, "")
+            if not index.isdigit() or sample is not None:
+                raise DatasheetError(f"where {text!r}: cannot read the sample {index!r}")
+            sample = f"sample {int(index)}"
+            continue
         name, equals, value = word.partition("=")
         if not equals:
             raise DatasheetError(f"where {text!r}: cannot read {word!r}")
         settings[name] = number(value, f"where {text!r}")
-    return words[0], settings, statistic.strip() or None
+    if sample is not None and statistic.strip():
+        raise DatasheetError(f"where {text!r}: a sample with a statistic")
+    return words[0], settings, sample or statistic.strip() or None
 
 
 def read_values(run):

@@ -8,6 +8,7 @@ COUNTS = {"Total iterations": "iterations", "Transient timepoints": "points"}
 COUNT_LINE = re.compile(r"^\s*(Total iterations|Transient iterations|Transient timepoints)\s*=\s*(\S*)\s*$")
 BEGIN = "<!-- runs begin -->"
 END = "<!-- runs end -->"
+RUN_LOGS = ("run.log", "command.log")
 
 
 class CountError(RuntimeError):
@@ -72,9 +73,13 @@ def bench_counts(run_folder):
         raise CountError(f"{spec} is missing")
     table = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = sorted(log.parent for log in bench.rglob("run.log"))
+        # one folder for each corner and sample: a deck's run.log, or a command's command.log
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
         if not runs:
             raise CountError(f"{bench}: no run folder")
+        for folder in runs:
+            if not any((folder / name).is_file() for name in RUN_LOGS):
+                raise CountError(f"{folder}: no {' or '.join(RUN_LOGS)}")
         counts = [run_counts(folder) for folder in runs]
         points = [count[0] for count in counts]
         iterations = [count[1] for count in counts]

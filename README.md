@@ -61,59 +61,65 @@ circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspi
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit f41301a in a fresh clone with an empty HOME. The runs of commits cad22e8, 76ec3c0, c07fb75, 1623d92, 07bca3c and 0551041 before it gave the same figures, but for wwl_droop_supply, which no longer runs at slow_fast (its 0.72 V run is judged by wwl_droop). Every binding row and every project row is met there; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run. The rows added since (standby_entry, standby_entry_q and their rows at each corner's own supply, wordline_overlap_mismatch and read_energy_budget) and the present design have no complete sign-off run yet: the `.ci/run` of commit c13261e ran them with 2 ns steps and stopped in two reads at slow_fast and in the pattern at fast (doc/failures.rst, 'A NaN behind timestep too small'). In that run standby_entry gave 0 bit errors in every run that finished, read_energy was 0.986 pJ and standby leakage 443.9 pA per bit at fast.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 91e41a4 in a fresh clone with an empty HOME, with no step pacer and no breakpoints on CEN in any bench. Every binding row and every project row is met there but read_energy_budget, which stands in signoff/pending (0.986 pJ against 0.90 pJ), so the verdict of signoff/tetgate.toml is SIGNOFF OPEN and not SIGNOFF PASS; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
 
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-26 06:51 UTC, verdict SIGNOFF PASS (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 06:51 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-26 19:43 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 19:44 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
 | pattern_typical | at most 0 bits | 0 bits | typical | schematic, extracted tile | met |
 | pattern_corners | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
-| read_access | at most 15 ns | 8.862 ns | slow | schematic, extracted tile | met |
-| read_energy | at most 1 pJ | 0.9797 pJ | typical | schematic, extracted tile | met |
+| read_access | at most 15 ns | 8.861 ns | slow | schematic, extracted tile | met |
+| read_energy | at most 1 pJ | 0.986 pJ | typical | schematic, extracted tile | met |
 | hold_snm | at least 100 mV (mean minus 3 sigma) | 145.5 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
 | read_snm | at least 100 mV (mean minus 3 sigma) | 205.2 mV | fast_slow vdd=0.72, 3sigma of 100 samples | schematic | met |
 | write_trip | at least 80 mV (mean minus 3 sigma) | 83.6 mV | slow vdd=0.72, 3sigma of 100 samples | schematic | met |
-| standby_leakage | at most 600 pA | 443.7 pA | fast | schematic, extracted tile | met |
-| standby_leakage_stretch | at most 300 pA | 443.7 pA | fast | schematic, extracted tile | stretch, not met |
-| model_access_agreement | at most 15 % | 4.902 % | slow | model against the extracted tile | met |
-| model_vmin_16kb | at most 0.65 V | 0.7048 V | slow | model | stretch, not met |
+| standby_leakage | at most 600 pA | 443.9 pA | fast | schematic, extracted tile | met |
+| standby_leakage_stretch | at most 300 pA | 443.9 pA | fast | schematic, extracted tile | stretch, not met |
+| model_access_agreement | at most 15 % | 5 % | slow | model against the extracted tile | met |
+| model_vmin_16kb | at most 0.65 V | 0.7042 V | slow | model | stretch, not met |
 | bist_bench | at most 0 tests | 0 tests | no corner (logic) | RTL in Icarus | met |
 | bist_reset | at most 0 outputs | 0 outputs | no corner (logic) | RTL in Icarus | met |
 | bist_route | at most 0 violations | 0 violations | one route | routed netlist, kit Liberty | met |
 | bist_setup_slack | at least 0 ns | 0.1476 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
 | bist_hold_slack | at least 0 ns | 0.2003 ns | worse of kit slow and fast Liberty, 5% derate | routed netlist, kit Liberty | met |
 | half_select | at least 50 mV (mean minus 3 sigma) | 60.43 mV | fast vdd=0.72, 3sigma of 100 samples | schematic | met |
+| read_energy_budget | at most 0.9 pJ | 0.986 pJ | typical | schematic, extracted tile | pending |
 | bit_write | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
 | bit_write_supply | at most 0 bits | 0 bits | all 2 runs | schematic, extracted tile | met |
 | bit_write_setup | at most 0 bits | 0 bits | slow | schematic, extracted tile | met |
 | read_access_mismatch | at most 15 ns (mean plus 3 sigma) | 10.43 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
-| clk_to_q | at most 20 ns (mean plus 3 sigma) | 18.97 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
-| clk_to_q_min | at least 2.5 ns | 3.666 ns | fast | schematic, extracted tile | met |
+| clk_to_q | at most 20 ns (mean plus 3 sigma) | 19.05 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
+| clk_to_q_min | at least 2.5 ns | 3.67 ns | fast | schematic, extracted tile | met |
 | wakeup | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
-| wwl_droop | at most 20 mV | 0.8769 mV | slow_fast vdd=0.72 | schematic, extracted tile | met |
-| wwl_droop_supply | at most 20 mV | 0.7539 mV | typical | schematic, extracted tile | met |
+| wwl_droop | at most 20 mV | 0.9564 mV | slow vdd=0.72 | schematic, extracted tile | met |
+| wwl_droop_supply | at most 20 mV | 0.7117 mV | fast | schematic, extracted tile | met |
 | vssl_startup | at most 10 mV | 0.0008 mV | slow | schematic | met |
 | vssl_level | at most 300 mV (mean plus 3 sigma) | 148.1 mV | typical, 3sigma of 100 samples | schematic | met |
 | vssl_fast | at least 250 mV (mean minus 3 sigma) | 261.8 mV | fast, 3sigma of 100 samples | schematic | met |
-| model_vmin_256b | at most 0.72 V | 0.6688 V | slow | model | met |
-| replica_margin | at least 0.5 ns (mean minus 3 sigma) | 1.279 ns | slow_fast, 3sigma of 100 samples | schematic, extracted tile | met |
-| replica_margin_nominal | at least 0.5 ns | 0.7293 ns | fast | schematic, extracted tile | met |
-| done_before_fall | at least 2 ns (mean minus 3 sigma) | 2.714 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
-| replica_precharge | at least 2 ns | 11.6 ns | slow | schematic, extracted tile | met |
+| model_vmin_256b | at most 0.72 V | 0.6686 V | slow | model | met |
+| replica_margin | at least 0.5 ns (mean minus 3 sigma) | 1.353 ns | slow_fast, 3sigma of 100 samples | schematic, extracted tile | met |
+| replica_margin_nominal | at least 0.5 ns | 0.7617 ns | fast | schematic, extracted tile | met |
+| done_before_fall | at least 2 ns (mean minus 3 sigma) | 2.629 ns | slow, 3sigma of 100 samples | schematic, extracted tile | met |
+| replica_precharge | at least 2 ns | 11.47 ns | slow | schematic, extracted tile | met |
 | wordline_overlap | at most 0 ns | 0 ns | all 5 runs | schematic, extracted tile | met |
+| wordline_overlap_mismatch | at most 0 ns | 0 ns | all 200 runs | schematic, extracted tile | met |
 | bit_write_hold | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
 | bit_write_hold_latch | at least 500 mV | 672.5 mV | fast_slow | schematic, extracted tile | met |
 | standby_readback | at most 0 bits | 0 bits | fast | schematic, extracted tile | met |
 | pin_cap_clk | at most 12 fF | 6.824 fF | typical | schematic, extracted tile | met |
-| pin_cap_cen | at most 6 fF | 4.076 fF | typical | schematic, extracted tile | met |
+| pin_cap_cen | at most 6 fF | 5.343 fF | typical | schematic, extracted tile | met |
 | pin_cap_wen | at most 6 fF | 4.178 fF | typical | schematic, extracted tile | met |
 | pin_cap_a0 | at most 4 fF | 2.693 fF | typical | schematic, extracted tile | met |
 | pin_cap_a1 | at most 4 fF | 2.815 fF | typical | schematic, extracted tile | met |
 | pin_cap_d0 | at most 4 fF | 2.614 fF | typical | schematic, extracted tile | met |
 | pin_cap_bwen0 | at most 2 fF | 1.011 fF | typical | schematic, extracted tile | met |
+| standby_entry | at most 0 bits | 0 bits | all 5 runs | schematic, extracted tile | met |
+| standby_entry_q | at most 10 % | 0.001 % | fast vdd=0.72 | schematic, extracted tile | met |
+| standby_entry_supply | at most 0 bits | 0 bits | all 2 runs | schematic, extracted tile | met |
+| standby_entry_q_supply | at most 10 % | 0.001 % | fast | schematic, extracted tile | met |
 | tile_rw | at most 0 bits | 0 bits | all 5 runs | extracted layout | met |
 <!-- results end -->
 
@@ -143,20 +149,20 @@ Standby current at fast (ff, 0.88 V, 85 C) at the input state that leaks most, f
 | Block | Current | Budget |
 |---|---|---|
 | array, the 248 cells outside the tile | 90.17 nA |  |
-| core tile: 8 cells and column 0's read path (supply less the rest) | 2.80 nA |  |
-| write drivers (16) | 4.07 nA |  |
-| decoder with its wordline drivers | 11.73 nA |  |
+| core tile: 8 cells and column 0's read path (supply less the rest) | 2.99 nA |  |
+| write drivers (16) | 4.10 nA |  |
+| decoder with its wordline drivers | 11.58 nA |  |
 | read paths outside the tile, precharge and sense (15) | 1.57 nA |  |
-| replica column, its sense and the DONE buffer | 0.95 nA |  |
-| output latches (16) | 0.83 nA |  |
+| replica column, its sense and the DONE buffer | 0.98 nA |  |
+| output latches (16) | 0.78 nA |  |
 | control, its gates and switches | 1.46 nA |  |
-| array and tile together (with the tile's read path) | 92.98 nA | 110 nA |
-| periphery outside the tile | 20.62 nA | 30 nA |
-| supply current | 113.59 nA | 140 nA |
+| array and tile together (with the tile's read path) | 93.16 nA | 110 nA |
+| periphery outside the tile | 20.47 nA | 30 nA |
+| supply current | 113.63 nA | 140 nA |
 
-The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 outside it, its read path at the mean of the other 15) is 3.01 nA; with it in place of the tile's figure the blocks sum to 113.80 nA (+0.18% of the supply current).
+The tile's share at the other blocks' rates (its 8 cells at the mean of the 248 outside it, its read path at the mean of the other 15) is 3.01 nA; with it in place of the tile's figure the blocks sum to 113.65 nA (+0.02% of the supply current).
 
-Channel current of each switch: read-ground footer 5.04 nA, VDDZ header 8.65 nA, VDDW header 1.41 nA, VSSZ footer 5.35 nA, latch-ground footer 44.22 nA, latch-ground clamp 43.27 nA. The latch ground settles at 272 mV.
+Channel current of each switch: read-ground footer 5.04 nA, VDDZ header 8.67 nA, VDDW header 1.41 nA, VSSZ footer 5.15 nA, latch-ground footer 44.22 nA, latch-ground clamp 43.27 nA. The latch ground settles at 272 mV.
 <!-- leakage end -->
 
 At typical (tt, 0.80 V, 27 C) the macro draws 3.62 nA in standby, 14.1 pA per bit ([doc/datasheet.rst](doc/datasheet.rst)). vssl_startup and hold_snm carry a stand-in for the array's load on the latch ground, and [doc/runs.rst](doc/runs.rst) records its check against the whole macro.
@@ -244,36 +250,34 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit f41301a, whose sign-off wrote the table of results, took 59 minutes on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 2,943 s on its rows and 564 s on its four planted faults, and signoff/tile.toml under a minute. The table gives each bench's CPU minutes in that run, each run timed from its first file to its last in its run folder under build/signoff/, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, which makes each run slower than it is alone.
+The `.ci/run` of commit 91e41a4, whose sign-off wrote the table of results, took 4,599 s (77 minutes) on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 3,766 s on its rows and 761 s on its four planted faults, and signoff/tile.toml under a minute. The table between the markers below is written by `make results` (tools/run_counts.py) from that run's folders under build/signoff/. For each bench it gives the runs, ngspice's transient time points and Newton iterations summed over them (every transient deck prints them with `rusage`, and they repeat exactly for a deck and its seed), and the CPU minutes, each run timed from its first file to its last in its run folder, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, and CPU minutes vary by up to a tenth from run to run on this machine, where the counts do not. Benches that solve no transient (the DC sweeps of the cell's margins and the logic benches) have no counts. The faults are not in the table.
 
-| Bench | Runs | CPU minutes | Minutes a run (longest) |
-|---|---|---|---|
-| pattern | 6 | 189.8 | 31.6 (32.8) |
-| read_access | 205 | 86.3 | 0.42 (0.60) |
-| bit_write | 7 | 30.4 | 4.3 (4.6) |
-| model | 5 | 16.4 | 3.3 (3.6) |
-| bit_write_hold | 5 | 14.4 | 2.9 (3.0) |
-| wakeup | 5 | 11.0 | 2.2 (2.3) |
-| hold_snm | 500 | 8.1 | 0.02 (0.04) |
-| bit_write_setup | 1 | 4.4 | 4.4 |
-| read_snm | 500 | 3.6 | 0.01 |
-| half_select | 500 | 3.3 | 0.01 |
-| write_trip | 500 | 3.2 | 0.01 |
-| standby_leakage | 1 | 2.8 | 2.8 |
-| read_energy | 1 | 2.3 | 2.3 |
-| bist_flow | 1 | 2.3 | 2.3 |
-| pin_cap | 1 | 2.1 | 2.1 |
-| vssl_startup | 205 | 1.9 | 0.01 |
-| bist | 1 | 0.1 | 0.1 |
-| bist_reset | 1 | under 0.1 | under 0.1 |
-| tile_rw (signoff/tile.toml) | 5 | 2.2 | 0.43 (0.44) |
-| all rows | | 384.6 | |
-
-The rows took 385 CPU minutes, over the 379 that the design before the self-timed read was held to. The run of commit 0551041, with the same decks but for comments, took 378, and that of 07bca3c, before the step pacer, 442. The same benches vary by up to a tenth from run to run on this machine (hold_snm took 5.9 CPU minutes in the one run and 8.1 in the other), so the budget is met in some runs and missed in others. The pattern's six runs are about half of it: each covers 67 cycles at steps of 0.502 ns at most, because longer steps stopped with a NaN (doc/failures.rst, 'A NaN behind timestep too small'), and 5 us of standby, in which a step pacer of independent sources outside the macro lets the steps grow to 50 ns (doc/failures.rst, 'Sign-off over its CPU budget'). The faults are not in the table: their runs took 21.3 CPU minutes, 16.8 of them in pulldown_minimum_width, which reruns the model bench at every corner. doc/runs.rst keeps the run times of earlier runs.
-
-No complete `.ci/run` of the present design has finished yet. Every transient deck now prints ngspice's time points and Newton iterations, which repeat exactly for a deck and its seed where CPU minutes vary by up to a tenth, and `make results` writes them between the markers below, summed over each bench's runs by tools/run_counts.py, with each bench's CPU minutes, from the sign-off run in build/signoff/.
+The rows took 484 CPU minutes, against 385 in the `.ci/run` of commit f41301a, whose pattern paced its steps to 0.5 ns while the macro was enabled. The pattern now runs without a pacer, with its steps left to the truncation error up to 50 ns (200 CPU minutes for six runs, against 190), and standby_entry (seven runs, 41 CPU minutes) is new. read_access, bit_write, bit_write_hold and wakeup each took a fifth to a third more CPU minutes than in that run, and so did the model bench, whose decks changed only by the few devices added to the replica, the output latch and the control. That run printed no counts, so the two runs cannot be compared by them; the counts below are the baseline for the runs that follow. doc/runs.rst keeps the run times of earlier runs.
 
 <!-- runs begin -->
+| Bench | Runs | Time points | Newton iterations | CPU minutes | Minutes a run (longest) |
+|---|---|---|---|---|---|
+| read_access | 205 | 146,571 | 588,956 | 105.6 | 0.5 (0.6) |
+| pattern | 6 | 103,796 | 407,512 | 200.3 | 33.4 (36.7) |
+| tile_rw | 5 | 161,840 | 369,767 | 3.5 | 0.7 (0.8) |
+| vssl_startup | 205 | 74,923 | 244,141 | 2.7 | under 0.1 (under 0.1) |
+| bist_flow | 1 | 96,104 | 199,849 | 3.8 | 3.8 (3.8) |
+| bit_write | 7 | 21,240 | 77,476 | 40.5 | 5.8 (6.6) |
+| standby_entry | 7 | 22,093 | 77,125 | 40.5 | 5.8 (6.3) |
+| model | 5 | 25,301 | 73,136 | 21.8 | 4.4 (4.9) |
+| bit_write_hold | 5 | 10,612 | 38,521 | 19.2 | 3.8 (4.0) |
+| wakeup | 5 | 7,268 | 27,836 | 13.3 | 2.7 (2.8) |
+| bit_write_setup | 1 | 3,018 | 11,638 | 5.7 | 5.7 (5.7) |
+| standby_leakage | 1 | 1,960 | 6,697 | 3.3 | 3.3 (3.3) |
+| read_energy | 1 | 1,363 | 4,969 | 2.3 | 2.3 (2.3) |
+| pin_cap | 1 | 1,036 | 3,389 | 2.7 | 2.7 (2.7) |
+| bist | 1 | none | none | 0.2 | 0.2 (0.2) |
+| bist_reset | 1 | none | none | under 0.1 | under 0.1 (under 0.1) |
+| half_select | 500 | none | none | 4.8 | under 0.1 (under 0.1) |
+| hold_snm | 500 | none | none | 6.0 | under 0.1 (under 0.1) |
+| read_snm | 500 | none | none | 3.4 | under 0.1 (under 0.1) |
+| write_trip | 500 | none | none | 4.3 | under 0.1 (under 0.1) |
+| all rows | | 677,125 | 2,131,012 | 483.9 | |
 <!-- runs end -->
 
 ## Pending
@@ -281,5 +285,7 @@ No complete `.ci/run` of the present design has finished yet. Every transient de
 Every figure not met yet and every part not built yet stands in signoff/pending, which CI prints. Until that list is empty no release is cut. Rows under keys without a colon are parts not built yet.
 
 <!-- pending begin -->
-Nothing is pending: signoff/pending holds no row.
+| Key | Reason |
+|---|---|
+| tetgate:spec:read_energy_budget | 0.986 pJ at typical against the schematic's 0.90 pJ; three attempts (the wordline header removed, the clamp stopped above VSS, a shared DONE complement) reached 0.918 to 0.958 pJ or broke the wordline's end at slow, recorded in doc/failures.rst ('Read energy over its budget'); about half of the read is in the tile's read path and the replica's tracking load |
 <!-- pending end -->
