@@ -49,6 +49,9 @@ rcen_source cen_source cen 100
 * in fC with the simulator's own integration. Integrating the saved current
 * afterwards read 4% off on a known capacitor, because the steps are coarse
 * against the 100 ps edge.
+* The current-controlled sources here only measure: each drives its own
+* 1 fF capacitor outside the macro, and no node of the macro or its inputs
+* depends on them.
 fclk_meter 0 clk_meter vclk_source 1
 cclk_meter clk_meter 0 1f
 fwen_meter 0 wen_meter vwen_source 1

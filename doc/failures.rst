@@ -332,9 +332,11 @@ Read energy over its budget
 The schematic must read at 0.90 pJ or less at typical, to leave room for
 the wire that drawing the periphery adds. It reads at 0.986 pJ (row
 read_energy_budget). A split of the read's charge by block (the datasheet's
-table) puts 33% in the fully discharged bitlines and 13% in their sense
-stages, which sit in the drawn tile, and 11% in the replica bitline, whose
-load and four stacks set the replica's tracking. Three attempts were run on
+table) puts 33% in the fully discharged read bitlines of columns 1 to 15
+and 13% in their sense stages (column 0's read path, in the drawn tile,
+takes 3%), 11% in the replica bitline, whose load and four stacks set the
+replica's tracking, and 13% in the replica's sense, DONE buffer and DONE
+driver. Three attempts were run on
 copies of the design outside the sign-off (``signoff sim
 signoff/tetgate.toml read_energy --corner typical`` and ``read_access`` at
 slow and fast, nominal):
@@ -357,9 +359,9 @@ slow and fast, nominal):
   measured on a hand-edited copy of the deck with no timing run.
 
 None of these reaches 0.90 pJ. About half of the read's charge is in the
-tile's read path and the replica's tracking load, so the budget needs a
-change of architecture, for example a sense that stops each column's
-discharge at its own trip, or a narrower bitline swing.
+columns' read bitlines and sense stages and a quarter in the replica, so
+the budget needs a change of architecture, for example a sense that stops
+each column's discharge at its own trip, or a narrower bitline swing.
 
 Model read judged against DONE at slow
 --------------------------------------
@@ -611,6 +613,19 @@ Each moved or removed a stop, and none found the device. A bench of the
 macro therefore takes the settings that the README gives ('Simulating the
 macro'): steps of at most 0.5 ns, or a limit of 50 ns that leaves them to the
 truncation error, not a fixed limit between the two.
+
+A new row and two report tools that no whole run had met
+--------------------------------------------------------
+
+In the ``.ci/run`` of commit ec8a3b3 the row wordline_overlap_mismatch was
+not judged: it named tetgate_rwl_driver as its cell, and signoff counts
+only the blocks that a bench instantiates itself, while the row drivers sit
+inside the decoder. The row now names tetgate_decoder. In the next run's
+folders, ``make results`` stopped because tools/run_counts.py took only
+folders with a run.log as runs, and the commands (bist, model, bist_flow)
+write command.log; and ``make datasheet_plots`` stopped on the per-sample
+rows ("slow sample 64") that the new row writes. Each tool now reads them,
+with tests built on the folder and row layouts of that run.
 
 Sign-off over the landing time
 ------------------------------

@@ -252,7 +252,7 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 The `.ci/run` of commit 91e41a4, whose sign-off wrote the table of results, took 4,599 s (77 minutes) on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 3,766 s on its rows and 761 s on its four planted faults, and signoff/tile.toml under a minute. The table between the markers below is written by `make results` (tools/run_counts.py) from that run's folders under build/signoff/. For each bench it gives the runs, ngspice's transient time points and Newton iterations summed over them (every transient deck prints them with `rusage`, and they repeat exactly for a deck and its seed), and the CPU minutes, each run timed from its first file to its last in its run folder, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, and CPU minutes vary by up to a tenth from run to run on this machine, where the counts do not. Benches that solve no transient (the DC sweeps of the cell's margins and the logic benches) have no counts. The faults are not in the table.
 
-The rows took 484 CPU minutes, against 385 in the `.ci/run` of commit f41301a, whose pattern paced its steps to 0.5 ns while the macro was enabled. The pattern now runs without a pacer, with its steps left to the truncation error up to 50 ns (200 CPU minutes for six runs, against 190), and standby_entry (seven runs, 41 CPU minutes) is new. read_access, bit_write, bit_write_hold and wakeup each took a fifth to a third more CPU minutes than in that run, and so did the model bench, whose decks changed only by the few devices added to the replica, the output latch and the control. That run printed no counts, so the two runs cannot be compared by them; the counts below are the baseline for the runs that follow. doc/runs.rst keeps the run times of earlier runs.
+The rows took 484 CPU minutes, against 385 in the `.ci/run` of commit f41301a, whose pattern paced its steps to 0.5 ns while the macro was enabled. The pattern now runs without a pacer, with its steps left to the truncation error up to 50 ns (200 CPU minutes for six runs, against 190), and standby_entry (seven runs, 41 CPU minutes) is new. read_access, bit_write, bit_write_hold and wakeup each took a fifth to a third more CPU minutes than in that run, and so did the model bench, whose decks changed only by the devices added or resized in the replica, the output latch, the control and the row drivers. That run printed no counts, so the two runs cannot be compared by them; the counts below are the baseline for the runs that follow. doc/runs.rst keeps the run times of earlier runs.
 
 <!-- runs begin -->
 | Bench | Runs | Time points | Newton iterations | CPU minutes | Minutes a run (longest) |
@@ -287,5 +287,5 @@ Every figure not met yet and every part not built yet stands in signoff/pending,
 <!-- pending begin -->
 | Key | Reason |
 |---|---|
-| tetgate:spec:read_energy_budget | 0.986 pJ at typical against the schematic's 0.90 pJ; three attempts (the wordline header removed, the clamp stopped above VSS, a shared DONE complement) reached 0.918 to 0.958 pJ or broke the wordline's end at slow, recorded in doc/failures.rst ('Read energy over its budget'); about half of the read is in the tile's read path and the replica's tracking load |
+| tetgate:spec:read_energy_budget | 0.986 pJ at typical against the schematic's 0.90 pJ; three attempts (the wordline header removed, the clamp stopped above VSS, a shared DONE complement) reached 0.918 to 0.958 pJ or broke the wordline's end at slow, recorded in doc/failures.rst ('Read energy over its budget'); about half of the read is in the columns' read bitlines and sense stages, and a quarter in the replica (the datasheet's split by block) |
 <!-- pending end -->
