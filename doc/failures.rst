@@ -618,9 +618,9 @@ A new row and two report tools that no whole run had met
 --------------------------------------------------------
 
 In the ``.ci/run`` of commit ec8a3b3 the row wordline_overlap_mismatch was
-not judged: it named tetgate_rwl_driver as its cell, and signoff counts
-only the blocks that a bench instantiates itself, while the row drivers sit
-inside the decoder. The row now names tetgate_decoder. In the next run's
+not judged: it named tetgate_rwl_driver as its cell, and the blocks that
+signoff listed for read_access were those that the deck instantiates
+itself, while the row drivers sit inside the decoder. The row now names tetgate_decoder. In the next run's
 folders, ``make results`` stopped because tools/run_counts.py took only
 folders with a run.log as runs, and the commands (bist, model, bist_flow)
 write command.log; and ``make datasheet_plots`` stopped on the per-sample
