@@ -286,7 +286,9 @@ Where the figures were made:
   spread at slow and slow_fast, standby leakage at 85 C, read and write
   energy, the pin capacitances and the model's figures: the sign-off run
   inside the ``.ci/run`` of commit 91e41a4 in a fresh clone with an empty
-  HOME (``signoff run signoff/tetgate.toml``).
+  HOME (``signoff run signoff/tetgate.toml``). The run inside the
+  ``.ci/run`` of commit 317e844 gave the same nominal read figures at every
+  corner, the same spread at slow and slow_fast and the same model fits.
 * Standby leakage at typical and against temperature at fast, read access
   and CLK to Q against supply, and the mismatch spread of the read at
   typical, fast and fast_slow: the commands of ``make datasheet_sweeps`` on

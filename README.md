@@ -61,11 +61,11 @@ circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspi
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 91e41a4 in a fresh clone with an empty HOME, with no step pacer and no breakpoints on CEN in any bench. Every binding row and every project row is met there but read_energy_budget, which stands in signoff/pending (0.986 pJ against 0.90 pJ), so the verdict of signoff/tetgate.toml is SIGNOFF OPEN and not SIGNOFF PASS; the two stretch rows are printed and gate nothing. doc/datasheet.rst gives the figures at every corner, each with its run.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 317e844 in a fresh clone with an empty HOME, with no step pacer and no breakpoints on CEN in any bench. Every binding row and every project row is met there but read_energy_budget, which stands in signoff/pending (0.986 pJ against 0.90 pJ), so the verdict of signoff/tetgate.toml is SIGNOFF OPEN and not SIGNOFF PASS; the two stretch rows are printed and gate nothing. The `.ci/run` of commit 91e41a4 before it gave every figure of the table the same; its decks differ only by a comment in pin_cap, and the model fits that the self-test's bench reads were taken from it after that run. doc/datasheet.rst gives the figures at every corner, each with its run.
 
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-26 19:43 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 19:44 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-26 21:51 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 21:51 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -250,34 +250,34 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit 91e41a4, whose sign-off wrote the table of results, took 4,599 s (77 minutes) on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 3,766 s on its rows and 761 s on its four planted faults, and signoff/tile.toml under a minute. The table between the markers below is written by `make results` (tools/run_counts.py) from that run's folders under build/signoff/. For each bench it gives the runs, ngspice's transient time points and Newton iterations summed over them (every transient deck prints them with `rusage`, and they repeat exactly for a deck and its seed), and the CPU minutes, each run timed from its first file to its last in its run folder, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run, and CPU minutes vary by up to a tenth from run to run on this machine, where the counts do not. Benches that solve no transient (the DC sweeps of the cell's margins and the logic benches) have no counts. The faults are not in the table.
+The `.ci/run` of commit 317e844, whose sign-off wrote the table of results, took 4,921 s (82 minutes) on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 3,998 s on its rows and 852 s on its four planted faults, and signoff/tile.toml under a minute. The table between the markers below is written by `make results` (tools/run_counts.py) from that run's folders under build/signoff/. For each bench it gives the runs, ngspice's transient time points and Newton iterations summed over them (every transient deck prints them with `rusage`), and the CPU minutes, each run timed from its first file to its last in its run folder, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run. Benches that solve no transient (the DC sweeps of the cell's margins and the logic benches) have no counts. The faults are not in the table.
 
-The rows took 484 CPU minutes, against 385 in the `.ci/run` of commit f41301a, whose pattern paced its steps to 0.5 ns while the macro was enabled. The pattern now runs without a pacer, with its steps left to the truncation error up to 50 ns (200 CPU minutes for six runs, against 190), and standby_entry (seven runs, 41 CPU minutes) is new. read_access, bit_write, bit_write_hold and wakeup each took a fifth to a third more CPU minutes than in that run, and so did the model bench, whose decks changed only by the devices added or resized in the replica, the output latch, the control and the row drivers. That run printed no counts, so the two runs cannot be compared by them; the counts below are the baseline for the runs that follow. doc/runs.rst keeps the run times of earlier runs.
+The `.ci/run` of commit 91e41a4 took 4,599 s, and its rows 484 CPU minutes against 520 here, with every time point and iteration count of the table the same: the counts repeat exactly, and CPU minutes do not (wakeup took 13.3 CPU minutes there and 19.2 here), so the cost of a change is compared by the counts, and these are the baseline for the runs that follow. The `.ci/run` of commit f41301a, whose pattern paced its steps to 0.5 ns while the macro was enabled, took 385 CPU minutes and printed no counts. The pattern now runs without a pacer, with its steps left to the truncation error up to 50 ns (199 CPU minutes for six runs, against 190 there), and standby_entry (seven runs, 41 CPU minutes) is new. doc/runs.rst keeps the run times of earlier runs.
 
 <!-- runs begin -->
 | Bench | Runs | Time points | Newton iterations | CPU minutes | Minutes a run (longest) |
 |---|---|---|---|---|---|
-| read_access | 205 | 146,571 | 588,956 | 105.6 | 0.5 (0.6) |
-| pattern | 6 | 103,796 | 407,512 | 200.3 | 33.4 (36.7) |
-| tile_rw | 5 | 161,840 | 369,767 | 3.5 | 0.7 (0.8) |
-| vssl_startup | 205 | 74,923 | 244,141 | 2.7 | under 0.1 (under 0.1) |
-| bist_flow | 1 | 96,104 | 199,849 | 3.8 | 3.8 (3.8) |
-| bit_write | 7 | 21,240 | 77,476 | 40.5 | 5.8 (6.6) |
-| standby_entry | 7 | 22,093 | 77,125 | 40.5 | 5.8 (6.3) |
-| model | 5 | 25,301 | 73,136 | 21.8 | 4.4 (4.9) |
-| bit_write_hold | 5 | 10,612 | 38,521 | 19.2 | 3.8 (4.0) |
-| wakeup | 5 | 7,268 | 27,836 | 13.3 | 2.7 (2.8) |
+| read_access | 205 | 146,571 | 588,956 | 130.3 | 0.6 (0.8) |
+| pattern | 6 | 103,796 | 407,512 | 199.0 | 33.2 (36.6) |
+| tile_rw | 5 | 161,840 | 369,767 | 3.4 | 0.7 (0.8) |
+| vssl_startup | 205 | 74,923 | 244,141 | 3.8 | under 0.1 (under 0.1) |
+| bist_flow | 1 | 96,104 | 199,849 | 3.3 | 3.3 (3.3) |
+| bit_write | 7 | 21,240 | 77,476 | 38.7 | 5.5 (5.8) |
+| standby_entry | 7 | 22,093 | 77,125 | 41.0 | 5.9 (6.2) |
+| model | 5 | 25,301 | 73,136 | 21.9 | 4.4 (5.1) |
+| bit_write_hold | 5 | 10,612 | 38,521 | 23.5 | 4.7 (5.0) |
+| wakeup | 5 | 7,268 | 27,836 | 19.2 | 3.8 (4.0) |
 | bit_write_setup | 1 | 3,018 | 11,638 | 5.7 | 5.7 (5.7) |
 | standby_leakage | 1 | 1,960 | 6,697 | 3.3 | 3.3 (3.3) |
-| read_energy | 1 | 1,363 | 4,969 | 2.3 | 2.3 (2.3) |
-| pin_cap | 1 | 1,036 | 3,389 | 2.7 | 2.7 (2.7) |
+| read_energy | 1 | 1,363 | 4,969 | 2.6 | 2.6 (2.6) |
+| pin_cap | 1 | 1,036 | 3,389 | 3.4 | 3.4 (3.4) |
 | bist | 1 | none | none | 0.2 | 0.2 (0.2) |
 | bist_reset | 1 | none | none | under 0.1 | under 0.1 (under 0.1) |
-| half_select | 500 | none | none | 4.8 | under 0.1 (under 0.1) |
-| hold_snm | 500 | none | none | 6.0 | under 0.1 (under 0.1) |
-| read_snm | 500 | none | none | 3.4 | under 0.1 (under 0.1) |
-| write_trip | 500 | none | none | 4.3 | under 0.1 (under 0.1) |
-| all rows | | 677,125 | 2,131,012 | 483.9 | |
+| half_select | 500 | none | none | 4.4 | under 0.1 (under 0.1) |
+| hold_snm | 500 | none | none | 7.4 | under 0.1 (under 0.1) |
+| read_snm | 500 | none | none | 4.4 | under 0.1 (under 0.1) |
+| write_trip | 500 | none | none | 4.2 | under 0.1 (under 0.1) |
+| all rows | | 677,125 | 2,131,012 | 519.7 | |
 <!-- runs end -->
 
 ## Pending
