@@ -104,12 +104,13 @@ BWEN before CLK rises                 writes and reads with every input changing
 Hold after CLK falls        2 ns      CLK falling to input change; every whole-macro
                                       bench changes its inputs 2 ns after CLK falls, and
                                       bit_write_hold runs back-to-back writes that way
-CLK to Q, at most           20 ns     CLK rising to Q, held by row clk_to_q at mean plus
-                                      3 sigma over 100 mismatch samples at slow; 17.96 ns
-                                      nominal at slow
-CLK to Q, at least          2.5 ns    CLK rising to Q, held by row clk_to_q_min at fast;
-                                      3.67 ns nominal at fast, 3.58 ns at mean minus
-                                      3 sigma (below)
+CLK to Q, at most           20 ns     CLK rising to Q, with Q driving one flop's D input
+                                      (sg13g2_dfrbp_1); more load on Q adds to it. Held
+                                      by row clk_to_q at mean plus 3 sigma over 100
+                                      mismatch samples at slow; 17.96 ns nominal at slow
+CLK to Q, at least          2.5 ns    CLK rising to Q, with the same load on Q, held by
+                                      row clk_to_q_min at fast; 3.67 ns nominal at fast,
+                                      3.58 ns at mean minus 3 sigma (below)
 Read access, RWL to SO, at  15 ns     RWL rising to SO rising (the specification's
 most                                  figure, not a port timing); 8.86 ns nominal at
                                       slow, and row read_access_mismatch holds its mean
@@ -126,8 +127,9 @@ Access to standby           2 ns      CLK falling to CEN rising, after a read or
 =========================== ========= ==================================================
 
 CLK to Q at each corner, from the read_access bench (a read of an all-ones
-word into column 0 with the extracted tile in place, nominal), in the
-sign-off run inside the ``.ci/run`` of commit 91e41a4:
+word into column 0 with the extracted tile in place and Q0 driving one
+flop's D input, nominal), in the sign-off run inside the ``.ci/run`` of
+commit 91e41a4:
 
 =========================== ======= ======= ======= ========= =========
 Figure (ns)                 typical slow    fast    slow_fast fast_slow
@@ -205,9 +207,16 @@ Figure                            Value     Condition and source
 ================================= ========= ===================================================
 Read energy                       0.986 pJ  typical, an all-ones word read after a read of the
                                             same word, supply charge of the cycle (schematic,
-                                            extracted tile); limit 1.0 pJ
-Write energy                      0.637 pJ  typical, ones written over zeros after a write,
-                                            same bench
+                                            extracted tile); limit 1.0 pJ. A read that changes
+                                            the address or turns Q from 0 to 1 takes more,
+                                            because the decoder and the output latches also
+                                            switch.
+Write energy                      0.637 pJ  typical, ones written over zeros after a write of
+                                            zeros, same bench, over the cycle from the falling
+                                            edge before the write to its own, which holds the
+                                            bitline restore of the write before it and not its
+                                            own; with its own restore a write of ones takes
+                                            more.
 Standby leakage per bit           444 pA    fast, 0.88 V, 85 C, inputs at the state that leaks
                                             most (schematic, extracted tile); limit 600 pA,
                                             stretch goal 300 pA not met

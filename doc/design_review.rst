@@ -451,3 +451,10 @@ masked columns, which this design does not have yet.
        sweep of entry times ran outside the sign-off (doc/failures.rst,
        'Standby entered while the replica restores').
      - standby_entry; the sweep's record.
+   * - DS-1
+     - moderate
+     - Datasheet rows omitted that reads changing the address or turning Q
+       to 1 take more, write energy excludes the write's own restore, and
+       more load on Q lengthens CLK to Q.
+     - Stated in the rows.
+     - Documents only.
