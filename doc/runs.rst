@@ -41,6 +41,9 @@ took 4,575 s of wall time, 3,831 s of it in the rows of
 which is pending, and wordline_overlap_mismatch, which was not judged because
 its configuration named the row driver as its cell, and the bench holds the
 row drivers only inside the decoder. The row now names the decoder.
+The ``.ci/run`` of commit 91e41a4 then took 4,599 s, and its rows 484 CPU
+minutes, with the same time points and iterations as the later runs whose
+counts the README gives.
 
 The table below is the earlier one, from the ``.ci/run`` of commit 03a1ed9,
 the design before the self-timed read, in a fresh clone with an empty HOME

@@ -61,11 +61,11 @@ circuits/tetgate.sp, with the block files it includes, runs in an ordinary ngspi
 
 ## Results
 
-The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 317e844 in a fresh clone with an empty HOME, with no step pacer and no breakpoints on CEN in any bench. Every binding row and every project row is met there but read_energy_budget, which stands in signoff/pending (0.986 pJ against 0.90 pJ), so the verdict of signoff/tetgate.toml is SIGNOFF OPEN and not SIGNOFF PASS; the two stretch rows are printed and gate nothing. The `.ci/run` of commit 91e41a4 before it gave every figure of the table the same; its decks differ only by a comment in pin_cap, and the model fits that the self-test's bench reads were taken from it after that run. doc/datasheet.rst gives the figures at every corner, each with its run.
+The table between the markers below is written by `make results` from the sign-off run inside the `.ci/run` of commit 5caa51e in a fresh clone with an empty HOME, with no step pacer and no breakpoints on CEN in any bench. Every binding row and every project row is met there but read_energy_budget, which stands in signoff/pending (0.986 pJ against 0.90 pJ), so the verdict of signoff/tetgate.toml is SIGNOFF OPEN and not SIGNOFF PASS; the two stretch rows are printed and gate nothing. The `.ci/run` of commit 317e844 before it gave every figure of the table the same with the same decks, as did that of 91e41a4, whose decks differ only by a comment in pin_cap; the model fits that the self-test's bench reads were taken from the run of 91e41a4. doc/datasheet.rst gives the figures at every corner, each with its run.
 
 
 <!-- results begin -->
-Figures from the signoff 1.6c run of 2026-12-26 21:51 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-26 21:51 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
+Figures from the signoff 1.6c run of 2026-12-27 07:52 UTC, verdict SIGNOFF OPEN (signoff/tetgate.toml) and the signoff 1.6c run of 2026-12-27 07:53 UTC, verdict SIGNOFF PASS (signoff/tile.toml). Source says whether a figure comes from the schematic, the schematic with the extracted tile in place, an extracted layout or the model.
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
@@ -250,34 +250,34 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit 317e844, whose sign-off wrote the table of results, took 4,921 s (82 minutes) on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 3,998 s on its rows and 852 s on its four planted faults, and signoff/tile.toml under a minute. The table between the markers below is written by `make results` (tools/run_counts.py) from that run's folders under build/signoff/. For each bench it gives the runs, ngspice's transient time points and Newton iterations summed over them (every transient deck prints them with `rusage`), and the CPU minutes, each run timed from its first file to its last in its run folder, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run. Benches that solve no transient (the DC sweeps of the cell's margins and the logic benches) have no counts. The faults are not in the table.
+The `.ci/run` of commit 5caa51e, whose sign-off wrote the table of results, took 5,532 s (92 minutes) on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 4,552 s on its rows and 884 s on its four planted faults, and signoff/tile.toml about a minute. The table between the markers below is written by `make results` (tools/run_counts.py) from that run's folders under build/signoff/. For each bench it gives the runs, ngspice's transient time points and Newton iterations summed over them (every transient deck prints them with `rusage`), and the CPU minutes, each run timed from its first file to its last in its run folder, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run. Benches that solve no transient (the DC sweeps of the cell's margins and the logic benches) have no counts. The faults are not in the table.
 
-The `.ci/run` of commit 91e41a4 took 4,599 s, and its rows 484 CPU minutes against 520 here, with every time point and iteration count of the table the same: the counts repeat exactly, and CPU minutes do not (wakeup took 13.3 CPU minutes there and 19.2 here), so the cost of a change is compared by the counts, and these are the baseline for the runs that follow. The `.ci/run` of commit f41301a, whose pattern paced its steps to 0.5 ns while the macro was enabled, took 385 CPU minutes and printed no counts. The pattern now runs without a pacer, with its steps left to the truncation error up to 50 ns (199 CPU minutes for six runs, against 190 there), and standby_entry (seven runs, 41 CPU minutes) is new. doc/runs.rst keeps the run times of earlier runs.
+The `.ci/run` of commit 317e844 took 4,921 s, and its rows 520 CPU minutes against 588 here, with every time point and iteration count of the table the same: the counts repeat exactly, and CPU minutes do not (the pattern took 199.0 CPU minutes there and 246.5 here, wakeup 19.2 there and 15.3 here), so the cost of a change is compared by the counts, and these are the baseline for the runs that follow. The `.ci/run` of commit f41301a, whose pattern paced its steps to 0.5 ns while the macro was enabled, took 385 CPU minutes and printed no counts. The pattern now runs without a pacer, with its steps left to the truncation error up to 50 ns (199 CPU minutes for six runs in the run of 317e844 and 247 here, against 190 there), and standby_entry (seven runs, 42 CPU minutes) is new. doc/runs.rst keeps the run times of earlier runs.
 
 <!-- runs begin -->
 | Bench | Runs | Time points | Newton iterations | CPU minutes | Minutes a run (longest) |
 |---|---|---|---|---|---|
-| read_access | 205 | 146,571 | 588,956 | 130.3 | 0.6 (0.8) |
-| pattern | 6 | 103,796 | 407,512 | 199.0 | 33.2 (36.6) |
-| tile_rw | 5 | 161,840 | 369,767 | 3.4 | 0.7 (0.8) |
-| vssl_startup | 205 | 74,923 | 244,141 | 3.8 | under 0.1 (under 0.1) |
-| bist_flow | 1 | 96,104 | 199,849 | 3.3 | 3.3 (3.3) |
-| bit_write | 7 | 21,240 | 77,476 | 38.7 | 5.5 (5.8) |
-| standby_entry | 7 | 22,093 | 77,125 | 41.0 | 5.9 (6.2) |
-| model | 5 | 25,301 | 73,136 | 21.9 | 4.4 (5.1) |
-| bit_write_hold | 5 | 10,612 | 38,521 | 23.5 | 4.7 (5.0) |
-| wakeup | 5 | 7,268 | 27,836 | 19.2 | 3.8 (4.0) |
-| bit_write_setup | 1 | 3,018 | 11,638 | 5.7 | 5.7 (5.7) |
-| standby_leakage | 1 | 1,960 | 6,697 | 3.3 | 3.3 (3.3) |
-| read_energy | 1 | 1,363 | 4,969 | 2.6 | 2.6 (2.6) |
-| pin_cap | 1 | 1,036 | 3,389 | 3.4 | 3.4 (3.4) |
+| read_access | 205 | 146,571 | 588,956 | 132.8 | 0.6 (0.8) |
+| pattern | 6 | 103,796 | 407,512 | 246.5 | 41.1 (44.9) |
+| tile_rw | 5 | 161,840 | 369,767 | 4.3 | 0.9 (0.9) |
+| vssl_startup | 205 | 74,923 | 244,141 | 3.3 | under 0.1 (under 0.1) |
+| bist_flow | 1 | 96,104 | 199,849 | 3.6 | 3.6 (3.6) |
+| bit_write | 7 | 21,240 | 77,476 | 49.7 | 7.1 (7.4) |
+| standby_entry | 7 | 22,093 | 77,125 | 41.7 | 6.0 (6.5) |
+| model | 5 | 25,301 | 73,136 | 27.4 | 5.5 (6.1) |
+| bit_write_hold | 5 | 10,612 | 38,521 | 20.1 | 4.0 (4.1) |
+| wakeup | 5 | 7,268 | 27,836 | 15.3 | 3.1 (3.2) |
+| bit_write_setup | 1 | 3,018 | 11,638 | 7.2 | 7.2 (7.2) |
+| standby_leakage | 1 | 1,960 | 6,697 | 4.2 | 4.2 (4.2) |
+| read_energy | 1 | 1,363 | 4,969 | 3.3 | 3.3 (3.3) |
+| pin_cap | 1 | 1,036 | 3,389 | 2.4 | 2.4 (2.4) |
 | bist | 1 | none | none | 0.2 | 0.2 (0.2) |
 | bist_reset | 1 | none | none | under 0.1 | under 0.1 (under 0.1) |
-| half_select | 500 | none | none | 4.4 | under 0.1 (under 0.1) |
-| hold_snm | 500 | none | none | 7.4 | under 0.1 (under 0.1) |
-| read_snm | 500 | none | none | 4.4 | under 0.1 (under 0.1) |
-| write_trip | 500 | none | none | 4.2 | under 0.1 (under 0.1) |
-| all rows | | 677,125 | 2,131,012 | 519.7 | |
+| half_select | 500 | none | none | 5.5 | under 0.1 (under 0.1) |
+| hold_snm | 500 | none | none | 10.6 | under 0.1 (under 0.1) |
+| read_snm | 500 | none | none | 5.2 | under 0.1 (under 0.1) |
+| write_trip | 500 | none | none | 5.0 | under 0.1 (under 0.1) |
+| all rows | | 677,125 | 2,131,012 | 588.3 | |
 <!-- runs end -->
 
 ## Pending
