@@ -129,7 +129,7 @@ Access to standby           2 ns      CLK falling to CEN rising, after a read or
 CLK to Q at each corner, from the read_access bench (a read of an all-ones
 word into column 0 with the extracted tile in place and Q0 driving one
 flop's D input, nominal), in the sign-off run inside the ``.ci/run`` of
-commit 91e41a4:
+commit 91e41a4. No bench measures CLK to Q with another load on Q.
 
 =========================== ======= ======= ======= ========= =========
 Figure (ns)                 typical slow    fast    slow_fast fast_slow
@@ -226,6 +226,9 @@ Standby leakage per bit           14.2 pA   typical, 0.80 V, 27 C, inputs at the
                                             leaks most (schematic, extracted tile); 3.64 nA
                                             for the macro
 ================================= ========= ===================================================
+
+No bench measures the energy of a read that changes the address or Q, or of
+a write with its own restore.
 
 A read's supply charge at typical splits by block as follows. Each block's
 supply pins were given their own 0 V source in a copy of the read_energy

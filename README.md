@@ -250,7 +250,7 @@ The model answers from its committed fits without a simulation: `python3 -m tetg
 
 ## Run times
 
-The `.ci/run` of commit 5caa51e, whose sign-off wrote the table of results, took 5,532 s (92 minutes) on 8 cores in a fresh clone with an empty HOME, with nothing else on the machine: the sign-off of signoff/tetgate.toml spent 4,552 s on its rows and 884 s on its four planted faults, and signoff/tile.toml about a minute. The table between the markers below is written by `make results` (tools/run_counts.py) from that run's folders under build/signoff/. For each bench it gives the runs, ngspice's transient time points and Newton iterations summed over them (every transient deck prints them with `rusage`), and the CPU minutes, each run timed from its first file to its last in its run folder, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run. Benches that solve no transient (the DC sweeps of the cell's margins and the logic benches) have no counts. The faults are not in the table.
+The `.ci/run` of commit 5caa51e, whose sign-off wrote the table of results, took 5,532 s (92 minutes) on 8 cores in a fresh clone with an empty HOME, with no other run started on the machine during it: the sign-off of signoff/tetgate.toml spent 4,552 s on its rows and 884 s on its four planted faults, and signoff/tile.toml about a minute. The table between the markers below is written by `make results` (tools/run_counts.py) from that run's folders under build/signoff/. For each bench it gives the runs, ngspice's transient time points and Newton iterations summed over them (every transient deck prints them with `rusage`), and the CPU minutes, each run timed from its first file to its last in its run folder, so waits for a core are not in it. Eight runs shared the 8 cores for most of the run. Benches that solve no transient (the DC sweeps of the cell's margins and the logic benches) have no counts. The faults are not in the table.
 
 The `.ci/run` of commit 317e844 took 4,921 s, and its rows 520 CPU minutes against 588 here, with every time point and iteration count of the table the same: the counts repeat exactly, and CPU minutes do not (the pattern took 199.0 CPU minutes there and 246.5 here, wakeup 19.2 there and 15.3 here), so the cost of a change is compared by the counts, and these are the baseline for the runs that follow. The `.ci/run` of commit f41301a, whose pattern paced its steps to 0.5 ns while the macro was enabled, took 385 CPU minutes and printed no counts. The pattern now runs without a pacer, with its steps left to the truncation error up to 50 ns (199 CPU minutes for six runs in the run of 317e844 and 247 here, against 190 there), and standby_entry (seven runs, 42 CPU minutes) is new. doc/runs.rst keeps the run times of earlier runs.
 
